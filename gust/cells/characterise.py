@@ -1,0 +1,152 @@
+"""Cell characterisation"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from gust import kit as kitlib
+from gust.cells import logic as logiclib
+from gust.cells.nldm import Thresholds, measure_state
+from gust.cells.pincap import measure_pincap
+from gust.cells.tables import TABLES, grid_table, slowest
+from gust.jobs import run_jobs
+from gust.spice.runner import Cache, ngspice_version
+
+
+@dataclass(frozen=True)
+class Workspace:
+    """Where a stage keeps its cache, run folders and failed runs."""
+
+    build: Path
+
+    @property
+    def cache(self):
+        return Cache(self.build / "cache")
+
+    @property
+    def runs(self):
+        return self.build / "runs"
+
+    @property
+    def failed(self):
+        return self.build / "failed"
+
+
+def deck_title(kit, purpose):
+    """Title line naming the kit and simulator versions, so both key the cache."""
+    return f"* gust {purpose} | {kitlib.kit_version(kit)} | {ngspice_version()}"
+
+
+# jobs: top-level functions so that the process pool can send them
+
+def _logic_job(job, run_folder):
+    kit, cell, corner, workspace = job
+    title = deck_title(kit, f"logic {cell} {corner.name}")
+    return logiclib.cell_logic(
+        kit, cell, corner, title, run_folder, workspace.cache, workspace.failed
+    )
+
+
+def _state_job(job, run_folder):
+    kit, cell, corner, state, points, thresholds, workspace = job
+    title = deck_title(kit, f"nldm {cell} {state.pin} {state.name} {corner.name}")
+    return measure_state(
+        kit, corner, cell, state, points, thresholds, title, run_folder,
+        workspace.cache, workspace.failed,
+    )
+
+
+def _pincap_job(job, run_folder):
+    kit, cell, corner, state, workspace = job
+    title = deck_title(kit, f"pincap {cell} {state.pin} {corner.name}")
+    return measure_pincap(
+        kit, corner, cell, state, title, run_folder, workspace.cache, workspace.failed
+    )
+
+
+def find_logic(kit, cells, corners, jobs, workspace):
+    """Logic of every cell at every corner, found in ngspice."""
+    work = [(kit, cell, corner, workspace) for corner in corners for cell in cells]
+    found = run_jobs(_logic_job, work, jobs, workspace.runs, "logic")
+    return {(job[1], job[2].name): logic for job, logic in zip(work, found)}
+
+
+def measure_points(kit, logic, corners, points, headers, jobs, workspace, description):
+    """Measure every side state of every cell at a list of points.
+
+    Returns {(cell, corner name, pin, state name): [values per point]}.
+    """
+    work = []
+    for corner in corners:
+        thresholds = Thresholds.from_header(headers[corner.process])
+        for (cell, corner_name), cell_logic in logic.items():
+            if corner_name != corner.name:
+                continue
+            for state in cell_logic.states:
+                work.append((kit, cell, corner, state, list(points), thresholds, workspace))
+    found = run_jobs(_state_job, work, jobs, workspace.runs, description)
+    return {
+        (job[1], job[2].name, job[3].pin, job[3].name): values for job, values in zip(work, found)
+    }
+
+
+def measure_capacitance(kit, logic, corners, jobs, workspace):
+    """Rise and fall capacitance of every input pin, from its first side state."""
+    work = []
+    for corner in corners:
+        for (cell, corner_name), cell_logic in logic.items():
+            if corner_name != corner.name:
+                continue
+            seen = set()
+            for state in cell_logic.states:
+                if state.pin not in seen:
+                    seen.add(state.pin)
+                    work.append((kit, cell, corner, state, workspace))
+    found = run_jobs(_pincap_job, work, jobs, workspace.runs, "capacitance")
+    return {(job[1], job[2].name, job[3].pin): values for job, values in zip(work, found)}
+
+
+@dataclass
+class Arc:
+    """Timing groups of one input pin to one output."""
+
+    pin: str
+    output: str
+    sense: str
+    states: list
+    state_tables: dict
+    default_tables: dict
+
+
+@dataclass
+class CellModel:
+    cell: str
+    area: float
+    logic: object
+    capacitance: dict
+    arcs: list
+
+
+def build_models(kit, logic, corner, slews, loads, measured, capacitance):
+    """Assemble the tables of every cell at one corner into cell models."""
+    points = [(slew, load) for slew in slews for load in loads]
+    models = []
+    for (cell, corner_name), cell_logic in sorted(logic.items()):
+        if corner_name != corner.name:
+            continue
+        arcs = []
+        for output in cell_logic.outputs:
+            for pin, states in cell_logic.arcs(output).items():
+                state_tables = {}
+                for state in states:
+                    values = measured[(cell, corner.name, pin, state.name)]
+                    by_point = dict(zip(points, values))
+                    state_tables[state.name] = {
+                        name: grid_table(slews, loads, by_point, name) for name in TABLES
+                    }
+                default, _ = slowest(state_tables, slews, loads)
+                arcs.append(
+                    Arc(pin, output, logiclib.pin_sense(states), states, state_tables, default)
+                )
+        pins = {pin: capacitance[(cell, corner.name, pin)] for pin in cell_logic.inputs}
+        models.append(CellModel(cell, kitlib.cell_area(kit, cell), cell_logic, pins, arcs))
+    return models

@@ -1,0 +1,258 @@
+"""NLDM measurement decks"""
+
+from dataclasses import dataclass
+
+from gust.cells.logic import instance_ports, net
+from gust.spice.runner import SpiceError, render, run_deck
+
+# time before the first input edge, in s
+START = 20e-12
+
+# window of the probe runs that size every other window, in s
+PROBE_SETTLE = 60e-9
+
+# an output within this share of VDD of its rail has settled
+SETTLE_SHARE = 0.01
+
+# each retry widens every window by this factor, at most this often
+RETRY_FACTOR = 4.0
+RETRIES = 2
+
+# internal steps across the input ramp plus the output edge
+STEPS_PER_EDGE = 40
+
+# intrinsic output capacitance guess for scaling the probe, in F
+INTRINSIC_LOAD = 2e-15
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Measurement thresholds as shares of VDD, from the library header."""
+
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+
+    @classmethod
+    def from_header(cls, header):
+        return cls(
+            header["input_threshold_pct_rise"] / 100,
+            header["input_threshold_pct_fall"] / 100,
+            header["output_threshold_pct_rise"] / 100,
+            header["output_threshold_pct_fall"] / 100,
+            header["slew_lower_threshold_pct_rise"] / 100,
+            header["slew_upper_threshold_pct_rise"] / 100,
+            header["slew_lower_threshold_pct_fall"] / 100,
+            header["slew_upper_threshold_pct_fall"] / 100,
+        )
+
+
+@dataclass
+class Window:
+    """Half period and largest internal step of one table point, in s."""
+
+    half: float
+    step: float
+
+
+def ramp(slew_ns):
+    """Full-swing time of a straight ramp whose 20-80 % time is the slew, in s."""
+    return slew_ns * 1e-9 / 0.6
+
+
+def side_sources(state, vdd):
+    """DC sources that hold the side inputs of a side state."""
+    return "\n".join(
+        f"vside_{net(pin)} {net(pin)} 0 {vdd * level:.6g}" for pin, level in state.levels.items()
+    )
+
+
+def output_edges(state):
+    """Output edge of the rising and of the falling input edge."""
+    if state.sense == "positive_unate":
+        return "rise", "fall"
+    return "fall", "rise"
+
+
+def point_block(key, slew_ns, load_pf, window, state, vdd, thresholds):
+    """Control lines that simulate one table point and measure both edges."""
+    pin = net(state.pin)
+    out = net(state.output)
+    first, second = output_edges(state)
+    edge_ramp = ramp(slew_ns)
+    middle = START + window.half
+    stop = START + 2 * window.half
+    lines = [
+        f"* point {key}: slew {slew_ns:g} ns, load {load_pf:g} pF",
+        f"alterparam tslew={edge_ramp:.6e}",
+        f"alterparam cl={load_pf * 1e-12:.6e}",
+        f"alterparam thalf={window.half:.6e}",
+        "reset",
+        f"tran {window.step:.4e} {stop + 2 * window.step:.6e} 0 {window.step:.4e}",
+    ]
+    for edge, input_edge, input_share in (
+        (first, "rise", thresholds.input_rise),
+        (second, "fall", thresholds.input_fall),
+    ):
+        tag = "1" if input_edge == "rise" else "2"
+        output_share = thresholds.output_rise if edge == "rise" else thresholds.output_fall
+        lines.append(
+            f"meas tran {key}_d{tag} trig v({pin}) val={vdd * input_share:.6g} {input_edge}=1"
+            f" targ v({out}) val={vdd * output_share:.6g} {edge}=1"
+        )
+        if edge == "rise":
+            low, high = thresholds.lower_rise, thresholds.upper_rise
+            lines.append(
+                f"meas tran {key}_s{tag} trig v({out}) val={vdd * low:.6g} rise=1"
+                f" targ v({out}) val={vdd * high:.6g} rise=1"
+            )
+        else:
+            low, high = thresholds.lower_fall, thresholds.upper_fall
+            lines.append(
+                f"meas tran {key}_s{tag} trig v({out}) val={vdd * high:.6g} fall=1"
+                f" targ v({out}) val={vdd * low:.6g} fall=1"
+            )
+    lines.append(f"meas tran {key}_e1 find v({out}) at={middle:.6e}")
+    lines.append(f"meas tran {key}_e2 find v({out}) at={stop:.6e}")
+    return "\n".join(lines)
+
+
+def point_names(key):
+    return [f"{key}_{suffix}" for suffix in ("d1", "s1", "d2", "s2", "e1", "e2")]
+
+
+def state_deck(kit, corner, cell, state, points, windows, thresholds, title):
+    """Deck text and expected names for a list of (slew, load) points."""
+    blocks = []
+    expected = []
+    for index, ((slew_ns, load_pf), window) in enumerate(zip(points, windows)):
+        key = f"p{index}"
+        blocks.append(point_block(key, slew_ns, load_pf, window, state, corner.vdd, thresholds))
+        expected.extend(point_names(key))
+    deck = render(
+        "nldm.sp",
+        title=title,
+        cell=cell,
+        pin=state.pin,
+        output=state.output,
+        state=state.name,
+        corner_lib=kit.corner_lib,
+        section=corner.section,
+        netlist=kit.spice_netlist,
+        temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}",
+        tstart=f"{START:.3e}",
+        sides=side_sources(state, corner.vdd) or "* none",
+        pin_net=net(state.pin),
+        ports=instance_ports(kit, cell),
+        output_net=net(state.output),
+        points="\n\n".join(blocks),
+    )
+    return deck, expected
+
+
+def read_points(values, points, state, vdd, deck_name):
+    """Delay and slew of both output edges at each point, in ns.
+
+    An output that has not settled at the end of either half period fails,
+    because its next edge would start from the wrong level.
+    """
+    first, second = output_edges(state)
+    settled = {"rise": vdd, "fall": 0.0}
+    results = []
+    for index, point in enumerate(points):
+        key = f"p{index}"
+        for tag, edge in (("e1", first), ("e2", second)):
+            level = values[f"{key}_{tag}"]
+            if abs(level - settled[edge]) > SETTLE_SHARE * vdd:
+                raise SpiceError(
+                    f"output not settled ({level:.4g} V) at {tag} of point {point} in {deck_name}"
+                )
+        measured = {
+            f"cell_{first}": values[f"{key}_d1"] * 1e9,
+            f"{first}_transition": values[f"{key}_s1"] * 1e9,
+            f"cell_{second}": values[f"{key}_d2"] * 1e9,
+            f"{second}_transition": values[f"{key}_s2"] * 1e9,
+        }
+        for name, value in measured.items():
+            if not value > 0:
+                raise SpiceError(f"{name} {value:g} ns at point {point} in {deck_name}")
+        results.append(measured)
+    return results
+
+
+def probe_windows(kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed):
+    """Size every point's window from two runs at the largest load.
+
+    Delay and output slew at the largest load, for the smallest and the
+    largest slew, are scaled by load and interpolated in slew.
+    """
+    largest = max(loads)
+    probe_points = [(min(slews), largest), (max(slews), largest)]
+    half = PROBE_SETTLE * max(1.0, (1.2 / corner.vdd) ** 2)
+    probe = None
+    for attempt in range(RETRIES + 1):
+        windows = [
+            Window(ramp(slew) + half, (ramp(slew) + half / 50) / STEPS_PER_EDGE)
+            for slew, _ in probe_points
+        ]
+        deck, expected = state_deck(kit, corner, cell, state, probe_points, windows, thresholds, title)
+        try:
+            values = run_deck(kit, deck, expected, run_folder, cache, failed)
+            probe = read_points(values, probe_points, state, corner.vdd, f"probe of {cell} {state.name}")
+            break
+        except SpiceError:
+            if attempt == RETRIES:
+                raise
+            half *= RETRY_FACTOR
+    return probe_points, probe
+
+
+def estimate_window(slew_ns, load_pf, probe_points, probe, factor=1.0):
+    """Window of one point from the probe, widened by a retry factor.
+
+    Delay and output slew at the largest load are interpolated in slew and
+    scaled down with the load, with the input ramp as a floor for the delay.
+    """
+    (slew_low, largest), (slew_high, _) = probe_points
+    share = 0.0 if slew_high == slew_low else (slew_ns - slew_low) / (slew_high - slew_low)
+    share = min(max(share, 0.0), 1.0)
+    scale = (load_pf * 1e-12 + INTRINSIC_LOAD) / (largest * 1e-12 + INTRINSIC_LOAD)
+    edge_ramp = ramp(slew_ns)
+    delay = 0.0
+    slew_out = 0.0
+    for name in ("cell_rise", "cell_fall"):
+        low, high = probe[0][name], probe[1][name]
+        delay = max(delay, (low + share * (high - low)) * 1e-9 * scale)
+    for name in ("rise_transition", "fall_transition"):
+        low, high = probe[0][name], probe[1][name]
+        slew_out = max(slew_out, (low + share * (high - low)) * 1e-9 * scale)
+    delay += edge_ramp
+    half = (edge_ramp + 2 * delay + 6 * slew_out + 20e-12) * factor
+    step = (edge_ramp + slew_out) / STEPS_PER_EDGE
+    return Window(half, step)
+
+
+def measure_state(kit, corner, cell, state, points, thresholds, title, run_folder, cache=None, failed=None):
+    """Measure delay and slew of one side state at every (slew, load) point."""
+    slews = sorted({slew for slew, _ in points})
+    loads = sorted({load for _, load in points})
+    probe_points, probe = probe_windows(
+        kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed
+    )
+    factor = 1.0
+    for attempt in range(RETRIES + 1):
+        windows = [estimate_window(slew, load, probe_points, probe, factor) for slew, load in points]
+        deck, expected = state_deck(kit, corner, cell, state, points, windows, thresholds, title)
+        try:
+            values = run_deck(kit, deck, expected, run_folder, cache, failed)
+            return read_points(values, points, state, corner.vdd, f"{cell} {state.name}")
+        except SpiceError:
+            if attempt == RETRIES:
+                raise
+            factor *= RETRY_FACTOR

@@ -1,0 +1,42 @@
+"""Command line"""
+
+import argparse
+import shlex
+import sys
+
+from gust import stages
+from gust.jobs import default_jobs
+
+
+def _common(parser):
+    parser.add_argument("--corners", default="ci", help="corner set: ci, inversion or grid")
+    parser.add_argument("--cells", nargs="*", help="cells to build (default: the set's cells)")
+    parser.add_argument("--jobs", type=int, default=default_jobs(), help="worker processes")
+    parser.add_argument("--build", default="build", help="build folder")
+    parser.add_argument("--template", default=str(stages.TEMPLATE), help="index template")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python -m gust", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    _common(commands.add_parser("characterise", help="NLDM Liberty per corner"))
+    _common(commands.add_parser("refine", help="refine the index template"))
+    _common(commands.add_parser("run", help="every built stage for a corner set"))
+    arguments = parser.parse_args(argv)
+    command = "python -m gust " + " ".join(shlex.quote(word) for word in argv)
+
+    if arguments.command == "refine":
+        stages.refine(
+            arguments.corners, arguments.cells, arguments.jobs, arguments.build,
+            arguments.template, command,
+        )
+        return 0
+
+    stages.characterise(
+        arguments.corners, arguments.cells, arguments.jobs, arguments.build,
+        arguments.template, command,
+    )
+    if arguments.command == "run":
+        stages.say("the drive, extract, wires, paths, temperature and report stages are not built yet")
+    return 0

@@ -1,0 +1,122 @@
+"""Corner table"""
+
+from dataclasses import dataclass
+
+# MOS corner sections of cornerMOSlv.lib
+PROCESS_SECTION = {
+    "typ": "mos_tt",
+    "slow": "mos_ss",
+    "fast": "mos_ff",
+}
+
+# signoff's short process names
+PROCESS_SHORT = {
+    "typ": "tt",
+    "slow": "ss",
+    "fast": "ff",
+}
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def name(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = int(round(self.temp))
+        degrees = f"m{-temp}" if temp < 0 else f"{temp}"
+        return f"{self.process}_{volts}V_{degrees}C"
+
+    @property
+    def section(self):
+        return PROCESS_SECTION[self.process]
+
+    @property
+    def short_process(self):
+        return PROCESS_SHORT[self.process]
+
+
+def parse_corner(name):
+    """Read a corner name such as typ_1p20V_25C."""
+    parts = name.split("_")
+    if len(parts) != 3 or parts[0] not in PROCESS_SECTION:
+        raise ValueError(f"not a corner name: {name!r}")
+    process, volts, degrees = parts
+    if not volts.endswith("V") or not degrees.endswith("C"):
+        raise ValueError(f"not a corner name: {name!r}")
+    try:
+        vdd = float(volts[:-1].replace("p", "."))
+        temp = float(degrees[:-1].replace("m", "-"))
+    except ValueError:
+        raise ValueError(f"not a corner name: {name!r}") from None
+    corner = Corner(process, vdd, temp)
+    if corner.name != name:
+        raise ValueError(f"not a corner name: {name!r}")
+    return corner
+
+
+# kit corners at the 1.2 V class, where the kit ships tables
+CI = [
+    Corner("typ", 1.20, 25),
+    Corner("slow", 1.08, 125),
+    Corner("fast", 1.32, -40),
+]
+
+# typical points on both sides of the temperature inversion
+INVERSION = [
+    Corner("typ", 0.90, -40),
+    Corner("typ", 0.90, 125),
+    Corner("typ", 1.65, -40),
+    Corner("typ", 1.65, 125),
+]
+
+# the kit's six corners
+KIT = CI + [
+    Corner("typ", 1.50, 25),
+    Corner("slow", 1.35, 125),
+    Corner("fast", 1.65, -40),
+]
+
+GRID_VOLTAGES = [0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.50, 1.65]
+GRID_TEMPERATURES = [-40, 25, 125]
+
+
+def _grid():
+    corners = list(KIT)
+    for vdd in GRID_VOLTAGES:
+        for temp in GRID_TEMPERATURES:
+            corner = Corner("typ", vdd, temp)
+            if corner not in corners:
+                corners.append(corner)
+    return corners
+
+
+GRID = _grid()
+
+CELLS_CI = [
+    "sg13g2_inv_2",
+    "sg13g2_buf_8",
+    "sg13g2_nand3b_1",
+]
+
+CELLS_INVERSION = [
+    "sg13g2_inv_2",
+    "sg13g2_nand3b_1",
+]
+
+# corner sets with the cells each one builds
+SETS = {
+    "ci": (CI, CELLS_CI),
+    "inversion": (INVERSION, CELLS_INVERSION),
+    "grid": (GRID, CELLS_CI),
+}
+
+
+def corner_set(name):
+    """Return the corners and cells of a named set."""
+    if name not in SETS:
+        raise ValueError(f"unknown corner set {name!r}; known: {', '.join(SETS)}")
+    return SETS[name]

@@ -1,0 +1,234 @@
+"""Kit access"""
+
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+
+# stand-alone header defaults carried into every library
+HEADER_DEFAULTS = [
+    "default_cell_leakage_power",
+    "default_fanout_load",
+    "default_inout_pin_cap",
+    "default_input_pin_cap",
+    "default_leakage_power_density",
+    "default_max_capacitance",
+    "default_max_fanout",
+    "default_max_transition",
+    "default_output_pin_cap",
+]
+
+HEADER_THRESHOLDS = [
+    "input_threshold_pct_fall",
+    "input_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "slew_derate_from_library",
+    "slew_lower_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+]
+
+HEADER_UNITS = [
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+    "capacitive_load_unit",
+]
+
+# shipped library read for each process
+HEADER_SOURCE = {
+    "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+
+class KitError(RuntimeError):
+    """A kit file or name that gust cannot use."""
+
+
+@dataclass(frozen=True)
+class Kit:
+    root: Path
+
+    @property
+    def stdcell(self):
+        return self.root / "libs.ref" / "sg13g2_stdcell"
+
+    @property
+    def spice_netlist(self):
+        return self.stdcell / "spice" / "sg13g2_stdcell.spice"
+
+    @property
+    def verilog(self):
+        return self.stdcell / "verilog" / "sg13g2_stdcell.v"
+
+    @property
+    def lef(self):
+        return self.stdcell / "lef" / "sg13g2_stdcell.lef"
+
+    @property
+    def models(self):
+        return self.root / "libs.tech" / "ngspice" / "models"
+
+    @property
+    def corner_lib(self):
+        return self.models / "cornerMOSlv.lib"
+
+    @property
+    def spiceinit(self):
+        return self.root / "libs.tech" / "ngspice" / ".spiceinit"
+
+    @property
+    def versions(self):
+        return self.root / "versions.txt"
+
+    def liberty(self, process):
+        return self.stdcell / "lib" / HEADER_SOURCE[process]
+
+    def require(self, *paths):
+        """Fail with the path of the first kit file that is missing."""
+        for path in paths:
+            if not Path(path).is_file():
+                raise KitError(f"kit file missing: {path}")
+
+
+def open_kit(name=None, pdk_root=None):
+    """Return the kit, refusing any kit but ihp-sg13g2 and any missing file."""
+    name = name or os.environ.get("GUST_KIT", KIT_NAME)
+    if name != KIT_NAME:
+        raise KitError(f"unsupported kit {name!r}; gust characterises {KIT_NAME} only")
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit = Kit(pdk_root / name)
+    if not kit.root.is_dir():
+        raise KitError(f"kit folder missing: {kit.root}")
+    kit.require(kit.spice_netlist, kit.verilog, kit.lef, kit.corner_lib, kit.spiceinit)
+    return kit
+
+
+def kit_version(kit):
+    """Name the kit release and model file, for deck title lines."""
+    kit.require(kit.versions)
+    text = kit.versions.read_text()
+    digest = " ".join(line.strip() for line in text.splitlines() if line.strip())
+    return f"{KIT_NAME} [{digest}] {kit.corner_lib}"
+
+
+# pins and directions from the Verilog model
+_MODULE = re.compile(r"^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)^\s*endmodule", re.S | re.M)
+_DECLARATION = re.compile(r"^\s*(input|output|inout)\s+([^;]+);", re.M)
+
+
+@lru_cache(maxsize=4)
+def _verilog_modules(path):
+    modules = {}
+    for match in _MODULE.finditer(Path(path).read_text()):
+        name, body = match.group(1), match.group(3)
+        body = body.split("specify")[0]
+        pins = {}
+        for direction, names in _DECLARATION.findall(body):
+            for pin in names.split(","):
+                pins[pin.strip()] = direction
+        modules[name] = pins
+    return modules
+
+
+def cell_pins(kit, cell):
+    """Return (inputs, outputs) of a cell, in the Verilog model's order."""
+    modules = _verilog_modules(str(kit.verilog))
+    if cell not in modules:
+        raise KitError(f"unknown cell {cell!r}: not in {kit.verilog}")
+    pins = modules[cell]
+    inputs = [pin for pin, direction in pins.items() if direction == "input"]
+    outputs = [pin for pin, direction in pins.items() if direction == "output"]
+    if not inputs or not outputs:
+        raise KitError(f"cell {cell!r} has no input or no output in {kit.verilog}")
+    return inputs, outputs
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
+
+
+def subckt_ports(kit, cell):
+    """Return the port order of the cell's subcircuit in the kit netlist."""
+    for match in _SUBCKT.finditer(kit.spice_netlist.read_text()):
+        if match.group(1) == cell:
+            return match.group(2).split()
+    raise KitError(f"unknown cell {cell!r}: no subcircuit in {kit.spice_netlist}")
+
+
+_MACRO = re.compile(r"^MACRO\s+(\S+)(.*?)^END\s+\1", re.S | re.M)
+_SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
+
+
+def cell_area(kit, cell):
+    """Return the cell area in um2 from the LEF abstract's size."""
+    for match in _MACRO.finditer(kit.lef.read_text()):
+        if match.group(1) == cell:
+            size = _SIZE.search(match.group(2))
+            if size is None:
+                raise KitError(f"no SIZE for {cell} in {kit.lef}")
+            return round(float(size.group(1)) * float(size.group(2)), 6)
+    raise KitError(f"unknown cell {cell!r}: no MACRO in {kit.lef}")
+
+
+def read_header(kit, process):
+    """Read units, thresholds, defaults and templates from the shipped library.
+
+    Only the header is parsed. Wire-load groups and the defaults that name
+    them are left out, because the written library has no such groups.
+    """
+    from liberty.parser import parse_liberty
+
+    path = kit.liberty(process)
+    kit.require(path)
+    text = path.read_text()
+    cut = text.find("\n  cell (")
+    if cut < 0:
+        raise KitError(f"no cell group in {path}")
+    library = parse_liberty(text[:cut] + "\n}\n")
+
+    values = {}
+    for attribute in library.attributes:
+        values[attribute.name] = attribute.value
+    wanted = HEADER_UNITS + HEADER_THRESHOLDS + HEADER_DEFAULTS + ["nom_process"]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise KitError(f"header of {path} lacks {', '.join(missing)}")
+    header = {name: values[name] for name in wanted}
+
+    templates = {}
+    for group in library.groups:
+        if group.group_name != "lu_table_template":
+            continue
+        attributes = {attribute.name: attribute.value for attribute in group.attributes}
+        templates[str(group.args[0])] = {
+            "variable_1": str(attributes.get("variable_1")),
+            "variable_2": str(attributes.get("variable_2")),
+            "index_1": _numbers(attributes.get("index_1")),
+            "index_2": _numbers(attributes.get("index_2")),
+        }
+    header["templates"] = templates
+    return header
+
+
+def _numbers(value):
+    if value is None:
+        return []
+    text = " ".join(str(item) for item in value)
+    return [float(number) for number in re.split(r"[,\s\"]+", text) if number]
+
+
+def delay_template(header):
+    """Return the shipped 2-D delay template: variables and indices."""
+    for name, template in sorted(header["templates"].items()):
+        if template["variable_1"] == "input_net_transition" and template["index_2"]:
+            return template
+    raise KitError("shipped header has no input_net_transition delay template")
