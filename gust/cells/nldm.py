@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from gust.cells.logic import instance_ports, net
+from gust.cells.tables import interpolate
 from gust.spice.runner import SpiceError, render, run_deck
 
 # time before the first input edge, in s
@@ -18,11 +19,10 @@ SETTLE_SHARE = 0.01
 RETRY_FACTOR = 4.0
 RETRIES = 2
 
-# internal steps across the input ramp plus the output edge
-STEPS_PER_EDGE = 40
+# internal steps across the faster of the input ramp and the output edge
+STEPS_PER_EDGE = 20
+SMALLEST_STEP = 0.1e-12
 
-# intrinsic output capacitance guess for scaling the probe, in F
-INTRINSIC_LOAD = 2e-15
 
 
 @dataclass(frozen=True)
@@ -84,12 +84,11 @@ def point_block(key, slew_ns, load_pf, window, state, vdd, thresholds):
     pin = net(state.pin)
     out = net(state.output)
     first, second = output_edges(state)
-    edge_ramp = ramp(slew_ns)
     middle = START + window.half
     stop = START + 2 * window.half
     lines = [
         f"* point {key}: slew {slew_ns:g} ns, load {load_pf:g} pF",
-        f"alterparam tslew={edge_ramp:.6e}",
+        f"alterparam tslew={slew_ns * 1e-9:.6e}",
         f"alterparam cl={load_pf * 1e-12:.6e}",
         f"alterparam thalf={window.half:.6e}",
         "reset",
@@ -187,13 +186,10 @@ def read_points(values, points, state, vdd, deck_name):
 
 
 def probe_windows(kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed):
-    """Size every point's window from two runs at the largest load.
-
-    Delay and output slew at the largest load, for the smallest and the
-    largest slew, are scaled by load and interpolated in slew.
-    """
-    largest = max(loads)
-    probe_points = [(min(slews), largest), (max(slews), largest)]
+    """Measure the four corners of the index to size every point's window."""
+    probe_points = [
+        (slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))
+    ]
     half = PROBE_SETTLE * max(1.0, (1.2 / corner.vdd) ** 2)
     probe = None
     for attempt in range(RETRIES + 1):
@@ -216,25 +212,26 @@ def probe_windows(kit, corner, cell, state, slews, loads, thresholds, title, run
 def estimate_window(slew_ns, load_pf, probe_points, probe, factor=1.0):
     """Window of one point from the probe, widened by a retry factor.
 
-    Delay and output slew at the largest load are interpolated in slew and
-    scaled down with the load, with the input ramp as a floor for the delay.
+    Delay and output slew are interpolated bilinearly between the four
+    probed corners of the index. The step resolves the faster of the input
+    ramp and the output edge.
     """
-    (slew_low, largest), (slew_high, _) = probe_points
-    share = 0.0 if slew_high == slew_low else (slew_ns - slew_low) / (slew_high - slew_low)
-    share = min(max(share, 0.0), 1.0)
-    scale = (load_pf * 1e-12 + INTRINSIC_LOAD) / (largest * 1e-12 + INTRINSIC_LOAD)
+    slews = sorted({slew for slew, _ in probe_points})
+    loads = sorted({load for _, load in probe_points})
+    by_point = dict(zip(probe_points, probe))
+
+    def estimate(name):
+        table = [[by_point[(slew, load)][name] for load in loads] for slew in slews]
+        slew = min(max(slew_ns, slews[0]), slews[-1])
+        load = min(max(load_pf, loads[0]), loads[-1])
+        return interpolate(slews, loads, table, slew, load) * 1e-9
+
     edge_ramp = ramp(slew_ns)
-    delay = 0.0
-    slew_out = 0.0
-    for name in ("cell_rise", "cell_fall"):
-        low, high = probe[0][name], probe[1][name]
-        delay = max(delay, (low + share * (high - low)) * 1e-9 * scale)
-    for name in ("rise_transition", "fall_transition"):
-        low, high = probe[0][name], probe[1][name]
-        slew_out = max(slew_out, (low + share * (high - low)) * 1e-9 * scale)
-    delay += edge_ramp
+    delay = max(estimate("cell_rise"), estimate("cell_fall"))
+    slew_out = max(estimate("rise_transition"), estimate("fall_transition"))
+    fastest = min(estimate("rise_transition"), estimate("fall_transition"))
     half = (edge_ramp + 2 * delay + 6 * slew_out + 20e-12) * factor
-    step = (edge_ramp + slew_out) / STEPS_PER_EDGE
+    step = max(min(edge_ramp, fastest) / STEPS_PER_EDGE, SMALLEST_STEP)
     return Window(half, step)
 
 
