@@ -4,7 +4,7 @@ import argparse
 import shlex
 import sys
 
-from gust import stages
+from gust import pending, stages
 from gust.jobs import default_jobs
 
 
@@ -23,7 +23,17 @@ def main(argv=None):
     _common(commands.add_parser("characterise", help="NLDM Liberty per corner"))
     _common(commands.add_parser("refine", help="refine the index template"))
     _common(commands.add_parser("run", help="every built stage for a corner set"))
+    listing = commands.add_parser("pending", help="print the open items and refuse accuracy rows")
+    listing.add_argument("path", nargs="?", default="signoff/pending")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "pending":
+        try:
+            return 1 if pending.check(arguments.path) else 0
+        except pending.PendingError as error:
+            print(f"FAIL: {error}")
+            return 1
+
     command = "python -m gust " + " ".join(shlex.quote(word) for word in argv)
 
     if arguments.command == "refine":

@@ -42,7 +42,9 @@ def run_jobs(function, items, jobs, runs_root, description):
         return []
     results = [None] * len(items)
     jobs = max(1, min(int(jobs), len(items)))
-    progress = tqdm(total=len(items), desc=description, file=sys.stderr, disable=None)
+    # show progress in CI logs too, at a slower refresh where no terminal reads it
+    interval = 0.1 if sys.stderr.isatty() else 10
+    progress = tqdm(total=len(items), desc=description, file=sys.stderr, mininterval=interval)
     with ProcessPoolExecutor(
         max_workers=jobs, initializer=_start_worker, initargs=(str(runs_root),)
     ) as pool:

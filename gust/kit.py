@@ -1,5 +1,6 @@
 """Kit access"""
 
+import hashlib
 import os
 import re
 from dataclasses import dataclass
@@ -113,12 +114,26 @@ def open_kit(name=None, pdk_root=None):
     return kit
 
 
+# files whose contents every deck depends on
+MODEL_FILES = ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"]
+
+
+@lru_cache(maxsize=4)
 def kit_version(kit):
-    """Name the kit release and model file, for deck title lines."""
+    """Name the kit release and model file, for deck title lines.
+
+    A digest of the model files and the cell netlist is added, so that a kit
+    whose versions.txt stays the same but whose models change still changes
+    every cache key.
+    """
     kit.require(kit.versions)
     text = kit.versions.read_text()
-    digest = " ".join(line.strip() for line in text.splitlines() if line.strip())
-    return f"{KIT_NAME} [{digest}] {kit.corner_lib}"
+    release = " ".join(line.strip() for line in text.splitlines() if line.strip())
+    digest = hashlib.sha256()
+    for path in [kit.models / name for name in MODEL_FILES] + [kit.spice_netlist]:
+        kit.require(path)
+        digest.update(path.read_bytes())
+    return f"{KIT_NAME} [{release}] {kit.corner_lib} sha256:{digest.hexdigest()[:16]}"
 
 
 # pins and directions from the Verilog model

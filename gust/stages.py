@@ -32,6 +32,10 @@ def characterise(corner_set, cells, jobs, build, template, command):
     headers = _headers(kit, corners)
     started = time.monotonic()
 
+    # remove this set's old libraries, so that a failed run leaves none to sign off
+    for corner in corners:
+        (Path(build) / "liberty" / f"gust_{corner.name}.lib").unlink(missing_ok=True)
+
     # logic and arcs
     say(f"finding the logic of {len(cells)} cells at {len(corners)} corners")
     logic = charlib.find_logic(kit, cells, corners, jobs, workspace)

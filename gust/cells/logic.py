@@ -120,16 +120,20 @@ def truth_table(kit, cell, corner, title, run_folder, cache=None, failed_folder=
     """Simulate every input vector and return {vector: {output: level}}."""
     inputs, outputs = kitlib.cell_pins(kit, cell)
     deck, expected = truth_table_deck(kit, cell, inputs, outputs, corner, title)
-    values = run_deck(kit, deck, expected, run_folder, cache, failed_folder)
-    table = {}
-    for index, vector in enumerate(itertools.product((0, 1), repeat=len(inputs))):
-        table[vector] = {
-            output: read_level(
-                values[f"level_{index}_{net(output)}"], corner.vdd, f"{cell} vector {vector}"
-            )
-            for output in outputs
-        }
-    return inputs, outputs, table
+    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
+
+    def levels(values, deck_path="", log=""):
+        table = {}
+        for index, vector in enumerate(vectors):
+            where = f"{cell} vector {vector} in {deck_path} (log {log})"
+            table[vector] = {
+                output: read_level(values[f"level_{index}_{net(output)}"], corner.vdd, where)
+                for output in outputs
+            }
+        return table
+
+    values = run_deck(kit, deck, expected, run_folder, cache, failed_folder, check=levels)
+    return inputs, outputs, levels(values)
 
 
 def liberty_function(inputs, table, output):

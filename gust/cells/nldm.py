@@ -185,6 +185,15 @@ def read_points(values, points, state, vdd, deck_name):
     return results
 
 
+def _checker(points, state, vdd):
+    """Check of a run's values, run before they may enter the cache."""
+
+    def check(values, deck, log):
+        read_points(values, points, state, vdd, f"{deck} (log {log})")
+
+    return check
+
+
 def probe_windows(kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed):
     """Measure the four corners of the index to size every point's window."""
     probe_points = [
@@ -199,8 +208,11 @@ def probe_windows(kit, corner, cell, state, slews, loads, thresholds, title, run
         ]
         deck, expected = state_deck(kit, corner, cell, state, probe_points, windows, thresholds, title)
         try:
-            values = run_deck(kit, deck, expected, run_folder, cache, failed)
-            probe = read_points(values, probe_points, state, corner.vdd, f"probe of {cell} {state.name}")
+            values = run_deck(
+                kit, deck, expected, run_folder, cache, failed,
+                check=_checker(probe_points, state, corner.vdd),
+            )
+            probe = read_points(values, probe_points, state, corner.vdd, "probe")
             break
         except SpiceError:
             if attempt == RETRIES:
@@ -247,8 +259,11 @@ def measure_state(kit, corner, cell, state, points, thresholds, title, run_folde
         windows = [estimate_window(slew, load, probe_points, probe, factor) for slew, load in points]
         deck, expected = state_deck(kit, corner, cell, state, points, windows, thresholds, title)
         try:
-            values = run_deck(kit, deck, expected, run_folder, cache, failed)
-            return read_points(values, points, state, corner.vdd, f"{cell} {state.name}")
+            values = run_deck(
+                kit, deck, expected, run_folder, cache, failed,
+                check=_checker(points, state, corner.vdd),
+            )
+            return read_points(values, points, state, corner.vdd, "tables")
         except SpiceError:
             if attempt == RETRIES:
                 raise

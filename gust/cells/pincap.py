@@ -46,12 +46,18 @@ def pincap_deck(kit, corner, cell, state, title, dut=None):
 def measure_pincap(kit, corner, cell, state, title, run_folder, cache=None, failed=None, dut=None):
     """Rise and fall capacitance of the state's pin, in pF: charge over swing."""
     deck = pincap_deck(kit, corner, cell, state, title, dut)
-    values = run_deck(kit, deck, ["q_rise", "q_fall"], run_folder, cache, failed)
 
-    # ngspice counts source current into the + node, so a charging edge reads negative
-    rise = -values["q_rise"] / corner.vdd * 1e12
-    fall = values["q_fall"] / corner.vdd * 1e12
-    for name, value in (("rise", rise), ("fall", fall)):
-        if not value > 0:
-            raise SpiceError(f"{name} capacitance {value:g} pF of {cell} pin {state.pin}")
-    return {"rise_capacitance": rise, "fall_capacitance": fall}
+    def capacitance(values, deck_path="", log=""):
+        # ngspice counts source current into the + node, so a charging edge reads negative
+        rise = -values["q_rise"] / corner.vdd * 1e12
+        fall = values["q_fall"] / corner.vdd * 1e12
+        for name, value in (("rise", rise), ("fall", fall)):
+            if not value > 0:
+                raise SpiceError(
+                    f"{name} capacitance {value:g} pF of {cell} pin {state.pin}"
+                    f" in {deck_path} (log {log})"
+                )
+        return {"rise_capacitance": rise, "fall_capacitance": fall}
+
+    values = run_deck(kit, deck, ["q_rise", "q_fall"], run_folder, cache, failed, check=capacitance)
+    return capacitance(values)

@@ -97,12 +97,13 @@ class Cache:
         os.replace(temporary, path)
 
 
-def run_deck(kit, deck_text, expected, run_folder, cache=None, failed_folder=None):
+def run_deck(kit, deck_text, expected, run_folder, cache=None, failed_folder=None, check=None):
     """Run one deck in its run folder and return its expected values.
 
     The kit's .spiceinit is copied beside the deck. Values come from the cache
-    when the same deck text ran before. A failed run is never cached; its deck
-    and log are kept in failed_folder and named in the error.
+    when the same deck text ran before. check(values, deck, log) may raise
+    SpiceError on values that parse but are wrong. A failed run is never
+    cached; its deck and log are kept in failed_folder and named in the error.
     """
     expected = [name.lower() for name in expected]
     if cache is not None:
@@ -142,6 +143,8 @@ def run_deck(kit, deck_text, expected, run_folder, cache=None, failed_folder=Non
             raise SpiceError(f"ngspice exited with {returncode} on {deck} (log {log})")
         log_text = log.read_text(errors="replace") if log.exists() else ""
         values = parse_values(log_text, expected, deck, log)
+        if check is not None:
+            check(values, deck, log)
     except SpiceError as error:
         if failed_folder is None:
             raise

@@ -1,0 +1,40 @@
+# gust
+
+```
+make run     # set-up, then characterise the ci and inversion corner sets
+make test    # set-up, then every test
+```
+
+gust correlates OpenSTA path delays with ngspice on short paths of IHP SG13G2
+standard cells joined by distributed RLCG wires, across supply voltage and
+temperature. It characterises kit cells into NLDM Liberty from its own ngspice
+runs of the kit's SPICE netlist. The wire model, SDF, SPEF, path correlation
+and temperature study of the plan are not built yet; `signoff/pending` lists
+every part that is still open.
+
+## What you need
+
+| tool | used for |
+|---|---|
+| python3 (3.11 or newer) with venv | gust itself, run as `python -m gust` from this folder |
+| ngspice | every measurement |
+| the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, device models, the shipped library header |
+| `signoff` | the project's sign-off of every written library |
+| sta, yosys, magic | signoff's library checks and the later wire stages |
+
+`make setup` makes a venv under `build/venv` with the dependencies of
+`pyproject.toml`. gust is never installed into it, so a copy of this folder
+always runs its own source.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project needs it. CI ends
+with `signoff run signoff/gust.toml` and `signoff run signoff/inversion.toml`.
+Only SIGNOFF PASS, the last line of its output, means signed off. SIGNOFF OPEN
+means that everything that failed stands on `signoff/pending`.
+
+## More
+
+The user guide is `doc/index.rst`, the project's review table
+`doc/design_review.rst`, and measured figures with the runs that made them
+`doc/results.rst`.
