@@ -232,11 +232,18 @@ def estimate_window(slew_ns, load_pf, probe_points, probe, factor=1.0):
     loads = sorted({load for _, load in probe_points})
     by_point = dict(zip(probe_points, probe))
 
+    # repeat a lone index value, so that a single row or column interpolates flat
+    slew_index = slews if len(slews) > 1 else [slews[0], slews[0] * 2]
+    load_index = loads if len(loads) > 1 else [loads[0], loads[0] * 2]
+
     def estimate(name):
-        table = [[by_point[(slew, load)][name] for load in loads] for slew in slews]
-        slew = min(max(slew_ns, slews[0]), slews[-1])
-        load = min(max(load_pf, loads[0]), loads[-1])
-        return interpolate(slews, loads, table, slew, load) * 1e-9
+        table = [
+            [by_point[(min(slew, slews[-1]), min(load, loads[-1]))][name] for load in load_index]
+            for slew in slew_index
+        ]
+        slew = min(max(slew_ns, slew_index[0]), slew_index[-1])
+        load = min(max(load_pf, load_index[0]), load_index[-1])
+        return interpolate(slew_index, load_index, table, slew, load) * 1e-9
 
     edge_ramp = ramp(slew_ns)
     delay = max(estimate("cell_rise"), estimate("cell_fall"))

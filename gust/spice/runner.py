@@ -92,9 +92,13 @@ class Cache:
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / f"{self.key(deck_text)}.json"
         handle, temporary = tempfile.mkstemp(dir=self.folder, suffix=".part")
-        with os.fdopen(handle, "w") as stream:
-            json.dump({"values": values}, stream, sort_keys=True)
-        os.replace(temporary, path)
+        try:
+            with os.fdopen(handle, "w") as stream:
+                json.dump({"values": values}, stream, sort_keys=True)
+            os.replace(temporary, path)
+        except BaseException:
+            Path(temporary).unlink(missing_ok=True)
+            raise
 
 
 def run_deck(kit, deck_text, expected, run_folder, cache=None, failed_folder=None, check=None):

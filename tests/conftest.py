@@ -1,0 +1,154 @@
+"""Shared test fixtures"""
+
+import functools
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+# import gust from the project root, never from an installed copy
+sys.path.insert(0, str(ROOT))
+
+from gust import corners as cornerlib  # noqa: E402
+from gust import kit as kitlib  # noqa: E402
+from gust.cells.nldm import Thresholds  # noqa: E402
+from gust.spice.runner import Cache  # noqa: E402
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "spice: runs ngspice on the kit")
+
+
+# Parse the kit and the shipped header once per run: the header alone
+# takes over a second. Tests must not change what these return.
+
+@functools.lru_cache(maxsize=1)
+def _kit():
+    return kitlib.open_kit()
+
+
+@functools.lru_cache(maxsize=1)
+def _typ_header():
+    return kitlib.read_header(_kit(), "typ")
+
+
+@pytest.fixture
+def kit():
+    return _kit()
+
+
+@pytest.fixture
+def typ():
+    return cornerlib.parse_corner("typ_1p20V_25C")
+
+
+@pytest.fixture
+def typ_header():
+    return _typ_header()
+
+
+@pytest.fixture
+def typ_thresholds(typ_header):
+    return Thresholds.from_header(typ_header)
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    return tmp_path / "run"
+
+
+@pytest.fixture
+def cache(tmp_path):
+    return Cache(tmp_path / "cache")
+
+
+@pytest.fixture
+def reference_decks():
+    return CASES / "decks"
+
+
+# Liberty function evaluator
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def _tokens(text):
+    tokens = []
+    for name, constant, symbol in _TOKEN.findall(text):
+        if name:
+            tokens.append(("name", name))
+        elif constant:
+            tokens.append(("constant", int(constant)))
+        elif symbol.strip():
+            tokens.append(("symbol", symbol))
+    return tokens
+
+
+def evaluate_function(text, levels):
+    """Evaluate a Liberty function string for one input vector.
+
+    Supports !, ^, & and |, binding in that order as in Liberty, and
+    parentheses. Any
+    other character or an unbalanced expression raises ValueError.
+    """
+    tokens = _tokens(text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else (None, None)
+
+    def take():
+        nonlocal position
+        token = peek()
+        position += 1
+        return token
+
+    def primary():
+        kind, value = take()
+        if kind == "symbol" and value == "!":
+            return 1 - primary()
+        if kind == "symbol" and value == "(":
+            result = either()
+            if take() != ("symbol", ")"):
+                raise ValueError(f"unbalanced parenthesis in {text!r}")
+            return result
+        if kind == "name":
+            return levels[value]
+        if kind == "constant":
+            return value
+        raise ValueError(f"unexpected {value!r} in {text!r}")
+
+    def exclusive():
+        result = primary()
+        while peek() == ("symbol", "^"):
+            take()
+            result ^= primary()
+        return result
+
+    def both():
+        result = exclusive()
+        while peek() == ("symbol", "&"):
+            take()
+            result &= exclusive()
+        return result
+
+    def either():
+        result = both()
+        while peek() == ("symbol", "|"):
+            take()
+            result |= both()
+        return result
+
+    result = either()
+    if position != len(tokens):
+        raise ValueError(f"trailing text in {text!r}")
+    return result
+
+
+@pytest.fixture
+def liberty_eval():
+    return evaluate_function

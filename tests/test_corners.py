@@ -1,0 +1,78 @@
+"""Corner table tests"""
+
+import pytest
+
+from gust import corners
+from gust.corners import Corner, parse_corner
+
+
+@pytest.mark.parametrize("corner", corners.GRID, ids=lambda corner: corner.name)
+def test_grid_corner_round_trips(corner):
+    parsed = parse_corner(corner.name)
+    assert parsed == corner
+    assert parsed.name == corner.name
+
+
+def test_grid_holds_28_distinct_corners():
+    names = [corner.name for corner in corners.GRID]
+    assert len(names) == 28
+    assert len(set(names)) == 28
+    for corner in corners.KIT + corners.INVERSION:
+        assert corner in corners.GRID
+
+
+@pytest.mark.parametrize(
+    "name, corner",
+    [
+        ("typ_1p20V_25C", Corner("typ", 1.20, 25)),
+        ("slow_1p08V_125C", Corner("slow", 1.08, 125)),
+        ("fast_1p32V_m40C", Corner("fast", 1.32, -40)),
+        ("typ_0p90V_m40C", Corner("typ", 0.90, -40)),
+    ],
+)
+def test_names_read_into_fields(name, corner):
+    parsed = parse_corner(name)
+    assert (parsed.process, parsed.vdd, parsed.temp) == (corner.process, corner.vdd, corner.temp)
+
+
+def test_sections_follow_process():
+    assert parse_corner("typ_1p20V_25C").section == "mos_tt"
+    assert parse_corner("slow_1p08V_125C").section == "mos_ss"
+    assert parse_corner("fast_1p32V_m40C").section == "mos_ff"
+
+
+@pytest.mark.parametrize(
+    "name",
+    [
+        "typ_1p2V",
+        "nokit_1p20V_25C",
+        "typ_1p20V_25",
+        "typ_1p2V_25C",
+        "typ_1.20V_25C",
+        "typ_1p20V_-40C",
+        "typ_1p20_25C",
+        "typ_1p20V_25C_extra",
+        "TYP_1p20V_25C",
+        "typ_p20V_25C",
+        "typ_1p20V_C",
+        "",
+    ],
+)
+def test_garbled_names_are_refused(name):
+    with pytest.raises(ValueError, match="not a corner name"):
+        parse_corner(name)
+
+
+def test_unknown_corner_set():
+    with pytest.raises(ValueError, match="unknown corner set"):
+        corners.corner_set("nokit")
+
+
+def test_corner_sets():
+    ci, _ = corners.corner_set("ci")
+    assert [corner.name for corner in ci] == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+    inversion, cells = corners.corner_set("inversion")
+    assert [corner.name for corner in inversion] == [
+        "typ_0p90V_m40C", "typ_0p90V_125C", "typ_1p65V_m40C", "typ_1p65V_125C",
+    ]
+    assert cells == ["sg13g2_inv_2", "sg13g2_nand3b_1"]

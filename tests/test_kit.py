@@ -1,0 +1,177 @@
+"""Kit access tests"""
+
+import re
+
+import pytest
+
+from gust import kit as kitlib
+from gust.kit import Kit, KitError, cell_area, cell_pins, open_kit, read_header, subckt_ports
+
+UNKNOWN_CELL = "sg13g2_nokit_9"
+
+
+# opening the kit
+
+def test_open_kit(kit):
+    assert kit.root.name == "ihp-sg13g2"
+    for path in (kit.spice_netlist, kit.verilog, kit.lef, kit.corner_lib, kit.spiceinit):
+        assert path.is_file(), path
+
+
+def test_kit_named_nokit_is_refused():
+    with pytest.raises(KitError, match="nokit"):
+        open_kit(name="nokit")
+
+
+def test_kit_named_nokit_in_environment_is_refused(monkeypatch):
+    monkeypatch.setenv("GUST_KIT", "nokit")
+    with pytest.raises(KitError, match="nokit"):
+        open_kit()
+
+
+def test_missing_kit_folder(tmp_path):
+    with pytest.raises(KitError, match="kit folder missing"):
+        open_kit(pdk_root=tmp_path)
+
+
+def required_files(root):
+    kit = Kit(root / "ihp-sg13g2")
+    return {
+        "netlist": kit.spice_netlist,
+        "verilog": kit.verilog,
+        "lef": kit.lef,
+        "corner library": kit.corner_lib,
+        "spiceinit": kit.spiceinit,
+    }
+
+
+@pytest.mark.parametrize("missing", ["netlist", "verilog", "lef", "corner library", "spiceinit"])
+def test_incomplete_kit_copy(kit, tmp_path, missing):
+    # link every required file of the real kit but one into a copy
+    real = required_files(kit.root.parent)
+    copy = required_files(tmp_path)
+    for name, path in copy.items():
+        if name == missing:
+            continue
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.symlink_to(real[name])
+    copy[missing].parent.mkdir(parents=True, exist_ok=True)
+
+    with pytest.raises(KitError, match=re.escape(str(copy[missing]))):
+        open_kit(pdk_root=tmp_path)
+
+
+def test_complete_kit_copy_opens(kit, tmp_path):
+    real = required_files(kit.root.parent)
+    for name, path in required_files(tmp_path).items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.symlink_to(real[name])
+    assert open_kit(pdk_root=tmp_path).root == tmp_path / "ihp-sg13g2"
+
+
+# cells
+
+def test_cell_pins(kit):
+    assert cell_pins(kit, "sg13g2_nand3b_1") == (["A_N", "B", "C"], ["Y"])
+    assert cell_pins(kit, "sg13g2_inv_2") == (["A"], ["Y"])
+
+
+def test_subckt_ports(kit):
+    assert subckt_ports(kit, "sg13g2_nand3b_1") == ["Y", "A_N", "B", "C", "VDD", "VSS"]
+
+
+def test_cell_area_matches_lef_size(kit):
+    # compute the area from the LEF text here, apart from the module's parser
+    text = kit.lef.read_text()
+    macro = text[text.index("MACRO sg13g2_inv_2\n"):]
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro)
+    expected = float(size.group(1)) * float(size.group(2))
+    assert cell_area(kit, "sg13g2_inv_2") == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("reader", [cell_pins, subckt_ports, cell_area], ids=lambda f: f.__name__)
+def test_unknown_cell(kit, reader):
+    with pytest.raises(KitError, match=UNKNOWN_CELL):
+        reader(kit, UNKNOWN_CELL)
+
+
+def test_cell_name_prefix_is_not_a_match(kit):
+    # sg13g2_inv_ is the start of every inverter's name, and no cell
+    for reader in (cell_pins, subckt_ports, cell_area):
+        with pytest.raises(KitError):
+            reader(kit, "sg13g2_inv_")
+
+
+# shipped header
+
+def shipped_value(kit, name):
+    """Read one header attribute from the shipped typ library by its text."""
+    text = kit.liberty("typ").read_text()
+    match = re.search(rf"^\s*{name}\s*:\s*([^;]+);", text, re.M)
+    return float(match.group(1))
+
+
+def test_header_thresholds(typ_header):
+    for edge in ("rise", "fall"):
+        assert typ_header[f"input_threshold_pct_{edge}"] == 50
+        assert typ_header[f"output_threshold_pct_{edge}"] == 50
+        assert typ_header[f"slew_lower_threshold_pct_{edge}"] == 20
+        assert typ_header[f"slew_upper_threshold_pct_{edge}"] == 80
+    assert typ_header["slew_derate_from_library"] == 1
+
+
+def test_header_defaults(kit, typ_header):
+    assert typ_header["default_max_transition"] == pytest.approx(
+        shipped_value(kit, "default_max_transition")
+    )
+    assert typ_header["default_max_capacitance"] == pytest.approx(
+        shipped_value(kit, "default_max_capacitance")
+    )
+    for name in kitlib.HEADER_DEFAULTS + kitlib.HEADER_UNITS + ["nom_process"]:
+        assert name in typ_header, name
+
+
+def test_header_carries_no_wire_load(typ_header):
+    keys = [key for key in typ_header if "wire_load" in key]
+    assert keys == []
+    assert "default_wire_load" not in typ_header
+    assert "default_wire_load_selection" not in typ_header
+
+
+def test_header_delay_template(typ_header):
+    template = kitlib.delay_template(typ_header)
+    assert template["variable_2"] == "total_output_net_capacitance"
+    assert len(template["index_1"]) == 7 and len(template["index_2"]) == 7
+    assert template["index_1"][0] == pytest.approx(0.0186)
+    assert template["index_2"][-1] == pytest.approx(0.3)
+
+
+def fake_header_kit(kit, tmp_path, drop):
+    """A kit copy whose shipped typ library lacks the named header line."""
+    copy = Kit(tmp_path / "ihp-sg13g2")
+    text = kit.liberty("typ").read_text()
+    lines = [line for line in text.splitlines() if not line.strip().startswith(f"{drop} ")]
+    path = copy.liberty("typ")
+    path.parent.mkdir(parents=True)
+    path.write_text("\n".join(lines) + "\n")
+    return copy
+
+
+def test_header_missing_attribute(kit, tmp_path):
+    copy = fake_header_kit(kit, tmp_path, "default_max_transition")
+    with pytest.raises(KitError, match="lacks default_max_transition"):
+        read_header(copy, "typ")
+
+
+def test_header_missing_file(tmp_path):
+    with pytest.raises(KitError, match="kit file missing"):
+        read_header(Kit(tmp_path / "ihp-sg13g2"), "typ")
+
+
+def test_header_without_cells(tmp_path):
+    copy = Kit(tmp_path / "ihp-sg13g2")
+    path = copy.liberty("typ")
+    path.parent.mkdir(parents=True)
+    path.write_text("library (nokit) {\n  time_unit : \"1ns\";\n}\n")
+    with pytest.raises(KitError, match="no cell group"):
+        read_header(copy, "typ")

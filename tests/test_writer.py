@@ -1,0 +1,223 @@
+"""Liberty writer tests"""
+
+import itertools
+
+import numpy
+import pytest
+from liberty.parser import parse_liberty
+
+from gust.cells.characterise import build_models
+from gust.cells.logic import CellLogic, liberty_function, side_states
+from gust.liberty.writer import write_library
+
+CELL = "sg13g2_xnor2_1"
+SLEWS = [0.1, 0.5]
+LOADS = [0.01, 0.1]
+
+XNOR2 = {(0, 0): 1, (0, 1): 0, (1, 0): 0, (1, 1): 1}
+
+# Made-up tables of pin A's two side states. The order of the states changes
+# from point to point, and B1's slews are the larger everywhere, so that the
+# slowest table must take B0's slew wherever B0's delay wins.
+PIN_A = {
+    "B0": {
+        "cell_rise": [[0.30, 0.10], [0.20, 0.40]],
+        "rise_transition": [[0.031, 0.011], [0.021, 0.041]],
+        "cell_fall": [[0.15, 0.25], [0.35, 0.45]],
+        "fall_transition": [[0.016, 0.026], [0.036, 0.046]],
+    },
+    "B1": {
+        "cell_rise": [[0.20, 0.20], [0.30, 0.30]],
+        "rise_transition": [[0.092, 0.092], [0.093, 0.093]],
+        "cell_fall": [[0.10, 0.30], [0.30, 0.50]],
+        "fall_transition": [[0.097, 0.057], [0.098, 0.058]],
+    },
+}
+
+# the slowest of the two, point by point, written out
+PIN_A_SLOWEST = {
+    "cell_rise": [[0.30, 0.20], [0.30, 0.40]],
+    "rise_transition": [[0.031, 0.092], [0.093, 0.041]],
+    "cell_fall": [[0.15, 0.30], [0.35, 0.50]],
+    "fall_transition": [[0.016, 0.057], [0.036, 0.058]],
+}
+
+# pin B's states carry pin A's tables, doubled
+PIN_B = {
+    "A0": {name: [[2 * value for value in row] for row in rows] for name, rows in PIN_A["B0"].items()},
+    "A1": {name: [[2 * value for value in row] for row in rows] for name, rows in PIN_A["B1"].items()},
+}
+
+CAPACITANCE = {
+    "A": {"rise_capacitance": 0.0041, "fall_capacitance": 0.0043},
+    "B": {"rise_capacitance": 0.0052, "fall_capacitance": 0.0050},
+}
+
+
+def measured_values(tables):
+    """Tables as measure_points returns them: a list over the grid, rows by slew."""
+    return [
+        {name: tables[name][i][j] for name in tables}
+        for i in range(len(SLEWS))
+        for j in range(len(LOADS))
+    ]
+
+
+@pytest.fixture
+def written(kit, typ, typ_header, tmp_path):
+    """Write a one-cell library from the made-up tables and parse it back."""
+    inputs = ["A", "B"]
+    table = {vector: {"Y": level} for vector, level in XNOR2.items()}
+    logic = CellLogic(CELL, inputs, ["Y"], table)
+    logic.functions["Y"] = liberty_function(inputs, table, "Y")
+    logic.states = side_states(inputs, table, "Y")
+
+    measured = {}
+    for pin, states in (("A", PIN_A), ("B", PIN_B)):
+        for name, tables in states.items():
+            measured[(CELL, typ.name, pin, name)] = measured_values(tables)
+    capacitance = {(CELL, typ.name, pin): values for pin, values in CAPACITANCE.items()}
+
+    models = build_models(kit, {(CELL, typ.name): logic}, typ, SLEWS, LOADS, measured, capacitance)
+    path = tmp_path / "gust_test.lib"
+    write_library(path, typ, typ_header, SLEWS, LOADS, models, "python -m gust test", "gust tests")
+    text = path.read_text()
+    print(text[:1500])
+    return text, parse_liberty(text)
+
+
+def timing_groups(library, related_pin):
+    cell = library.get_groups("cell")[0]
+    output = cell.get_groups("pin", "Y")[0]
+    return [group for group in output.get_groups("timing") if group["related_pin"] == related_pin]
+
+
+def table_of(group, name):
+    return group.get_group(name).get_array("values")
+
+
+def same_rows(actual, expected):
+    return numpy.allclose(actual, numpy.array(expected), rtol=1e-6, atol=0)
+
+
+def test_library_parses_with_one_cell(written):
+    _, library = written
+    cells = library.get_groups("cell")
+    assert [str(cell.args[0]).strip('"') for cell in cells] == [CELL]
+    pins = {str(pin.args[0]).strip('"') for pin in cells[0].get_groups("pin")}
+    assert pins == {"A", "B", "Y"}
+
+
+def test_when_group_per_side_state(written):
+    _, library = written
+    for pin, states, other in (("A", PIN_A, "B"), ("B", PIN_B, "A")):
+        groups = timing_groups(library, pin)
+        conditional = {group["when"].value: group for group in groups if group["when"] is not None}
+        assert len(groups) == 3
+        assert set(conditional) == {f"!{other}", other}
+
+        # each when group holds its own state's tables, sense and sdf_cond
+        for level in (0, 1):
+            group = conditional[other if level else f"!{other}"]
+            state = f"{other}{level}"
+            assert group["sdf_cond"].value == f"{other} == 1'b{level}"
+            assert group["timing_sense"] == ("positive_unate" if level else "negative_unate")
+            for name, rows in states[state].items():
+                assert same_rows(table_of(group, name), rows), (pin, state, name)
+
+
+def test_default_group_holds_slowest(written):
+    _, library = written
+    plain = [group for group in timing_groups(library, "A") if group["when"] is None]
+    assert len(plain) == 1
+    assert plain[0]["sdf_cond"] is None
+    assert plain[0]["timing_sense"] == "non_unate"
+    for name, rows in PIN_A_SLOWEST.items():
+        assert same_rows(table_of(plain[0], name), rows), name
+
+
+def test_function_and_capacitance(written, liberty_eval):
+    _, library = written
+    cell = library.get_groups("cell")[0]
+    output = cell.get_groups("pin", "Y")[0]
+    function = output["function"].value
+    for vector in itertools.product((0, 1), repeat=2):
+        assert liberty_eval(function, dict(zip(["A", "B"], vector))) == XNOR2[vector]
+    assert output["max_capacitance"] == pytest.approx(LOADS[-1])
+
+    for pin, values in CAPACITANCE.items():
+        group = cell.get_groups("pin", pin)[0]
+        assert group["rise_capacitance"] == pytest.approx(values["rise_capacitance"])
+        assert group["fall_capacitance"] == pytest.approx(values["fall_capacitance"])
+        mean = (values["rise_capacitance"] + values["fall_capacitance"]) / 2
+        assert group["capacitance"] == pytest.approx(mean)
+
+
+def test_units_without_doubled_quotes(written):
+    text, library = written
+    assert '""' not in text
+    for name, value in (
+        ("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1uA"),
+        ("pulling_resistance_unit", "1kohm"), ("leakage_power_unit", "1pW"),
+    ):
+        assert f'  {name} : "{value}";' in text
+        assert library[name].value == value
+
+
+def test_comment_names_generator_and_command(written):
+    text, _ = written
+    head = text[: text.index("library (")]
+    assert "gust tests" in head
+    assert "command: python -m gust test" in head
+
+
+def test_no_wire_load(written):
+    text, library = written
+    assert "wire_load" not in text
+    assert library.get_groups("wire_load") == []
+
+
+def test_header_and_conditions(written, typ_header):
+    _, library = written
+    assert library["slew_lower_threshold_pct_rise"] == 20
+    assert library["slew_upper_threshold_pct_fall"] == 80
+    assert library["input_threshold_pct_rise"] == 50
+    assert library["default_max_transition"] == pytest.approx(typ_header["default_max_transition"])
+    conditions = library.get_groups("operating_conditions")
+    assert len(conditions) == 1
+    assert conditions[0]["voltage"] == pytest.approx(1.2)
+    assert conditions[0]["temperature"] == pytest.approx(25)
+    assert library["default_operating_conditions"] == "typ_1p20V_25C"
+    assert library["nom_voltage"] == pytest.approx(1.2)
+
+
+def test_index_is_the_template(written):
+    _, library = written
+    template = library.get_groups("lu_table_template")[0]
+    assert same_rows(template.get_array("index_1"), [SLEWS])
+    assert same_rows(template.get_array("index_2"), [LOADS])
+
+
+def test_state_without_levels_writes_one_group(kit, typ, typ_header, tmp_path):
+    # an inverter's only side state has no levels: one timing group, no when
+    table = {(0,): {"Y": 1}, (1,): {"Y": 0}}
+    logic = CellLogic("sg13g2_inv_2", ["A"], ["Y"], table)
+    logic.functions["Y"] = liberty_function(["A"], table, "Y")
+    logic.states = side_states(["A"], table, "Y")
+    assert [state.name for state in logic.states] == ["none"]
+
+    measured = {("sg13g2_inv_2", typ.name, "A", "none"): measured_values(PIN_A["B0"])}
+    capacitance = {("sg13g2_inv_2", typ.name, "A"): CAPACITANCE["A"]}
+    models = build_models(
+        kit, {("sg13g2_inv_2", typ.name): logic}, typ, SLEWS, LOADS, measured, capacitance
+    )
+    path = tmp_path / "gust_inv.lib"
+    write_library(path, typ, typ_header, SLEWS, LOADS, models, "python -m gust test", "gust tests")
+    library = parse_liberty(path.read_text())
+
+    groups = timing_groups(library, "A")
+    assert len(groups) == 1
+    assert groups[0]["when"] is None
+    assert groups[0]["timing_sense"] == "negative_unate"
+    for name, rows in PIN_A["B0"].items():
+        assert same_rows(table_of(groups[0], name), rows), name
