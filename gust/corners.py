@@ -120,3 +120,21 @@ def corner_set(name):
     if name not in SETS:
         raise ValueError(f"unknown corner set {name!r}; known: {', '.join(SETS)}")
     return SETS[name]
+
+
+def selection(names, cells=None):
+    """Corners and (cell, corner) pairs of comma-separated sets.
+
+    cells, where given, replaces each set's own cell list.
+    """
+    corners = []
+    pairs = []
+    for name in names.split(","):
+        set_corners, set_cells = corner_set(name.strip())
+        for corner in set_corners:
+            if corner not in corners:
+                corners.append(corner)
+            for cell in cells or set_cells:
+                if (cell, corner) not in pairs:
+                    pairs.append((cell, corner))
+    return corners, pairs

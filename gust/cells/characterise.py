@@ -47,11 +47,11 @@ def _logic_job(job, run_folder):
 
 
 def _state_job(job, run_folder):
-    kit, cell, corner, state, points, thresholds, workspace = job
+    kit, cell, corner, state, points, thresholds, workspace, span = job
     title = deck_title(kit, f"nldm {cell} {state.pin} {state.name} {corner.name}")
     return measure_state(
         kit, corner, cell, state, points, thresholds, title, run_folder,
-        workspace.cache, workspace.failed,
+        workspace.cache, workspace.failed, span=span,
     )
 
 
@@ -63,17 +63,18 @@ def _pincap_job(job, run_folder):
     )
 
 
-def find_logic(kit, cells, corners, jobs, workspace):
-    """Logic of every cell at every corner, found in ngspice."""
-    work = [(kit, cell, corner, workspace) for corner in corners for cell in cells]
+def find_logic(kit, pairs, jobs, workspace):
+    """Logic of every (cell, corner) pair, found in ngspice."""
+    work = [(kit, cell, corner, workspace) for cell, corner in pairs]
     found = run_jobs(_logic_job, work, jobs, workspace.runs, "logic")
     return {(job[1], job[2].name): logic for job, logic in zip(work, found)}
 
 
-def measure_points(kit, logic, corners, points, headers, jobs, workspace, description):
+def measure_points(kit, logic, corners, points, headers, jobs, workspace, description, span=None):
     """Measure every side state of every cell at a list of points.
 
-    Returns {(cell, corner name, pin, state name): [values per point]}.
+    span, where given, holds the points whose extremes are probed to size
+    the windows. Returns {(cell, corner name, pin, state name): [values per point]}.
     """
     work = []
     for corner in corners:
@@ -82,7 +83,7 @@ def measure_points(kit, logic, corners, points, headers, jobs, workspace, descri
             if corner_name != corner.name:
                 continue
             for state in cell_logic.states:
-                work.append((kit, cell, corner, state, list(points), thresholds, workspace))
+                work.append((kit, cell, corner, state, list(points), thresholds, workspace, span))
     found = run_jobs(_state_job, work, jobs, workspace.runs, description)
     return {
         (job[1], job[2].name, job[3].pin, job[3].name): values for job, values in zip(work, found)

@@ -254,10 +254,17 @@ def estimate_window(slew_ns, load_pf, probe_points, probe, factor=1.0):
     return Window(half, step)
 
 
-def measure_state(kit, corner, cell, state, points, thresholds, title, run_folder, cache=None, failed=None):
-    """Measure delay and slew of one side state at every (slew, load) point."""
-    slews = sorted({slew for slew, _ in points})
-    loads = sorted({load for _, load in points})
+def measure_state(
+    kit, corner, cell, state, points, thresholds, title, run_folder, cache=None, failed=None,
+    span=None,
+):
+    """Measure delay and slew of one side state at every (slew, load) point.
+
+    The windows are sized from the extremes of span, by default the points
+    themselves, so that a point measured in any list gets the same deck lines.
+    """
+    slews = sorted({slew for slew, _ in span or points})
+    loads = sorted({load for _, load in span or points})
     probe_points, probe = probe_windows(
         kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed
     )
