@@ -22,7 +22,7 @@ test: setup
 	$(PYTHON) -m pytest
 
 refine: setup
-	$(PYTHON) -m gust refine --corners ci --jobs $(JOBS)
+	$(PYTHON) -m gust refine --corners ci,inversion --jobs $(JOBS)
 
 clean:
 	rm -rf build

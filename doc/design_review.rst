@@ -35,7 +35,7 @@ RLCG Global Interconnects for Different Pole Conditions".
      - The CI timings with 8 and with 2 workers in ``doc/results.rst``. CI
        characterises on the committed ``liberty/template.toml`` and does not
        refine. Refinement is ``make refine``
-       (``python -m gust refine --corners ci``).
+       (``python -m gust refine --corners ci,inversion``).
    * - R2
      - serious
      - At 100 um every complex and double configuration has a 50 % time

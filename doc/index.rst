@@ -109,7 +109,7 @@ target             what it runs
 ``make run``       ``python -m gust run --corners ci``, then
                    ``python -m gust characterise --corners inversion``
 ``make test``      ``python -m pytest`` over ``tests/``
-``make refine``    ``python -m gust refine --corners ci``
+``make refine``    ``python -m gust refine --corners ci,inversion``
 ``make clean``     removes ``build/``, the cache included
 =================  ==============================================================
 
@@ -267,7 +267,8 @@ Changing the index template
 
 Every library uses the slew and load index in ``liberty/template.toml``, and
 CI characterises on it without refining. ``make refine`` rebuilds it over the
-``ci`` set. Refinement starts from the kit's 7 by 7 delay template and
+corners of the ``ci`` and ``inversion`` sets, which ``--corners`` takes as
+``ci,inversion``. Refinement starts from the kit's 7 by 7 delay template and
 simulates every table at the centre of every grid cell and at the midpoints
 of the cell's edges. Where the interpolated value at a centre is further from
 ngspice than 2.5 % or 1 ps, whichever is larger, the axis whose own edge
