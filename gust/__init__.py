@@ -1,3 +1,3 @@
-"""gust: cell and wire characterisation for IHP SG13G2."""
+"""gust"""
 
 __version__ = "0.1.0"

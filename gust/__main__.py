@@ -1,4 +1,4 @@
-"""Entry point for python -m gust."""
+"""Module entry point"""
 
 import sys
 
