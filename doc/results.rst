@@ -56,16 +56,24 @@ The figure counts every ngspice run of the stage: logic, probes, tables and
 pin capacitance, divided by the number of table points. It is the CPU time of
 the finished child processes as the stage reports it.
 
-======================================================  =====  ======  ===========
+======================================================  =====  ======  ============
 command                                                 jobs   points  core-s/point
-======================================================  =====  ======  ===========
+======================================================  =====  ======  ============
 ``python -m gust characterise --corners ci``            8      2310    0.222
 ``python -m gust characterise --corners inversion``     8      2464    0.301
-======================================================  =====  ======  ===========
+``python -m gust characterise --corners ci``            2      2310    0.248
+``python -m gust characterise --corners inversion``     2      2464    0.317
+``python -m gust characterise --corners ci``            1      2310    0.250
+======================================================  =====  ======  ============
 
-Both rows come from ``make run`` in ``bash .ci/run`` on a fresh clone of
-commit ``9ae741d``. The plan's budget assumes 0.2 s per table point on one
-core.
+The rows with 8 and 2 jobs come from ``make run`` in the two CI runs below.
+The row with 1 job was run alone on one core with ``taskset -c 5`` and
+``--build /tmp/bench1``, so it started from an empty cache. It took 578 s
+for 15 side states. All three are of commit ``9ae741d``. The plan's budget
+assumes 0.2 s per table point on one core, and the measured figure is a
+quarter above it. The refined template also holds 154 points where the
+budget counted about 80, so characterisation costs about two and a half
+times the budget's figure, which the CI times below still absorb.
 
 
 CI time
@@ -80,5 +88,11 @@ single runs, a benchmark and not a timed test.
 workers   wall time    verdicts
 ========  ===========  ==============================================
 8         262.6 s      gust SIGNOFF OPEN, inversion SIGNOFF PASS
-2         (see below)
+2         771.9 s      gust SIGNOFF OPEN, inversion SIGNOFF PASS
 ========  ===========  ==============================================
+
+Both runs are well inside the specification's limit of 60 minutes. In both,
+gust stays OPEN only on the three cells that are not characterised yet,
+which stand on ``signoff/pending``. Every arcs, logic, liberty and reference
+item of the built cells passed: 207 arcs items of the ``ci`` set and 240 of
+the ``inversion`` set.
