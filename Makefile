@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: setup run test refine clean
+.PHONY: setup run test refine steps sample clean
 
 # venv with the dependencies of pyproject.toml; gust itself runs from this folder
 setup: build/venv/.installed
@@ -17,12 +17,21 @@ build/venv/.installed: pyproject.toml
 run: setup
 	$(PYTHON) -m gust run --corners ci --jobs $(JOBS)
 	$(PYTHON) -m gust characterise --corners inversion --jobs $(JOBS)
+	$(PYTHON) -m gust map --corners ci,inversion
 
 test: setup
 	$(PYTHON) -m pytest
 
 refine: setup
 	$(PYTHON) -m gust refine --corners ci,inversion --jobs $(JOBS)
+
+# edge step rule against the fixed step, at each cell's slowest corner
+steps: setup
+	$(PYTHON) -m gust steps --corners ci,inversion --jobs $(JOBS)
+
+# committed sample library, a copy of the typ library of the last make run
+sample: build/liberty/gust_typ_1p20V_25C.lib
+	cp $< liberty/gust_typ_1p20V_25C.lib
 
 clean:
 	rm -rf build

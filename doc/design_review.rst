@@ -2,17 +2,23 @@
 Design review
 =============
 
-This table is the project's record of the faults found in the plan of gust,
-with how the plan answers each one and what covers it. Rows R1 to R12 and the
-time-of-flight row come from "Design review of the gust architecture", and
-the figures in their failing cases are that review's. Rows S1 to S4 come from
-a second reading of the plan, which the pending list calls the second review.
-Nothing was simulated for them, and each stands as a rule in the description
-of its pending row. Where the part is built, the last column names the test
-or run that covers it. Where it is not built yet, the row stands on
-``signoff/pending`` under the key given, and nothing covers it until that row
-is closed. The delay paper is "Analytical Delay Model for Distributed On-Chip
-RLCG Global Interconnects for Different Pole Conditions".
+This page records the faults that "Design review of the gust architecture"
+found in the plan of gust, how the plan answers each one and what covers it
+in this project. The review has three parts, and this page follows them. The
+figures in the failing cases are the review's own, and gust has not
+simulated them again. Where the part is built, the last column names the test
+or run that covers the row. Where it is not built yet, the column gives the
+key of its row on ``signoff/pending``, and nothing covers the fault until that
+row is closed. The delay paper is "Analytical Delay Model for Distributed
+On-Chip RLCG Global Interconnects for Different Pole Conditions".
+
+
+First review
+============
+
+Rows R1 to R12 come from the opening table of the review. The time-of-flight
+row is the fault that the review records after that table, found while its
+wire cases were checked. The review gives that fault no severity.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +49,8 @@ RLCG Global Interconnects for Different Pole Conditions".
        model that returns the Elmore delay passes.
      - The floor is 0.1 ps, the LTRA agreement. Ls reaches 1 nH and CT
        0.5 pF, so these classes reach delays of tens of ps. The wire study
-       reports Elmore's error beside the model's in each class.
+       reports Elmore's error beside the model's in each class, where
+       Elmore must fail and the model pass.
      - ``own:wires:study``
    * - R3
      - serious
@@ -76,8 +83,8 @@ RLCG Global Interconnects for Different Pole Conditions".
        measured error, and an arc with no such pair fails.
      - Built: the ``inversion`` set
        (``python -m gust characterise --corners inversion``, part of
-       ``make run``), judged by ``signoff run signoff/inversion.toml``. Pending: the sign test
-       ``own:temperature:sign-test`` and its fault
+       ``make run``), judged by ``signoff run signoff/inversion.toml``.
+       Pending: the sign test ``own:temperature:sign-test`` and its fault
        ``own:faults:hot_cold_swapped``.
    * - R6
      - serious
@@ -88,12 +95,18 @@ RLCG Global Interconnects for Different Pole Conditions".
      - Refinement checks every table at every grid-cell centre against a
        trigger with a ps floor, splits the axis whose own edge midpoints miss
        more, takes a geometric midpoint in the first load interval and stops
-       after a fixed count of rounds. The user guide gives the trigger and
-       the count under "Changing the index template".
-     - ``tests/test_refine.py``: the trigger just past its percentage and
-       just past its ps floor, the axis choice with unequal errors in both
-       orders, and the geometric first load midpoint. signoff's
-       between-point items of the arcs check on every library of both sets.
+       after a fixed count of rounds. Each cell's index is refined on its own
+       tables. The user guide gives the trigger and the count under
+       "Changing the index template".
+     - The unit tests of refinement in ``tests/test_refine.py``.
+       ``test_percent_trigger_at_the_edge`` and
+       ``test_floor_trigger_at_the_edge`` put the centre just past the
+       percentage and just past the ps floor,
+       ``test_axis_whose_midpoints_miss_more_is_split`` gives the two axes
+       unequal errors in both orders, and
+       ``test_split_midpoints_per_axis_and_interval`` checks the geometric
+       first load midpoint. signoff's between-point items of the arcs check
+       on every library of both sets.
    * - R7
      - serious
      - buf_8 into 300 um of metal3. A two-pole fit of the near end alone has
@@ -104,7 +117,7 @@ RLCG Global Interconnects for Different Pole Conditions".
        its own first two moments, and c <= 0 is an error. One wire is held to
        10 % of ngspice per edge, every wire stage is compared pin to pin, and
        the path list holds paths whose wires carry 30 % or more of the delay.
-     - ``own:paths:sdf``
+     - ``own:wires:moments``, ``own:paths:sdf``, ``own:paths:correlation``
    * - R8
      - moderate
      - Three inv_2 stages of 24 ps at fast_1p32V_m40C may each be 2 ps off
@@ -122,7 +135,9 @@ RLCG Global Interconnects for Different Pole Conditions".
      - The Makefile and ``.ci/run`` run ``python -m gust`` from the
        project's root, and the venv under ``build/`` holds dependencies only.
        The three [[fault]] entries that this protects are not built yet
-       (``own:faults:*``).
+       (``own:faults:complex_sigma_sign``,
+       ``own:faults:real_poles_exchanged``,
+       ``own:faults:hot_cold_swapped``).
    * - R10
      - moderate
      - A 100 um metal1 line with L = 0 and G = 1e-8 S/um sent to plain LTRA
@@ -139,8 +154,12 @@ RLCG Global Interconnects for Different Pole Conditions".
      - Only the stand-alone defaults are carried, and
        ``default_operating_conditions`` names the library's own group.
      - ``gust/kit.py`` reads only units, thresholds and stand-alone defaults.
-       ``tests/test_kit.py`` checks that no wire-load key is carried.
-       signoff's liberty check runs OpenSTA on every library.
+       ``test_header_carries_no_wire_load`` in ``tests/test_kit.py`` and
+       ``test_no_wire_load`` in ``tests/test_writer.py`` check that no
+       wire-load key or group reaches a library, and
+       ``test_header_and_conditions`` in ``tests/test_writer.py`` checks the
+       library's own ``default_operating_conditions``. signoff's liberty
+       check runs OpenSTA on every library.
    * - R12
      - moderate
      - The temperature coefficient was divided by d(25 C), which the sweep
@@ -148,46 +167,155 @@ RLCG Global Interconnects for Different Pole Conditions".
      - The coefficient divides by the mean of the hot and cold delays.
      - ``own:temperature:inversion``
    * - time of flight
-     - serious
+     - not graded
      - On lines whose time of flight is a large share of the Elmore delay,
        such as 2 mm of TopMetal2 behind buf_8, the two-pole model is 10 to
        38 % off in every class, because no two-pole response has a time of
        flight.
      - The gated family holds only electrically short lines, with a time of
        flight sqrt(L C) of at most 0.1 M1. Longer lines form a map that is
-       reported and never gated. The real and double classes carry a wider
-       bound with its measured reason, which S4 tightens again.
+       run and reported and never gated. The wider bound that the real and
+       double classes were first given for their closed forms was withdrawn
+       by S4.
      - ``own:wires:study``
+
+
+Second review
+=============
+
+Rows S1 to S4 come from the section "Second review". The review worked S1
+and S4 through with a numerical inversion of the line's exact response, and
+S2 and S3 by reading the plan and signoff's configuration rules. The third
+review changed two of these answers. T1 moved the ladder comparison of the
+S1 wire to a listed miss, and T2 overrides part of S4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan, or the reason for none
+     - covered by
    * - S1
      - serious
-     - A low-resistance inductive wire, 1 mm of top metal with L 0.6 pH/um,
-       R 10 ohm, C 80 fF, CT 5 fF and Rs 1 kohm. Its near-end two-pole
-       response starts at z2/c, about 0.68, and dips before it rises, so a
-       bracket from t = 0 can miss the upward 50 % crossing.
-     - Start the near-end bracket at the response minimum after t = 0, and
-       add this wire to the one-wire SDF test.
+     - 1 mm of TopMetal1 with L = 0.6 pH/um, R = 10 ohm, C = 80 fF,
+       CT = 5 fF and Rs = 1 kohm. Its near-end model response starts at
+       z2/c = 0.68, falls to 0.03 at 2 ps and rises through 0.5 only at
+       59 ps. A bracket from t = 0 finds no upward crossing or one near 0 ps,
+       and the INTERCONNECT delay then counts the driver's 59 ps a second
+       time.
+     - The near-end bracket starts at the first minimum of the response
+       after t = 0. A unit test holds the near-end delay of this wire to a
+       dense evaluation of the same two-pole, two-zero response. Its
+       comparison with the ladder is a listed miss since T1.
      - ``own:paths:sdf``
    * - S2
      - serious
-     - One set of k factors written into every library derates with the
-       wrong sign in some of them, because each library states its own
-       ``nom_voltage`` and ``nom_temperature`` and derates about that point.
-     - Fit each library's k factors about its own nominal point, and test
-       the sign of derated hot minus cold at 0.90 V and 1.65 V.
+     - One set of k factors, fitted about the nominal corner, goes into
+       every library. Derated to 125 C, typ_0p90V_m40C and typ_1p65V_m40C
+       must move in opposite directions, so one of the two moves the wrong
+       way.
+     - Each library's k factors are fitted about its own ``nom_voltage``
+       and ``nom_temperature``, with ``k_temp`` at the library's own
+       voltage. OpenSTA derates both libraries to 125 C, and the sign of
+       each change is held to ngspice's.
      - ``own:temperature:k-factors``
    * - S3
      - serious
-     - signoff judges only the ``ci`` and ``inversion`` sets, so most
-       libraries of the release set would never be compared with ngspice.
-     - A ``signoff/grid.toml`` over all 28 corners and six cells must pass
-       before a release, with any missing cell or corner left out and
+     - The release set has 28 corners, and the two CI configurations judge
+       7 of them, 4 with only two cells. An a221oi_1 that is still 8 % off
+       at typ_0p90V_m40C after the last refinement round would be released
+       without a judgement.
+     - ``signoff/grid.toml`` judges all 28 corners and six cells and must
+       pass before a release. A cell or corner that misses is left out and
        listed.
      - ``own:grid:signoff``
    * - S4
+     - serious
+     - At D = 0.2189 b^2 the exact two-pole 50 % time is 0.799 b, and both
+       the real and the double closed form give 0.839 b, 5.05 % high. The
+       plan had widened the real and double classes to 10 % or 0.2 ps for
+       this error, so a real-class model 9 % wrong would pass.
+     - No class carries a wider bound. The whole two-pole root is found in
+       every class and reported beside the model. The double class is
+       narrowed to \|D\| <= 1e-6 b^2, where its closed form is exact. T2
+       keeps the paper's closed form as the real-class delay and gates it
+       only where the form's premise holds.
+     - ``own:wires:delay``, ``own:wires:study``,
+       ``own:faults:real_poles_exchanged``
+
+
+Third review
+============
+
+Rows T1 to T5 come from the section "Third review". It worked from short
+calculations of the moments and responses, a state-space ladder of 50 to 800
+sections, and OpenSTA 3.1.0 reading one built library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan, or the reason for none
+     - covered by
+   * - T1
+     - serious
+     - The TopMetal1 wire that S1 put into the one-wire SDF test. The model
+       gives 0.13 ps for far end less near end, and the ladder 0.63 to
+       0.86 ps. The wire's own pin-to-pin time of 0.45 ps is short against
+       its time of flight of 6.9 ps, so both pins climb a staircase. Behind
+       300 ohm the model puts the far end first, which makes a negative
+       INTERCONNECT.
+     - The gated one-wire SDF test takes the metal1 wire and measures both
+       pins at their first rise, once the ladder at 100 and at 400 sections
+       agrees within a tenth of the bound. The TopMetal1 wire keeps its
+       near-end unit test, and its ladder comparison becomes a listed miss.
+       A far end before its near end stops the SDF writer with an error that
+       names the wire. A path stage joins the gated family by its time of
+       flight against the wire's own R(C/2 + CT), not against the stage's
+       M1.
+     - ``own:paths:sdf``, ``own:paths:correlation``
+   * - T2
+     - serious
+     - The requirements define the real-pole delay as the dominant-pole
+       closed form. S4 put the whole two-pole root in its place, so the
+       reports would judge a model that the user did not ask for, and the
+       exchange of s1 and s2 moved no gated delay where D < 0.025 b^2.
+     - The closed form is the real-class delay in the SDF, the gate and the
+       histograms, with the whole root and Elmore reported beside it. The
+       gated real family holds D >= 0.40 b^2, where the algebra alone puts
+       the closed form's truncation at 1 % or less. Real configurations
+       nearer the double pole go to the map with both errors.
+     - ``own:wires:delay``, ``own:wires:study``,
+       ``own:faults:real_poles_exchanged``
+   * - T3
+     - serious
+     - The k factors of slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C
+       rest on no sweep at their own process, voltage or temperature, and
+       four cells of the ``ci`` libraries have no sweep data at all.
+     - Every written library gets direct decks at its own process for every
+       cell it holds, at its voltage over -40, 25 and 125 C, and at its
+       temperature at its voltage and 50 mV either side. One derating test
+       is off tt, with slow_1p08V_125C derated to -40 C and compared with an
+       ss run.
+     - ``own:temperature:k-factors``
+   * - T4
      - moderate
-     - The bound of 10 % or 0.2 ps for the real and double classes admits
-       the 5.05 % error of their closed forms, an error that the bracketed
-       solver would remove.
-     - Solve the exact two-pole response in every class, and hold all three
-       classes to 5 % or 0.1 ps.
-     - ``own:wires:delay``
+     - ``set_operating_conditions typ_0p90V_125C`` on the typ_0p90V_m40C
+       library stops OpenSTA with Error 475, because the library names only
+       its own operating conditions.
+     - The derating tests derate with ``set_pvt`` on the instance.
+     - ``own:temperature:k-factors``
+   * - T5
+     - moderate
+     - The grid budget allowed 4.5 core-hours, but one pass over the 1008
+       side states of the ``grid`` set takes 4 to 8 core-hours at the
+       measured 0.15 to 0.3 s per table point, before any refinement.
+     - The budget is recomputed by corner and by each cell's template.
+       Refinement runs only at the nine corners at the ends of the grid.
+     - ``own:grid:release-set``

@@ -40,11 +40,23 @@ temperature   ``python -m gust temperature``      Liberty at the V/T points     
 report        ``python -m gust report``           all of ``build/reports``            ``build/reports/index.md``                 not built
 ============  ==================================  ==================================  =========================================  =========
 
-Two more commands exist. ``python -m gust refine`` refines the index template
-that every library uses (see `Changing the index template`_). ``python -m gust
-run`` is meant to run every stage for a corner set, and for now it runs
-characterise and then prints which stages are not built. Each part that is
-not built stands as a row of ``signoff/pending``.
+More commands serve the stages.
+
+===============================  ==========================================================
+command                          what it does
+===============================  ==========================================================
+``python -m gust run``           every built stage for a corner set; for now characterise,
+                                 then a line naming the stages that are not built
+``python -m gust map``           maps a small design in Yosys with each written library
+                                 (see `Mapping check`_)
+``python -m gust refine``        refines each cell's index template
+                                 (see `Changing the index template`_)
+``python -m gust steps``         compares the step rule with a fixed step
+                                 (see `Checking the step rule`_)
+``python -m gust pending``       prints the open items
+===============================  ==========================================================
+
+Each part that is not built stands as a row of ``signoff/pending``.
 
 How a cell is measured
 ----------------------
@@ -60,19 +72,32 @@ The input is a straight ramp whose 20 to 80 % time equals the table's slew,
 so the full swing takes slew / 0.6. Delay is measured from 50 % of the input
 to 50 % of the output. Slew is measured from 20 % to 80 % on a rising output
 and from 80 % to 20 % on a falling one. All of these thresholds are read from
-the shipped library header. One transient per table point holds a rising and
-then a falling input edge, so it gives both output edges. All points of one
-side state run in one ngspice process, which loops over them with
-``alterparam`` and ``reset``, so that ngspice starts once per side state.
+the shipped library header.
 
-The half period and time step of each point come from a probe. gust first
-simulates the four corners of the index (the smallest and largest slew, each
-with the smallest and largest load) and estimates delay and output slew at
-every point bilinearly between them. At the end of each half period the
-output must lie within 1 % of VDD of its rail, because the next edge would
-otherwise start from the wrong level. A probe or side state that fails is run
-again at most two times, and each retry widens every window fourfold. Retries
-are bounded by this count, never by time.
+Each input edge runs in a transient of its own, which starts from the DC
+operating point of the edge's starting level, as signoff's own runs do. A
+falling edge that follows a rising one in the same transient meets inner
+nodes of a series stack still charged by the first edge. In the test of
+``sg13g2_a221oi_1`` pin A1 at 0.1 ns and 5 fF, the falling input took
+143.44 ps from DC and 129.87 ps after an earlier edge.
+
+All points of one side state run in one ngspice process, which loops over
+them. Between transients the deck changes the load and the input's corners
+with ``alter`` and never calls ``reset``, because a reset parses the kit's
+models again and costs about 45 ms.
+
+The window of each transient and its largest time step come from a probe.
+gust first simulates the four corners of the index (the smallest and largest
+slew, each with the smallest and largest load) and estimates delay and output
+slew at every point bilinearly between them. A window spans the input ramp,
+1.5 estimated delays, 3 estimated output slews and 20 ps. The largest step is
+a twentieth of the output edge's estimated slew, never below 0.1 ps. The ramp
+is written as twenty straight segments whose corners are breakpoints, so the
+simulator keeps a fine step across the input while a slow output edge walks
+with its own larger step. At the end of each window the output must lie
+within 1 % of VDD of its rail. A probe or side state that fails is run again
+at most two times, and each retry widens every window fourfold. Retries are
+bounded by this count, never by time.
 
 Every deck sets ``set num_threads=1``. ngspice otherwise starts an OpenMP
 thread of its own, and ``OMP_NUM_THREADS`` does not stop it.
@@ -107,13 +132,16 @@ Make targets
 target             what it runs
 =================  ==============================================================
 ``make run``       ``python -m gust run --corners ci``, then
-                   ``python -m gust characterise --corners inversion``
+                   ``python -m gust characterise --corners inversion`` and
+                   ``python -m gust map --corners ci,inversion``
 ``make test``      ``python -m pytest`` over ``tests/``
 ``make refine``    ``python -m gust refine --corners ci,inversion``
+``make steps``     ``python -m gust steps --corners ci,inversion``
+``make sample``    copies ``build/liberty/gust_typ_1p20V_25C.lib`` to ``liberty/``
 ``make clean``     removes ``build/``, the cache included
 =================  ==============================================================
 
-``make run`` and ``make refine`` pass ``--jobs $(JOBS)``, which is the number
+``make run``, ``make refine`` and ``make steps`` pass ``--jobs $(JOBS)``, which is the number
 of cores unless you set it, as in ``make run JOBS=2``.
 
 Characterising
@@ -129,11 +157,12 @@ for each batch of jobs. ::
 ==============  ===============================================  =========================
 option          meaning                                          default
 ==============  ===============================================  =========================
-``--corners``   corner set, ``ci``, ``inversion`` or ``grid``    ``ci``
+``--corners``   corner set, ``ci``, ``inversion`` or ``grid``,   ``ci``
+                or one corner by name
 ``--cells``     kit cells to build, by full name                 the set's cells
 ``--jobs``      worker processes, one ngspice run each           one per core
 ``--build``     build folder                                     ``build``
-``--template``  index template                                   ``liberty/template.toml``
+``--template``  index templates, one per cell                    ``liberty/template.toml``
 ==============  ===============================================  =========================
 
 Outputs
@@ -150,8 +179,11 @@ path                               content
 ``build/failed/KEY/``              ``deck.sp`` and ``deck.log`` of a failed run,
                                    where KEY is the first 16 hex digits of the
                                    deck's SHA-256
-``liberty/template.toml``          the committed slew and load index that every
-                                   library uses, with the command that wrote it
+``liberty/template.toml``          the committed slew and load index of each cell,
+                                   with the command that wrote it
+``liberty/gust_typ_1p20V_25C.lib`` the committed sample library
+``build/yosys/CORNER/``            the mapping check's scripts, logs and netlist
+``build/reports/steps.md``         the step rule comparison
 =================================  ===============================================
 
 A library begins with a comment that names the generator and the command
@@ -165,11 +197,16 @@ the corner and set in ``default_operating_conditions``.
 Each cell holds its area from the kit's LEF and, for every input pin,
 ``rise_capacitance``, ``fall_capacitance`` and their mean as
 ``capacitance``. The output pin holds its function and a ``max_capacitance``
-equal to the last load index. Each arc from an input pin to the output has one
-timing group per side state, with ``when`` and ``sdf_cond``, and a default
-group without ``when`` that holds, at each table point, the delay of the
-slowest side state together with that state's slew. A pin with no side inputs
-has the default group only. No table value is taken from the shipped library.
+equal to the last load index of the cell's template. Each cell's tables use
+its own ``lu_table_template``, named ``delay_`` and the cell's name. Each arc
+from an input pin to the output has one timing group per side state, with
+``when``, ``sdf_cond`` and that state's own timing sense, and a default group
+without ``when`` that holds, at each table point and output edge, the delay
+of the slowest side state together with that state's slew. A pin whose states
+have both senses, as pin S of ``sg13g2_mux2_1`` and both pins of
+``sg13g2_xnor2_1``, is ``non_unate`` in its default group, whose output edge
+may come from either input edge. This is the form of the kit's own library. A
+pin with no side inputs has the default group only. No table value is taken from the shipped library.
 The libraries hold no power tables and no k factors yet.
 
 Corners
@@ -180,10 +217,19 @@ pattern, as in ``typ_1p20V_25C``. ``typ``, ``slow`` and ``fast`` select the
 sections ``mos_tt``, ``mos_ss`` and ``mos_ff`` of ``cornerMOSlv.lib``.
 
 The ``ci`` set holds the kit's three corners of the 1.2 V class, where the kit
-ships tables to compare with. It builds ``sg13g2_inv_2``, ``sg13g2_buf_8`` and
-``sg13g2_nand3b_1`` today. ``sg13g2_a221oi_1``, ``sg13g2_mux2_1`` and
-``sg13g2_xnor2_1`` are not characterised yet and stand on the pending list as
-``gust:liberty:CELL/*/present``.
+ships tables to compare with. It builds six cells.
+
+===================  ===========  =================================================
+cell                 side states  arcs
+===================  ===========  =================================================
+``sg13g2_inv_2``     1            A, negative unate
+``sg13g2_buf_8``     1            A, positive unate
+``sg13g2_nand3b_1``  3            A_N positive unate, B and C negative unate
+``sg13g2_a221oi_1``  21           nine states for C1, three for each other pin,
+                                  all negative unate
+``sg13g2_mux2_1``    6            A0 and A1 positive unate, S non-unate
+``sg13g2_xnor2_1``   4            A and B non-unate
+===================  ===========  =================================================
 
 ===============  =======  =======  =====
 name             process  VDD (V)  T (C)
@@ -246,7 +292,10 @@ The first judges the ``ci`` set and the second the ``inversion`` set, each
 against the specification's limits that its configuration includes. signoff
 reads each library with OpenSTA and Yosys, checks logic, pins and senses,
 simulates delays and slews again on and between grid points, and compares
-the median error against the kit's tables. The last line of its output is the
+the median error against the kit's tables. ``signoff/gust.toml`` also holds a
+``[[rebuilt]]`` entry, which compares the committed sample library
+``liberty/gust_typ_1p20V_25C.lib`` with the one just built, so each run shows
+that the characterisation reproduces. The last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on ``signoff/pending``. It is not a sign-off.
 The reports are in ``build/signoff/``.
@@ -265,22 +314,58 @@ Special cases
 Changing the index template
 ---------------------------
 
-Every library uses the slew and load index in ``liberty/template.toml``, and
-CI characterises on it without refining. ``make refine`` rebuilds it over the
-corners of the ``ci`` and ``inversion`` sets, which ``--corners`` takes as
-``ci,inversion``. Refinement starts from the kit's 7 by 7 delay template and
-simulates every table at the centre of every grid cell and at the midpoints
-of the cell's edges. Where the interpolated value at a centre is further from
-ngspice than 2.5 % or 1 ps, whichever is larger, the axis whose own edge
-midpoints miss more gets a new point. The new load point is a geometric
-midpoint in the first load interval and an arithmetic one elsewhere. The check
-repeats for at most four rounds of new points.
+Each cell has its own slew and load index in ``liberty/template.toml``, and
+every library uses these indices. CI characterises on them without refining.
+``make refine`` rebuilds them, each cell on its own tables at the corners of
+the ``ci`` and ``inversion`` sets where it is built, which ``--corners`` takes
+as ``ci,inversion``. Refinement starts every cell from the kit's 7 by 7 delay
+template and simulates each table at the centre of every grid cell and at
+the midpoints of the grid cell's edges. Where the interpolated value at a
+centre is further from ngspice than 2.5 % or 1 ps, whichever is larger, the
+axis whose own edge midpoints miss more gets a new point. The new load point
+is a geometric midpoint in the first load interval and an arithmetic one
+elsewhere. The check repeats for at most four rounds of new points.
 
-Refinement overwrites the file named by ``--template`` and writes the command
-and a summary of each round into its comments. Characterise again afterwards,
-because the libraries in ``build/liberty/`` still use the old index, and
-commit the new template. In the release run the same rule is to run
-over all corners of the ``grid`` set.
+A cell's own index costs it only the points its own tables need, so the
+slow cells with many side states are not charged for the curvature of the
+fastest one.
+
+Refinement writes the cells it refined into the file named by
+``--template`` and keeps any other cell of that file with its history. Each
+cell's table carries the command, its corners and a summary of each round in
+comments. Characterise again afterwards, because the libraries in
+``build/liberty/`` still use the old indices, and commit the new template and
+a new sample library (``make run`` and ``make sample``). In the release run
+the same rule is to run at the nine corners at the ends of the ``grid`` set.
+
+Checking the step rule
+----------------------
+
+``make steps`` runs one side state of each cell, its first, at every point of
+the cell's template under the edge rule and again with the largest step held
+at a twentieth of the faster of the input ramp and the output edge over the
+whole window. It runs at the corner where the cell's probed delay at the far
+end of the index is largest, without the cache, and writes the largest change
+of each table to ``build/reports/steps.md``. The command fails if a delay or
+slew moves by more than 0.5 % or 0.5 ps, whichever is larger. Run it after
+any change to the deck, the window or the step.
+
+Mapping check
+-------------
+
+signoff checks only that Yosys reads each library, so gust maps a small
+combinational design with each one (``python -m gust map``). The design in
+``tests/cases/yosys/`` holds a comparator, a multiplexer, a parity and a
+majority function, and a module that instantiates by name every cell that
+the corner set's libraries must hold, so a library that lacks one fails.
+ABC cannot map onto these libraries directly. With the six cells of ``ci``
+no cell is a two-input AND, NAND, OR or NOR, and ABC stops with "Could not
+match both phases", and it refuses a library of two cells outright. ABC
+therefore maps onto Yosys's own gates, and ``tests/cases/yosys/gates.v`` maps
+each of those onto one kit cell. A second Yosys run reads the cells with
+their Liberty functions and proves the mapped netlist equal to the design.
+A warning or error line in either log, a cell that is not in the library or
+a proof that does not finish fails the library.
 
 Building some cells only
 ------------------------

@@ -6,6 +6,7 @@ import sys
 
 from gust import pending, stages
 from gust.jobs import default_jobs
+from gust.liberty import yosys
 
 
 def _common(parser):
@@ -23,8 +24,12 @@ def main(argv=None):
     _common(commands.add_parser("characterise", help="NLDM Liberty per corner"))
     _common(commands.add_parser("refine", help="refine the index template"))
     _common(commands.add_parser("run", help="every built stage for a corner set"))
+    _common(commands.add_parser("steps", help="compare the edge step rule with the fixed step"))
     listing = commands.add_parser("pending", help="print the open items and refuse accuracy rows")
     listing.add_argument("path", nargs="?", default="signoff/pending")
+    mapping = commands.add_parser("map", help="map a small design in Yosys with each library")
+    mapping.add_argument("--corners", default="ci", help="corner set: ci, inversion or grid")
+    mapping.add_argument("--build", default="build", help="build folder")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "pending":
@@ -34,6 +39,14 @@ def main(argv=None):
             print(f"FAIL: {error}")
             return 1
 
+    if arguments.command == "map":
+        try:
+            failures = yosys.map_corners(arguments.corners, arguments.build)
+        except ValueError as error:
+            print(f"FAIL: {error}")
+            return 1
+        return 1 if failures else 0
+
     command = "python -m gust " + " ".join(shlex.quote(word) for word in argv)
 
     if arguments.command == "refine":
@@ -42,6 +55,13 @@ def main(argv=None):
             arguments.template, command,
         )
         return 0
+
+    if arguments.command == "steps":
+        passed = stages.compare_steps(
+            arguments.corners, arguments.cells, arguments.jobs, arguments.build,
+            arguments.template, command,
+        )
+        return 0 if passed else 1
 
     stages.characterise(
         arguments.corners, arguments.cells, arguments.jobs, arguments.build,

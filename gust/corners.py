@@ -100,6 +100,9 @@ CELLS_CI = [
     "sg13g2_inv_2",
     "sg13g2_buf_8",
     "sg13g2_nand3b_1",
+    "sg13g2_a221oi_1",
+    "sg13g2_mux2_1",
+    "sg13g2_xnor2_1",
 ]
 
 CELLS_INVERSION = [
@@ -116,10 +119,18 @@ SETS = {
 
 
 def corner_set(name):
-    """Return the corners and cells of a named set."""
-    if name not in SETS:
-        raise ValueError(f"unknown corner set {name!r}; known: {', '.join(SETS)}")
-    return SETS[name]
+    """Return the corners and cells of a named set, or of one corner by name.
+
+    A lone corner, such as typ_1p20V_25C for a benchmark, holds the six cells.
+    """
+    if name in SETS:
+        return SETS[name]
+    try:
+        return [parse_corner(name)], CELLS_CI
+    except ValueError:
+        raise ValueError(
+            f"unknown corner set {name!r}; known: {', '.join(SETS)} or a corner name"
+        ) from None
 
 
 def selection(names, cells=None):
@@ -137,4 +148,17 @@ def selection(names, cells=None):
             for cell in cells or set_cells:
                 if (cell, corner) not in pairs:
                     pairs.append((cell, corner))
+    return corners, pairs
+
+
+def built_pairs(names, cells=None):
+    """Corners and (cell, corner) pairs of comma-separated sets, each cell only
+    where its set builds it, and only the given cells where named."""
+    corners, pairs = selection(names)
+    if cells:
+        unknown = sorted(set(cells) - {cell for cell, _ in pairs})
+        if unknown:
+            raise ValueError(f"{', '.join(unknown)} not built in corner set {names!r}")
+        pairs = [(cell, corner) for cell, corner in pairs if cell in cells]
+    corners = [corner for corner in corners if any(corner == built for _, built in pairs)]
     return corners, pairs

@@ -9,6 +9,9 @@ from gust import corners as cornerlib
 from gust import kit as kitlib
 from gust.cells import characterise as charlib
 from gust.cells import refine as refinelib
+from gust.cells import steps as stepslib
+from gust.cells.nldm import Thresholds
+from gust.jobs import run_jobs
 from gust.liberty.writer import write_library
 
 TEMPLATE = Path("liberty") / "template.toml"
@@ -30,11 +33,12 @@ def _headers(kit, corners):
 
 
 def characterise(corner_set, cells, jobs, build, template, command):
-    """Characterise the cells of a corner set on the committed template."""
+    """Characterise the cells of a corner set on the committed templates."""
     kit = kitlib.open_kit()
     corners, pairs = cornerlib.selection(corner_set, cells)
     cells = sorted({cell for cell, _ in pairs})
-    slews, loads = refinelib.read_template(template)
+    committed = refinelib.read_template(template)
+    templates = {cell: refinelib.cell_template(committed, cell, template) for cell in cells}
     workspace = charlib.Workspace(Path(build))
     headers = _headers(kit, corners)
     started = time.monotonic()
@@ -49,9 +53,15 @@ def characterise(corner_set, cells, jobs, build, template, command):
     logic = charlib.find_logic(kit, pairs, jobs, workspace)
 
     # tables and capacitance
-    points = [(slew, load) for slew in slews for load in loads]
+    points = {
+        cell: [(slew, load) for slew in slews for load in loads]
+        for cell, (slews, loads) in templates.items()
+    }
     states = sum(len(found.states) for found in logic.values())
-    say(f"measuring {states} side states at {len(points)} points each")
+    table_points = sum(
+        len(found.states) * len(points[cell]) for (cell, _), found in logic.items()
+    )
+    say(f"measuring {states} side states at {table_points} table points")
     measured = charlib.measure_points(
         kit, logic, corners, points, headers, jobs, workspace, "tables"
     )
@@ -62,73 +72,130 @@ def characterise(corner_set, cells, jobs, build, template, command):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for corner in corners:
-        models = charlib.build_models(kit, logic, corner, slews, loads, measured, capacitance)
+        models = charlib.build_models(kit, logic, corner, templates, measured, capacitance)
         path = folder / f"gust_{corner.name}.lib"
-        write_library(path, corner, headers[corner.process], slews, loads, models, command, GENERATOR)
+        write_library(path, corner, headers[corner.process], models, command, GENERATOR)
         written.append(path)
         say(f"wrote {path}")
     elapsed = time.monotonic() - started
     core = _child_seconds() - core_started
     say(
-        f"characterised {states} side states x {len(points)} points in {elapsed:.1f} s"
-        f" with {jobs} jobs, {core:.0f} core-s, {core / (states * len(points)):.3f} core-s per point"
+        f"characterised {states} side states, {table_points} table points in {elapsed:.1f} s"
+        f" with {jobs} jobs, {core:.0f} core-s, {core / table_points:.3f} core-s per point,"
+        f" {core / states:.1f} core-s per side state"
     )
     return written
 
 
 def refine(corner_set, cells, jobs, build, template, command):
-    """Refine the index over corner sets and write the template.
+    """Refine each cell's index over corner sets and write the templates.
 
-    Every point is simulated once: a point's window and deck block depend on
-    the point and the index corners alone, which refinement never moves.
+    Each cell starts from the kit's template and is refined on its own
+    tables at the corners where it is built. Every point is simulated once:
+    a point's window and deck block depend on the point and the index
+    corners alone, which refinement never moves.
     """
     kit = kitlib.open_kit()
-    corners, pairs = cornerlib.selection(corner_set, cells)
+    corners, pairs = cornerlib.built_pairs(corner_set, cells)
+    cells = sorted({cell for cell, _ in pairs})
     workspace = charlib.Workspace(Path(build))
     headers = _headers(kit, corners)
     source = kitlib.delay_template(headers[corners[0].process])
-    slews, loads = list(source["index_1"]), list(source["index_2"])
-    say(f"starting from the kit's {len(slews)} x {len(loads)} template")
+    start = (list(source["index_1"]), list(source["index_2"]))
+    say(f"starting {len(cells)} cells from the kit's {len(start[0])} x {len(start[1])} template")
 
     logic = charlib.find_logic(kit, pairs, jobs, workspace)
-    span = [(slews[0], loads[0]), (slews[-1], loads[-1])]
-    known = {}
-    simulated = set()
-    history = [f"start: {len(slews)} x {len(loads)}, the kit's delay template"]
-    for round_number in range(1, refinelib.ROUNDS + 2):
+    span = {cell: [(start[0][0], start[1][0]), (start[0][-1], start[1][-1])] for cell in cells}
+    rounds = iter(range(1, refinelib.ROUNDS + 2))
 
-        # simulate the points no earlier round has
-        grid = [(slew, load) for slew in slews for load in loads]
-        wanted = sorted(set(grid) | set(refinelib.check_points(slews, loads)))
-        missing = [point for point in wanted if point not in simulated]
-        if missing:
-            measured = charlib.measure_points(
-                kit, logic, corners, missing, headers, jobs, workspace, f"round {round_number}",
-                span=span,
-            )
-            for key, values in measured.items():
-                known.setdefault(key, {}).update(zip(missing, values))
-            simulated.update(missing)
-
-        # decide the splits
-        by_state = {key: {point: values[point] for point in wanted} for key, values in known.items()}
-        decision = refinelib.decide_all(slews, loads, by_state)
-        worst = max(decision.misses, key=lambda miss: miss.error_ns / miss.allowed_ns, default=None)
-        summary = (
-            f"round {round_number}: {len(slews)} x {len(loads)}, "
-            f"{len(decision.misses)} centre misses"
+    def measure(missing):
+        return charlib.measure_points(
+            kit, logic, corners, missing, headers, jobs, workspace, f"round {next(rounds)}",
+            span=span,
         )
-        if worst is not None:
-            summary += (
-                f", worst {worst.table} cell ({worst.slew_interval}, {worst.load_interval})"
-                f" {worst.error_ns * 1000:.2f} ps over {worst.allowed_ns * 1000:.2f} ps"
-            )
-        say(summary)
-        history.append(summary)
-        if not decision.misses or round_number > refinelib.ROUNDS:
-            break
-        slews, loads = refinelib.split(slews, loads, decision)
 
-    refinelib.write_template(template, slews, loads, command, history)
-    say(f"wrote {template}: {len(slews)} x {len(loads)}")
-    return slews, loads
+    found = refinelib.refine_cells({cell: start for cell in cells}, measure, say)
+    refined = {}
+    for cell, (slews, loads, history) in found.items():
+        built_at = sorted({corner.name for name, corner in pairs if name == cell})
+        refined[cell] = (slews, loads, [
+            f"generated by {command}",
+            f"corners: {', '.join(built_at)}",
+            f"start: {len(start[0])} x {len(start[1])}, the kit's delay template",
+            *history,
+        ])
+    refinelib.write_template(template, refined, command)
+    for cell, (slews, loads, _) in refined.items():
+        say(f"wrote {cell} to {template}: {len(slews)} x {len(loads)}")
+    return refined
+
+
+def _steps_job(job, run_folder):
+    kit, cell, corners, headers, slews, loads, state, workspace = job
+    title = charlib.deck_title(kit, f"steps {cell} {state.pin} {state.name}")
+    corner, delays = stepslib.slowest_corner(
+        kit, cell, state, corners, headers, slews, loads, title, run_folder, None
+    )
+    thresholds = Thresholds.from_header(headers[corner.process])
+    points = [(slew, load) for slew in slews for load in loads]
+    worst, seconds = stepslib.compare_state(
+        kit, corner, cell, state, points, thresholds, title, run_folder, workspace.failed
+    )
+    return corner, delays, worst, seconds
+
+
+def compare_steps(corner_set, cells, jobs, build, template, command):
+    """Compare the edge step rule with the fixed step at each cell's slowest corner.
+
+    One side state of each cell, its first, runs at every point of the
+    cell's template under both rules, without the cache.
+    """
+    kit = kitlib.open_kit()
+    corners, pairs = cornerlib.built_pairs(corner_set, cells)
+    cells = sorted({cell for cell, _ in pairs})
+    committed = refinelib.read_template(template)
+    workspace = charlib.Workspace(Path(build))
+    headers = _headers(kit, corners)
+    logic = charlib.find_logic(kit, pairs, jobs, workspace)
+    work = []
+    for cell in cells:
+        slews, loads = refinelib.cell_template(committed, cell, template)
+        built_at = [corner for corner in corners if (cell, corner) in pairs]
+        state = logic[(cell, built_at[0].name)].states[0]
+        work.append((kit, cell, built_at, headers, slews, loads, state, workspace))
+    found = run_jobs(_steps_job, work, jobs, workspace.runs, "step rules")
+
+    limit = f"{stepslib.LIMIT_PERCENT:g} % or {stepslib.LIMIT_NS * 1000:g} ps"
+    lines = [
+        "# Step rule against the fixed step",
+        "",
+        f"Generated by `{command}`.",
+        f"Each row is the largest change of one table over every template point, against {limit}.",
+        "",
+        "| cell | state | corner | points | table | point (ns, pF) | fixed (ps) | edge (ps)"
+        " | change (ps) | of limit | fixed (core-s) | edge (core-s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    passed = True
+    for job, (corner, delays, worst, seconds) in zip(work, found):
+        cell, state = job[1], job[6]
+        points = len(job[4]) * len(job[5])
+        for difference in worst:
+            passed = passed and difference.ratio <= 1.0
+            lines.append(
+                f"| {cell} | {state.pin} {state.name} | {corner.name} | {points}"
+                f" | {difference.table} | {difference.point[0]:g}, {difference.point[1]:g}"
+                f" | {difference.fixed_ns * 1000:.2f} | {difference.edge_ns * 1000:.2f}"
+                f" | {difference.change_ns * 1000:.3f} | {difference.ratio:.2f}"
+                f" | {seconds['fixed']:.1f} | {seconds['edge']:.1f} |"
+            )
+        say(
+            f"{cell} at {corner.name}: worst change {max(d.ratio for d in worst):.2f} of the limit,"
+            f" {seconds['fixed']:.1f} core-s fixed, {seconds['edge']:.1f} core-s edge"
+        )
+    lines += ["", f"Result: {'every change within' if passed else 'a change beyond'} {limit}.", ""]
+    report = Path(build) / "reports" / "steps.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines))
+    say(f"wrote {report}")
+    return passed

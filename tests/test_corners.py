@@ -63,9 +63,62 @@ def test_garbled_names_are_refused(name):
         parse_corner(name)
 
 
-def test_unknown_corner_set():
+SIX_CELLS = [
+    "sg13g2_inv_2",
+    "sg13g2_buf_8",
+    "sg13g2_nand3b_1",
+    "sg13g2_a221oi_1",
+    "sg13g2_mux2_1",
+    "sg13g2_xnor2_1",
+]
+
+
+@pytest.mark.parametrize(
+    "name", ["nokit", "nokit_1p20V_25C", "typ_1p2V_25C", "typ_1p20V_25C_extra", "", "ci,inversion"]
+)
+def test_unknown_corner_set(name):
     with pytest.raises(ValueError, match="unknown corner set"):
-        corners.corner_set("nokit")
+        corners.corner_set(name)
+
+
+def test_unknown_set_in_a_selection():
+    with pytest.raises(ValueError, match="unknown corner set 'nokit'"):
+        corners.selection("ci,nokit")
+
+
+def test_ci_builds_six_cells():
+    ci, cells = corners.corner_set("ci")
+    print(f"ci: {len(ci)} corners, {cells}")
+    assert cells == SIX_CELLS
+    assert corners.CELLS_CI == SIX_CELLS
+    _, grid_cells = corners.corner_set("grid")
+    assert grid_cells == SIX_CELLS
+
+
+@pytest.mark.parametrize(
+    "name, corner",
+    [
+        ("typ_1p20V_25C", Corner("typ", 1.20, 25)),
+        ("slow_1p08V_125C", Corner("slow", 1.08, 125)),
+        ("typ_0p90V_m40C", Corner("typ", 0.90, -40)),
+    ],
+)
+def test_single_corner_as_a_set(name, corner):
+    found, cells = corners.corner_set(name)
+    print(f"{name}: {[item.name for item in found]}, {len(cells)} cells")
+    assert found == [corner]
+    assert cells == SIX_CELLS
+
+
+def test_single_corner_selection():
+    found, pairs = corners.selection("typ_1p20V_25C")
+    assert found == [Corner("typ", 1.20, 25)]
+    assert pairs == [(cell, Corner("typ", 1.20, 25)) for cell in SIX_CELLS]
+
+    # a corner already in a named set is not doubled
+    found, pairs = corners.selection("ci,typ_1p20V_25C")
+    assert found == corners.CI
+    assert len(pairs) == len(corners.CI) * len(SIX_CELLS)
 
 
 def test_corner_sets():

@@ -1,17 +1,26 @@
 """NLDM measurement tests"""
 
+import re
+
 import pytest
 
 from gust.cells.logic import SideState
 from gust.cells.nldm import (
+    SMALLEST_STEP,
+    START,
+    STEPS_PER_EDGE,
     Thresholds,
     Window,
+    estimate_window,
     measure_state,
     output_edges,
     point_block,
+    probe_windows,
     ramp,
     read_points,
+    state_deck,
 )
+from gust.cells.tables import slowest
 from gust.spice.runner import SpiceError, run_deck
 
 TABLE_NAMES = ["cell_fall", "fall_transition", "cell_rise", "rise_transition"]
@@ -20,19 +29,39 @@ TABLE_NAMES = ["cell_fall", "fall_transition", "cell_rise", "rise_transition"]
 POINT = (0.1, 0.02)
 TOLERANCE = 0.02
 
+# The hand decks of the newer tests differ from gust's decks only in time
+# step and ramp corners, so hold them to the step rule's 0.5 %. At 2 % the
+# xnor2_1 test could not tell B at 0's cell_fall from B at 1's cell_rise,
+# which lie 1.5 % apart.
+TIGHT_TOLERANCE = 0.005
+
+# the step rule's limit, relative and absolute in ns
+STEP_RULE_SHARE = 0.005
+STEP_RULE_FLOOR = 0.0005
+
 
 INV_STATE = SideState("A", "Y", {}, "negative_unate")
 NAND3B_STATE = SideState("B", "Y", {"A_N": 0, "C": 1}, "negative_unate")
+XNOR_STATES = {
+    "B0": SideState("A", "Y", {"B": 0}, "negative_unate"),
+    "B1": SideState("A", "Y", {"B": 1}, "positive_unate"),
+}
+A221OI_STATE = SideState("A1", "Y", {"A2": 1, "B1": 0, "B2": 0, "C1": 0}, "negative_unate")
 
 
 def relative(value, reference):
     return abs(value - reference) / abs(reference)
 
 
+def run_hand_deck(kit, reference_decks, name, names, tmp_path, cache):
+    """Run a hand deck from tests/cases/decks and return the named values in s."""
+    text = (reference_decks / name).read_text()
+    return run_deck(kit, text, names, tmp_path / "reference", cache)
+
+
 def run_reference_deck(kit, reference_decks, name, tmp_path, cache):
     """Run a reference deck from tests/cases/decks and return its four values in ns."""
-    text = (reference_decks / name).read_text()
-    values = run_deck(kit, text, TABLE_NAMES, tmp_path / "reference", cache)
+    values = run_hand_deck(kit, reference_decks, name, TABLE_NAMES, tmp_path, cache)
     return {table: values[table] * 1e9 for table in TABLE_NAMES}
 
 
@@ -92,6 +121,244 @@ def test_single_point_measures(kit, typ, typ_thresholds, tmp_path, cache):
     assert values[0]["cell_fall"] > 0
 
 
+# non-unate arc
+
+def as_tables(measured):
+    """One measured point as four 1 by 1 tables."""
+    return {table: [[value]] for table, value in measured.items()}
+
+
+@pytest.mark.spice
+def test_xnor2_1_non_unate_against_reference_deck(
+    kit, typ, typ_thresholds, reference_decks, tmp_path, cache
+):
+    # run the hand deck, one cell per side state and input edge
+    names = [f"{table}_{state.lower()}" for state in XNOR_STATES for table in TABLE_NAMES]
+    values = run_hand_deck(kit, reference_decks, "xnor2_1_hand.sp", names, tmp_path, cache)
+    reference = {
+        state: {table: values[f"{table}_{state.lower()}"] * 1e9 for table in TABLE_NAMES}
+        for state in XNOR_STATES
+    }
+
+    # measure each side state in gust
+    measured = {}
+    for state, side_state in XNOR_STATES.items():
+        measured[state] = measure_state(
+            kit, typ, "sg13g2_xnor2_1", side_state, [POINT], typ_thresholds,
+            f"* gust test nldm xnor2_1 A {state}", tmp_path / "run", cache,
+        )[0]
+        for table in TABLE_NAMES:
+            print(
+                f"sg13g2_xnor2_1 A {state} ({side_state.sense}) {table}:"
+                f" gust {measured[state][table] * 1000:.2f} ps,"
+                f" reference deck {reference[state][table] * 1000:.2f} ps"
+            )
+
+    # hold each state's tables to the same state's reference values
+    for state in XNOR_STATES:
+        for table in TABLE_NAMES:
+            assert relative(measured[state][table], reference[state][table]) <= TIGHT_TOLERANCE, (
+                state, table,
+            )
+
+    # Show that an exchanged edge or sense cannot pass unseen. Each reference
+    # delay differs from the other three by more than both tolerances, and
+    # each gust delay misses them. The same holds for the slews.
+    for kind in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        entries = [(state, table) for state in XNOR_STATES for table in kind]
+        for state, table in entries:
+            for other_state, other_table in entries:
+                if (state, table) == (other_state, other_table):
+                    continue
+                other = reference[other_state][other_table]
+                where = (state, table, other_state, other_table)
+                assert relative(reference[state][table], other) > 2 * TIGHT_TOLERANCE, where
+                assert relative(measured[state][table], other) > TIGHT_TOLERANCE, where
+
+    # build the default group from both states, in both orders of the states
+    groups = []
+    for order in (list(XNOR_STATES), list(reversed(XNOR_STATES))):
+        states_tables = {state: as_tables(measured[state]) for state in order}
+        groups.append(slowest(states_tables, [POINT[0]], [POINT[1]]))
+    assert groups[0] == groups[1]
+    default, winners = groups[0]
+
+    # Check each output edge of the default group. Either input edge can cause
+    # it, so it takes the larger delay and that state's slew.
+    for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        winner = max(XNOR_STATES, key=lambda state: reference[state][delay])
+        print(
+            f"sg13g2_xnor2_1 A default {delay}: gust {default[delay][0][0] * 1000:.2f} ps"
+            f" from {winners[delay][0][0]}, reference deck"
+            f" {reference[winner][delay] * 1000:.2f} ps from {winner}"
+        )
+        assert default[delay][0][0] == max(measured[state][delay] for state in XNOR_STATES)
+        assert winners[delay][0][0] == winner
+        assert default[slew][0][0] == measured[winner][slew]
+        assert relative(default[delay][0][0], reference[winner][delay]) <= TIGHT_TOLERANCE
+        assert relative(default[slew][0][0], reference[winner][slew]) <= TIGHT_TOLERANCE
+
+
+# series stack from DC
+
+@pytest.mark.spice
+def test_a221oi_1_stack_edge_from_dc(kit, typ, typ_thresholds, reference_decks, tmp_path, cache):
+    # run the hand deck, the falling edge from DC and after a rising edge
+    point = (0.1, 0.005)
+    values = run_hand_deck(
+        kit, reference_decks, "a221oi_1_hand.sp",
+        ["cell_rise_dc", "cell_rise_after", "level_after"], tmp_path, cache,
+    )
+    from_dc = values["cell_rise_dc"] * 1e9
+    after_edge = values["cell_rise_after"] * 1e9
+
+    # measure the same arc in gust
+    measured = measure_state(
+        kit, typ, "sg13g2_a221oi_1", A221OI_STATE, [point], typ_thresholds,
+        "* gust test nldm a221oi_1 A1 stack", tmp_path / "run", cache,
+    )[0]["cell_rise"]
+    print(
+        f"sg13g2_a221oi_1 A1 {A221OI_STATE.name} cell_rise at {point}:"
+        f" gust {measured * 1000:.2f} ps, from DC {from_dc * 1000:.2f} ps,"
+        f" after a rising edge {after_edge * 1000:.2f} ps"
+        f" (output {values['level_after'] * 1000:.2f} mV before the edge)"
+    )
+
+    # check the second copy's output is low before its falling edge
+    assert abs(values["level_after"]) < 0.01 * typ.vdd
+
+    # hold gust to the case from DC, which differs clearly from the other
+    assert relative(after_edge, from_dc) > 2 * TIGHT_TOLERANCE
+    assert relative(measured, from_dc) <= TIGHT_TOLERANCE
+    assert relative(measured, after_edge) > TIGHT_TOLERANCE
+
+
+# time-step rule
+
+def transient_steps(deck):
+    """Largest step of every tran line of a deck, in s."""
+    return [float(line.split()[1]) for line in deck.splitlines() if line.startswith("tran ")]
+
+
+@pytest.mark.spice
+def test_edge_step_rule_against_fixed_step(kit, typ, typ_thresholds, tmp_path, cache):
+    # measure one fast-ramp, large-load point under both rules
+    point = (0.0186, 0.3)
+    title = "* gust test nldm inv_2 step rule"
+    measured = {}
+    for rule in ("edge", "fixed"):
+        measured[rule] = measure_state(
+            kit, typ, "sg13g2_inv_2", INV_STATE, [point], typ_thresholds, title,
+            tmp_path / rule, cache, rule=rule,
+        )[0]
+    for table in TABLE_NAMES:
+        edge, fixed = measured["edge"][table], measured["fixed"][table]
+        print(
+            f"sg13g2_inv_2 {table} at {point}: edge rule {edge * 1000:.3f} ps,"
+            f" fixed rule {fixed * 1000:.3f} ps, {(edge - fixed) * 1000:+.3f} ps"
+        )
+        assert abs(edge - fixed) <= max(STEP_RULE_SHARE * abs(fixed), STEP_RULE_FLOOR), table
+
+    # Rebuild both decks from the cached probe and check that they are the
+    # decks that ran, and that the edge rule's steps are the larger.
+    probe_points, probe = probe_windows(
+        kit, typ, "sg13g2_inv_2", INV_STATE, [point[0]], [point[1]], typ_thresholds, title,
+        tmp_path / "probe", cache, None,
+    )
+    steps = {}
+    for rule in ("edge", "fixed"):
+        windows = [estimate_window(*point, probe_points, probe, INV_STATE, rule=rule)]
+        deck, _ = state_deck(
+            kit, typ, "sg13g2_inv_2", INV_STATE, [point], windows, typ_thresholds, title
+        )
+        assert deck == (tmp_path / rule / "deck.sp").read_text(), rule
+        steps[rule] = transient_steps(deck)
+        print(f"{rule} rule steps: " + ", ".join(f"{step * 1e12:.3f} ps" for step in steps[rule]))
+    assert len(steps["edge"]) == len(steps["fixed"]) == 2
+    for edge, fixed in zip(steps["edge"], steps["fixed"]):
+        assert edge > fixed
+
+
+# window estimate
+
+PROBE_POINTS = [(0.05, 0.01), (0.05, 0.1), (0.5, 0.01), (0.5, 0.1)]
+POSITIVE_STATE = SideState("A", "Y", {"B": 1}, "positive_unate")
+
+
+def flat_probe(cell_rise, rise_transition, cell_fall, fall_transition):
+    """The same made-up values, in ns, at all four probe points."""
+    values = {
+        "cell_rise": cell_rise, "rise_transition": rise_transition,
+        "cell_fall": cell_fall, "fall_transition": fall_transition,
+    }
+    return [dict(values) for _ in PROBE_POINTS]
+
+
+def expected_length(slew_ns, delay_ns, transition_ns, factor=1.0):
+    return (ramp(slew_ns) + 1.5 * delay_ns * 1e-9 + 3 * transition_ns * 1e-9 + 20e-12) * factor
+
+
+@pytest.mark.parametrize("state", [INV_STATE, POSITIVE_STATE], ids=["negative", "positive"])
+def test_estimate_window_edge_rule_follows_output_edge(state):
+    probe = flat_probe(0.08, 0.06, 0.05, 0.03)
+    windows = estimate_window(0.1, 0.05, PROBE_POINTS, probe, state)
+    print(state.sense, windows)
+    assert len(windows) == 2
+
+    # check each input edge's window against its own output edge
+    edge_values = {"rise": (0.08, 0.06), "fall": (0.05, 0.03)}
+    for window, edge in zip(windows, output_edges(state)):
+        delay, transition = edge_values[edge]
+        assert window.step == pytest.approx(transition * 1e-9 / STEPS_PER_EDGE, rel=1e-9), edge
+        assert window.length == pytest.approx(expected_length(0.1, delay, transition), rel=1e-9)
+    assert windows[0].step != pytest.approx(windows[1].step, rel=1e-3)
+
+
+def test_estimate_window_fixed_rule_takes_faster_edge():
+    # 24 ps from 20 to 80 % is a 40 ps ramp, between the 30 ps fall and 60 ps rise
+    probe = flat_probe(0.08, 0.06, 0.05, 0.03)
+    rising_input, falling_input = estimate_window(
+        0.024, 0.05, PROBE_POINTS, probe, INV_STATE, rule="fixed"
+    )
+    print(rising_input, falling_input)
+    assert rising_input.step == pytest.approx(30e-12 / STEPS_PER_EDGE, rel=1e-9)
+    assert falling_input.step == pytest.approx(40e-12 / STEPS_PER_EDGE, rel=1e-9)
+
+
+def test_estimate_window_factor_widens_length_only():
+    probe = flat_probe(0.08, 0.06, 0.05, 0.03)
+    plain = estimate_window(0.1, 0.05, PROBE_POINTS, probe, INV_STATE)
+    wide = estimate_window(0.1, 0.05, PROBE_POINTS, probe, INV_STATE, factor=4.0)
+    for narrow, widened in zip(plain, wide):
+        assert widened.length == pytest.approx(4 * narrow.length, rel=1e-12)
+        assert widened.step == narrow.step
+
+
+@pytest.mark.parametrize(
+    "rule, slew_ns, transition_ns, step",
+    [
+        ("edge", 0.1, 0.0018, SMALLEST_STEP),
+        ("edge", 0.1, 0.0022, 0.11e-12),
+        ("fixed", 0.0011, 0.03, SMALLEST_STEP),
+        ("fixed", 0.0013, 0.03, 0.0013e-9 / 0.6 / STEPS_PER_EDGE),
+    ],
+    ids=["edge below floor", "edge above floor", "fixed below floor", "fixed above floor"],
+)
+def test_estimate_window_smallest_step(rule, slew_ns, transition_ns, step):
+    probe = flat_probe(0.01, transition_ns, 0.01, transition_ns)
+    windows = estimate_window(slew_ns, 0.05, PROBE_POINTS, probe, INV_STATE, rule=rule)
+    print(rule, windows)
+    for window in windows:
+        assert window.step == pytest.approx(step, rel=1e-9)
+
+
+@pytest.mark.parametrize("rule", ["Edge", "", "adaptive"])
+def test_estimate_window_unknown_rule_fails(rule):
+    probe = flat_probe(0.08, 0.06, 0.05, 0.03)
+    with pytest.raises(ValueError, match="unknown step rule"):
+        estimate_window(0.1, 0.05, PROBE_POINTS, probe, INV_STATE, rule=rule)
+
+
 # deck text
 
 def test_ramp_full_swing():
@@ -105,15 +372,63 @@ def test_output_edges_follow_sense():
     assert output_edges(positive) == ("rise", "fall")
 
 
+def pwl_corners(lines):
+    """(time, level) corners of the one PWL ramp set in some deck lines."""
+    ramps = [line for line in lines if "pwl" in line.lower()]
+    assert len(ramps) == 1, ramps
+    numbers = [float(number) for number in re.findall(r"[-+]?\d[\d.]*(?:e[-+]?\d+)?", ramps[0])]
+    assert len(numbers) % 2 == 0, ramps[0]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def crossing(corners, level):
+    """First time a PWL ramp crosses a level, in s."""
+    for (time_a, level_a), (time_b, level_b) in zip(corners, corners[1:]):
+        if min(level_a, level_b) <= level <= max(level_a, level_b) and level_a != level_b:
+            return time_a + (level - level_a) * (time_b - time_a) / (level_b - level_a)
+    raise AssertionError(f"ramp never crosses {level} V")
+
+
 def test_point_block_thresholds(typ_thresholds):
-    block = point_block("p0", 0.1, 0.02, Window(1e-9, 1e-12), INV_STATE, 1.2, typ_thresholds)
+    # give the two transients unequal windows, so that an exchange shows
+    windows = (Window(1e-9, 1e-12), Window(3e-9, 2.5e-12))
+    block = point_block("p0", 0.1, 0.02, windows, INV_STATE, 1.2, typ_thresholds)
     print(block)
     assert "meas tran p0_d1 trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1" in block
     assert "meas tran p0_s1 trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1" in block
     assert "meas tran p0_d2 trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1" in block
     assert "meas tran p0_s2 trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1" in block
-    assert "alterparam tslew=1.000000e-10" in block
-    assert "alterparam cl=2.000000e-14" in block
+    assert re.search(r"^alter(param)? cl ?= ?2\.000000e-14$", block, re.M)
+    assert "uic" not in block
+
+    # split the block after the rising input's last measure
+    lines = block.splitlines()
+    split = next(i for i, line in enumerate(lines) if line.startswith("meas tran p0_e1 ")) + 1
+    transients = (lines[:split], lines[split:])
+
+    # check each transient's window, measures and ramp
+    for tag, part, window, (level_from, level_to) in zip(
+        ("1", "2"), transients, windows, ((0.0, 1.2), (1.2, 0.0))
+    ):
+        tran_lines = [line.split() for line in part if line.startswith("tran ")]
+        assert len(tran_lines) == 1, part
+        step, stop = float(tran_lines[0][1]), float(tran_lines[0][2])
+        assert step == pytest.approx(window.step, rel=1e-4)
+        assert stop >= START + window.length
+        measures = sorted(re.findall(r"^meas tran (p0_\w+)", "\n".join(part), re.M))
+        assert measures == [f"p0_d{tag}", f"p0_e{tag}", f"p0_s{tag}"]
+        settle = re.search(rf"^meas tran p0_e{tag} find v\(y\) at=(\S+)$", "\n".join(part), re.M)
+        assert float(settle.group(1)) == pytest.approx(START + window.length, rel=1e-6)
+
+        # check the ramp leaves its level at START and takes 100 ps from 20 to 80 %
+        corners = pwl_corners(part)
+        assert corners[0] == (0.0, level_from)
+        assert corners[-1][1] == level_to
+        low = crossing(corners, level_from + 0.2 * (level_to - level_from))
+        high = crossing(corners, level_from + 0.8 * (level_to - level_from))
+        assert high - low == pytest.approx(100e-12, rel=1e-4)
+        start = max(time for time, level in corners if level == level_from)
+        assert start == pytest.approx(START, rel=1e-6)
 
 
 def test_thresholds_from_header(typ_thresholds):

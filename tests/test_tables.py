@@ -4,7 +4,10 @@ import itertools
 
 import pytest
 
-from gust.cells.tables import TABLES, allowed_error, grid_table, interpolate, midpoint, slowest
+from gust.cells.logic import side_states
+from gust.cells.tables import (
+    SLEW_OF, TABLES, allowed_error, grid_table, interpolate, midpoint, slowest,
+)
 
 # interpolation
 
@@ -126,6 +129,142 @@ def test_slowest_of_one_state_is_that_state():
     result, winners = slowest(only, SMALL_SLEWS, SMALL_LOADS)
     assert result == STATES["B1"]
     assert winners == {"cell_rise": [["none"] * 2] * 2, "cell_fall": [["none"] * 2] * 2}
+
+
+# slowest side state of a221oi_1
+
+A221OI_INPUTS = ["A1", "A2", "B1", "B2", "C1"]
+
+# C1's side states, where neither A1&A2 nor B1&B2 holds
+C1_STATES = [
+    "A10_A20_B10_B20", "A10_A20_B10_B21", "A10_A20_B11_B20",
+    "A10_A21_B10_B20", "A10_A21_B10_B21", "A10_A21_B11_B20",
+    "A11_A20_B10_B20", "A11_A20_B10_B21", "A11_A20_B11_B20",
+]
+
+X = "A10_A20_B10_B20"
+Y = "A11_A20_B10_B20"
+
+A221_SLEWS = [0.02, 0.2, 1.0]
+A221_LOADS = [0.001, 0.03, 0.3]
+
+# Made-up delays of X and Y, unequal at every point, with the larger one
+# changing from point to point, and in another pattern for the falling edge.
+A221_DELAYS = {
+    X: {
+        "cell_rise": [[0.050, 0.120, 0.610], [0.090, 0.150, 0.640], [0.210, 0.260, 0.700]],
+        "cell_fall": [[0.040, 0.100, 0.500], [0.070, 0.130, 0.520], [0.180, 0.230, 0.600]],
+    },
+    Y: {
+        "cell_rise": [[0.055, 0.110, 0.620], [0.085, 0.160, 0.630], [0.220, 0.250, 0.710]],
+        "cell_fall": [[0.035, 0.095, 0.490], [0.075, 0.125, 0.530], [0.185, 0.235, 0.590]],
+    },
+}
+
+# the larger of X and Y, point by point, written out
+A221_WINNERS = {
+    "cell_rise": [[Y, X, Y], [X, Y, X], [Y, X, Y]],
+    "cell_fall": [[X, X, X], [Y, X, Y], [Y, Y, X]],
+}
+
+
+def a221oi_truth_table():
+    table = {}
+    for vector in itertools.product((0, 1), repeat=len(A221OI_INPUTS)):
+        a1, a2, b1, b2, c1 = vector
+        table[vector] = {"Y": int(not ((a1 and a2) or (b1 and b2) or c1))}
+    return table
+
+
+def a221oi_c1_tables():
+    """Four tables for each C1 side state, X and Y slowest, the rest faster.
+
+    A state's slew is small where its own delay wins and large elsewhere, and
+    the seven faster states have the largest slews of all, so that a slew
+    taken from any but the winning state shows.
+    """
+    tables = {}
+    for state in (X, Y):
+        tables[state] = dict(A221_DELAYS[state])
+        offset = 0.010 if state == X else 0.020
+        for delay, slew_table in SLEW_OF.items():
+            tables[state][slew_table] = [
+                [
+                    offset + 0.001 * (3 * i + j)
+                    + (0.0 if A221_WINNERS[delay][i][j] == state else 0.5)
+                    for j in range(len(A221_LOADS))
+                ]
+                for i in range(len(A221_SLEWS))
+            ]
+    others = [state for state in C1_STATES if state not in (X, Y)]
+    for number, state in enumerate(others):
+        tables[state] = {}
+        for delay, slew_table in SLEW_OF.items():
+            tables[state][delay] = [
+                [
+                    min(A221_DELAYS[X][delay][i][j], A221_DELAYS[Y][delay][i][j])
+                    - 0.002 * (number + 1)
+                    for j in range(len(A221_LOADS))
+                ]
+                for i in range(len(A221_SLEWS))
+            ]
+            tables[state][slew_table] = [
+                [0.9 + 0.01 * number + 0.001 * (3 * i + j) for j in range(len(A221_LOADS))]
+                for i in range(len(A221_SLEWS))
+            ]
+    return tables
+
+
+def test_a221oi_c1_state_names():
+    states = side_states(A221OI_INPUTS, a221oi_truth_table(), "Y")
+    c1 = [state for state in states if state.pin == "C1"]
+    print(f"C1 states: {[state.name for state in c1]}")
+    assert [state.name for state in c1] == C1_STATES
+    assert {state.sense for state in c1} == {"negative_unate"}
+
+
+def test_a221oi_made_up_delays_change_order():
+    # X and Y are unequal everywhere, and each wins somewhere on both edges
+    for delay in SLEW_OF:
+        x_wins = y_wins = 0
+        for i in range(len(A221_SLEWS)):
+            for j in range(len(A221_LOADS)):
+                x_value = A221_DELAYS[X][delay][i][j]
+                y_value = A221_DELAYS[Y][delay][i][j]
+                assert x_value != y_value
+                x_wins += x_value > y_value
+                y_wins += y_value > x_value
+        print(f"{delay}: X wins at {x_wins} points, Y at {y_wins}")
+        assert x_wins and y_wins
+
+
+A221_ORDERS = {
+    "kit order": C1_STATES,
+    "reversed": C1_STATES[::-1],
+    "Y first": [Y] + [state for state in C1_STATES if state != Y],
+    "X last, Y first": [Y] + [state for state in C1_STATES if state not in (X, Y)] + [X],
+}
+
+
+@pytest.mark.parametrize("order", list(A221_ORDERS.values()), ids=list(A221_ORDERS))
+def test_a221oi_slowest_state_and_its_slew(order):
+    tables = a221oi_c1_tables()
+    ordered = {state: tables[state] for state in order}
+    result, winners = slowest(ordered, A221_SLEWS, A221_LOADS)
+    print(f"rise winners {winners['cell_rise']}")
+    print(f"fall winners {winners['cell_fall']}")
+    assert winners == A221_WINNERS
+
+    for delay, slew_table in SLEW_OF.items():
+        for i in range(len(A221_SLEWS)):
+            for j in range(len(A221_LOADS)):
+                winner = A221_WINNERS[delay][i][j]
+                assert result[delay][i][j] == A221_DELAYS[winner][delay][i][j]
+                assert result[slew_table][i][j] == tables[winner][slew_table][i][j]
+
+                # the winner's slew is the smallest here, so a separate pick would differ
+                largest_slew = max(tables[state][slew_table][i][j] for state in tables)
+                assert result[slew_table][i][j] < largest_slew
 
 
 # helpers

@@ -47,11 +47,11 @@ def _logic_job(job, run_folder):
 
 
 def _state_job(job, run_folder):
-    kit, cell, corner, state, points, thresholds, workspace, span = job
+    kit, cell, corner, state, points, thresholds, workspace, span, rule = job
     title = deck_title(kit, f"nldm {cell} {state.pin} {state.name} {corner.name}")
     return measure_state(
         kit, corner, cell, state, points, thresholds, title, run_folder,
-        workspace.cache, workspace.failed, span=span,
+        workspace.cache, workspace.failed, span=span, rule=rule,
     )
 
 
@@ -70,20 +70,29 @@ def find_logic(kit, pairs, jobs, workspace):
     return {(job[1], job[2].name): logic for job, logic in zip(work, found)}
 
 
-def measure_points(kit, logic, corners, points, headers, jobs, workspace, description, span=None):
-    """Measure every side state of every cell at a list of points.
+def measure_points(kit, logic, corners, points, headers, jobs, workspace, description, span=None,
+                   rule="edge"):
+    """Measure every side state of every cell at each cell's list of points.
 
-    span, where given, holds the points whose extremes are probed to size
-    the windows. Returns {(cell, corner name, pin, state name): [values per point]}.
+    points maps a cell to its (slew, load) points. span, where given, maps a
+    cell to the points whose extremes are probed to size the windows.
+    Returns {(cell, corner name, pin, state name): [values per point]}.
     """
     work = []
     for corner in corners:
         thresholds = Thresholds.from_header(headers[corner.process])
         for (cell, corner_name), cell_logic in logic.items():
-            if corner_name != corner.name:
+            if corner_name != corner.name or not points.get(cell):
                 continue
+            cell_span = span.get(cell) if span else None
             for state in cell_logic.states:
-                work.append((kit, cell, corner, state, list(points), thresholds, workspace, span))
+                work.append(
+                    (kit, cell, corner, state, list(points[cell]), thresholds, workspace,
+                     cell_span, rule)
+                )
+
+    # start the longest decks first, so that no worker is left with one at the end
+    work.sort(key=lambda job: (-len(job[4]), job[2].vdd))
     found = run_jobs(_state_job, work, jobs, workspace.runs, description)
     return {
         (job[1], job[2].name, job[3].pin, job[3].name): values for job, values in zip(work, found)
@@ -125,15 +134,21 @@ class CellModel:
     logic: object
     capacitance: dict
     arcs: list
+    slews: list
+    loads: list
 
 
-def build_models(kit, logic, corner, slews, loads, measured, capacitance):
-    """Assemble the tables of every cell at one corner into cell models."""
-    points = [(slew, load) for slew in slews for load in loads]
+def build_models(kit, logic, corner, templates, measured, capacitance):
+    """Assemble the tables of every cell at one corner into cell models.
+
+    templates maps each cell to its (slews, loads) index.
+    """
     models = []
     for (cell, corner_name), cell_logic in sorted(logic.items()):
         if corner_name != corner.name:
             continue
+        slews, loads = templates[cell]
+        points = [(slew, load) for slew in slews for load in loads]
         arcs = []
         for output in cell_logic.outputs:
             for pin, states in cell_logic.arcs(output).items():
@@ -149,5 +164,7 @@ def build_models(kit, logic, corner, slews, loads, measured, capacitance):
                     Arc(pin, output, logiclib.pin_sense(states), states, state_tables, default)
                 )
         pins = {pin: capacitance[(cell, corner.name, pin)] for pin in cell_logic.inputs}
-        models.append(CellModel(cell, kitlib.cell_area(kit, cell), cell_logic, pins, arcs))
+        models.append(
+            CellModel(cell, kitlib.cell_area(kit, cell), cell_logic, pins, arcs, slews, loads)
+        )
     return models

@@ -6,11 +6,11 @@ from gust.cells.logic import instance_ports, net
 from gust.cells.tables import interpolate
 from gust.spice.runner import SpiceError, render, run_deck
 
-# time before the first input edge, in s
+# time before the input edge, in s
 START = 20e-12
 
 # window of the probe runs that size every other window, in s
-PROBE_SETTLE = 60e-9
+PROBE_SETTLE = 15e-9
 
 # an output within this share of VDD of its rail has settled
 SETTLE_SHARE = 0.01
@@ -19,10 +19,22 @@ SETTLE_SHARE = 0.01
 RETRY_FACTOR = 4.0
 RETRIES = 2
 
-# internal steps across the faster of the input ramp and the output edge
+# internal steps across an edge, and the floor of any step
 STEPS_PER_EDGE = 20
 SMALLEST_STEP = 0.1e-12
 
+# straight segments of an input ramp that the largest step would cross too
+# fast, each ending on a breakpoint
+RAMP_SEGMENTS = 20
+
+# a window spans the ramp and this many estimated delays and output slews
+WINDOW_DELAYS = 1.5
+WINDOW_SLEWS = 3
+WINDOW_MARGIN = 20e-12
+
+# step rules: "edge" lets the output edge set the largest step, "fixed"
+# holds the step of the faster of ramp and output edge over the whole window
+STEP_RULES = ("edge", "fixed")
 
 
 @dataclass(frozen=True)
@@ -54,15 +66,36 @@ class Thresholds:
 
 @dataclass
 class Window:
-    """Half period and largest internal step of one table point, in s."""
+    """Length and largest internal step of one transient, in s."""
 
-    half: float
+    length: float
     step: float
 
 
 def ramp(slew_ns):
     """Full-swing time of a straight ramp whose 20-80 % time is the slew, in s."""
     return slew_ns * 1e-9 / 0.6
+
+
+def ramp_segments(slew_ns, step):
+    """Straight segments of the ramp for a transient whose largest step is step.
+
+    The ramp is split only where the step is coarser than a segment, so that
+    the simulator never crosses the input faster than the fixed rule would.
+    """
+    if ramp(slew_ns) / RAMP_SEGMENTS < step:
+        return RAMP_SEGMENTS
+    return 1
+
+
+def ramp_source(slew_ns, level_from, level_to, segments=RAMP_SEGMENTS):
+    """PWL corners of the input ramp from one level to the other, as numbers."""
+    full = ramp(slew_ns)
+    corners = [(0.0, level_from), (START, level_from)]
+    for segment in range(1, segments + 1):
+        share = segment / segments
+        corners.append((START + full * share, level_from + (level_to - level_from) * share))
+    return " ".join(f"{time:.6e} {level:.6g}" for time, level in corners)
 
 
 def side_sources(state, vdd):
@@ -79,26 +112,31 @@ def output_edges(state):
     return "fall", "rise"
 
 
-def point_block(key, slew_ns, load_pf, window, state, vdd, thresholds):
-    """Control lines that simulate one table point and measure both edges."""
+def point_block(key, slew_ns, load_pf, windows, state, vdd, thresholds):
+    """Control lines that simulate one table point and measure both edges.
+
+    Each input edge runs in its own transient from the DC operating point of
+    its starting level, so that no inner node of a stack keeps charge from
+    an earlier edge. windows holds the rising and the falling input's window.
+    """
     pin = net(state.pin)
     out = net(state.output)
     first, second = output_edges(state)
-    middle = START + window.half
-    stop = START + 2 * window.half
     lines = [
         f"* point {key}: slew {slew_ns:g} ns, load {load_pf:g} pF",
-        f"alterparam tslew={slew_ns * 1e-9:.6e}",
-        f"alterparam cl={load_pf * 1e-12:.6e}",
-        f"alterparam thalf={window.half:.6e}",
-        "reset",
-        f"tran {window.step:.4e} {stop + 2 * window.step:.6e} 0 {window.step:.4e}",
+        f"alter cl = {load_pf * 1e-12:.6e}",
     ]
-    for edge, input_edge, input_share in (
-        (first, "rise", thresholds.input_rise),
-        (second, "fall", thresholds.input_fall),
-    ):
-        tag = "1" if input_edge == "rise" else "2"
+    edges = (
+        ("1", first, "rise", thresholds.input_rise, 0.0, vdd),
+        ("2", second, "fall", thresholds.input_fall, vdd, 0.0),
+    )
+    for (tag, edge, input_edge, input_share, level_from, level_to), window in zip(edges, windows):
+        stop = START + window.length
+        segments = ramp_segments(slew_ns, window.step)
+        lines += [
+            f"alter @vin[pwl] = [ {ramp_source(slew_ns, level_from, level_to, segments)} ]",
+            f"tran {window.step:.4e} {stop + 2 * window.step:.6e} 0 {window.step:.4e}",
+        ]
         output_share = thresholds.output_rise if edge == "rise" else thresholds.output_fall
         lines.append(
             f"meas tran {key}_d{tag} trig v({pin}) val={vdd * input_share:.6g} {input_edge}=1"
@@ -116,8 +154,7 @@ def point_block(key, slew_ns, load_pf, window, state, vdd, thresholds):
                 f"meas tran {key}_s{tag} trig v({out}) val={vdd * high:.6g} fall=1"
                 f" targ v({out}) val={vdd * low:.6g} fall=1"
             )
-    lines.append(f"meas tran {key}_e1 find v({out}) at={middle:.6e}")
-    lines.append(f"meas tran {key}_e2 find v({out}) at={stop:.6e}")
+        lines.append(f"meas tran {key}_e{tag} find v({out}) at={stop:.6e}")
     return "\n".join(lines)
 
 
@@ -145,7 +182,7 @@ def state_deck(kit, corner, cell, state, points, windows, thresholds, title):
         netlist=kit.spice_netlist,
         temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}",
-        tstart=f"{START:.3e}",
+        ramp=ramp_source(0.1, 0.0, corner.vdd),
         sides=side_sources(state, corner.vdd) or "* none",
         pin_net=net(state.pin),
         ports=instance_ports(kit, cell),
@@ -158,8 +195,8 @@ def state_deck(kit, corner, cell, state, points, windows, thresholds, title):
 def read_points(values, points, state, vdd, deck_name):
     """Delay and slew of both output edges at each point, in ns.
 
-    An output that has not settled at the end of either half period fails,
-    because its next edge would start from the wrong level.
+    An output that has not settled at the end of either transient fails,
+    because its edge may not be whole.
     """
     first, second = output_edges(state)
     settled = {"rise": vdd, "fall": 0.0}
@@ -196,16 +233,16 @@ def _checker(points, state, vdd):
 
 def probe_windows(kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed):
     """Measure the four corners of the index to size every point's window."""
-    probe_points = [
-        (slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))
-    ]
-    half = PROBE_SETTLE * max(1.0, (1.2 / corner.vdd) ** 2)
+    probe_points = sorted(
+        {(slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))}
+    )
+    settle = PROBE_SETTLE * max(1.0, (1.2 / corner.vdd) ** 2)
     probe = None
     for attempt in range(RETRIES + 1):
-        windows = [
-            Window(ramp(slew) + half, (ramp(slew) + half / 50) / STEPS_PER_EDGE)
-            for slew, _ in probe_points
-        ]
+        windows = []
+        for slew, _ in probe_points:
+            window = Window(ramp(slew) + settle, (ramp(slew) + settle / 50) / STEPS_PER_EDGE)
+            windows.append((window, window))
         deck, expected = state_deck(kit, corner, cell, state, probe_points, windows, thresholds, title)
         try:
             values = run_deck(
@@ -217,17 +254,21 @@ def probe_windows(kit, corner, cell, state, slews, loads, thresholds, title, run
         except SpiceError:
             if attempt == RETRIES:
                 raise
-            half *= RETRY_FACTOR
+            settle *= RETRY_FACTOR
     return probe_points, probe
 
 
-def estimate_window(slew_ns, load_pf, probe_points, probe, factor=1.0):
-    """Window of one point from the probe, widened by a retry factor.
+def estimate_window(slew_ns, load_pf, probe_points, probe, state, factor=1.0, rule="edge"):
+    """Windows of the rising and the falling input edge at one point.
 
     Delay and output slew are interpolated bilinearly between the four
-    probed corners of the index. The step resolves the faster of the input
-    ramp and the output edge.
+    probed corners of the index, and a retry widens the window by factor.
+    Under the edge rule the largest step resolves the output edge alone,
+    and the ramp's breakpoints hold the step across the input. Under the
+    fixed rule it resolves the faster of the ramp and the output edge.
     """
+    if rule not in STEP_RULES:
+        raise ValueError(f"unknown step rule {rule!r}; known: {', '.join(STEP_RULES)}")
     slews = sorted({slew for slew, _ in probe_points})
     loads = sorted({load for _, load in probe_points})
     by_point = dict(zip(probe_points, probe))
@@ -246,17 +287,24 @@ def estimate_window(slew_ns, load_pf, probe_points, probe, factor=1.0):
         return interpolate(slew_index, load_index, table, slew, load) * 1e-9
 
     edge_ramp = ramp(slew_ns)
-    delay = max(estimate("cell_rise"), estimate("cell_fall"))
-    slew_out = max(estimate("rise_transition"), estimate("fall_transition"))
-    fastest = min(estimate("rise_transition"), estimate("fall_transition"))
-    half = (edge_ramp + 2 * delay + 6 * slew_out + 20e-12) * factor
-    step = max(min(edge_ramp, fastest) / STEPS_PER_EDGE, SMALLEST_STEP)
-    return Window(half, step)
+    windows = []
+    for edge in output_edges(state):
+        delay = estimate(f"cell_{edge}")
+        slew_out = estimate(f"{edge}_transition")
+        length = (
+            edge_ramp + WINDOW_DELAYS * delay + WINDOW_SLEWS * slew_out + WINDOW_MARGIN
+        ) * factor
+        if rule == "edge":
+            step = slew_out / STEPS_PER_EDGE
+        else:
+            step = min(edge_ramp, slew_out) / STEPS_PER_EDGE
+        windows.append(Window(length, max(step, SMALLEST_STEP)))
+    return tuple(windows)
 
 
 def measure_state(
     kit, corner, cell, state, points, thresholds, title, run_folder, cache=None, failed=None,
-    span=None,
+    span=None, rule="edge",
 ):
     """Measure delay and slew of one side state at every (slew, load) point.
 
@@ -270,7 +318,10 @@ def measure_state(
     )
     factor = 1.0
     for attempt in range(RETRIES + 1):
-        windows = [estimate_window(slew, load, probe_points, probe, factor) for slew, load in points]
+        windows = [
+            estimate_window(slew, load, probe_points, probe, state, factor, rule)
+            for slew, load in points
+        ]
         deck, expected = state_deck(kit, corner, cell, state, points, windows, thresholds, title)
         try:
             values = run_deck(

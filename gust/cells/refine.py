@@ -1,5 +1,6 @@
 """Index refinement"""
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -121,41 +122,161 @@ def decide_all(slews, loads, measured):
     return decision
 
 
+def summary(round_number, slews, loads, decision):
+    """One line of a cell's round history."""
+    text = f"round {round_number}: {len(slews)} x {len(loads)}, {len(decision.misses)} centre misses"
+    worst = max(decision.misses, key=lambda miss: miss.error_ns / miss.allowed_ns, default=None)
+    if worst is not None:
+        text += (
+            f", worst {worst.table} cell ({worst.slew_interval}, {worst.load_interval})"
+            f" {worst.error_ns * 1000:.2f} ps over {worst.allowed_ns * 1000:.2f} ps"
+        )
+    return text
+
+
+def refine_cells(start, measure, report=print):
+    """Refine each cell's index on its own tables.
+
+    start maps a cell to its first (slews, loads). measure({cell: [points]})
+    returns {key: [values per point]} for every side state, key[0] being the
+    cell. Every point is measured once. Returns {cell: (slews, loads, history)}.
+    """
+    indices = dict(start)
+    history = {cell: [] for cell in start}
+    known = {}
+    simulated = {cell: set() for cell in start}
+    open_cells = set(start)
+    for round_number in range(1, ROUNDS + 2):
+
+        # measure the points no earlier round has
+        wanted = {}
+        missing = {}
+        for cell in sorted(open_cells):
+            slews, loads = indices[cell]
+            grid = [(slew, load) for slew in slews for load in loads]
+            wanted[cell] = sorted(set(grid) | set(check_points(slews, loads)))
+            missing[cell] = [point for point in wanted[cell] if point not in simulated[cell]]
+        if any(missing.values()):
+            for key, values in measure(missing).items():
+                if len(values) != len(missing[key[0]]):
+                    raise ValueError(f"{'/'.join(key)}: {len(values)} values for "
+                                     f"{len(missing[key[0]])} points")
+                known.setdefault(key, {}).update(zip(missing[key[0]], values))
+            for cell in open_cells:
+                simulated[cell].update(missing[cell])
+
+        # decide each cell's splits on its own tables
+        for cell in sorted(open_cells):
+            slews, loads = indices[cell]
+            by_state = {
+                key: {point: values[point] for point in wanted[cell]}
+                for key, values in known.items() if key[0] == cell
+            }
+            if not by_state:
+                raise ValueError(f"no side state of {cell} was measured")
+            decision = decide_all(slews, loads, by_state)
+            line = summary(round_number, slews, loads, decision)
+            report(f"{cell} {line}")
+            history[cell].append(line)
+            if not decision.misses:
+                open_cells.discard(cell)
+            elif round_number > ROUNDS:
+                history[cell].append(f"stopped after {ROUNDS} rounds with misses")
+                open_cells.discard(cell)
+            else:
+                indices[cell] = split(slews, loads, decision)
+        if not open_cells:
+            break
+    return {cell: (*indices[cell], history[cell]) for cell in start}
+
+
+def _index(path, cell, data, name):
+    try:
+        values = data[name]
+        if not isinstance(values, list) or any(isinstance(value, bool) for value in values):
+            raise TypeError("not a list of numbers")
+        index = [float(value) for value in values]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"template {path}: {cell} has no readable {name} ({error})") from None
+    if not all(math.isfinite(value) for value in index):
+        raise ValueError(f"template {path}: {cell} {name} holds a value that is not finite")
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
+        raise ValueError(f"template {path}: {cell} {name} must rise strictly from above 0")
+    return index
+
+
 def read_template(path):
-    """Slew (ns) and load (pF) indices of a committed template."""
+    """Slew (ns) and load (pF) indices of every cell in a committed template.
+
+    Returns {cell: (slews, loads)}.
+    """
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"template missing: {path}")
-    data = tomllib.loads(path.read_text())
     try:
-        slews = [float(value) for value in data["template"]["input_net_transition"]]
-        loads = [float(value) for value in data["template"]["total_output_net_capacitance"]]
-    except (KeyError, TypeError, ValueError) as error:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
         raise ValueError(f"template {path} is not readable: {error}") from None
-    for name, index in (("input_net_transition", slews), ("total_output_net_capacitance", loads)):
-        if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
-            raise ValueError(f"template {path}: {name} must rise strictly from above 0")
-    return slews, loads
+    cells = data.get("cell")
+    if not isinstance(cells, dict) or not cells:
+        raise ValueError(f"template {path} holds no [cell.NAME] table")
+    return {
+        cell: (
+            _index(path, cell, entry, "input_net_transition"),
+            _index(path, cell, entry, "total_output_net_capacitance"),
+        )
+        for cell, entry in cells.items()
+    }
 
 
-def write_template(path, slews, loads, command, history):
-    """Write the refined template with its generator and round history."""
+def cell_template(templates, cell, path):
+    """Indices of one cell, failing plainly where the template lacks it."""
+    if cell not in templates:
+        raise ValueError(f"template {path} has no index for {cell}; run gust refine for it")
+    return templates[cell]
+
+
+def _histories(path):
+    """Round history of each cell in an existing template, from its comments."""
+    histories = {}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("[cell."):
+            current = line.strip()[len("[cell."):-1]
+            histories[current] = []
+        elif current is not None and line.startswith("# "):
+            histories[current].append(line[2:])
+    return histories
+
+
+def write_template(path, refined, command):
+    """Write the refined templates with their generator and round history.
+
+    refined maps a cell to (slews, loads, history). Cells of an existing
+    file that this run did not refine are kept with their own history.
+    """
+    path = Path(path)
+    cells = {}
+    if path.is_file():
+        histories = _histories(path)
+        for cell, (slews, loads) in read_template(path).items():
+            cells[cell] = (slews, loads, histories.get(cell, []))
+    cells.update(refined)
     lines = [
-        "# gust index template, used by every library",
+        "# gust index templates, one lu_table_template per cell, used by every library",
         f"# Generated by {command}",
-        "# Refinement checks every table at every grid-cell centre and splits an axis",
-        f"# where interpolation misses ngspice by more than {TRIGGER_PERCENT} % or"
-        f" {TRIGGER_NS * 1000:g} ps, for at most {ROUNDS} rounds.",
+        "# Refinement checks every table of a cell at every grid-cell centre and splits",
+        f"# an axis where interpolation misses ngspice by more than {TRIGGER_PERCENT} % or"
+        f" {TRIGGER_NS * 1000:g} ps,",
+        f"# for at most {ROUNDS} rounds. Slews in ns, loads in pF.",
     ]
-    for line in history:
-        lines.append(f"# {line}")
-    lines += [
-        "",
-        "[template]",
-        "# ns",
-        "input_net_transition = [" + ", ".join(f"{value:g}" for value in slews) + "]",
-        "# pF",
-        "total_output_net_capacitance = [" + ", ".join(f"{value:g}" for value in loads) + "]",
-        "",
-    ]
-    Path(path).write_text("\n".join(lines))
+    for cell in sorted(cells):
+        slews, loads, history = cells[cell]
+        lines += ["", f"[cell.{cell}]"]
+        lines += [f"# {line}" for line in history]
+        lines += [
+            "input_net_transition = [" + ", ".join(f"{value:g}" for value in slews) + "]",
+            "total_output_net_capacitance = ["
+            + ", ".join(f"{value:g}" for value in loads) + "]",
+        ]
+    path.write_text("\n".join(lines) + "\n")

@@ -3,7 +3,7 @@
 from gust.cells.tables import TABLES
 from gust.kit import HEADER_DEFAULTS, HEADER_THRESHOLDS
 
-TEMPLATE_NAME = "delay_template_{rows}x{columns}"
+TEMPLATE_NAME = "delay_{cell}"
 
 
 def _number(value):
@@ -22,11 +22,15 @@ def library_name(corner):
     return f"gust_{corner.name}"
 
 
-def write_library(path, corner, header, slews, loads, models, command, generator):
+def template_name(cell):
+    """Name of a cell's own lu_table_template."""
+    return TEMPLATE_NAME.format(cell=cell)
+
+
+def write_library(path, corner, header, models, command, generator):
     """Write one corner's library of cell models to path."""
     lines = []
     add = lines.append
-    template = TEMPLATE_NAME.format(rows=len(slews), columns=len(loads))
 
     # file comment
     add("/*")
@@ -62,16 +66,17 @@ def write_library(path, corner, header, slews, loads, models, command, generator
     add("  }")
     add(f"  default_operating_conditions : {corner.name};")
 
-    # table template
-    add(f"  lu_table_template ({template}) {{")
-    add("    variable_1 : input_net_transition;")
-    add("    variable_2 : total_output_net_capacitance;")
-    add(f"    index_1 ({_index(slews)});")
-    add(f"    index_2 ({_index(loads)});")
-    add("  }")
+    # one table template per cell
+    for model in models:
+        add(f"  lu_table_template ({template_name(model.cell)}) {{")
+        add("    variable_1 : input_net_transition;")
+        add("    variable_2 : total_output_net_capacitance;")
+        add(f"    index_1 ({_index(model.slews)});")
+        add(f"    index_2 ({_index(model.loads)});")
+        add("  }")
 
     for model in models:
-        _write_cell(add, model, template, slews, loads)
+        _write_cell(add, model, template_name(model.cell), model.slews, model.loads)
     add("}")
     path.write_text("\n".join(lines) + "\n")
 

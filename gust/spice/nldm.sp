@@ -3,21 +3,24 @@ ${title}
 .lib ${corner_lib} ${section}
 .include ${netlist}
 .temp ${temp}
-.param vdd=${vdd} tslew=100p cl=1f thalf=1n tstart=${tstart}
 
 * supplies
-vdd vdd 0 {vdd}
+vdd vdd 0 ${vdd}
 vss vss 0 0
 
 * side inputs
 ${sides}
 
-* input ramp, full swing in tslew/0.6, rising then falling
-vin ${pin_net} 0 pwl(0 0 {tstart} 0 {tstart+tslew/0.6} {vdd} {tstart+thalf} {vdd} {tstart+thalf+tslew/0.6} 0)
+* input ramp, full swing in slew/0.6
+* Each transient alters its corners and cl in place instead of alterparam and
+* reset, because a reset parses the kit's models again (45 ms a run). The
+* ramp's inner corners are breakpoints, so that the simulator keeps a fine
+* step across the input while the output edge sets the largest step.
+vin ${pin_net} 0 pwl(${ramp})
 
 * cell under test and load
 x1 ${ports} ${cell}
-cl ${output_net} 0 {cl}
+cl ${output_net} 0 1f
 
 .control
 * run one thread: ngspice sets its own OpenMP count and ignores OMP_NUM_THREADS

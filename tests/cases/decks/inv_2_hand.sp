@@ -8,24 +8,30 @@
 vdd vdd 0 1.2
 vss vss 0 0
 
-* input: full swing in 166.67 ps, rising at 100 ps, falling at 2.1 ns
-va a 0 pwl(0 0 100p 0 266.67p 1.2 2.1n 1.2 2.26667n 0)
+* Give each input edge its own copy of the cell, so that both edges start
+* from the DC operating point of their starting level.
 
-* cell and load
-xinv y a vdd vss sg13g2_inv_2
-cload y 0 20f
+* inputs: full swing in 166.667 ps from 100 ps, one rising and one falling
+va_rise a_rise 0 pwl(0 0 100p 0 266.667p 1.2)
+va_fall a_fall 0 pwl(0 1.2 100p 1.2 266.667p 0)
+
+* cells and loads
+xrise y_rise a_rise vdd vss sg13g2_inv_2
+cload_rise y_rise 0 20f
+xfall y_fall a_fall vdd vss sg13g2_inv_2
+cload_fall y_fall 0 20f
 
 .control
 * keep ngspice on one thread
 set num_threads=1
-tran 0.5p 4.2n 0 0.5p
+tran 0.5p 2.1n 0 0.5p
 
 * input rise to output fall
-meas tran cell_fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
-meas tran fall_transition trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
+meas tran cell_fall trig v(a_rise) val=0.6 rise=1 targ v(y_rise) val=0.6 fall=1
+meas tran fall_transition trig v(y_rise) val=0.96 fall=1 targ v(y_rise) val=0.24 fall=1
 
 * input fall to output rise
-meas tran cell_rise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
-meas tran rise_transition trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
+meas tran cell_rise trig v(a_fall) val=0.6 fall=1 targ v(y_fall) val=0.6 rise=1
+meas tran rise_transition trig v(y_fall) val=0.24 rise=1 targ v(y_fall) val=0.96 rise=1
 .endc
 .end

@@ -12,24 +12,30 @@ vss vss 0 0
 va_n a_n 0 0
 vc c 0 1.2
 
-* input: full swing in 166.67 ps, rising at 100 ps, falling at 2.1 ns
-vb b 0 pwl(0 0 100p 0 266.67p 1.2 2.1n 1.2 2.26667n 0)
+* Give each input edge its own copy of the cell, so that both edges start
+* from the DC operating point of their starting level.
 
-* cell and load
-xnand y a_n b c vdd vss sg13g2_nand3b_1
-cload y 0 20f
+* inputs: full swing in 166.667 ps from 100 ps, one rising and one falling
+vb_rise b_rise 0 pwl(0 0 100p 0 266.667p 1.2)
+vb_fall b_fall 0 pwl(0 1.2 100p 1.2 266.667p 0)
+
+* cells and loads
+xrise y_rise a_n b_rise c vdd vss sg13g2_nand3b_1
+cload_rise y_rise 0 20f
+xfall y_fall a_n b_fall c vdd vss sg13g2_nand3b_1
+cload_fall y_fall 0 20f
 
 .control
 * keep ngspice on one thread
 set num_threads=1
-tran 0.5p 4.2n 0 0.5p
+tran 0.5p 2.1n 0 0.5p
 
 * input rise to output fall
-meas tran cell_fall trig v(b) val=0.6 rise=1 targ v(y) val=0.6 fall=1
-meas tran fall_transition trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
+meas tran cell_fall trig v(b_rise) val=0.6 rise=1 targ v(y_rise) val=0.6 fall=1
+meas tran fall_transition trig v(y_rise) val=0.96 fall=1 targ v(y_rise) val=0.24 fall=1
 
 * input fall to output rise
-meas tran cell_rise trig v(b) val=0.6 fall=1 targ v(y) val=0.6 rise=1
-meas tran rise_transition trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
+meas tran cell_rise trig v(b_fall) val=0.6 fall=1 targ v(y_fall) val=0.6 rise=1
+meas tran rise_transition trig v(y_fall) val=0.24 rise=1 targ v(y_fall) val=0.96 rise=1
 .endc
 .end

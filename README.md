@@ -1,14 +1,15 @@
 # gust
 
 ```
-make run     # set-up, then characterise the ci and inversion corner sets
+make run     # set-up, characterise the ci and inversion corner sets, map a design in Yosys
 make test    # set-up, then every test
 ```
 
 gust correlates OpenSTA path delays with ngspice on short paths of IHP SG13G2
 standard cells joined by distributed RLCG wires, across supply voltage and
-temperature. It characterises kit cells into NLDM Liberty from its own ngspice
-runs of the kit's SPICE netlist. The wire model, SDF, SPEF, path correlation
+temperature. It characterises six kit cells (inv_2, buf_8, nand3b_1, a221oi_1,
+mux2_1 and xnor2_1) into NLDM Liberty from its own ngspice runs of the kit's
+SPICE netlist. `liberty/gust_typ_1p20V_25C.lib` is a committed sample. The wire model, SDF, SPEF, path correlation
 and temperature study of the plan are not built yet; `signoff/pending` lists
 every part that is still open.
 
@@ -20,7 +21,8 @@ every part that is still open.
 | ngspice | every measurement |
 | the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, device models, the shipped library header |
 | `signoff` | the project's sign-off of every written library |
-| sta, yosys, magic | signoff's library checks and the later wire stages |
+| yosys | the project's mapping check of every library, and signoff's |
+| sta, magic | signoff's library checks and the later wire stages |
 
 `make setup` makes a venv under `build/venv` with the dependencies of
 `pyproject.toml`. gust is never installed into it, so a copy of this folder
