@@ -6,7 +6,9 @@ import sys
 
 from gust import pending, stages
 from gust.jobs import default_jobs
+from gust.kit import KitError
 from gust.liberty import yosys
+from gust.wires import extract
 
 
 def _common(parser):
@@ -30,6 +32,8 @@ def main(argv=None):
     mapping = commands.add_parser("map", help="map a small design in Yosys with each library")
     mapping.add_argument("--corners", default="ci", help="corner set: ci, inversion or grid")
     mapping.add_argument("--build", default="build", help="build folder")
+    extraction = commands.add_parser("extract", help="per-unit wire R and C from Magic")
+    extraction.add_argument("--build", default="build", help="build folder")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "pending":
@@ -48,6 +52,14 @@ def main(argv=None):
         return 1 if failures else 0
 
     command = "python -m gust " + " ".join(shlex.quote(word) for word in argv)
+
+    if arguments.command == "extract":
+        try:
+            extract.extract(arguments.build, command)
+        except (extract.ExtractError, KitError) as error:
+            print(f"FAIL: {error}")
+            return 1
+        return 0
 
     if arguments.command == "refine":
         stages.refine(
@@ -68,5 +80,10 @@ def main(argv=None):
         arguments.template, command,
     )
     if arguments.command == "run":
-        stages.say("the drive, extract, wires, paths, temperature and report stages are not built yet")
+        try:
+            extract.extract(arguments.build, command)
+        except (extract.ExtractError, KitError) as error:
+            print(f"FAIL: {error}")
+            return 1
+        stages.say("the drive, wires, paths, temperature and report stages are not built yet")
     return 0

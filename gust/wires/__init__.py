@@ -1,0 +1,1 @@
+"""RLCG wires"""
