@@ -61,7 +61,9 @@ wire cases were checked. The review gives that fault no severity.
      - Safeguarded Newton steps inside the bracket (0, pi/omega), in time
        scaled by b, for at most 100 steps. A case that does not converge
        fails its class and is never given a number.
-     - ``own:wires:delay``
+     - ``test_complex_class_against_step_response`` at D = -17 b^2 and
+       ``test_no_convergence_is_reported`` in ``tests/test_delay.py``. The
+       failure of the class waits for ``own:wires:study``.
    * - R4
      - serious
      - With the sign of sigma flipped in the complex branch, the fixed-point
@@ -71,7 +73,9 @@ wire cases were checked. The review gives that fault no severity.
        test holds the complex branch to the exact two-pole step response at
        fixed (b, c) within 1e-6 relative, and the [[fault]] entry names that
        test and the wire study.
-     - ``own:faults:complex_sigma_sign``, ``own:wires:delay``
+     - The [[fault]] ``complex_sigma_sign.patch`` in ``signoff/gust.toml``,
+       caught by ``test_complex_class_against_step_response``. The wire
+       study as its second catch waits for ``own:wires:study``.
    * - R5
      - serious
      - inv_2 and buf_8 at 100 ps and 20 fF invert near 1.41 to 1.46 V, so
@@ -117,7 +121,11 @@ wire cases were checked. The review gives that fault no severity.
        its own first two moments, and c <= 0 is an error. One wire is held to
        10 % of ngspice per edge, every wire stage is compared pin to pin, and
        the path list holds paths whose wires carry 30 % or more of the delay.
-     - ``own:wires:moments``, ``own:paths:sdf``, ``own:paths:correlation``
+     - ``test_s1_wire_by_hand`` in ``tests/test_moments.py`` for the shared
+       denominator and the near end's numerator, and the refusal of c < 0 in
+       ``test_far_end_bad_input_fails`` of ``tests/test_delay.py``. The wire
+       and path comparisons wait for ``own:paths:sdf`` and
+       ``own:paths:correlation``.
    * - R8
      - moderate
      - Three inv_2 stages of 24 ps at fast_1p32V_m40C may each be 2 ps off
@@ -134,10 +142,10 @@ wire cases were checked. The review gives that fault no severity.
        every command is ``python -m gust`` from the project's root.
      - The Makefile and ``.ci/run`` run ``python -m gust`` from the
        project's root, and the venv under ``build/`` holds dependencies only.
-       The three [[fault]] entries that this protects are not built yet
-       (``own:faults:complex_sigma_sign``,
-       ``own:faults:real_poles_exchanged``,
-       ``own:faults:hot_cold_swapped``).
+       The [[fault]] entries ``complex_sigma_sign.patch`` and
+       ``real_poles_exchanged.patch`` of ``signoff/gust.toml`` run their
+       value tests in the patched copy. The third, hot and cold swapped,
+       waits for ``own:faults:hot_cold_swapped``.
    * - R10
      - moderate
      - A 100 um metal1 line with L = 0 and G = 1e-8 S/um sent to plain LTRA
@@ -210,7 +218,8 @@ S1 wire to a listed miss, and T2 overrides part of S4.
        after t = 0. A unit test holds the near-end delay of this wire to a
        dense evaluation of the same two-pole, two-zero response. Its
        comparison with the ladder is a listed miss since T1.
-     - ``own:paths:sdf``
+     - ``test_near_end_of_s1_wire`` in ``tests/test_delay.py`` (59.24 ps).
+       The SDF writer and the listed miss wait for ``own:paths:sdf``.
    * - S2
      - serious
      - One set of k factors, fitted about the nominal corner, goes into
@@ -243,8 +252,10 @@ S1 wire to a listed miss, and T2 overrides part of S4.
        narrowed to \|D\| <= 1e-6 b^2, where its closed form is exact. T2
        keeps the paper's closed form as the real-class delay and gates it
        only where the form's premise holds.
-     - ``own:wires:delay``, ``own:wires:study``,
-       ``own:faults:real_poles_exchanged``
+     - ``test_whole_root_every_class``, ``test_class_boundaries`` and
+       ``test_real_closed_form_within_its_truncation`` in
+       ``tests/test_delay.py``. The class bounds wait for
+       ``own:wires:study``.
 
 
 Third review
@@ -291,8 +302,10 @@ sections, and OpenSTA 3.1.0 reading one built library.
        gated real family holds D >= 0.40 b^2, where the algebra alone puts
        the closed form's truncation at 1 % or less. Real configurations
        nearer the double pole go to the map with both errors.
-     - ``own:wires:delay``, ``own:wires:study``,
-       ``own:faults:real_poles_exchanged``
+     - The [[fault]] ``real_poles_exchanged.patch`` in
+       ``signoff/gust.toml``, caught by
+       ``test_real_closed_form_against_numpy_roots``. The gated real family
+       and the map wait for ``own:wires:study``.
    * - T3
      - serious
      - The k factors of slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C

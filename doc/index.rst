@@ -17,9 +17,11 @@ What gust does
 gust correlates OpenSTA with ngspice on short paths of IHP SG13G2 standard
 cells joined by distributed RLCG wires, across supply voltage and temperature.
 Every number in a model that it writes comes from its own ngspice runs or its
-own Magic extraction. Only the cell characterisation is built so far. It
-writes one NLDM Liberty library per corner from ngspice runs of the kit's
-plain SPICE netlist, the netlist that signoff simulates.
+own Magic extraction. Three parts are built so far. The cell
+characterisation writes one NLDM Liberty library per corner from ngspice runs
+of the kit's plain SPICE netlist, the netlist that signoff simulates. The
+extraction gives per-unit wire R and C from Magic. The wire model gives the
+moments of a distributed RLCG line and its delay in each pole class.
 
 Stages
 ------
@@ -33,7 +35,7 @@ stage         command                             reads                         
 kit           (library)                           ``$PDK_ROOT/ihp-sg13g2``            corner table, shipped header values        built
 characterise  ``python -m gust characterise``     kit SPICE netlist, corner models    ``build/liberty/gust_CORNER.lib``          built
 drive         ``python -m gust drive``            kit SPICE netlist                   ``build/drive/CORNER.csv``                 not built
-extract       ``python -m gust extract``          Magic tech of the kit               ``build/wires/layers.csv``                 not built
+extract       ``python -m gust extract``          Magic tech of the kit               ``build/wires/layers.csv``                 built
 wires         ``python -m gust wires``            layers, drive                       ``build/reports/wires.*``                  not built
 paths         ``python -m gust paths``            path list, Liberty, layers, drive   Verilog, SPEF, SDF, path reports           not built
 temperature   ``python -m gust temperature``      Liberty at the V/T points           inversion table, k factors, sign test      not built
@@ -45,8 +47,9 @@ More commands serve the stages.
 ===============================  ==========================================================
 command                          what it does
 ===============================  ==========================================================
-``python -m gust run``           every built stage for a corner set; for now characterise,
-                                 then a line naming the stages that are not built
+``python -m gust run``           every built stage for a corner set; for now characterise
+                                 and extract, then a line naming the stages that are not
+                                 built
 ``python -m gust map``           maps a small design in Yosys with each written library
                                  (see `Mapping check`_)
 ``python -m gust refine``        refines each cell's index template
@@ -91,10 +94,11 @@ gust first simulates the four corners of the index (the smallest and largest
 slew, each with the smallest and largest load) and estimates delay and output
 slew at every point bilinearly between them. A window spans the input ramp,
 1.5 estimated delays, 3 estimated output slews and 20 ps. The largest step is
-a twentieth of the output edge's estimated slew, never below 0.1 ps. The ramp
-is written as twenty straight segments whose corners are breakpoints, so the
-simulator keeps a fine step across the input while a slow output edge walks
-with its own larger step. At the end of each window the output must lie
+a twentieth of the output edge's estimated slew, never below 0.1 ps. Where
+that step is coarser than a twentieth of the input ramp, the ramp is written
+as twenty straight segments whose corners are breakpoints. The simulator then
+crosses the input as finely as a fixed step would, while a slow output edge
+walks with its own larger step. At the end of each window the output must lie
 within 1 % of VDD of its rail. A probe or side state that fails is run again
 at most two times, and each retry widens every window fourfold. Retries are
 bounded by this count, never by time.
@@ -110,6 +114,71 @@ Each ngspice result is cached under the SHA-256 of its deck text. The title
 line of every deck names the kit release, the model file and the ngspice
 version, so a new kit or simulator changes every key.
 
+
+How a wire is extracted
+-----------------------
+
+For each routing layer, Magic draws a straight wire of the layer's minimum
+width and 100 um length with the kit's ``ihp-sg13g2.magicrc``, labels both
+ends as one port, and extracts it with ``extresist``. ext2spice gives the
+end-to-end resistance and the total capacitance to substrate, and the
+per-unit values are these over 100 um. The minimum widths come from the
+width rules of the kit's Magic DRC deck. Both ends carry the same port name,
+because Magic 8.3.629 stops with a segmentation fault in ``extresist`` when
+one net has two ports of different names.
+
+=========  =============  ==========================================
+layer      kit name       width (um)
+=========  =============  ==========================================
+metal1     Metal1         0.16
+metal2     Metal2         0.20, and the same for metal3 to metal5
+metal6     TopMetal1      1.64
+metal7     TopMetal2      2.00
+=========  =============  ==========================================
+
+``build/wires/layers.csv`` holds the table, and ``wires/layers.csv`` is its
+committed copy, whose first line names the command. A test compares the two.
+L and G per unit length are not given by the kit, and the wire stages sweep
+them.
+
+How a wire's delay is modelled
+------------------------------
+
+``gust.wires.moments`` builds the line's transfer function from ABCD
+parameters in sympy, with the source Rs + sLs in series and the load CT at
+the far end. cosh(theta) and sinh(theta)/theta are expanded as series in
+theta^2, so each coefficient is a polynomial in the line's R, L, G and C. The
+far end is (1/a0) / (1 + b s + c s^2) with b = a1/a0 and c = a2/a0, and it
+settles at 1/a0 of the step. The near end shares this denominator, and its
+numerator K (1 + z1 s + z2 s^2) matches its own first three terms. Before
+any use, the lambdified forms are compared with an mpmath Maclaurin expansion
+of the exact transfer function at 20 fixed parameter sets, and the module
+refuses to give moments if any coefficient differs by more than 1e-9
+relative. It also refuses lines with R G above 4, where the series would
+need more terms.
+
+``gust.wires.delay`` picks the pole class from D = b^2 - 4c and gives the
+delay of a normalised threshold, vTH a0 at the far end and vTH / K at the
+near end.
+
+========  ====================  ===================================================
+class     condition             model delay
+========  ====================  ===================================================
+real      D > 1e-6 b^2          the dominant-pole closed form of the delay paper,
+                                section III
+double    \|D\| <= 1e-6 b^2     the Lambert-W form of two coincident poles
+complex   D < -1e-6 b^2         the damped-sine threshold equation, solved by
+                                safeguarded Newton steps inside (0, pi/omega)
+========  ====================  ===================================================
+
+Every result carries the Elmore delay b and the root of the whole two-pole
+response beside the model delay, both from the same bracketed solver, which
+works in time scaled by b and stops when two steps agree to 1e-9 relative or
+after 100 steps. A solver that does not converge, and a far end that never
+reaches its threshold (vTH a0 of 1 or more), give a reason and no number. The
+near end's response starts at z2/c and may dip first, so its delay is the
+upward crossing after its first minimum. c below zero, and any negative,
+missing or non-finite input, raise an error.
 
 Normal operation
 ================
@@ -168,23 +237,26 @@ option          meaning                                          default
 Outputs
 -------
 
-=================================  ===============================================
-path                               content
-=================================  ===============================================
-``build/liberty/gust_CORNER.lib``  the library of one corner
-``build/cache/``                   measured values, one JSON file per deck, named
-                                   by the SHA-256 of the deck text
-``build/runs/worker-PID/``         the run folder of one worker, with its last
-                                   deck, log and ``.spiceinit``
-``build/failed/KEY/``              ``deck.sp`` and ``deck.log`` of a failed run,
-                                   where KEY is the first 16 hex digits of the
-                                   deck's SHA-256
-``liberty/template.toml``          the committed slew and load index of each cell,
-                                   with the command that wrote it
-``liberty/gust_typ_1p20V_25C.lib`` the committed sample library
-``build/yosys/CORNER/``            the mapping check's scripts, logs and netlist
-``build/reports/steps.md``         the step rule comparison
-=================================  ===============================================
+====================================  ===============================================
+path                                  content
+====================================  ===============================================
+``build/liberty/gust_CORNER.lib``     the library of one corner
+``build/cache/``                      measured values, one JSON file per deck, named
+                                      by the SHA-256 of the deck text
+``build/runs/worker-PID/``            the run folder of one worker, with its last
+                                      deck, log and ``.spiceinit``
+``build/failed/KEY/``                 ``deck.sp`` and ``deck.log`` of a failed run,
+                                      where KEY is the first 16 hex digits of the
+                                      deck's SHA-256
+``liberty/template.toml``             the committed slew and load index of each cell,
+                                      with the command that wrote it
+``liberty/gust_typ_1p20V_25C.lib``    the committed sample library
+``build/yosys/CORNER/``               the mapping check's scripts, logs and netlist
+``build/reports/steps.md``            the step rule comparison
+``build/wires/layers.csv``            per-unit R and C of each routing layer
+``build/wires/magic/LAYER/``          Magic's script, log and netlist of one layer
+``wires/layers.csv``                  the committed copy of the layer table
+====================================  ===============================================
 
 A library begins with a comment that names the generator and the command
 line. Its header is read from the shipped library of the same process. It
@@ -295,7 +367,10 @@ simulates delays and slews again on and between grid points, and compares
 the median error against the kit's tables. ``signoff/gust.toml`` also holds a
 ``[[rebuilt]]`` entry, which compares the committed sample library
 ``liberty/gust_typ_1p20V_25C.lib`` with the one just built, so each run shows
-that the characterisation reproduces. The last line of its output is the
+that the characterisation reproduces. Its two ``[[fault]]`` entries plant the
+wire model's faults in a copy of the project, each a patch under
+``tests/faults/``, and each must make the value test that the entry names fail.
+The last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on ``signoff/pending``. It is not a sign-off.
 The reports are in ``build/signoff/``.

@@ -8,25 +8,65 @@ and 23 GiB of memory, with ngspice 45 and the ihp-sg13g2 kit under
 ``/opt/pdk``.
 
 
-Index template
-==============
+Index templates
+===============
 
-``liberty/template.toml`` was written at commit ``fd1c041`` by
-``python -m gust refine --corners ci,inversion --jobs 8`` over the three
-cells of the ``ci`` set at its three corners and the two cells of the
-``inversion`` set at its four. The file itself records the rounds.
+``liberty/template.toml`` holds one index per cell. It was written at commit
+``3892f56`` by ``python -m gust refine --corners ci,inversion --jobs 8 --build
+/tmp/refine_build``, each cell refined on its own tables at the corners where
+it is built. The file records every round. An earlier refinement run, whose
+decks differed only in the window lengths and ramp corners, gave the same
+indices.
 
-=====  ========  ==================  ==========================================
-round  index     centre misses       worst miss
-=====  ========  ==================  ==========================================
-1      7 x 7     569                 inv_2 typ_1p65V_125C cell_fall, 8.07 ps
-                                     where 1.09 ps is allowed
-2      12 x 8    634                 inv_2 typ_0p90V_125C cell_rise, 21.04 ps
-                                     where 8.19 ps is allowed
-3      14 x 10   90                  inv_2 typ_0p90V_125C fall_transition,
-                                     1.48 ps where 1.00 ps is allowed
-4      14 x 11   0
-=====  ========  ==================  ==========================================
+===================  =======  ======  ==========================  ========  ======
+cell                 corners  rounds  misses in the first round   index     points
+===================  =======  ======  ==========================  ========  ======
+``sg13g2_inv_2``     7        5       221                         14 x 11   154
+``sg13g2_buf_8``     3        2       3                           8 x 7     56
+``sg13g2_nand3b_1``  7        4       345                         14 x 11   154
+``sg13g2_a221oi_1``  3        4       1148                        14 x 11   154
+``sg13g2_mux2_1``    3        4       296                         10 x 10   100
+``sg13g2_xnor2_1``   3        4       191                         12 x 11   132
+===================  =======  ======  ==========================  ========  ======
+
+A round counts the grid-cell centres of all tables of the cell that missed
+2.5 % or 1 ps. ``sg13g2_a221oi_1`` needs the densest index. Its worst first
+miss was 23.31 ps where 3.11 ps is allowed, at ``fast_1p32V_m40C`` for pin C1,
+in the second-largest slew interval and the first load interval. Only
+``sg13g2_buf_8`` and ``sg13g2_mux2_1`` gained from having an index of their
+own.
+
+
+Step rule
+=========
+
+``python -m gust steps --corners ci,inversion --jobs 6`` ran at commit
+``b7862b8``. It measured one side state of each cell, its first, at every
+point of the cell's template under the edge rule and again with the fixed
+step of the faster of the ramp and the output edge, at the corner where the
+cell's probed delay at the far end of the index is largest. The table gives
+the largest change over every point and all four tables, against 0.5 % or
+0.5 ps, whichever is larger.
+
+===================  ====================  ===============  ======  ===================  =========  ==========  =========
+cell                 side state            corner           points  largest change       of limit   fixed       edge
+                                                                                                    (core-s)    (core-s)
+===================  ====================  ===============  ======  ===================  =========  ==========  =========
+``sg13g2_inv_2``     A                     typ_0p90V_m40C   154     cell_fall 0.568 ps   0.11       8.9         7.6
+``sg13g2_buf_8``     A                     slow_1p08V_125C  56      cell_rise 0.236 ps   0.19       6.6         6.7
+``sg13g2_nand3b_1``  A_N, B = C = 1        typ_0p90V_m40C   154     cell_rise 1.603 ps   0.47       52.7        25.8
+``sg13g2_a221oi_1``  A1, A2 = 1, others 0  slow_1p08V_125C  154     fall_transition      0.19       51.0        25.1
+                                                                    0.105 ps
+``sg13g2_mux2_1``    A0, A1 = 0, S = 0     slow_1p08V_125C  100     cell_rise 1.083 ps   0.35       37.1        26.7
+``sg13g2_xnor2_1``   A, B = 0              slow_1p08V_125C  132     rise_transition      0.13       44.6        20.4
+                                                                    0.151 ps
+===================  ====================  ===============  ======  ===================  =========  ==========  =========
+
+No delay or slew moved by more than 0.47 of the limit, so the edge rule is
+kept at every point. The CPU times were measured with six runs in parallel.
+The edge rule halves the cost of the cells with slow output edges and gains
+little on ``sg13g2_inv_2`` and ``sg13g2_buf_8``, whose edges are fast at
+every load.
 
 
 Kit median error
@@ -34,52 +74,65 @@ Kit median error
 
 signoff's reference check compares every delay and slew table with the
 kit's own table of the same cell and corner. These figures come from
-``signoff run signoff/gust.toml`` in ``bash .ci/run`` on a fresh clone of
-commit ``9ae741d``. Its limit is 25 % for the plain netlist.
+``signoff run signoff/gust.toml`` in the 2-worker CI run of commit
+``3892f56`` below, over all six cells. ``make run JOBS=8`` at commit
+``b7862b8`` gave the same figures. The limit is 25 % for the plain netlist.
 
 ================  ================
 corner            median error (%)
 ================  ================
-typ_1p20V_25C     3.43
-slow_1p08V_125C   2.86
-fast_1p32V_m40C   3.63
+typ_1p20V_25C     3.13
+slow_1p08V_125C   2.58
+fast_1p32V_m40C   3.44
 ================  ================
 
 The kit ships no tables at the four corners of the ``inversion`` set, so
-signoff compares none there.
+signoff compares none there. The same run passed all 1293 arcs items of the
+``ci`` set and all 240 of the ``inversion`` set.
 
 
-Time per table point
-====================
+Time per table point and side state
+===================================
 
-The figure counts every ngspice run of the stage: logic, probes, tables and
-pin capacitance, divided by the number of table points. It is the CPU time of
-the finished child processes as the stage reports it.
+Each cell was characterised alone at ``typ_1p20V_25C`` with one job, held to
+one core with ``taskset -c 7``, from an empty build folder, at commit
+``3892f56``::
 
-======================================================  =====  ======  ============
-command                                                 jobs   points  core-s/point
-======================================================  =====  ======  ============
-``python -m gust characterise --corners ci``            8      2310    0.222
-``python -m gust characterise --corners inversion``     8      2464    0.301
-``python -m gust characterise --corners ci``            2      2310    0.248
-``python -m gust characterise --corners inversion``     2      2464    0.317
-``python -m gust characterise --corners ci``            1      2310    0.250
-======================================================  =====  ======  ============
+   python -m gust characterise --corners typ_1p20V_25C --cells CELL --jobs 1 \
+       --build /tmp/bench/CELL
 
-The rows with 8 and 2 jobs come from ``make run`` in the two CI runs below.
-The row with 1 job was run alone on one core with ``taskset -c 5`` and
-``--build /tmp/bench1``, so it started from an empty cache. It took 578 s
-for 15 side states. All three are of commit ``9ae741d``. The plan's budget
-assumes 0.2 s per table point on one core, and the measured figure is a
-quarter above it. The refined template also holds 154 points where the
-budget counted about 80, so characterisation costs about two and a half
-times the budget's figure, which the CI times below still absorb.
+The figures count every ngspice run of the stage, logic, probes, tables and
+pin capacitance, as the CPU time of the finished child processes, divided by
+the table points and by the side states. These are single runs, a benchmark
+and not a timed test. The runs of ``sg13g2_nand3b_1`` and ``sg13g2_a221oi_1``
+had the machine to themselves. The other four ran while the 2-worker CI below
+held cores 0 and 1.
+
+===================  ===========  ======  ======  ==============  =================
+cell                 side states  points  core-s  core-s / point  core-s / state
+===================  ===========  ======  ======  ==============  =================
+``sg13g2_inv_2``     1            154     9       0.058           8.9
+``sg13g2_buf_8``     1            56      9       0.160           9.0
+``sg13g2_nand3b_1``  3            462     75      0.163           25.1
+``sg13g2_a221oi_1``  21           3234    553     0.171           26.3
+``sg13g2_mux2_1``    6            600     201     0.335           33.5
+``sg13g2_xnor2_1``   4            528     119     0.225           29.8
+all six              36           5034    966     0.192           26.8
+===================  ===========  ======  ======  ==============  =================
+
+The plan's budget assumes 0.15 core-s per point and about 100 points per side
+state. The cells with many side states need the full 154-point index, and a
+point of ``sg13g2_mux2_1`` costs twice the budget's. In ngspice's own account
+of one side state of each at ``typ_1p20V_25C``, a transient of
+``sg13g2_mux2_1`` took 354 time points against 218 for ``sg13g2_nand3b_1``,
+and its netlist is the larger of the two. Device evaluation took 90 to 91 % of
+the analysis time in both. Of the 966 core-s, ``sg13g2_a221oi_1`` takes 57 %.
 
 
 CI time
 =======
 
-``bash .ci/run`` ran on a fresh clone of commit ``9ae741d`` with an empty
+``bash .ci/run`` ran on fresh clones of commit ``3892f56`` with an empty
 ``HOME`` and ``CI=true``. The 2-worker run was held to two cores with
 ``taskset -c 0,1``, so that ``nproc`` and every job count saw two. These are
 single runs, a benchmark and not a timed test.
@@ -87,12 +140,63 @@ single runs, a benchmark and not a timed test.
 ========  ===========  ==============================================
 workers   wall time    verdicts
 ========  ===========  ==============================================
-8         262.6 s      gust SIGNOFF OPEN, inversion SIGNOFF PASS
-2         771.9 s      gust SIGNOFF OPEN, inversion SIGNOFF PASS
+8         590 s        gust SIGNOFF PASS, inversion SIGNOFF PASS
+2         1888 s       gust SIGNOFF PASS, inversion SIGNOFF PASS
 ========  ===========  ==============================================
 
-Both runs are well inside the specification's limit of 60 minutes. In both,
-gust stays OPEN only on the three cells that are not characterised yet,
-which stand on ``signoff/pending``. Every arcs, logic, liberty and reference
-item of the built cells passed: 207 arcs items of the ``ci`` set and 240 of
-the ``inversion`` set.
+The table sets the 2-worker run against the plan's budget. Core-minutes are
+the CPU time of the stage's ngspice runs as the stage reports it. The wall
+times of the signoff runs are the sums of their checks' times.
+
+===============================================  ===================  =============  ===================
+step                                             budget, core-min     budget, wall   2 workers, wall
+                                                                      on 2 cores
+===============================================  ===================  =============  ===================
+characterise ``ci`` (108 side states, 15102      27                   14 min         25.3 min
+points)                                                                              (50.0 core-min)
+characterise ``inversion`` (16 side states,      12                   6 min          3.4 min
+2464 points)                                                                         (6.4 core-min)
+drive, extract, wires, paths, temperature        8                    4 min          not built
+pytest                                           1                    1 min          0.4 min
+signoff runs                                     10                   5 min          2.4 min
+whole CI                                         58                   30 min         31.5 min
+===============================================  ===================  =============  ===================
+
+The 2-worker CI takes 31.5 minutes, within the specification's 60 but over
+the 25 minutes that leave the wire, path and temperature stages their share.
+Characterising the ``ci`` set takes 25.3 of them. Its 15102 table points cost
+0.199 core-s each, where the budget counted about 10800 points at 0.15 s.
+With 8 workers the same step took 385.5 s of the 590 s, at 0.187 core-s per
+point.
+
+
+Wire layers
+===========
+
+``python -m gust extract`` wrote ``build/wires/layers.csv``, copied to
+``wires/layers.csv``, at commit ``c15f3f2``. Each wire is 100 um long at the
+layer's minimum width, extracted by Magic 8.3.629 with the kit's
+``ihp-sg13g2.magicrc`` in its nominal style.
+
+=======  =========  ==========  ==========  ============  ===========
+layer    kit name   width (um)  R (ohm)     R (ohm/um)    C (fF/um)
+=======  =========  ==========  ==========  ============  ===========
+metal1   Metal1     0.16        68.7505     0.687505      0.0848991
+metal2   Metal2     0.20        44.0005     0.440005      0.0733712
+metal3   Metal3     0.20        44.0005     0.440005      0.0652282
+metal4   Metal4     0.20        44.0005     0.440005      0.0600719
+metal5   Metal5     0.20        44.0005     0.440005      0.0565913
+metal6   TopMetal1  1.64        1.09806     0.0109806     0.0852565
+metal7   TopMetal2  2.00        0.5505      0.005505      0.070063
+=======  =========  ==========  ==========  ============  ===========
+
+``tests/test_extract.py`` holds each R within 1 % of the kit's sheet
+resistance times length over width (0.110, 0.088, 0.018 and 0.011 ohm per
+square, as both the kit's ITF stack and the Magic tech file give them), and
+each C within 1 % of the area and perimeter capacitance that the Magic tech
+file's extraction rules give for the drawn wire. Magic's netlist carries
+0.5 milliohm more than the sheet estimate on every layer, which ext2spice adds
+to each resistor it writes. Fringe capacitance is over 90 % of C on every
+layer, so the per-unit C of these narrow wires is far from a plate estimate.
+The C check therefore shows only that Magic applied the kit's own
+coefficients, and is not a field solution.

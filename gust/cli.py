@@ -19,6 +19,16 @@ def _common(parser):
     parser.add_argument("--template", default=str(stages.TEMPLATE), help="index template")
 
 
+def _extract(build, command):
+    """Run the extract stage and return the exit status."""
+    try:
+        extract.extract(build, command)
+    except (extract.ExtractError, KitError) as error:
+        print(f"FAIL: {error}")
+        return 1
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python -m gust", description=__doc__)
@@ -54,12 +64,7 @@ def main(argv=None):
     command = "python -m gust " + " ".join(shlex.quote(word) for word in argv)
 
     if arguments.command == "extract":
-        try:
-            extract.extract(arguments.build, command)
-        except (extract.ExtractError, KitError) as error:
-            print(f"FAIL: {error}")
-            return 1
-        return 0
+        return _extract(arguments.build, command)
 
     if arguments.command == "refine":
         stages.refine(
@@ -80,10 +85,7 @@ def main(argv=None):
         arguments.template, command,
     )
     if arguments.command == "run":
-        try:
-            extract.extract(arguments.build, command)
-        except (extract.ExtractError, KitError) as error:
-            print(f"FAIL: {error}")
+        if _extract(arguments.build, command):
             return 1
         stages.say("the drive, wires, paths, temperature and report stages are not built yet")
     return 0

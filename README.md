@@ -1,7 +1,7 @@
 # gust
 
 ```
-make run     # set-up, characterise the ci and inversion corner sets, map a design in Yosys
+make run     # set-up, characterise both corner sets, extract wires, map a design in Yosys
 make test    # set-up, then every test
 ```
 
@@ -9,9 +9,12 @@ gust correlates OpenSTA path delays with ngspice on short paths of IHP SG13G2
 standard cells joined by distributed RLCG wires, across supply voltage and
 temperature. It characterises six kit cells (inv_2, buf_8, nand3b_1, a221oi_1,
 mux2_1 and xnor2_1) into NLDM Liberty from its own ngspice runs of the kit's
-SPICE netlist. `liberty/gust_typ_1p20V_25C.lib` is a committed sample. The wire model, SDF, SPEF, path correlation
-and temperature study of the plan are not built yet; `signoff/pending` lists
-every part that is still open.
+SPICE netlist. `liberty/gust_typ_1p20V_25C.lib` is a committed sample. It
+extracts per-unit wire R and C with Magic (`wires/layers.csv`) and models a
+wire's delay in each pole class from its first two moments. The drive
+resistance, the wire study, SDF, SPEF, path correlation and temperature study
+of the plan are not built yet; `signoff/pending` lists every part that is
+still open.
 
 ## What you need
 
@@ -22,7 +25,8 @@ every part that is still open.
 | the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, device models, the shipped library header |
 | `signoff` | the project's sign-off of every written library |
 | yosys | the project's mapping check of every library, and signoff's |
-| sta, magic | signoff's library checks and the later wire stages |
+| magic | the wire extraction |
+| sta | signoff's library checks and the later path stages |
 
 `make setup` makes a venv under `build/venv` with the dependencies of
 `pyproject.toml`. gust is never installed into it, so a copy of this folder
