@@ -6,6 +6,7 @@ import pytest
 
 from gust.cells.logic import SideState
 from gust.cells.nldm import (
+    RAMP_SEGMENTS,
     SMALLEST_STEP,
     START,
     STEPS_PER_EDGE,
@@ -17,6 +18,8 @@ from gust.cells.nldm import (
     point_block,
     probe_windows,
     ramp,
+    ramp_segments,
+    ramp_source,
     read_points,
     state_deck,
 )
@@ -473,3 +476,23 @@ def test_read_points_nonpositive_value_fails(name, value):
 def test_read_points_settled_within_one_percent():
     # 1 % of 1.2 V is 12 mV: 11 mV is settled
     read_points(point_values(p0_e1=0.011, p0_e2=1.189), [POINT], INV_STATE, 1.2, "probe")
+
+
+# ramp breakpoints
+
+@pytest.mark.parametrize("share, segments", [(0.99, 1), (1.01, RAMP_SEGMENTS)], ids=["finer", "coarser"])
+def test_ramp_split_only_where_the_step_is_coarser(share, segments):
+    # 100 ps from 20 to 80 % is a 166.67 ps ramp, so a segment is 8.33 ps
+    step = ramp(0.1) / RAMP_SEGMENTS * share
+    assert ramp_segments(0.1, step) == segments
+
+
+def test_ramp_source_corners_in_both_directions():
+    rising = [float(value) for value in ramp_source(0.1, 0.0, 1.2, 4).split()]
+    falling = [float(value) for value in ramp_source(0.1, 1.2, 0.0, 4).split()]
+    print("rising", rising)
+    times, levels = rising[0::2], rising[1::2]
+    assert times[:2] == [0.0, START]
+    assert times[-1] == pytest.approx(START + ramp(0.1))
+    assert levels == pytest.approx([0.0, 0.0, 0.3, 0.6, 0.9, 1.2])
+    assert falling[1::2] == pytest.approx([1.2, 1.2, 0.9, 0.6, 0.3, 0.0])
