@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: setup run test refine steps sample clean
+.PHONY: setup run test refine steps configurations sample clean
 
 # venv with the dependencies of pyproject.toml; gust itself runs from this folder
 setup: build/venv/.installed
@@ -28,6 +28,10 @@ refine: setup
 # edge step rule against the fixed step, at each cell's slowest corner
 steps: setup
 	$(PYTHON) -m gust steps --corners ci,inversion --jobs $(JOBS)
+
+# wire study configurations of the ci set, from the drive table and layers of the last make run
+configurations: setup
+	$(PYTHON) -m gust configurations --corners ci
 
 # committed sample library, a copy of the typ library of the last make run
 sample: build/liberty/gust_typ_1p20V_25C.lib

@@ -5,10 +5,20 @@ import shlex
 import sys
 
 from gust import pending, stages
+from gust.cells import drive
 from gust.jobs import default_jobs
 from gust.kit import KitError
 from gust.liberty import yosys
-from gust.wires import extract
+from gust.spice.runner import SpiceError
+from gust.wires import configurations, extract, study
+from gust.wires.moments import MomentsError
+
+# failures of the drive and wire stages that end in a message, not a trace;
+# ValueError covers an unknown corner set
+STAGE_ERRORS = (
+    drive.DriveError, configurations.ConfigurationError, study.StudyError,
+    extract.ExtractError, KitError, SpiceError, MomentsError, ValueError,
+)
 
 
 def _common(parser):
@@ -29,6 +39,32 @@ def _extract(build, command):
     return 0
 
 
+def _drive(arguments, command):
+    """Run the drive stage and return the exit status."""
+    try:
+        drive.drive(
+            arguments.corners, arguments.cells, arguments.jobs, arguments.build, command,
+            stages.GENERATOR,
+        )
+    except STAGE_ERRORS as error:
+        print(f"FAIL: {error}")
+        return 1
+    return 0
+
+
+def _wires(corner_set, jobs, build, command):
+    """Run the wire study and return the exit status: 1 where a gate missed."""
+    try:
+        verdicts = study.run(corner_set, jobs, build, command)
+    except STAGE_ERRORS as error:
+        print(f"FAIL: {error}")
+        return 1
+    missed = [verdict for verdict in verdicts if not verdict.passed]
+    for verdict in missed:
+        print(f"FAIL: {verdict.describe()}: {', '.join(verdict.misses) or 'nothing to judge'}")
+    return 1 if missed else 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python -m gust", description=__doc__)
@@ -37,6 +73,16 @@ def main(argv=None):
     _common(commands.add_parser("refine", help="refine the index template"))
     _common(commands.add_parser("run", help="every built stage for a corner set"))
     _common(commands.add_parser("steps", help="compare the edge step rule with the fixed step"))
+    _common(commands.add_parser("drive", help="drive resistance Rs per cell, edge and corner"))
+    wires = commands.add_parser("wires", help="wire model against the ladder and LTRA")
+    wires.add_argument("--corners", default="ci", help="corner set of the configurations")
+    wires.add_argument("--jobs", type=int, default=default_jobs(), help="worker processes")
+    wires.add_argument("--build", default="build", help="build folder")
+    generation = commands.add_parser(
+        "configurations", help="generate tests/cases/wires/SET.toml for the wire study"
+    )
+    generation.add_argument("--corners", default="ci", help="corner set")
+    generation.add_argument("--build", default="build", help="build folder")
     listing = commands.add_parser("pending", help="print the open items and refuse accuracy rows")
     listing.add_argument("path", nargs="?", default="signoff/pending")
     mapping = commands.add_parser("map", help="map a small design in Yosys with each library")
@@ -66,6 +112,23 @@ def main(argv=None):
     if arguments.command == "extract":
         return _extract(arguments.build, command)
 
+    if arguments.command == "drive":
+        return _drive(arguments, command)
+
+    if arguments.command == "wires":
+        return _wires(arguments.corners, arguments.jobs, arguments.build, command)
+
+    if arguments.command == "configurations":
+        try:
+            path = configurations.generate_file(
+                arguments.corners, arguments.build, command, stages.GENERATOR
+            )
+        except STAGE_ERRORS as error:
+            print(f"FAIL: {error}")
+            return 1
+        stages.say(f"wrote {path}")
+        return 0
+
     if arguments.command == "refine":
         stages.refine(
             arguments.corners, arguments.cells, arguments.jobs, arguments.build,
@@ -85,7 +148,9 @@ def main(argv=None):
         arguments.template, command,
     )
     if arguments.command == "run":
-        if _extract(arguments.build, command):
+        if _drive(arguments, command) or _extract(arguments.build, command):
             return 1
-        stages.say("the drive, wires, paths, temperature and report stages are not built yet")
+        if _wires(arguments.corners, arguments.jobs, arguments.build, command):
+            return 1
+        stages.say("the paths, temperature and report stages are not built yet")
     return 0

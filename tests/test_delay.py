@@ -99,6 +99,17 @@ def test_real_closed_form_within_its_truncation():
     assert 0 <= result.delay - reference <= 2 * shift
 
 
+@pytest.mark.parametrize("ratio", [0.0055, 0.0021, 0.00026])
+def test_whole_root_where_the_fast_pole_is_lost_in_rounding(ratio):
+    # c/b^2 of three wires of the study, where the dropped term is far
+    # below 1e-16 and the whole response at the closed form lay an ulp short
+    result = far_end_delay(B, ratio * B * B, 1.0, HALF)
+    print(f"c = {ratio} b^2: closed form {result.delay!r}, root {result.whole!r},"
+          f" {result.whole_reason}")
+    assert result.whole_reason is None
+    assert result.whole == pytest.approx(result.delay, rel=1e-12)
+
+
 def test_single_pole_limit():
     # c = 0: the real delay is b ln 2
     result = far_end_delay(B, 0.0, 1.0, HALF)

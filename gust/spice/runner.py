@@ -73,6 +73,14 @@ def parse_values(log_text, expected, deck, log):
     return found
 
 
+def _first_error(log_text):
+    """The log's first error line, quoted, or nothing."""
+    for line in log_text.splitlines():
+        if re.search(r"\berror\b", line, re.I):
+            return f" ('{line.strip()}')"
+    return ""
+
+
 class Cache:
     """Measured values keyed by the SHA-256 of the deck text."""
 
@@ -143,9 +151,10 @@ def run_deck(kit, deck_text, expected, run_folder, cache=None, failed_folder=Non
     returncode = done.returncode
 
     try:
-        if returncode != 0:
-            raise SpiceError(f"ngspice exited with {returncode} on {deck} (log {log})")
         log_text = log.read_text(errors="replace") if log.exists() else ""
+        if returncode != 0:
+            said = _first_error(log_text)
+            raise SpiceError(f"ngspice exited with {returncode}{said} on {deck} (log {log})")
         values = parse_values(log_text, expected, deck, log)
         if check is not None:
             check(values, deck, log)

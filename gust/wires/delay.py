@@ -26,6 +26,11 @@ SMALLEST_LEVEL = 1e-6
 # the response stays exact as the poles meet.
 SERIES_PHASE = 1e-3
 
+# Move a closed form's bracket end out from its rounding by this share,
+# doubled at each step, for at most ROUNDING_STEPS steps.
+ROUNDING_SHARE = 1e-12
+ROUNDING_STEPS = 20
+
 # Search for a bracket by doubling a time, in units of b, from this share of
 # the shorter of b and c/b, for at most this many doublings.
 SEARCH_START = 1e-6
@@ -120,7 +125,8 @@ def far_end_delay(b, c, a0, vth, steps=STEPS):
         if not delay > 0:
             whole = _Solution(None, 0, f"closed form {delay!r} s gives no bracket")
         else:
-            whole = _solve(whole_equation, 0.0, delay / b, delay / b, steps)
+            high = _past_rounding(lambda tau: whole_equation(tau)[0], delay / b)
+            whole = _solve(whole_equation, 0.0, high, delay / b, steps)
         return Delay(
             kind, delay, None, b, _seconds(whole, b), whole.reason, level,
             whole_steps=whole.steps, pole=s1,
@@ -363,6 +369,22 @@ def _solve(function, low, high, start, steps):
             return _Solution(following, step, None)
         x = following
     return _Solution(None, steps, f"no two steps agreed to {AGREEMENT:g} in {steps} steps")
+
+
+def _past_rounding(function, end):
+    """end, or the first of end (1 + 1e-12 2^k) where function is not negative.
+
+    Where the dropped exponential is below the rounding of the response, the
+    whole response at the closed form can lie an ulp short of the level.
+    Step the end out by a hair, for at most ROUNDING_STEPS steps, so that the
+    bracket holds the root.
+    """
+    tau = end
+    for step in range(ROUNDING_STEPS):
+        if function(tau) >= 0:
+            return tau
+        tau = end * (1 + ROUNDING_SHARE * 2**step)
+    return tau
 
 
 def _passing(function, start):

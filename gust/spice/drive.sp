@@ -1,0 +1,29 @@
+${title}
+* drive resistance of ${cell}, pin ${pin} to ${output}, side states ${states}
+.lib ${corner_lib} ${section}
+.include ${netlist}
+.temp ${temp}
+
+* supplies
+vdd vdd 0 ${vdd}
+vss vss 0 0
+
+* side inputs, altered for each side state
+${sides}
+
+* input ramp, full swing in slew/0.6
+* Each transient alters the side sources, cl and the ramp's corners in place
+* instead of alterparam and reset, because a reset parses the kit's models
+* again. Every transient starts from the DC operating point of its first level.
+vin ${pin_net} 0 pwl(${ramp})
+
+* cell under test and load
+x1 ${ports} ${cell}
+cl ${output_net} 0 1f
+
+.control
+* run one thread: ngspice sets its own OpenMP count and ignores OMP_NUM_THREADS
+set num_threads=1
+${transients}
+.endc
+.end

@@ -1,0 +1,226 @@
+"""ngspice reference of a wire"""
+
+import math
+from dataclasses import dataclass
+
+from gust.spice.runner import SpiceError, render, run_deck
+
+# sections of the reference ladder
+LADDER_SECTIONS = 100
+
+# LTRA sections of a line with G > 0 that is not an RG line
+LTRA_SECTIONS = 20
+
+# rise of the step source, in s
+RISE = 1e-15
+
+# The window spans this many times the line's slowest time scale, and the
+# largest step is the window over STEPS. A window whose measure fails is
+# widened by RETRY_FACTOR, at most RETRIES times.
+WINDOW_SPANS = 2
+STEPS = 2000
+RETRY_FACTOR = 4.0
+RETRIES = 2
+
+# LTRA's window ends at this multiple of the ladder's far-end time
+LTRA_WINDOW = 1.5
+
+# LTRA drops history terms that add less than this share to its
+# convolutions. At ngspice's default, reltol, a 100 um metal1 line with
+# R twice its Z0 came out 1.6 % early against the ladder, and at 1e-4 0.3 %.
+LTRA_COMPACTION = 1e-4
+
+# measured values of every reference deck
+NAMES = ("far", "near")
+
+
+@dataclass(frozen=True)
+class Line:
+    """One wire configuration in SI units.
+
+    resistance, inductance, conductance and capacitance are the totals of
+    the line of the given length. The source is source_resistance and
+    source_inductance in series, and load_capacitance sits at the far end.
+    """
+
+    name: str
+    length: float
+    resistance: float
+    inductance: float
+    conductance: float
+    capacitance: float
+    source_resistance: float
+    source_inductance: float
+    load_capacitance: float
+
+    @property
+    def time_of_flight(self):
+        return math.sqrt(self.inductance * self.capacitance)
+
+    @property
+    def span(self):
+        """Slowest time scale of the circuit: RC, LC and flight added, in s."""
+        total = self.capacitance + self.load_capacitance
+        return (
+            (self.source_resistance + self.resistance) * total
+            + math.sqrt((self.source_inductance + self.inductance) * total)
+            + self.time_of_flight
+        )
+
+
+@dataclass(frozen=True)
+class Ends:
+    """50 % times of the far and near end after the step's 50 %, in s."""
+
+    far: float
+    near: float
+
+
+def _value(number):
+    return f"{number:.9e}"
+
+
+def _driver(line):
+    lines = []
+    if line.source_resistance > 0:
+        lines.append(f"rs in source {_value(line.source_resistance)}")
+    else:
+        lines.append("vrs in source 0")
+    if line.source_inductance > 0:
+        lines.append(f"ls source n0 {_value(line.source_inductance)}")
+    else:
+        lines.append("vls source n0 0")
+    return "\n".join(lines)
+
+
+def _load(line, node):
+    if line.load_capacitance > 0:
+        return f"ct {node} 0 {_value(line.load_capacitance)}"
+    return "* none"
+
+
+def _window(line, factor, expected=None):
+    """Stop time and largest step: from the line's span, or from an expected far-end time."""
+    if expected is None:
+        stop = WINDOW_SPANS * line.span * factor
+    else:
+        stop = LTRA_WINDOW * expected * factor
+    return stop, stop / STEPS
+
+
+def _shunts(line, sections, conductance_only=False):
+    """Shunt elements at the joints: a full share inside, half at each end."""
+    lines = []
+    for node in range(sections + 1):
+        share = 0.5 if node in (0, sections) else 1.0
+        if not conductance_only:
+            lines.append(f"c{node} n{node} 0 {_value(share * line.capacitance / sections)}")
+        if line.conductance > 0:
+            resistance = sections / (share * line.conductance)
+            lines.append(f"rg{node} n{node} 0 {_value(resistance)}")
+    return lines
+
+
+def ladder_deck(line, title, threshold=0.5, factor=1.0, sections=LADDER_SECTIONS):
+    """Deck of the line as a ladder of pi sections."""
+    elements = []
+    for section in range(sections):
+        near, far = f"n{section}", f"n{section + 1}"
+        resistance = _value(line.resistance / sections)
+        if line.inductance > 0:
+            elements.append(f"r{section} {near} m{section} {resistance}")
+            elements.append(f"l{section} m{section} {far} {_value(line.inductance / sections)}")
+        else:
+            elements.append(f"r{section} {near} {far} {resistance}")
+    elements += _shunts(line, sections)
+    stop, step = _window(line, factor)
+    return render(
+        "ladder.sp",
+        title=title,
+        name=line.name,
+        sections=sections,
+        rise=_value(RISE),
+        driver=_driver(line),
+        line="\n".join(elements),
+        load=_load(line, f"n{sections}"),
+        step=_value(step),
+        stop=_value(stop),
+        threshold=f"{threshold:g}",
+        far=f"n{sections}",
+        near="n0",
+    )
+
+
+def ltra_sections(line):
+    """LTRA sections of a line: one, or LTRA_SECTIONS where G needs lumping."""
+    pure_rg = line.inductance == 0 and line.capacitance == 0
+    return 1 if line.conductance == 0 or pure_rg else LTRA_SECTIONS
+
+
+def ltra_deck(line, title, threshold=0.5, factor=1.0, expected=None):
+    """Deck of the line as ngspice's LTRA, in sections where G > 0.
+
+    expected, the ladder's far-end time, sizes the window where given. LTRA
+    convolves each line's whole history at every step, so its cost grows
+    with the square of the steps, and a window that ends soon after the
+    crossing saves most of it.
+    """
+    sections = ltra_sections(line)
+    elements = [f"o{section} n{section} 0 n{section + 1} 0 line" for section in range(sections)]
+    lumped = sections > 1
+    if lumped:
+        elements += _shunts(line, sections, conductance_only=True)
+    stop, step = _window(line, factor, expected)
+    return render(
+        "ltra.sp",
+        title=title,
+        name=line.name,
+        sections=sections,
+        rise=_value(RISE),
+        driver=_driver(line),
+        line="\n".join(elements),
+        r_per_m=_value(line.resistance / line.length),
+        l_per_m=_value(line.inductance / line.length),
+        g_per_m=_value(0.0 if lumped else line.conductance / line.length),
+        c_per_m=_value(line.capacitance / line.length),
+        section_m=_value(line.length / sections),
+        compaction=f"{LTRA_COMPACTION:g}",
+        load=_load(line, f"n{sections}"),
+        step=_value(step),
+        stop=_value(stop),
+        threshold=f"{threshold:g}",
+        far=f"n{sections}",
+        near="n0",
+    )
+
+
+def ltra_weight(line):
+    """Rough order of an LTRA run's cost: its sections times its length."""
+    return ltra_sections(line) * line.length
+
+
+def _check(values, deck, log):
+    # The near end crosses at 0 behind an ideal source, and never before.
+    if not values["far"] > 0:
+        raise SpiceError(f"far end 50 % time {values['far']!r} s in {deck} (log {log})")
+    if not values["near"] >= 0:
+        raise SpiceError(f"near end 50 % time {values['near']!r} s in {deck} (log {log})")
+
+
+def measure(kit, build_deck, line, title, run_folder, cache=None, failed=None, threshold=0.5,
+            **options):
+    """Far and near 50 % times of one line from the deck that build_deck gives.
+
+    options go to build_deck. A window in which a measure fails is widened
+    and run again, a fixed number of times, and the last failure is raised.
+    """
+    factor = 1.0
+    for attempt in range(RETRIES + 1):
+        deck = build_deck(line, title, threshold, factor, **options)
+        try:
+            values = run_deck(kit, deck, NAMES, run_folder, cache, failed, check=_check)
+            return Ends(values["far"], values["near"])
+        except SpiceError:
+            if attempt == RETRIES:
+                raise
+            factor *= RETRY_FACTOR
