@@ -51,7 +51,12 @@ wire cases were checked. The review gives that fault no severity.
        0.5 pF, so these classes reach delays of tens of ps. The wire study
        reports Elmore's error beside the model's in each class, where
        Elmore must fail and the model pass.
-     - ``own:wires:study``
+     - The wire study, ``python -m gust wires --corners ci`` in ``make run``,
+       with Ls to 1 nH and CT to 0.5 pF in ``tests/cases/wires/ci.toml``. At
+       commit ``2741eb0`` Elmore missed 5 % or 0.1 ps on 30 of 30 real, 30 of
+       30 double and 26 of 30 complex configurations of the gated family,
+       where the model met it on all 90 (``doc/results.rst``). Its gate tests
+       are in ``tests/test_wire_gate.py``.
    * - R3
      - serious
      - TopMetal2, 100 um, L = 2 pH/um, Rs = 50 ohm, CT = 5.7 fF
@@ -62,8 +67,10 @@ wire cases were checked. The review gives that fault no severity.
        scaled by b, for at most 100 steps. A case that does not converge
        fails its class and is never given a number.
      - ``test_complex_class_against_step_response`` at D = -17 b^2 and
-       ``test_no_convergence_is_reported`` in ``tests/test_delay.py``. The
-       failure of the class waits for ``own:wires:study``.
+       ``test_no_convergence_is_reported`` in ``tests/test_delay.py``. In the
+       wire study a configuration without a delay misses its class
+       (``test_non_convergence_misses_its_class`` in
+       ``tests/test_wire_gate.py``).
    * - R4
      - serious
      - With the sign of sigma flipped in the complex branch, the fixed-point
@@ -74,8 +81,11 @@ wire cases were checked. The review gives that fault no severity.
        fixed (b, c) within 1e-6 relative, and the [[fault]] entry names that
        test and the wire study.
      - The [[fault]] ``complex_sigma_sign.patch`` in ``signoff/gust.toml``,
-       caught by ``test_complex_class_against_step_response``. The wire
-       study as its second catch waits for ``own:wires:study``.
+       caught by ``test_complex_class_against_step_response``, and again by
+       the wire study's complex-class gate in the [[fault]]
+       ``complex_sigma_sign_in_the_study``. In the run of
+       ``signoff run signoff/gust.toml --only faults`` at commit ``2741eb0``
+       the patched study missed on 27 of the 30 complex configurations.
    * - R5
      - serious
      - inv_2 and buf_8 at 100 ps and 20 fF invert near 1.41 to 1.46 V, so
@@ -153,7 +163,13 @@ wire cases were checked. The review gives that fault no severity.
        an RG line.
      - Every line with G > 0 that is not a pure RG line runs as 20 LTRA
        sections with G lumped at their joints.
-     - ``own:wires:study``
+     - ``gust/wires/reference.py`` runs every line with G > 0 that is not an
+       RG line as 20 LTRA sections. ``test_rc_line_with_conductance_on_ltra_sections``
+       in ``tests/test_reference.py`` runs this case (100 um of metal1,
+       L = 0, G = 1e-8 S/um, behind 1 kohm into 5 fF) and holds it to the
+       ladder within 1 %, and ``test_failed_run_names_its_deck`` sends the
+       same line to plain LTRA and sees ngspice refuse it. The study's
+       configurations with L = 0 and G > 0 run the same way.
    * - R11
      - moderate
      - Copying the shipped ``default_wire_load`` and
@@ -185,7 +201,11 @@ wire cases were checked. The review gives that fault no severity.
        run and reported and never gated. The wider bound that the real and
        double classes were first given for their closed forms was withdrawn
        by S4.
-     - ``own:wires:study``
+     - ``gust/wires/configurations.py`` places a configuration in the gated
+       family by this rule, and the study gates only those. At commit
+       ``2741eb0`` the 17 configurations beyond the family and the 30 long
+       lines of 100 um to 3 mm were run and reported in the map, with model
+       errors up to 15.5 % and 70.5 % (``doc/results.rst``).
 
 
 Second review
@@ -254,8 +274,8 @@ S1 wire to a listed miss, and T2 overrides part of S4.
        only where the form's premise holds.
      - ``test_whole_root_every_class``, ``test_class_boundaries`` and
        ``test_real_closed_form_within_its_truncation`` in
-       ``tests/test_delay.py``. The class bounds wait for
-       ``own:wires:study``.
+       ``tests/test_delay.py``. The wire study holds each class to 5 % or
+       0.1 ps on the gated family, with the whole root in its report.
 
 
 Third review
@@ -304,8 +324,12 @@ sections, and OpenSTA 3.1.0 reading one built library.
        nearer the double pole go to the map with both errors.
      - The [[fault]] ``real_poles_exchanged.patch`` in
        ``signoff/gust.toml``, caught by
-       ``test_real_closed_form_against_numpy_roots``. The gated real family
-       and the map wait for ``own:wires:study``.
+       ``test_real_closed_form_against_numpy_roots``, and again by the wire
+       study's real-class gate in the [[fault]]
+       ``real_poles_exchanged_in_the_study``, where all 30 real
+       configurations missed. The gated real family starts at
+       D = 0.40 b^2, and the 10 real configurations nearer the double pole
+       are in the map with both errors.
    * - T3
      - serious
      - The k factors of slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C

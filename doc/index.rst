@@ -17,11 +17,13 @@ What gust does
 gust correlates OpenSTA with ngspice on short paths of IHP SG13G2 standard
 cells joined by distributed RLCG wires, across supply voltage and temperature.
 Every number in a model that it writes comes from its own ngspice runs or its
-own Magic extraction. Three parts are built so far. The cell
+own Magic extraction. Five parts are built so far. The cell
 characterisation writes one NLDM Liberty library per corner from ngspice runs
 of the kit's plain SPICE netlist, the netlist that signoff simulates. The
+drive stage measures the effective drive resistance of each cell. The
 extraction gives per-unit wire R and C from Magic. The wire model gives the
-moments of a distributed RLCG line and its delay in each pole class.
+moments of a distributed RLCG line and its delay in each pole class, and the
+wire study holds that delay against ngspice in each class.
 
 Stages
 ------
@@ -34,9 +36,9 @@ stage         command                             reads                         
 ============  ==================================  ==================================  =========================================  =========
 kit           (library)                           ``$PDK_ROOT/ihp-sg13g2``            corner table, shipped header values        built
 characterise  ``python -m gust characterise``     kit SPICE netlist, corner models    ``build/liberty/gust_CORNER.lib``          built
-drive         ``python -m gust drive``            kit SPICE netlist                   ``build/drive/CORNER.csv``                 not built
+drive         ``python -m gust drive``            kit SPICE netlist                   ``build/drive/CORNER.csv``                 built    
 extract       ``python -m gust extract``          Magic tech of the kit               ``build/wires/layers.csv``                 built
-wires         ``python -m gust wires``            layers, drive                       ``build/reports/wires.*``                  not built
+wires         ``python -m gust wires``            layers, drive                       ``build/reports/wires.*``                  built    
 paths         ``python -m gust paths``            path list, Liberty, layers, drive   Verilog, SPEF, SDF, path reports           not built
 temperature   ``python -m gust temperature``      Liberty at the V/T points           inversion table, k factors, sign test      not built
 report        ``python -m gust report``           all of ``build/reports``            ``build/reports/index.md``                 not built
@@ -44,20 +46,22 @@ report        ``python -m gust report``           all of ``build/reports``      
 
 More commands serve the stages.
 
-===============================  ==========================================================
-command                          what it does
-===============================  ==========================================================
-``python -m gust run``           every built stage for a corner set; for now characterise
-                                 and extract, then a line naming the stages that are not
-                                 built
-``python -m gust map``           maps a small design in Yosys with each written library
-                                 (see `Mapping check`_)
-``python -m gust refine``        refines each cell's index template
-                                 (see `Changing the index template`_)
-``python -m gust steps``         compares the step rule with a fixed step
-                                 (see `Checking the step rule`_)
-``python -m gust pending``       prints the open items
-===============================  ==========================================================
+====================================  ==========================================================
+command                               what it does
+====================================  ==========================================================
+``python -m gust run``                every built stage for a corner set: characterise, drive,
+                                      extract and wires, then a line naming the stages that are
+                                      not built
+``python -m gust configurations``     writes the wire study's configurations
+                                      (see `Generating the wire configurations`_)
+``python -m gust map``                maps a small design in Yosys with each written library
+                                      (see `Mapping check`_)
+``python -m gust refine``             refines each cell's index template
+                                      (see `Changing the index template`_)
+``python -m gust steps``              compares the step rule with a fixed step
+                                      (see `Checking the step rule`_)
+``python -m gust pending``            prints the open items
+====================================  ==========================================================
 
 Each part that is not built stands as a row of ``signoff/pending``.
 
@@ -114,6 +118,30 @@ Each ngspice result is cached under the SHA-256 of its deck text. The title
 line of every deck names the kit release, the model file and the ngspice
 version, so a new kit or simulator changes every key.
 
+
+How drive resistance is measured
+--------------------------------
+
+The drive stage (``python -m gust drive``) gives the effective resistance
+Rs of each cell, output edge and corner, which the wire study and the SDF
+writer put in series with a wire. The cell is driven on its default arc, the
+first input pin to the output, by a ramp whose 20 to 80 % time is 50 ps, as
+the tables define slew. It drives 10 fF and then 50 fF, and Rs follows from
+the two 50 % times. ::
+
+   Rs = (t50(50 fF) - t50(10 fF)) / (ln 2 x 40 fF)
+
+t50 runs from the input's 50 % to the output's 50 %. Of the pin's side
+states, each output edge takes the one whose t50 at 50 fF is the largest,
+as Liberty's default timing group holds the slowest state. Each input edge
+runs from its DC operating point, as in the tables. All side states of one
+cell at one corner run in one ngspice process, which changes side inputs,
+load and ramp in place between transients. The largest step is 0.5 ps, and
+the output must settle within 1 % of VDD of its rail by the end of each
+window. The source inductance Ls of a cell driver is zero.
+
+``build/drive/CORNER.csv`` holds one row per cell and output edge, with the
+side state taken, both t50 values and Rs.
 
 How a wire is extracted
 -----------------------
@@ -180,6 +208,70 @@ near end's response starts at z2/c and may dip first, so its delay is the
 upward crossing after its first minimum. c below zero, and any negative,
 missing or non-finite input, raise an error.
 
+How the wire model is judged
+----------------------------
+
+The wire study (``python -m gust wires``) runs the subject's circuit in
+ngspice and compares the model with it. A step source drives Rs and Ls in
+series, then the line, then CT at the far end. Each time is the 50 % of the
+source step at an end, after the step's own 50 %.
+
+The reference is a ladder of 100 pi sections. Each section holds R/100 and
+L/100 in series with C/200 and G/200 at each end, so each inner node carries
+C/100 and G/100. The same circuit runs again with the line as ngspice's
+lossy line (LTRA). LTRA refuses a line with G > 0 unless it is an RG line,
+so such a line runs as 20 LTRA sections with G/20 lumped at each inner joint
+and G/40 at each end. LTRA's window ends at 1.5 times the ladder's far-end
+time, and its history compaction is 1e-4 instead of ngspice's default, which
+put a 100 um metal1 line 1.6 % early against the ladder.
+
+The configurations are committed in ``tests/cases/wires/ci.toml``. Each is
+100 um of one layer of ``wires/layers.csv``, with L per um from 0, 0.1, 0.3,
+0.6, 1.0 and 2.0 pH and G per um from 0, 1e-10, 1e-9 and 1e-8 S. Half of
+them take Rs from the drive table, the rest draw it from 50 ohm to 2 kohm.
+Ls lies between 0 and 1 nH, CT between the smallest pin capacitance of the
+six cells and 0.5 pF. Each pole class is filled by solving Ls or CT for a
+target D/b^2.
+
+=====================  =======  ===============================================
+group                  count    targets of D/b^2
+=====================  =======  ===============================================
+real, gated            30       0.40 to 0.98, one in each of 30 equal strata
+double, gated          30       -0.5e-6 to 0.5e-6, in 30 strata
+complex, gated         30       1 - 1/z^2 for damping z from 0.15 to 0.999, in
+                                30 strata of z
+beyond                 up to    draws of a class that landed outside the family
+                       10 each
+near-double            10       real, 1e-5 to 0.40, in log strata
+long                   30       100 um to 3 mm, drivers of the drive table,
+                                Ls = 0, CT a receiving pin's capacitance
+=====================  =======  ===============================================
+
+A configuration lies in the gated family when the line's time of flight
+sqrt(L C) is at most 0.1 M1 and, in the real class, D is at least 0.40 b^2.
+The study fails when any of these is missed.
+
+==========================================  =====================================
+gate                                        bound, whichever is larger
+==========================================  =====================================
+model against the ladder, far end, in each  5 % or 0.1 ps
+pole class of the gated family
+LTRA against the ladder, far end, on every  1 % or 0.1 ps
+configuration of the gated family
+==========================================  =====================================
+
+A model that gives no delay, because its solver did not converge or its far
+end never reaches the threshold, misses its class. A class with no
+configuration in the family fails too. The configurations beyond the family,
+the real ones nearer the double pole and the long lines form the map, which
+is run and reported and never gated. Elmore's delay and the root of the
+whole two-pole response stand beside the model in every table and are never
+gated.
+
+``make run`` runs the study after the extraction. On its own you run it with
+``build/venv/bin/python -m gust wires --corners ci --jobs N --build FOLDER``,
+which reads the layer and drive tables of that build folder.
+
 Normal operation
 ================
 
@@ -197,18 +289,19 @@ project's root, so that a copy of the project always runs its own source.
 Make targets
 ------------
 
-=================  ==============================================================
-target             what it runs
-=================  ==============================================================
-``make run``       ``python -m gust run --corners ci``, then
-                   ``python -m gust characterise --corners inversion`` and
-                   ``python -m gust map --corners ci,inversion``
-``make test``      ``python -m pytest`` over ``tests/``
-``make refine``    ``python -m gust refine --corners ci,inversion``
-``make steps``     ``python -m gust steps --corners ci,inversion``
-``make sample``    copies ``build/liberty/gust_typ_1p20V_25C.lib`` to ``liberty/``
-``make clean``     removes ``build/``, the cache included
-=================  ==============================================================
+========================  ==============================================================
+target                    what it runs
+========================  ==============================================================
+``make run``              ``python -m gust run --corners ci``, then
+                          ``python -m gust characterise --corners inversion`` and
+                          ``python -m gust map --corners ci,inversion``
+``make test``             ``python -m pytest`` over ``tests/``
+``make refine``           ``python -m gust refine --corners ci,inversion``
+``make steps``            ``python -m gust steps --corners ci,inversion``
+``make configurations``   ``python -m gust configurations --corners ci``
+``make sample``           copies ``build/liberty/gust_typ_1p20V_25C.lib`` to ``liberty/``
+``make clean``            removes ``build/``, the cache included
+========================  ==============================================================
 
 ``make run``, ``make refine`` and ``make steps`` pass ``--jobs $(JOBS)``, which is the number
 of cores unless you set it, as in ``make run JOBS=2``.
@@ -256,6 +349,14 @@ path                                  content
 ``build/wires/layers.csv``            per-unit R and C of each routing layer
 ``build/wires/magic/LAYER/``          Magic's script, log and netlist of one layer
 ``wires/layers.csv``                  the committed copy of the layer table
+``build/drive/CORNER.csv``            Rs of each cell and output edge at one corner
+``build/reports/wires.md``            the wire gate, the gated family by pole class
+                                      and the map
+``build/reports/wires.csv``           every figure of every wire configuration
+``build/reports/wires.png``           the model's error against time of flight over
+                                      M1 and against damping
+``tests/cases/wires/ci.toml``         the committed wire configurations of the
+                                      ``ci`` set, with the command that wrote them
 ====================================  ===============================================
 
 A library begins with a comment that names the generator and the command
@@ -351,6 +452,17 @@ and a failed ngspice run never enters it. A run that the settle check rejects
 is kept, because ngspice finished it. Its retry has a different deck text and
 so a different key.
 
+The drive and wire stages stop with a line that begins ``FAIL:`` and names
+what failed. A missing or garbled layer table, drive table or configuration
+file, a configuration whose layer is not in the layer table, and a failed
+ngspice run each stop the stage before any report is written. The wire
+study also stops when a configuration no longer matches its record, because
+its pole class, its place in the family or its driver's Rs in the drive
+table has changed. Generate the configurations again in that case (see
+`Generating the wire configurations`_). A missed gate stops ``python -m gust
+wires`` after the report is written, with one line for each gate that
+missed and the configurations that missed it.
+
 Sign-off
 --------
 
@@ -367,9 +479,11 @@ simulates delays and slews again on and between grid points, and compares
 the median error against the kit's tables. ``signoff/gust.toml`` also holds a
 ``[[rebuilt]]`` entry, which compares the committed sample library
 ``liberty/gust_typ_1p20V_25C.lib`` with the one just built, so each run shows
-that the characterisation reproduces. Its two ``[[fault]]`` entries plant the
-wire model's faults in a copy of the project, each a patch under
-``tests/faults/``, and each must make the value test that the entry names fail.
+that the characterisation reproduces. Its four ``[[fault]]`` entries plant the
+wire model's two faults in a copy of the project, each a patch under
+``tests/faults/``. Each fault must make its value test fail, and again the
+wire study's gate of its pole class, which runs from the cached ladder and
+LTRA results in the copy's ``build/``.
 The last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on ``signoff/pending``. It is not a sign-off.
@@ -451,3 +565,19 @@ is found, before any table is measured. The libraries then hold only those
 cells, and signoff reports the others as missing, so use ``--cells`` while
 you work on one cell and not for the libraries you sign off. ``--build``
 keeps such a run, with its own cache, apart from the main one.
+
+
+Generating the wire configurations
+----------------------------------
+
+The wire study reads ``tests/cases/wires/ci.toml``, which
+``python -m gust configurations --corners ci`` writes from the layer table,
+the drive tables and the typical library in ``build/``, with seed 1. Run
+``make run`` first, then ``make configurations``, and commit the file. Each
+entry records its pole class, its group, its target D/b^2 and, where Rs
+comes from the drive table, the cell, edge and corner. The study checks
+these records against what it computes, so a change of the layer table or
+the drive table that moves a configuration stops the study until the file
+is written again. The generator draws the same configurations from the same
+tables.
+

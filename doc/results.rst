@@ -170,6 +170,80 @@ With 8 workers the same step took 385.5 s of the 590 s, at 0.187 core-s per
 point.
 
 
+Drive resistance
+================
+
+``python -m gust drive --corners ci`` wrote ``build/drive/CORNER.csv`` at
+commit ``2741eb0``, in 22.8 s with 8 workers and 130 core-s. Each cell is
+driven on its first input pin by a 50 ps ramp (20 to 80 %), and each output
+edge takes the slowest side state at 50 fF. Rs is in ohm.
+
+===================  =====  ========  ========  ========  ========  ========  ========
+cell                 pin    typ rise  typ fall  slow      slow      fast      fast
+                                                rise      fall      rise      fall
+===================  =====  ========  ========  ========  ========  ========  ========
+``sg13g2_inv_2``     A      2015      1613      3156      2684      1335      1143
+``sg13g2_buf_8``     A      594       573       925       914       394       384
+``sg13g2_nand3b_1``  A_N    4001      8619      6258      14275     2545      5966
+``sg13g2_a221oi_1``  A1     12684     6102      19950     10119     7957      4180
+``sg13g2_mux2_1``    A0     4063      3586      6365      5878      2598      2386
+``sg13g2_xnor2_1``   A      8335      5922      13116     9821      5238      4066
+===================  =====  ========  ========  ========  ========  ========  ========
+
+At typ the slowest side states are B1_C1 for pin A_N of ``sg13g2_nand3b_1``,
+A21_B11_B20_C10 (rise) and A21_B10_B20_C10 (fall) for pin A1 of
+``sg13g2_a221oi_1``, A10_S0 for pin A0 of ``sg13g2_mux2_1``, and B0 (rise)
+and B1 (fall) for pin A of ``sg13g2_xnor2_1``. ``test_drive.py`` runs
+``sg13g2_inv_2`` at typ into 10 fF and 30 fF and an ideal step through the
+measured Rs into the same loads. The t50 differences agreed within 0.5 % on
+the rising edge and 1.0 % on the falling edge, against a limit of 10 %, and
+the rising and falling Rs differ by 25 %, so an exchanged edge fails.
+
+
+Wire study
+==========
+
+``python -m gust wires --corners ci`` ran the 147 configurations of
+``tests/cases/wires/ci.toml`` at commit ``2741eb0``, each on the 100-section
+ladder and on LTRA. The gate passed in all three classes.
+
+=======  ======  ================  ==============  ================  ===============  ================
+class    gated   ladder far end    model, worst    model, median     Elmore, worst    Elmore over
+                                   (limit 5 %                        (median)         5 % or 0.1 ps
+                                   or 0.1 ps)
+=======  ======  ================  ==============  ================  ===============  ================
+real     30      4.42 to 55.19 ps  +2.276 %        +0.208 %          +43.71 %         30 of 30
+                                                                     (+38.31 %)
+double   30      1.43 to 37.41 ps  +1.512 %        +0.206 %          +20.97 %         30 of 30
+                                                                     (+19.41 %)
+complex  30      1.18 to 20.96 ps  -1.798 %        -0.021 %          -68.70 %         26 of 30
+                                                                     (-14.71 %)
+=======  ======  ================  ==============  ================  ===============  ================
+
+The worst of each class by its share of the bound was real-18 (+0.219 ps),
+double-17 (+0.040 ps) and complex-04 (-0.060 ps). The whole two-pole root
+gave the same worst errors within 0.001 %, so on the gated family the
+two moments, not the closed form, set the error. LTRA agreed with the ladder
+within 0.458 % (real-14, -0.246 ps) on all 90 configurations of the family.
+
+The map was run and not gated.
+
+=============================  =====  ==================  ==================  =================
+group                          count  model, worst        whole root, worst   LTRA, worst
+=============================  =====  ==================  ==================  =================
+beyond the family, double      7      +15.50 %            +15.50 %            -0.022 %
+beyond the family, complex     10     +4.46 %             +4.46 %             +0.038 %
+real, D under 0.40 b^2         10     +226.1 %            +7.16 %             -0.138 %
+long lines, 100 um to 3 mm     30     +70.49 %            +70.48 %            +0.666 %
+=============================  =====  ==================  ==================  =================
+
+The real configurations nearer the double pole show the closed form's own
+truncation, up to 226 % where the whole root is within 7.2 %. The worst long
+line is 571 um of TopMetal1 with a time of flight of 0.36 M1. The LTRA runs
+cost most of the study's time, above all the 20-section LTRA of long metal1
+lines with G > 0, whose own step control took up to 200 s for one line.
+
+
 Wire layers
 ===========
 

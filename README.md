@@ -1,7 +1,7 @@
 # gust
 
 ```
-make run     # set-up, characterise both corner sets, extract wires, map a design in Yosys
+make run     # set-up, characterise both corner sets, measure drive, extract wires, run the wire study, map a design in Yosys
 make test    # set-up, then every test
 ```
 
@@ -10,11 +10,13 @@ standard cells joined by distributed RLCG wires, across supply voltage and
 temperature. It characterises six kit cells (inv_2, buf_8, nand3b_1, a221oi_1,
 mux2_1 and xnor2_1) into NLDM Liberty from its own ngspice runs of the kit's
 SPICE netlist. `liberty/gust_typ_1p20V_25C.lib` is a committed sample. It
-extracts per-unit wire R and C with Magic (`wires/layers.csv`) and models a
-wire's delay in each pole class from its first two moments. The drive
-resistance, the wire study, SDF, SPEF, path correlation and temperature study
-of the plan are not built yet; `signoff/pending` lists every part that is
-still open.
+measures each cell's drive resistance, extracts per-unit wire R and C with
+Magic (`wires/layers.csv`) and models a wire's delay in each pole class from
+its first two moments. The wire study holds that model to a 100-section
+ngspice ladder in every pole class, with LTRA beside the ladder
+(`build/reports/wires.md`). SDF, SPEF, path correlation and the temperature
+study of the plan are not built yet. `signoff/pending` lists every part that
+is still open.
 
 ## What you need
 
