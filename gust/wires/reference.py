@@ -121,21 +121,10 @@ def _shunts(line, sections, conductance_only=False):
     return lines
 
 
-def ladder_deck(line, title, threshold=0.5, factor=1.0, sections=LADDER_SECTIONS):
-    """Deck of the line as a ladder of pi sections."""
-    elements = []
-    for section in range(sections):
-        near, far = f"n{section}", f"n{section + 1}"
-        resistance = _value(line.resistance / sections)
-        if line.inductance > 0:
-            elements.append(f"r{section} {near} m{section} {resistance}")
-            elements.append(f"l{section} m{section} {far} {_value(line.inductance / sections)}")
-        else:
-            elements.append(f"r{section} {near} {far} {resistance}")
-    elements += _shunts(line, sections)
-    stop, step = _window(line, factor)
-    return render(
-        "ladder.sp",
+def _fields(line, title, threshold, sections, elements, factor, expected=None):
+    """Template fields that the ladder and the LTRA deck share."""
+    stop, step = _window(line, factor, expected)
+    return dict(
         title=title,
         name=line.name,
         sections=sections,
@@ -149,6 +138,21 @@ def ladder_deck(line, title, threshold=0.5, factor=1.0, sections=LADDER_SECTIONS
         far=f"n{sections}",
         near="n0",
     )
+
+
+def ladder_deck(line, title, threshold=0.5, factor=1.0, sections=LADDER_SECTIONS):
+    """Deck of the line as a ladder of pi sections."""
+    elements = []
+    for section in range(sections):
+        near, far = f"n{section}", f"n{section + 1}"
+        resistance = _value(line.resistance / sections)
+        if line.inductance > 0:
+            elements.append(f"r{section} {near} m{section} {resistance}")
+            elements.append(f"l{section} m{section} {far} {_value(line.inductance / sections)}")
+        else:
+            elements.append(f"r{section} {near} {far} {resistance}")
+    elements += _shunts(line, sections)
+    return render("ladder.sp", **_fields(line, title, threshold, sections, elements, factor))
 
 
 def ltra_sections(line):
@@ -170,27 +174,15 @@ def ltra_deck(line, title, threshold=0.5, factor=1.0, expected=None):
     lumped = sections > 1
     if lumped:
         elements += _shunts(line, sections, conductance_only=True)
-    stop, step = _window(line, factor, expected)
     return render(
         "ltra.sp",
-        title=title,
-        name=line.name,
-        sections=sections,
-        rise=_value(RISE),
-        driver=_driver(line),
-        line="\n".join(elements),
+        **_fields(line, title, threshold, sections, elements, factor, expected),
         r_per_m=_value(line.resistance / line.length),
         l_per_m=_value(line.inductance / line.length),
         g_per_m=_value(0.0 if lumped else line.conductance / line.length),
         c_per_m=_value(line.capacitance / line.length),
         section_m=_value(line.length / sections),
         compaction=f"{LTRA_COMPACTION:g}",
-        load=_load(line, f"n{sections}"),
-        step=_value(step),
-        stop=_value(stop),
-        threshold=f"{threshold:g}",
-        far=f"n{sections}",
-        near="n0",
     )
 
 
