@@ -164,13 +164,14 @@ wire cases were checked. The review gives that fault no severity.
      - Every line with G > 0 that is not a pure RG line runs as 20 LTRA
        sections with G lumped at their joints.
      - ``gust/wires/reference.py`` runs every line with G > 0 that is not an
-       RG line as 20 LTRA sections. ``test_rc_line_with_conductance_on_ltra_sections``
-       in ``tests/test_reference.py`` runs this case (100 um of metal1,
-       L = 0, G = 1e-8 S/um, behind 1 kohm into 5 fF) and holds it to the
-       ladder within 1 %, and ``test_failed_run_names_its_deck`` sends the
-       same metal1 line, behind 1 kohm with no load, to plain LTRA and sees
-       ngspice refuse it. The study's
-       configurations with L = 0 and G > 0 run the same way.
+       RG line as 20 LTRA sections.
+       ``test_rc_line_with_conductance_on_ltra_sections`` in
+       ``tests/test_reference.py`` runs this case (100 um of metal1, L = 0,
+       G = 1e-8 S/um, behind 1 kohm into 5 fF) and holds it to the ladder
+       within 1 %, and ``test_failed_run_names_its_deck`` sends the same
+       metal1 line, behind 1 kohm with no load, to plain LTRA and sees
+       ngspice refuse it. The study's configurations with L = 0 and G > 0
+       run the same way.
    * - R11
      - moderate
      - Copying the shipped ``default_wire_load`` and
