@@ -221,7 +221,7 @@ L/100 in series with C/200 and G/200 at each end, so each inner node carries
 C/100 and G/100. The same circuit runs again with the line as ngspice's
 lossy line (LTRA). LTRA refuses a line with G > 0 unless it is an RG line,
 so such a line runs as 20 LTRA sections with G/20 lumped at each inner joint
-and G/40 at each end. LTRA's window ends at 1.5 times the ladder's far-end
+and G/40 at each end. LTRA's window ends at 1.2 times the ladder's far-end
 time, and its history compaction is 1e-4 instead of ngspice's default, which
 put a 100 um metal1 line 1.6 % early against the ladder.
 

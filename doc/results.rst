@@ -224,7 +224,7 @@ The worst of each class by its share of the bound was real-18 (+0.219 ps),
 double-17 (+0.040 ps) and complex-04 (-0.060 ps). The whole two-pole root
 gave the same worst errors within 0.001 %, so on the gated family the
 two moments, not the closed form, set the error. LTRA agreed with the ladder
-within 0.458 % (real-14, -0.246 ps) on all 90 configurations of the family.
+within 0.256 % (real-14, -0.138 ps) on all 90 configurations of the family.
 
 The map was run and not gated.
 
@@ -233,15 +233,18 @@ group                          count  model, worst        whole root, worst   LT
 =============================  =====  ==================  ==================  =================
 beyond the family, double      7      +15.50 %            +15.50 %            -0.022 %
 beyond the family, complex     10     +4.46 %             +4.46 %             +0.038 %
-real, D under 0.40 b^2         10     +226.1 %            +7.16 %             -0.138 %
-long lines, 100 um to 3 mm     30     +70.49 %            +70.48 %            +0.666 %
+real, D under 0.40 b^2         10     +226.1 %            +7.16 %             -0.108 %
+long lines, 100 um to 3 mm     30     +70.49 %            +70.48 %            +0.638 %
 =============================  =====  ==================  ==================  =================
 
 The real configurations nearer the double pole show the closed form's own
 truncation, up to 226 % where the whole root is within 7.2 %. The worst long
 line is 571 um of TopMetal1 with a time of flight of 0.36 M1. The LTRA runs
 cost most of the study's time, above all the 20-section LTRA of long metal1
-lines with G > 0, whose own step control took up to 200 s for one line.
+lines with G > 0, whose own step control took up to 200 s for one line when
+its window ran to 1.5 times the ladder's far-end time. At 1.2 times, the LTRA
+runs took 2 min 3 s with 8 workers, against 3 min 19 s in the CI run at
+``7eabdd7``.
 
 
 Wire layers

@@ -23,7 +23,7 @@ RETRY_FACTOR = 4.0
 RETRIES = 2
 
 # LTRA's window ends at this multiple of the ladder's far-end time
-LTRA_WINDOW = 1.5
+LTRA_WINDOW = 1.2
 
 # LTRA drops history terms that add less than this share to its
 # convolutions. At ngspice's default, reltol, a 100 um metal1 line with
