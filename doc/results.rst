@@ -204,8 +204,10 @@ Wire study
 ==========
 
 ``python -m gust wires --corners ci`` ran the 147 configurations of
-``tests/cases/wires/ci.toml`` at commit ``2741eb0``, each on the 100-section
-ladder and on LTRA. The gate passed in all three classes.
+``tests/cases/wires/ci.toml`` at commit ``ff85633``, each on the 100-section
+ladder and on LTRA. The gate passed in all three classes. The model's
+figures are the same as in the runs at ``2741eb0`` and ``7eabdd7``, whose
+LTRA windows were longer.
 
 =======  ======  ================  ==============  ================  ===============  ================
 class    gated   ladder far end    model, worst    model, median     Elmore, worst    Elmore over
