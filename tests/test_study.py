@@ -96,6 +96,16 @@ def test_missing_layer_fails_the_stage(tmp_path, capsys):
     assert "FAIL:" in said and "lacks layer metal3" in said
 
 
+def test_failed_stage_leaves_no_report(tmp_path, capsys):
+    report = tmp_path / "reports" / "wires.md"
+    report.parent.mkdir()
+    report.write_text("# an earlier report\n")
+    status = cli.main(["wires", "--build", str(tmp_path), "--jobs", "1"])
+    print(capsys.readouterr().out)
+    assert status == 1
+    assert not report.exists()
+
+
 def test_missing_drive_table_fails_the_stage(tmp_path, capsys):
     (tmp_path / "wires").mkdir()
     shutil.copyfile(LAYERS, tmp_path / "wires" / "layers.csv")
