@@ -170,6 +170,38 @@ With 8 workers the same step took 385.5 s of the 590 s, at 0.187 core-s per
 point.
 
 
+With the drive stage and the wire study, ``bash .ci/run`` ran the same way on
+a fresh clone of ``7eabdd7`` with 8 workers and of ``6a27458`` held to two
+cores. Both ended in gust SIGNOFF PASS, with all four faults caught, and
+inversion SIGNOFF PASS. Between the two commits only the LTRA window
+changed, from 1.5 to 1.2 times the ladder's far-end time.
+
+===============================================  ===================  =============  ===================
+step                                             budget, core-min     budget, wall   2 workers, wall
+                                                                      on 2 cores     at ``6a27458``
+===============================================  ===================  =============  ===================
+characterise ``ci``                              27                   14 min         21.7 min
+                                                                                     (43.3 core-min)
+characterise ``inversion``                       12                   6 min          2.5 min
+                                                                                     (4.7 core-min)
+drive                                            8, with extract,     4 min, with    1.0 min
+                                                 wires, paths and     extract,       (1.9 core-min)
+                                                 temperature          wires, paths
+                                                                      and
+                                                                      temperature
+wire study, ladder and LTRA                                                          2.5 min
+pytest                                           1                    1 min          0.8 min
+signoff runs                                     10                   5 min          3.1 min
+whole CI                                         58                   30 min         31.9 min
+===============================================  ===================  =============  ===================
+
+The 8-worker run at ``7eabdd7`` took 805 s, of which the wire study's LTRA
+runs took 3 min 19 s. One 20-section LTRA of a long metal1 line sets that
+time on any number of workers, and the shorter window of ``ff85633`` cut
+the LTRA runs to 2 min 3 s with 8 workers. The 2-worker CI stays over the
+25 minutes that leave the path and temperature stages their share, and within
+the specification's 60.
+
 Drive resistance
 ================
 
