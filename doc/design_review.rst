@@ -4,7 +4,8 @@ Design review
 
 This page records the faults that "Design review of the gust architecture"
 found in the plan of gust, how the plan answers each one and what covers it
-in this project. The review has three parts, and this page follows them. The
+in this project. This page follows the review's parts in their order, as far
+as gust has built the stages that they concern. The
 figures in the failing cases are the review's own, and gust has not
 simulated them again. Where the part is built, the last column names the test
 or run that covers the row. Where it is not built yet, the column gives the
@@ -358,3 +359,52 @@ sections, and OpenSTA 3.1.0 reading one built library.
      - The budget is recomputed by corner and by each cell's template.
        Refinement runs only at the nine corners at the ends of the grid.
      - ``own:grid:release-set``
+
+
+Probes of the third turn
+========================
+
+Rows P4 and P5 come from the section "Probes of the third turn". P1 to P3,
+P6 and P7 concern the path and receiver-load stages, and their rows come with
+those stages. The section gives no severities.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan, or the reason for none
+     - covered by
+   * - P4
+     - not given
+     - The wire study, with configurations drawn by the generator with
+       another seed, stopped after 10 minutes on one map line, 629 um of
+       metal5 with G as 20 LTRA sections, which ended with "Timestep too
+       small".
+     - A failed map run is reported by name and stands on
+       ``signoff/pending``, the study goes on, and a failed run in the gated
+       family fails its class. The line itself failed because LTRA's RLC
+       kernels overflow where alpha t = R t / 2L passes ln(DBL_MAX). A window
+       that reaches alpha t = 700 runs LTRA's RC form with L dropped, and
+       the report names it.
+     - ``test_failed_map_run_leaves_the_study_going``,
+       ``test_failed_map_run_fails_the_command_until_listed`` and
+       ``test_failed_gated_run_fails_its_gate`` in ``tests/test_study.py``.
+       ``test_written_kernel_line_on_ltra_against_its_ladder`` and
+       ``test_rlc_kernels_overflow_where_alpha_t_passes_the_double_range`` in
+       ``tests/test_reference.py``. The line is the written case
+       ``tests/cases/wires/ci-ltra-kernel.toml`` of every wire study.
+   * - P5
+     - not given
+     - The real closed form took abs(1 - s1/s2), so that the planted pole
+       exchange gave a wrong number instead of a log domain error. The abs
+       kept the product quiet about a real fault.
+     - The spread is 2 sqrt(D) / (b + sqrt(D)), as the algebra gives it,
+       with no abs. The planted patch takes the fast pole in place of the
+       dominant one and fails on the delay's value by itself.
+     - ``test_real_closed_form_against_numpy_roots`` in
+       ``tests/test_delay.py``, whose first check is the delay. The
+       [[fault]] entries ``real_poles_exchanged.patch`` and
+       ``real_poles_exchanged_in_the_study`` in ``signoff/gust.toml``.

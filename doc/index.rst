@@ -225,13 +225,26 @@ and G/40 at each end. LTRA's window ends at 1.2 times the ladder's far-end
 time, and its history compaction is 1e-4 instead of ngspice's default, which
 put a 100 um metal1 line 1.6 % early against the ladder.
 
+LTRA's RLC form builds its kernels from exp(-beta t) and Bessel functions of
+alpha t, with alpha = R/2L, and each of these overflows once alpha t passes
+ln(DBL_MAX) = 709.78. ngspice then ends the run with "Timestep too small" at
+that time, whatever the step, the number of sections or LTRA's step options.
+Where alpha t reaches 700 at the end of the window, gust runs LTRA's RC form
+of the line with L dropped. The column LTRA form of the report names every
+such configuration. On the line where the overflow was found, L moves the
+ladder's far end by about 1e-6 of its value.
+
 The configurations are committed in ``tests/cases/wires/ci.toml``. Each is
 100 um of one layer of ``wires/layers.csv``, with L per um from 0, 0.1, 0.3,
 0.6, 1.0 and 2.0 pH and G per um from 0, 1e-10, 1e-9 and 1e-8 S. Half of
 them take Rs from the drive table, the rest draw it from 50 ohm to 2 kohm.
 Ls lies between 0 and 1 nH, CT between the smallest pin capacitance of the
 six cells and 0.5 pF. Each pole class is filled by solving Ls or CT for a
-target D/b^2.
+target D/b^2. Written cases of the set sit beside the generated file as
+``tests/cases/wires/ci-NAME.toml``, in the same form, and each begins with a
+comment that says where its line came from. The study runs them with the
+generated file. ``ci-ltra-kernel.toml`` holds the long metal5 line on which
+LTRA's kernels overflowed.
 
 =====================  =======  ===============================================
 group                  count    targets of D/b^2
@@ -268,9 +281,20 @@ is run and reported and never gated. Elmore's delay and the root of the
 whole two-pole response stand beside the model in every table and are never
 gated.
 
+A reference run that fails gives no value, and the study goes on. In the
+gated family the configuration misses its class's gate where its ladder
+failed and the LTRA gate where its LTRA run failed. In the map it must stand
+on ``signoff/pending`` as ``own:wires:map:NAME``, with ngspice's message as
+the reason, until it runs. The study fails while a failed map run has no such
+row, and while a row names a configuration that ran on both references or one
+of the gated family. The report lists every failed run with ngspice's first
+error line, and the five slowest runs of each reference with their seconds.
+A run from the cache shows the seconds that it took when it ran.
+
 ``make run`` runs the study after the extraction. On its own you run it with
 ``build/venv/bin/python -m gust wires --corners ci --jobs N --build FOLDER``,
-which reads the layer and drive tables of that build folder.
+which reads the layer and drive tables of that build folder. ``--pending
+PATH`` reads another open items list.
 
 Normal operation
 ================
@@ -350,13 +374,14 @@ path                                  content
 ``build/wires/magic/LAYER/``          Magic's script, log and netlist of one layer
 ``wires/layers.csv``                  the committed copy of the layer table
 ``build/drive/CORNER.csv``            Rs of each cell and output edge at one corner
-``build/reports/wires.md``            the wire gate, the gated family by pole class
-                                      and the map
+``build/reports/wires.md``            the wire gate, the failed and slowest reference
+                                      runs, the gated family by pole class and the map
 ``build/reports/wires.csv``           every figure of every wire configuration
 ``build/reports/wires.png``           the model's error against time of flight over
                                       M1 and against damping
 ``tests/cases/wires/ci.toml``         the committed wire configurations of the
                                       ``ci`` set, with the command that wrote them
+``tests/cases/wires/ci-NAME.toml``    written wire cases of the ``ci`` set
 ====================================  ===============================================
 
 A library begins with a comment that names the generator and the command
@@ -436,7 +461,9 @@ How a run fails
 gust never puts a default or an earlier value in place of a failed
 measurement. When ngspice exits with an error, prints an error line or leaves a
 measure without a number, the message names the deck and the log, which gust
-keeps under ``build/failed/``. The settle check and the checks that every
+keeps under ``build/failed/``. The wire study is the one exception to the
+stop described next, because it reports a failed reference run and goes on
+(see `How the wire model is judged`_). The settle check and the checks that every
 delay, slew and capacitance is positive and that every logic level is clear
 name the cell and the side state, vector or point instead, and keep no deck.
 The first failure stops the command once its workers have stopped, and no
@@ -455,7 +482,8 @@ so a different key.
 The drive and wire stages stop with a line that begins ``FAIL:`` and names
 what failed. A missing or garbled layer table, drive table or configuration
 file, a configuration whose layer is not in the layer table, and a failed
-ngspice run each stop the stage before any report is written. The wire
+ngspice run of the drive stage each stop the stage before any report is
+written. The wire
 study also stops when a configuration no longer matches its record, because
 its pole class, its place in the family or its driver's Rs in the drive
 table has changed. Generate the configurations again in that case (see
@@ -579,5 +607,5 @@ comes from the drive table, the cell, edge and corner. The study checks
 these records against what it computes, so a change of the layer table or
 the drive table that moves a configuration stops the study until the file
 is written again. The generator draws the same configurations from the same
-tables.
+tables, and it leaves the written cases ``ci-NAME.toml`` as they are.
 

@@ -4,7 +4,7 @@ import argparse
 import shlex
 import sys
 
-from gust import pending, stages
+from gust import pending, progress, stages
 from gust.cells import drive
 from gust.jobs import default_jobs
 from gust.kit import KitError
@@ -44,7 +44,7 @@ def _drive(arguments, command):
     try:
         drive.drive(
             arguments.corners, arguments.cells, arguments.jobs, arguments.build, command,
-            stages.GENERATOR,
+            progress.GENERATOR,
         )
     except STAGE_ERRORS as error:
         print(f"FAIL: {error}")
@@ -52,17 +52,23 @@ def _drive(arguments, command):
     return 0
 
 
-def _wires(corner_set, jobs, build, command):
-    """Run the wire study and return the exit status: 1 where a gate missed."""
+def _wires(corner_set, jobs, build, command, pending_path="signoff/pending"):
+    """Run the wire study and return the exit status.
+
+    The status is 1 where a gate missed, or where the pending list and the
+    failed map runs disagree.
+    """
     try:
-        verdicts = study.run(corner_set, jobs, build, command)
+        verdicts, problems = study.run(corner_set, jobs, build, command, pending_path)
     except STAGE_ERRORS as error:
         print(f"FAIL: {error}")
         return 1
     missed = [verdict for verdict in verdicts if not verdict.passed]
     for verdict in missed:
         print(f"FAIL: {verdict.describe()}: {', '.join(verdict.misses) or 'nothing to judge'}")
-    return 1 if missed else 0
+    for problem in problems:
+        print(f"FAIL: pending list: {problem}")
+    return 1 if missed or problems else 0
 
 
 def main(argv=None):
@@ -78,6 +84,9 @@ def main(argv=None):
     wires.add_argument("--corners", default="ci", help="corner set of the configurations")
     wires.add_argument("--jobs", type=int, default=default_jobs(), help="worker processes")
     wires.add_argument("--build", default="build", help="build folder")
+    wires.add_argument(
+        "--pending", default="signoff/pending", help="open items list of failed map runs"
+    )
     generation = commands.add_parser(
         "configurations", help="generate tests/cases/wires/SET.toml for the wire study"
     )
@@ -116,17 +125,19 @@ def main(argv=None):
         return _drive(arguments, command)
 
     if arguments.command == "wires":
-        return _wires(arguments.corners, arguments.jobs, arguments.build, command)
+        return _wires(
+            arguments.corners, arguments.jobs, arguments.build, command, arguments.pending
+        )
 
     if arguments.command == "configurations":
         try:
             path = configurations.generate_file(
-                arguments.corners, arguments.build, command, stages.GENERATOR
+                arguments.corners, arguments.build, command, progress.GENERATOR
             )
         except STAGE_ERRORS as error:
             print(f"FAIL: {error}")
             return 1
-        stages.say(f"wrote {path}")
+        progress.say(f"wrote {path}")
         return 0
 
     if arguments.command == "refine":
@@ -152,5 +163,5 @@ def main(argv=None):
             return 1
         if _wires(arguments.corners, arguments.jobs, arguments.build, command):
             return 1
-        stages.say("the paths, temperature and report stages are not built yet")
+        progress.say("the paths, temperature and report stages are not built yet")
     return 0

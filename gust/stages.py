@@ -1,7 +1,5 @@
 """Flow stages"""
 
-import resource
-import sys
 import time
 from pathlib import Path
 
@@ -13,19 +11,9 @@ from gust.cells import steps as stepslib
 from gust.cells.nldm import Thresholds
 from gust.jobs import run_jobs
 from gust.liberty.writer import write_library
+from gust.progress import GENERATOR, child_seconds, say
 
 TEMPLATE = Path("liberty") / "template.toml"
-GENERATOR = "gust (python -m gust)"
-
-
-def say(message):
-    print(f"gust: {message}", file=sys.stderr, flush=True)
-
-
-def _child_seconds():
-    """CPU seconds of finished child processes: workers and their ngspice runs."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def _headers(kit, corners):
@@ -42,7 +30,7 @@ def characterise(corner_set, cells, jobs, build, template, command):
     workspace = charlib.Workspace(Path(build))
     headers = _headers(kit, corners)
     started = time.monotonic()
-    core_started = _child_seconds()
+    core_started = child_seconds()
 
     # remove this set's old libraries, so that a failed run leaves none to sign off
     for corner in corners:
@@ -78,7 +66,7 @@ def characterise(corner_set, cells, jobs, build, template, command):
         written.append(path)
         say(f"wrote {path}")
     elapsed = time.monotonic() - started
-    core = _child_seconds() - core_started
+    core = child_seconds() - core_started
     say(
         f"characterised {states} side states, {table_points} table points in {elapsed:.1f} s"
         f" with {jobs} jobs, {core:.0f} core-s, {core / table_points:.3f} core-s per point,"

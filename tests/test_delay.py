@@ -79,10 +79,10 @@ def test_real_closed_form_against_numpy_roots(share):
     print(f"D = {share} b^2: pole {result.pole:.9g} against {dominant:.9g} 1/s, "
           f"delay {result.delay:.9g} against {expected:.9g} s")
     assert result.pole_class == REAL
-    assert result.pole == pytest.approx(dominant, rel=1e-9), \
-        "real closed form off the dominant pole of numpy's roots"
     assert result.delay == pytest.approx(expected, rel=1e-9), \
-        "real closed form off the dominant pole of numpy's roots"
+        "real closed form delay off the dominant pole of numpy's roots"
+    assert result.pole == pytest.approx(dominant, rel=1e-9), \
+        "real closed form pole off the dominant pole of numpy's roots"
 
 
 def test_real_closed_form_within_its_truncation():

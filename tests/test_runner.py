@@ -2,11 +2,14 @@
 
 import hashlib
 import json
+import pickle
 
 import pytest
 
 from gust.cells.characterise import deck_title
-from gust.spice.runner import Cache, SpiceError, ngspice_version, parse_values, run_deck
+from gust.spice.runner import (
+    Cache, SpiceError, _first_error, ngspice_version, parse_values, run_deck, run_deck_timed,
+)
 
 DECK = "deck.sp"
 LOG = "deck.log"
@@ -84,8 +87,32 @@ def test_parse_values_value_printed_twice():
     ids=["singular matrix", "timestep too small", "error line"],
 )
 def test_parse_values_simulator_trouble(line):
-    with pytest.raises(SpiceError, match="ngspice reported"):
+    with pytest.raises(SpiceError, match="ngspice reported") as caught:
         parse_values(GOOD_LOG + line + "\n", ["p0_d1", "p0_s1"], DECK, LOG)
+
+    # the error carries ngspice's own line, also across a worker's pickle
+    assert caught.value.said == line
+    returned = pickle.loads(pickle.dumps(caught.value))
+    assert (str(returned), returned.said) == (str(caught.value), line)
+
+
+TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 3.22575e-10, timestep = 2.8e-25"
+MEASURE = "Error: measure  far  trig(TARG) : out of interval"
+
+
+@pytest.mark.parametrize("lines, first", [
+    ([TIMESTEP, MEASURE], TIMESTEP),
+    ([MEASURE, TIMESTEP], MEASURE),
+    (["Circuit: * probe", "No. of Data Rows : 12"], None),
+])
+def test_first_error_line_in_log_order(lines, first):
+    assert _first_error("\n".join(["Circuit: * probe"] + lines) + "\n") == first
+
+
+def test_missing_value_has_no_ngspice_line():
+    with pytest.raises(SpiceError) as caught:
+        parse_values(GOOD_LOG, ["p0_d1", "p0_s1", "p0_d2"], DECK, LOG)
+    assert caught.value.said is None
 
 
 def test_parse_values_empty_log():
@@ -200,7 +227,7 @@ def test_partial_entry_runs_again(kit, tmp_path, cache, monkeypatch):
 def test_cache_put_get_is_atomic(tmp_path):
     cache = Cache(tmp_path / "cache")
     assert cache.get("* deck a") is None
-    cache.put("* deck a", {"p0_d1": 1.5e-11})
+    cache.put("* deck a", {"p0_d1": 1.5e-11}, 0.25)
     cache.put("* deck b", {"p0_d1": 2.5e-11})
 
     # one JSON file per deck, named by the SHA-256 of its text, and no .part left
@@ -211,9 +238,36 @@ def test_cache_put_get_is_atomic(tmp_path):
 
     # read back
     stored = json.loads((cache.folder / f"{digests[0]}.json").read_text())
-    assert stored == {"values": {"p0_d1": 1.5e-11}}
+    assert stored == {"values": {"p0_d1": 1.5e-11}, "seconds": 0.25}
     assert cache.get("* deck a") == {"p0_d1": 1.5e-11}
     assert cache.get("* deck b") == {"p0_d1": 2.5e-11}
+    assert cache.seconds("* deck a") == 0.25
+    assert cache.seconds("* deck b") is None
+    assert cache.seconds("* deck c") is None
+
+
+@pytest.mark.spice
+def test_timed_run_keeps_its_seconds_in_the_cache(kit, tmp_path, cache, monkeypatch):
+    text = DIVIDER.format(tag="timed", lower="1k")
+    values, seconds = run_deck_timed(kit, text, ["level"], tmp_path / "run", cache)
+    print(f"first run: {values} in {seconds:.3f} s")
+    assert values["level"] == pytest.approx(0.6, rel=1e-6)
+    assert 0 < seconds < 60
+
+    # the cached run gives the seconds recorded when it ran
+    hide_ngspice(monkeypatch, tmp_path)
+    again = run_deck_timed(kit, text, ["level"], tmp_path / "run_again", cache)
+    assert again == (values, seconds)
+
+
+@pytest.mark.spice
+def test_entry_without_seconds_runs_again(kit, tmp_path, cache, monkeypatch):
+    # an entry written before runs were timed is not a hit
+    text = DIVIDER.format(tag="untimed", lower="1k")
+    cache.put(text, {"level": 0.6})
+    hide_ngspice(monkeypatch, tmp_path)
+    with pytest.raises(SpiceError, match="not on PATH"):
+        run_deck_timed(kit, text, ["level"], tmp_path / "run", cache)
 
 
 def test_failed_put_leaves_no_part_file(tmp_path):

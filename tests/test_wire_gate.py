@@ -1,6 +1,7 @@
 """Wire gate"""
 
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -8,7 +9,7 @@ from gust.wires import gate
 from gust.wires.configurations import Configuration
 from gust.wires.delay import COMPLEX, DOUBLE, REAL, Delay
 from gust.wires.moments import Moments
-from gust.wires.reference import Ends, Line
+from gust.wires.reference import Ends, Failed, Line
 
 PS = 1e-12
 
@@ -165,3 +166,44 @@ def test_summary_worst_and_median():
     assert missing == 1
     worst, _, _ = gate.summary(list(reversed(outcomes)), "model")
     assert worst == pytest.approx(-0.03)
+
+
+# failed reference runs
+
+def failed_run(name):
+    return Failed(name, "ngspice exited with 1 on deck.sp", "Error: unknown subckt", 0.5)
+
+
+def test_failed_ladder_misses_its_class_and_ltra():
+    good = outcome("good", REAL, 10.1, 10.0)
+    lost = replace(outcome("lost", REAL, 10.1, 10.0), ladder=failed_run("ladder"))
+    for order in ([good, lost], [lost, good]):
+        verdicts = gate.judge(order + [outcome("d", DOUBLE, 10.0, 10.0),
+                                       outcome("c", COMPLEX, 10.0, 10.0)])
+        print(verdicts[0].describe())
+        assert verdicts[0].misses == ("lost",) and verdicts[3].misses == ("lost",)
+        assert "no ladder value at lost" in verdicts[0].describe()
+    assert lost.error("model") is None and lost.near_error() is None
+    assert lost.failures == (lost.ladder,)
+
+
+def test_failed_ltra_misses_only_the_ltra_gate():
+    lost = replace(outcome("lost", REAL, 10.1, 10.0), ltra=failed_run("LTRA"))
+    verdicts = gate.judge([lost, outcome("d", DOUBLE, 10.0, 10.0), outcome("c", COMPLEX, 10.0, 10.0)])
+    print(verdicts[3].describe())
+    assert [verdict.passed for verdict in verdicts] == [True, True, True, False]
+    assert lost.error("ltra") is None and lost.error("model") == pytest.approx(0.01)
+    assert lost.ltra_form == "failed"
+
+
+@pytest.mark.parametrize("inductance, window, form", [
+    (0.0, 1e-9, "RC"),
+    (60e-12, 1e-9, "RLC"),
+    (60e-12, 2e-9, "RC, L dropped"),
+])
+def test_ltra_form_of_an_outcome(inductance, window, form):
+    # 68.75 ohm and 60 pH: alpha t = 573 at 1 ns and 1146 at 2 ns
+    item = outcome("form", REAL, 10.0, 10.0)
+    item = replace(item, line=replace(item.line, inductance=inductance),
+                   ltra=replace(item.ltra, window=window))
+    assert item.ltra_form == form

@@ -2,14 +2,12 @@
 
 import csv
 import math
-import resource
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from gust import corners as cornerlib
 from gust import kit as kitlib
-from gust import stages
 from gust.cells import characterise as charlib
 from gust.cells.logic import instance_ports, net
 from gust.cells.nldm import (
@@ -22,6 +20,7 @@ from gust.cells.nldm import (
     side_sources,
 )
 from gust.jobs import run_jobs
+from gust.progress import child_seconds, say
 from gust.spice.runner import SpiceError, render, run_deck
 
 # input edge, 20 to 80 % in 50 ps as the library's slew
@@ -356,11 +355,6 @@ def _drive_job(job, run_folder):
     )
 
 
-def _child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def drive(corner_set, cells, jobs, build, command, generator):
     """Measure Rs of the cells of a corner set and write one table per corner."""
     kit = kitlib.open_kit()
@@ -369,14 +363,14 @@ def drive(corner_set, cells, jobs, build, command, generator):
     workspace = charlib.Workspace(Path(build))
     folder = Path(build) / TABLE
     started = time.monotonic()
-    core_started = _child_seconds()
+    core_started = child_seconds()
 
     # remove the old tables, so that a failed run leaves none to read
     for corner in corners:
         (folder / f"{corner.name}.csv").unlink(missing_ok=True)
 
     # logic and default arcs
-    stages.say(f"finding the logic of {len(cells)} cells at {len(corners)} corners")
+    say(f"finding the logic of {len(cells)} cells at {len(corners)} corners")
     logic = charlib.find_logic(kit, pairs, jobs, workspace)
     thresholds = {
         process: Thresholds.from_header(kitlib.read_header(kit, process))
@@ -384,7 +378,7 @@ def drive(corner_set, cells, jobs, build, command, generator):
     }
 
     # one ngspice run per cell and corner
-    stages.say(f"measuring Rs of {len(cells)} cells at {len(corners)} corners")
+    say(f"measuring Rs of {len(cells)} cells at {len(corners)} corners")
     work = [
         (kit, corner, logic[(cell, corner.name)], thresholds[corner.process], workspace)
         for cell, corner in pairs
@@ -400,10 +394,10 @@ def drive(corner_set, cells, jobs, build, command, generator):
         ]
         path = write_drive(folder / f"{corner.name}.csv", rows, command, generator)
         written.append(path)
-        stages.say(f"wrote {path}")
+        say(f"wrote {path}")
     elapsed = time.monotonic() - started
-    core = _child_seconds() - core_started
-    stages.say(
+    core = child_seconds() - core_started
+    say(
         f"measured Rs of {len(pairs)} cells and corners in {elapsed:.1f} s with {jobs} jobs,"
         f" {core:.0f} core-s"
     )

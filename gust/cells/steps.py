@@ -1,10 +1,10 @@
 """Time-step rule comparison"""
 
-import resource
 from dataclasses import dataclass
 
 from gust.cells.nldm import Thresholds, measure_state, probe_windows
 from gust.cells.tables import TABLES, allowed_error
+from gust.progress import child_seconds
 
 # the issue's limit for a change of step rule: the larger of these
 LIMIT_PERCENT = 0.5
@@ -68,11 +68,6 @@ def slowest_corner(kit, cell, state, corners, headers, slews, loads, title, run_
     return next(corner for corner in corners if corner.name == name), delays
 
 
-def _child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def compare_state(kit, corner, cell, state, points, thresholds, title, run_folder, failed):
     """Both rules at every point of one side state, uncached.
 
@@ -81,10 +76,10 @@ def compare_state(kit, corner, cell, state, points, thresholds, title, run_folde
     values = {}
     seconds = {}
     for rule in ("fixed", "edge"):
-        started = _child_seconds()
+        started = child_seconds()
         values[rule] = measure_state(
             kit, corner, cell, state, points, thresholds, f"{title} {rule}", run_folder,
             None, failed, rule=rule,
         )
-        seconds[rule] = _child_seconds() - started
+        seconds[rule] = child_seconds() - started
     return worst_differences(points, values["fixed"], values["edge"]), seconds

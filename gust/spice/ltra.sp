@@ -11,6 +11,7 @@ vin in 0 pwl(0 0 ${rise} 1)
 ${driver}
 
 * line
+${form}
 ${line}
 .model line ltra r=${r_per_m} l=${l_per_m} g=${g_per_m} c=${c_per_m} len=${section_m}
 + compactrel=${compaction}

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import time
 from functools import lru_cache
 from pathlib import Path
 from string import Template
@@ -19,7 +20,18 @@ _ERROR = re.compile(r"^\s*(error\b|.*\bfailed!|.*\bsingular matrix|.*timestep to
 
 
 class SpiceError(RuntimeError):
-    """A failed ngspice run or measurement, naming its deck and log."""
+    """A failed ngspice run or measurement, naming its deck and log.
+
+    said is ngspice's own error line from the log, where it printed one.
+    """
+
+    def __init__(self, message, said=None):
+        super().__init__(message)
+        self.said = said
+
+    def __reduce__(self):
+        # Keep said when a worker process hands the error back.
+        return (SpiceError, (str(self), self.said))
 
 
 @lru_cache(maxsize=1)
@@ -50,7 +62,9 @@ def parse_values(log_text, expected, deck, log):
     found = {}
     for line in log_text.splitlines():
         if _ERROR.match(line):
-            raise SpiceError(f"ngspice reported '{line.strip()}' in {deck} (log {log})")
+            raise SpiceError(
+                f"ngspice reported '{line.strip()}' in {deck} (log {log})", said=line.strip()
+            )
         match = _VALUE.match(line)
         if match is None:
             continue
@@ -74,15 +88,15 @@ def parse_values(log_text, expected, deck, log):
 
 
 def _first_error(log_text):
-    """The log's first error line, quoted, or nothing."""
+    """The log's first line of simulator trouble or with the word error, or None."""
     for line in log_text.splitlines():
-        if re.search(r"\berror\b", line, re.I):
-            return f" ('{line.strip()}')"
-    return ""
+        if _ERROR.match(line) or re.search(r"\berror\b", line, re.I):
+            return line.strip()
+    return None
 
 
 class Cache:
-    """Measured values keyed by the SHA-256 of the deck text."""
+    """Measured values and the run's seconds, keyed by the SHA-256 of the deck text."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -96,13 +110,20 @@ class Cache:
             return None
         return json.loads(path.read_text())["values"]
 
-    def put(self, deck_text, values):
+    def seconds(self, deck_text):
+        """Wall seconds of the ngspice run that gave the values, or None."""
+        path = self.folder / f"{self.key(deck_text)}.json"
+        if not path.is_file():
+            return None
+        return json.loads(path.read_text()).get("seconds")
+
+    def put(self, deck_text, values, seconds=None):
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / f"{self.key(deck_text)}.json"
         handle, temporary = tempfile.mkstemp(dir=self.folder, suffix=".part")
         try:
             with os.fdopen(handle, "w") as stream:
-                json.dump({"values": values}, stream, sort_keys=True)
+                json.dump({"values": values, "seconds": seconds}, stream, sort_keys=True)
             os.replace(temporary, path)
         except BaseException:
             Path(temporary).unlink(missing_ok=True)
@@ -117,11 +138,24 @@ def run_deck(kit, deck_text, expected, run_folder, cache=None, failed_folder=Non
     SpiceError on values that parse but are wrong. A failed run is never
     cached; its deck and log are kept in failed_folder and named in the error.
     """
+    return run_deck_timed(kit, deck_text, expected, run_folder, cache, failed_folder, check)[0]
+
+
+def run_deck_timed(kit, deck_text, expected, run_folder, cache=None, failed_folder=None,
+                   check=None):
+    """run_deck, returning the values and the wall seconds of the ngspice run.
+
+    A cached run gives the seconds recorded when it ran. A cache entry
+    without them runs again, so that every time reported is a measured one.
+    """
     expected = [name.lower() for name in expected]
     if cache is not None:
         values = cache.get(deck_text)
-        if values is not None and all(name in values for name in expected):
-            return values
+        seconds = cache.seconds(deck_text)
+        if values is not None and seconds is not None and all(
+            name in values for name in expected
+        ):
+            return values, seconds
 
     run_folder = Path(run_folder)
     run_folder.mkdir(parents=True, exist_ok=True)
@@ -138,6 +172,7 @@ def run_deck(kit, deck_text, expected, run_folder, cache=None, failed_folder=Non
         PDK_ROOT=str(kit.root.parent),
         OMP_NUM_THREADS="1",
     )
+    started = time.monotonic()
     try:
         done = subprocess.run(
             ["ngspice", "-b", "-o", log.name, deck.name],
@@ -149,12 +184,16 @@ def run_deck(kit, deck_text, expected, run_folder, cache=None, failed_folder=Non
     except FileNotFoundError:
         raise SpiceError(f"ngspice is not on PATH, needed for {deck}") from None
     returncode = done.returncode
+    seconds = time.monotonic() - started
 
     try:
         log_text = log.read_text(errors="replace") if log.exists() else ""
         if returncode != 0:
             said = _first_error(log_text)
-            raise SpiceError(f"ngspice exited with {returncode}{said} on {deck} (log {log})")
+            quoted = f" ('{said}')" if said else ""
+            raise SpiceError(
+                f"ngspice exited with {returncode}{quoted} on {deck} (log {log})", said=said
+            )
         values = parse_values(log_text, expected, deck, log)
         if check is not None:
             check(values, deck, log)
@@ -167,8 +206,9 @@ def run_deck(kit, deck_text, expected, run_folder, cache=None, failed_folder=Non
         if log.exists():
             shutil.copyfile(log, keep / "deck.log")
         message = str(error).replace(str(deck), str(keep / "deck.sp"))
-        raise SpiceError(message.replace(str(log), str(keep / "deck.log"))) from None
+        message = message.replace(str(log), str(keep / "deck.log"))
+        raise SpiceError(message, said=error.said) from None
 
     if cache is not None:
-        cache.put(deck_text, values)
-    return values
+        cache.put(deck_text, values, seconds)
+    return values, seconds

@@ -108,16 +108,14 @@ def far_end_delay(b, c, a0, vth, steps=STEPS):
     if kind == REAL:
         root = math.sqrt(b * b - 4 * c)
 
-        # Take the poles, the dominant s1 first. s2 leaves for minus
-        # infinity at c = 0, where s1 stays finite.
+        # Take the dominant pole in the form that stays finite at c = 0,
+        # where the fast pole leaves for minus infinity.
         s1 = -2 / (b + root)
-        s2 = -(b + root) / (2 * c) if c > 0 else -math.inf
 
         # Drop the fast exponential and solve the slow one for the level.
-        # Take the pole spread as a magnitude, so that poles in the wrong
-        # order give a wrong delay for the value test to see, not a log
-        # domain error.
-        spread = abs(1 - s1 / s2)
+        # The pole spread 1 - s1/s2 is 2 sqrt(D) / (b + sqrt(D)), which is
+        # 1 at c = 0 and needs no fast pole.
+        spread = 2 * root / (b + root)
         delay = math.log(spread * (1 - level)) / s1
 
         # The dropped term only lifts the whole response, so it has passed

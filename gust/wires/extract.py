@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gust import kit as kitlib
-from gust.stages import GENERATOR, say
+from gust.progress import GENERATOR, say
 
 SCRIPT = Path(__file__).resolve().parent / "extract.tcl"
 LENGTH_UM = 100.0

@@ -18,20 +18,53 @@ CLASSES = (delaylib.REAL, delaylib.DOUBLE, delaylib.COMPLEX)
 
 @dataclass(frozen=True)
 class Outcome:
-    """Model, baselines and references of one configuration."""
+    """Model, baselines and references of one configuration.
+
+    ladder and ltra each hold the run's Ends, or its Failed record.
+    """
 
     configuration: configlib.Configuration
     line: reference.Line
     moments: object
     far: delaylib.Delay
     near: delaylib.Delay
-    ladder: reference.Ends
-    ltra: reference.Ends
+    ladder: reference.Ends | reference.Failed
+    ltra: reference.Ends | reference.Failed
     gated: bool
 
     @property
     def name(self):
         return self.configuration.name
+
+    @property
+    def failures(self):
+        """Failed records of the reference runs, ladder first."""
+        return tuple(
+            run for run in (self.ladder, self.ltra) if isinstance(run, reference.Failed)
+        )
+
+    @property
+    def ladder_far(self):
+        return self.ladder.far if isinstance(self.ladder, reference.Ends) else None
+
+    @property
+    def ladder_near(self):
+        return self.ladder.near if isinstance(self.ladder, reference.Ends) else None
+
+    @property
+    def ltra_far(self):
+        return self.ltra.far if isinstance(self.ltra, reference.Ends) else None
+
+    @property
+    def ltra_form(self):
+        """LTRA's form of the line: RLC, RC, RC with L dropped, or none where it failed."""
+        if not isinstance(self.ltra, reference.Ends):
+            return "failed"
+        if self.line.inductance == 0:
+            return "RC"
+        if reference.drops_inductance(self.line, self.ltra.window):
+            return "RC, L dropped"
+        return "RLC"
 
     @property
     def pole_class(self):
@@ -51,21 +84,27 @@ class Outcome:
     def discriminant_ratio(self):
         return configlib.discriminant_ratio(self.moments)
 
-    def error(self, figure):
-        """Relative far-end error of model, whole, elmore or ltra against the ladder."""
-        value = {
+    def value(self, figure):
+        """Far-end time of model, whole, elmore or ltra, or None."""
+        return {
             "model": self.far.delay,
             "whole": self.far.whole,
             "elmore": self.far.elmore,
-            "ltra": self.ltra.far,
+            "ltra": self.ltra_far,
         }[figure]
-        return None if value is None else value / self.ladder.far - 1
+
+    def error(self, figure):
+        """Relative far-end error of a figure against the ladder, or None."""
+        value = self.value(figure)
+        if value is None or self.ladder_far is None:
+            return None
+        return value / self.ladder_far - 1
 
     def near_error(self):
         """Relative near-end error of the model against the ladder."""
-        if self.near.delay is None or self.ladder.near <= 0:
+        if self.near.delay is None or self.ladder_near is None or self.ladder_near <= 0:
             return None
-        return self.near.delay / self.ladder.near - 1
+        return self.near.delay / self.ladder_near - 1
 
 
 @dataclass(frozen=True)
@@ -74,7 +113,7 @@ class Judged:
 
     name: str
     value: float | None
-    reference: float
+    reference: float | None
     share: float
     floor: float = FLOOR
 
@@ -84,8 +123,8 @@ class Judged:
 
     @property
     def use(self):
-        """Error over its allowance: 1 at the bound, infinite without a value."""
-        if self.value is None:
+        """Error over its allowance: 1 at the bound, infinite without a value or reference."""
+        if self.value is None or self.reference is None:
             return math.inf
         return abs(self.value - self.reference) / self.allowance
 
@@ -111,8 +150,10 @@ class Verdict:
         if self.count == 0:
             return f"{self.gate}: no configuration in the gated family to judge"
         worst = self.worst
-        if worst.value is None:
-            shown = "no delay"
+        if worst.reference is None:
+            shown = f"no ladder value at {worst.name}"
+        elif worst.value is None:
+            shown = f"no delay at {worst.name}"
         else:
             difference = worst.value - worst.reference
             shown = (
@@ -148,7 +189,8 @@ def judge(outcomes):
 
     Each pole class holds its far-end model delay to the ladder, and LTRA
     holds its far end to the ladder on every configuration of the family. A
-    model that returns no delay misses.
+    model that returns no delay misses, and so does a configuration whose
+    ladder or LTRA run failed.
     """
     gated = [outcome for outcome in outcomes if outcome.gated]
     verdicts = []
@@ -156,13 +198,16 @@ def judge(outcomes):
         verdicts.append(verdict(
             f"wire gate, {kind} class, model against the ladder",
             (
-                Judged(outcome.name, outcome.far.delay, outcome.ladder.far, MODEL_SHARE)
+                Judged(outcome.name, outcome.far.delay, outcome.ladder_far, MODEL_SHARE)
                 for outcome in gated if outcome.pole_class == kind
             ),
         ))
     verdicts.append(verdict(
         "wire gate, LTRA against the ladder",
-        (Judged(outcome.name, outcome.ltra.far, outcome.ladder.far, LTRA_SHARE) for outcome in gated),
+        (
+            Judged(outcome.name, outcome.ltra_far, outcome.ladder_far, LTRA_SHARE)
+            for outcome in gated
+        ),
     ))
     return verdicts
 

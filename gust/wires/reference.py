@@ -1,9 +1,10 @@
 """ngspice reference of a wire"""
 
 import math
+import time
 from dataclasses import dataclass
 
-from gust.spice.runner import SpiceError, render, run_deck
+from gust.spice.runner import SpiceError, render, run_deck_timed
 
 # sections of the reference ladder
 LADDER_SECTIONS = 100
@@ -29,6 +30,13 @@ LTRA_WINDOW = 1.2
 # convolutions. At ngspice's default, reltol, a 100 um metal1 line with
 # R twice its Z0 came out 1.6 % early against the ladder, and at 1e-4 0.3 %.
 LTRA_COMPACTION = 1e-4
+
+# LTRA's RLC kernels are products of exp(-beta t) and Bessel functions of
+# alpha t, alpha = R/2L, each of which overflows past alpha t = ln(DBL_MAX)
+# = 709.78. ngspice then ends with "Timestep too small" at that time, for
+# any step, section count or step option. A window that reaches this alpha t
+# runs LTRA's RC form with L dropped, and the report names it.
+KERNEL_LIMIT = 700.0
 
 # measured values of every reference deck
 NAMES = ("far", "near")
@@ -70,10 +78,26 @@ class Line:
 
 @dataclass(frozen=True)
 class Ends:
-    """50 % times of the far and near end after the step's 50 %, in s."""
+    """50 % times of the far and near end after the step's 50 %, in s.
+
+    seconds is the wall time of the ngspice runs that gave them, and window
+    the stop time of the deck that did, where measure ran them.
+    """
 
     far: float
     near: float
+    seconds: float | None = None
+    window: float | None = None
+
+
+@dataclass(frozen=True)
+class Failed:
+    """A reference run that gave no values: ngspice's line and the wall time."""
+
+    reference: str
+    message: str
+    said: str | None
+    seconds: float
 
 
 def _value(number):
@@ -155,6 +179,18 @@ def ladder_deck(line, title, threshold=0.5, factor=1.0, sections=LADDER_SECTIONS
     return render("ladder.sp", **_fields(line, title, threshold, sections, elements, factor))
 
 
+def kernel_argument(line, stop):
+    """alpha t = R t / 2L of LTRA's RLC kernels at the window's end, or 0 for L = 0."""
+    if line.inductance == 0:
+        return 0.0
+    return line.resistance * stop / (2 * line.inductance)
+
+
+def drops_inductance(line, stop):
+    """Whether LTRA runs the line in its RC form for a window ending at stop."""
+    return kernel_argument(line, stop) >= KERNEL_LIMIT
+
+
 def ltra_sections(line):
     """LTRA sections of a line: one, or LTRA_SECTIONS where G needs lumping."""
     pure_rg = line.inductance == 0 and line.capacitance == 0
@@ -174,11 +210,24 @@ def ltra_deck(line, title, threshold=0.5, factor=1.0, expected=None):
     lumped = sections > 1
     if lumped:
         elements += _shunts(line, sections, conductance_only=True)
+
+    # drop L where the RLC kernels would overflow inside the window
+    stop, _ = _window(line, factor, expected)
+    dropped = drops_inductance(line, stop)
+    if dropped:
+        form = (
+            f"* RC form: alpha t = {kernel_argument(line, stop):.6g} at the window's end"
+            f" reaches {KERNEL_LIMIT:g}, so L = {_value(line.inductance)} H is dropped"
+        )
+    else:
+        form = "* RLC form" if line.inductance > 0 else "* RC form: the line has no L"
+    inductance = 0.0 if dropped else line.inductance
     return render(
         "ltra.sp",
         **_fields(line, title, threshold, sections, elements, factor, expected),
+        form=form,
         r_per_m=_value(line.resistance / line.length),
-        l_per_m=_value(line.inductance / line.length),
+        l_per_m=_value(inductance / line.length),
         g_per_m=_value(0.0 if lumped else line.conductance / line.length),
         c_per_m=_value(line.capacitance / line.length),
         section_m=_value(line.length / sections),
@@ -205,14 +254,22 @@ def measure(kit, build_deck, line, title, run_folder, cache=None, failed=None, t
 
     options go to build_deck. A window in which a measure fails is widened
     and run again, a fixed number of times, and the last failure is raised.
+    The seconds of the failed attempts count in the result's time.
     """
     factor = 1.0
+    spent = 0.0
     for attempt in range(RETRIES + 1):
         deck = build_deck(line, title, threshold, factor, **options)
+        started = time.monotonic()
         try:
-            values = run_deck(kit, deck, NAMES, run_folder, cache, failed, check=_check)
-            return Ends(values["far"], values["near"])
+            values, seconds = run_deck_timed(
+                kit, deck, NAMES, run_folder, cache, failed, check=_check
+            )
         except SpiceError:
+            spent += time.monotonic() - started
             if attempt == RETRIES:
                 raise
             factor *= RETRY_FACTOR
+            continue
+        stop, _ = _window(line, factor, options.get("expected"))
+        return Ends(values["far"], values["near"], spent + seconds, stop)

@@ -5,6 +5,7 @@ import statistics
 from pathlib import Path
 
 from gust.wires import gate as gatelib
+from gust.wires import reference
 from gust.wires.configurations import FLIGHT_SHARE
 
 FIGURES = (
@@ -25,8 +26,12 @@ COLUMNS = [
     "flight_over_m1", "damping", "d_over_b2", "ladder_far_ps", "ltra_far_ps",
     "model_far_ps", "whole_far_ps", "elmore_ps", "model_error_pct", "whole_error_pct",
     "elmore_error_pct", "ltra_error_pct", "ladder_near_ps", "model_near_ps",
-    "near_error_pct", "model_reason",
+    "near_error_pct", "model_reason", "ltra_form", "ladder_seconds", "ltra_seconds",
+    "failed",
 ]
+
+# runs of each reference named in the table of the slowest
+SLOWEST = 5
 
 
 def _percent(value):
@@ -41,15 +46,15 @@ def _over(outcomes, figure):
     """Count of configurations whose figure misses the model's bound or has none."""
     count = 0
     for outcome in outcomes:
-        value = {
-            "model": outcome.far.delay,
-            "whole": outcome.far.whole,
-            "elmore": outcome.far.elmore,
-            "ltra": outcome.ltra.far,
-        }[figure]
-        judged = gatelib.Judged(outcome.name, value, outcome.ladder.far, gatelib.MODEL_SHARE)
+        judged = gatelib.Judged(
+            outcome.name, outcome.value(figure), outcome.ladder_far, gatelib.MODEL_SHARE
+        )
         count += not judged.passed
     return count
+
+
+def _seconds(run):
+    return "-" if run.seconds is None else f"{run.seconds:.2f}"
 
 
 def _near_summary(outcomes):
@@ -60,8 +65,9 @@ def _near_summary(outcomes):
     given in ps.
     """
     pairs = [
-        (outcome.near.delay - outcome.ladder.near, outcome.near_error())
-        for outcome in outcomes if outcome.near.delay is not None
+        (outcome.near.delay - outcome.ladder_near, outcome.near_error())
+        for outcome in outcomes
+        if outcome.near.delay is not None and outcome.ladder_near is not None
     ]
     if not pairs:
         return None, None
@@ -94,8 +100,8 @@ def class_table(outcomes):
 def configuration_rows(outcomes):
     lines = [
         "| configuration | class | layer | length um | flight / M1 | damping | D / b^2"
-        " | ladder ps | model | whole root | Elmore | LTRA |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        " | ladder ps | model | whole root | Elmore | LTRA | LTRA form |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     ordered = sorted(outcomes, key=lambda outcome: (outcome.pole_class, outcome.flight_ratio))
     for outcome in ordered:
@@ -103,10 +109,48 @@ def configuration_rows(outcomes):
             f"| {outcome.name} | {outcome.pole_class} | {outcome.configuration.layer}"
             f" | {outcome.configuration.length_um:.0f} | {outcome.flight_ratio:.4f}"
             f" | {outcome.damping:.4g} | {outcome.discriminant_ratio:.4g}"
-            f" | {_picoseconds(outcome.ladder.far)} | {_percent(outcome.error('model'))}"
+            f" | {_picoseconds(outcome.ladder_far)} | {_percent(outcome.error('model'))}"
             f" | {_percent(outcome.error('whole'))} | {_percent(outcome.error('elmore'))}"
-            f" | {_percent(outcome.error('ltra'))} |"
+            f" | {_percent(outcome.error('ltra'))} | {outcome.ltra_form} |"
         )
+    return lines
+
+
+def failure_rows(outcomes):
+    """Markdown rows of every failed reference run, with ngspice's own line."""
+    failed = [(outcome, run) for outcome in outcomes for run in outcome.failures]
+    if not failed:
+        return ["No reference run failed."]
+    lines = [
+        "| configuration | group | reference | ngspice's first error line | seconds |",
+        "|---|---|---|---|---|",
+    ]
+    for outcome, run in failed:
+        said = run.said or f"no error line; {run.message}"
+        lines.append(
+            f"| {outcome.name} | {outcome.configuration.group} | {run.reference}"
+            f" | {said.replace('|', '/')} | {_seconds(run)} |"
+        )
+    return lines
+
+
+def slowest_rows(outcomes, count=SLOWEST):
+    """Markdown rows of the slowest ladder and LTRA runs, failed ones included."""
+    lines = [
+        "| reference | configuration | group | seconds | result |",
+        "|---|---|---|---|---|",
+    ]
+    for name, pick in (("ladder", lambda outcome: outcome.ladder),
+                       ("LTRA", lambda outcome: outcome.ltra)):
+        runs = [(outcome, pick(outcome)) for outcome in outcomes]
+        timed = [(outcome, run) for outcome, run in runs if run.seconds is not None]
+        timed.sort(key=lambda pair: -pair[1].seconds)
+        for outcome, run in timed[:count]:
+            result = "failed" if isinstance(run, reference.Failed) else "ran"
+            lines.append(
+                f"| {name} | {outcome.name} | {outcome.configuration.group}"
+                f" | {_seconds(run)} | {result} |"
+            )
     return lines
 
 
@@ -132,7 +176,28 @@ def write_markdown(path, outcomes, verdicts, heading, sources):
     for item in verdicts:
         lines.append(f"| {item.gate} | {item.count} | {item.describe().split(': ', 1)[1]} |")
 
-    # gated family by class
+    # LTRA forms, failed and slowest runs
+    dropped = [outcome.name for outcome in outcomes if outcome.ltra_form == "RC, L dropped"]
+    lines += [
+        "",
+        "## Reference runs",
+        "",
+        f"LTRA ran {len(dropped)} configuration{'s' if len(dropped) != 1 else ''} in its RC"
+        f" form with L dropped, where alpha t = R t / 2L at the window's end reaches"
+        f" {reference.KERNEL_LIMIT:g}: {', '.join(dropped) or 'none'}.",
+        "",
+        "### Failed runs",
+        "",
+        "A failed run gives no value. In the gated family it fails its class's gate, and in"
+        " the map it stands on signoff/pending by name.",
+        "",
+    ]
+    lines += failure_rows(outcomes)
+    lines += ["", f"### Slowest runs, {SLOWEST} of each reference", ""]
+    lines += slowest_rows(outcomes)
+
+    # gated family by class, without the configurations whose ladder failed
+    outcomes = [outcome for outcome in outcomes if outcome.ladder_far is not None]
     gated = [outcome for outcome in outcomes if outcome.gated]
     lines += ["", "## Gated family", ""]
     for kind in gatelib.CLASSES:
@@ -173,6 +238,9 @@ def write_table(path, outcomes):
     def percent(value):
         return "" if value is None else f"{100 * value:.6g}"
 
+    def seconds(run):
+        return "" if run.seconds is None else f"{run.seconds:.3f}"
+
     with path.open("w", newline="") as stream:
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(COLUMNS)
@@ -182,13 +250,14 @@ def write_table(path, outcomes):
                 outcome.pole_class, outcome.configuration.layer,
                 f"{outcome.configuration.length_um:.6g}", f"{outcome.flight_ratio:.6g}",
                 f"{outcome.damping:.6g}", f"{outcome.discriminant_ratio:.6g}",
-                picoseconds(outcome.ladder.far), picoseconds(outcome.ltra.far),
+                picoseconds(outcome.ladder_far), picoseconds(outcome.ltra_far),
                 picoseconds(outcome.far.delay), picoseconds(outcome.far.whole),
                 picoseconds(outcome.far.elmore), percent(outcome.error("model")),
                 percent(outcome.error("whole")), percent(outcome.error("elmore")),
-                percent(outcome.error("ltra")), picoseconds(outcome.ladder.near),
+                percent(outcome.error("ltra")), picoseconds(outcome.ladder_near),
                 picoseconds(outcome.near.delay), percent(outcome.near_error()),
-                outcome.far.reason or "",
+                outcome.far.reason or "", outcome.ltra_form, seconds(outcome.ladder),
+                seconds(outcome.ltra), " ".join(run.reference for run in outcome.failures),
             ])
     return path
 
