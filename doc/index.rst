@@ -246,6 +246,12 @@ comment that says where its line came from. The study runs them with the
 generated file. ``ci-ltra-kernel.toml`` holds the long metal5 line on which
 LTRA's kernels overflowed.
 
+Configurations that a draw with another seed found past their bound are kept
+in ``tests/cases/wires/probes.toml``, which the study does not read.
+``tests/test_wire_probes.py`` runs each one against its ladder as an expected
+failure that names its row on ``signoff/pending``. Once a case meets its
+bound the test fails, and you then remove the row and the case's entry.
+
 =====================  =======  ===============================================
 group                  count    targets of D/b^2
 =====================  =======  ===============================================
@@ -382,6 +388,7 @@ path                                  content
 ``tests/cases/wires/ci.toml``         the committed wire configurations of the
                                       ``ci`` set, with the command that wrote them
 ``tests/cases/wires/ci-NAME.toml``    written wire cases of the ``ci`` set
+``tests/cases/wires/probes.toml``     probe cases past their bound, each listed
 ====================================  ===============================================
 
 A library begins with a comment that names the generator and the command

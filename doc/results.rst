@@ -281,6 +281,94 @@ runs took 2 min 3 s with 8 workers, against 3 min 19 s in the CI run at
 ``7eabdd7``.
 
 
+LTRA on the long metal5 line
+----------------------------
+
+The line of ``tests/cases/wires/ci-ltra-kernel.toml`` is 629 um of metal5
+with L 0.1 pH/um and G 1e-8 S/um behind 13115.5 ohm into 3.75 fF. Its ladder
+crosses at 376.6426 ps. Each deck below is the LTRA deck that
+``gust.wires.reference.ltra_deck`` wrote at commit ``8e71b6d`` for a window
+of 1.2 times that time, with one change, run once in ngspice-45.
+
+=====================================  ==============================  ==========
+change to the deck                     result                          seconds
+=====================================  ==============================  ==========
+none (20 sections, G at the joints)    Timestep too small at           101.4
+                                       322.622 ps
+``nosteplimit``                        the same, at 322.622 ps         105.6
+``method=trap``                        the same, at 322.622 ps         101.4
+``option trytocompact``                no result, stopped              1695
+                                       after 1695 s
+``truncdontcut``                       the same, at 322.575 ps         2.0
+``truncdontcut nosteplimit``           the same, at 322.557 ps         2.5
+``truncdontcut nocontrol``             the same, at 322.575 ps         2.2
+``truncdontcut lininterp``             the same, at 322.575 ps         2.3
+``truncdontcut truncnr``               the same, at 322.575 ps         2.5
+``compactrel=1e-3``                    the same, at 322.585 ps         6.4
+5 sections instead of 20               the same, at 322.616 ps         62.4
+``truncdontcut``, G removed            the same, at 322.575 ps         not timed
+``truncdontcut``, largest step 0.2 ps  the same, at 322.575 ps         not timed
+``truncdontcut``, window 600 ps        the same, at 322.575 ps         not timed
+``truncdontcut``, source rise 1 ps     the same, at 322.583 ps         not timed
+``truncdontcut``, L 0.3 pH/um          runs, far end 372.52 ps         1.8
+``truncdontcut``, L = 0 (RC form)      runs, far end 376.7125 ps       0.4
+=====================================  ==============================  ==========
+
+The time of the collapse does not move with the step, the window, the
+sections, G or any step option, and it moves with L. It lies where alpha t =
+R t / 2L reaches ln(DBL_MAX) = 709.78, at 322.62 ps for this line, where
+LTRA's RLC kernels overflow. ``test_rlc_kernels_overflow_where_alpha_t_passes_the_double_range``
+holds the collapse within 0.5 % of that time. gust now runs LTRA's RC form
+where alpha t reaches 700 at the end of the window. The ladder without L
+crosses at 376.6430 ps, 1.1e-6 later than with it. In
+``python -m gust wires --corners ci`` at commit ``55556c4`` the line ran in
+the RC form at 376.713 ps, 0.019 % after the ladder, in 0.46 s. The other
+147 configurations kept their figures, and no reference run failed. The
+slowest LTRA runs were long-06 (51.6 s) and long-17 (37.5 s), and the
+slowest ladder took 0.33 s.
+
+Probes with other seeds
+-----------------------
+
+The generator drew the ``ci`` configurations again with seeds 2, 3, 4 and 5
+from the tables of the same build, and the study ran each draw at commit
+``55556c4``.
+
+====  ==========================  ==========================  ==========================  ===========================
+seed  real, worst                 double, worst               complex, worst              LTRA, worst
+====  ==========================  ==========================  ==========================  ===========================
+2     +8.191 % (real-19), 1 miss  +1.122 %                    -2.435 %                    -1.451 % (real-20), 2 misses
+3     +1.287 %                    +1.087 %                    -2.565 %                    -0.177 %
+4     +2.631 %                    +0.963 %                    -2.649 %                    -1.605 % (real-25), 2 misses
+5     +1.227 %                    +1.035 %                    -1.595 %                    -0.278 %
+====  ==========================  ==========================  ==========================  ===========================
+
+Five configurations that missed are kept in
+``tests/cases/wires/probes.toml``, and ``tests/test_wire_probes.py`` holds
+each as an expected failure against a ladder that 400 sections reproduce to
+seven digits. Their rows on ``signoff/pending`` are
+``own:wires:probe:model-flight`` and ``own:wires:probe:ltra-step``.
+seed2-real-19 lies in the gated family at a time of flight of 0.084 M1, and
+the whole two-pole root misses by the same 8.19 %, so the two moments and
+not the closed form set the error. In the four LTRA misses LTRA is early,
+and on seed2-real-20 its error falls with LTRA's largest step and its
+compaction.
+
+=====================================  ==============  ==========
+LTRA deck of seed2-real-20             error           seconds
+=====================================  ==============  ==========
+as written                             -1.451 %        0.35
+a tenth of the largest step            -0.115 %        27.4
+``compactrel=1e-5``                    -0.535 %        not timed
+``compactrel=1e-6``                    -0.084 %        40.1
+``compactrel=1e-7``                    -0.008 %        131.2
+``truncdontcut``, ``nosteplimit``,     -1.451 %        0.31 to 0.33
+``lininterp``, ``mixedinterp``,                        where timed
+``truncnr``, ``method=trap``,
+``reltol=1e-4`` or ``1e-5``,
+``trtol=1``
+=====================================  ==============  ==========
+
 Wire layers
 ===========
 
