@@ -321,7 +321,7 @@ LTRA's RLC kernels overflow. ``test_rlc_kernels_overflow_where_alpha_t_passes_th
 holds the collapse within 0.5 % of that time. gust now runs LTRA's RC form
 where alpha t reaches 700 at the end of the window. The ladder without L
 crosses at 376.6430 ps, 1.1e-6 later than with it. In
-``python -m gust wires --corners ci`` at commit ``55556c4`` the line ran in
+``python -m gust wires --corners ci`` at commit ``487b937`` the line ran in
 the RC form at 376.713 ps, 0.019 % after the ladder, in 0.46 s. The other
 147 configurations kept their figures, and no reference run failed. The
 slowest LTRA runs were long-06 (51.6 s) and long-17 (37.5 s), and the
