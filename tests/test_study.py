@@ -268,3 +268,23 @@ def test_failed_gated_run_fails_its_gate(small_study, tmp_path, monkeypatch, bui
     assert verdicts[gate].misses == (small_study.gated,)
     assert f"| {small_study.gated} | gated |" in report
     assert problems == []
+
+
+# configuration files of a set
+
+def test_written_cases_run_beside_the_generated_file(tmp_path):
+    for name in ("ci.toml", "ci-zeta.toml", "ci-alpha.toml", "probes.toml", "inversion-a.toml"):
+        (tmp_path / name).write_text("")
+    found = [path.name for path in study.configuration_files("ci", tmp_path)]
+    print(found)
+    assert found == ["ci.toml", "ci-alpha.toml", "ci-zeta.toml"]
+    committed = [path.name for path in study.configuration_files("ci")]
+    assert committed[0] == "ci.toml" and KERNEL_CASE.name in committed
+
+
+def test_name_in_two_files_fails(tmp_path, configurations):
+    item = first(configurations, group="gated")
+    configlib.write_configurations(tmp_path / "ci.toml", [item], "test", "test", "ci")
+    configlib.write_configurations(tmp_path / "ci-again.toml", [item], "test", "test", "ci")
+    with pytest.raises(study.StudyError, match=f"{item.name} is in both"):
+        study.read_all(study.configuration_files("ci", tmp_path))
