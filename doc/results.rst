@@ -202,6 +202,17 @@ the LTRA runs to 2 min 3 s with 8 workers. The 2-worker CI stays over the
 25 minutes that leave the path and temperature stages their share, and within
 the specification's 60.
 
+With failed reference runs reported, LTRA's RC form and the probe tests,
+``bash .ci/run`` ran on a fresh clone of ``4f24218`` with 8 workers in 422 s
+and on a fresh clone of ``b21af6a`` held to two cores in 997 s (16.6 min).
+Between the two commits only tests were added. Both ended in gust SIGNOFF
+PASS, with all four faults caught, and inversion SIGNOFF PASS. In the 2-core
+run, characterising ``ci`` took 650 s at 0.086 core-s per table point, where
+the same decks took 0.199 core-s at ``3892f56``. The host ran them over
+twice as fast that day, so these times do not compare with the tables above.
+Of the rest, ``inversion`` took 73 s, drive 31 s, the wire study's ladders
+7 s and its LTRA runs 61 s, pytest 59 s and the signoff checks 92 s.
+
 Drive resistance
 ================
 
