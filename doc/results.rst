@@ -207,9 +207,10 @@ With failed reference runs reported, LTRA's RC form and the probe tests,
 and on a fresh clone of ``b21af6a`` held to two cores in 997 s (16.6 min).
 Between the two commits only tests were added. Both ended in gust SIGNOFF
 PASS, with all four faults caught, and inversion SIGNOFF PASS. In the 2-core
-run, characterising ``ci`` took 650 s at 0.086 core-s per table point, where
-the same decks took 0.199 core-s at ``3892f56``. The host ran them over
-twice as fast that day, so these times do not compare with the tables above.
+run, characterising ``ci`` took 650 s at 0.086 core-s per table point. The
+characterisation decks are those of ``8e71b6d``, whose 8-worker CI took
+695 s on the host of that day, so these times come from a faster host and
+do not compare with the tables above.
 Of the rest, ``inversion`` took 73 s, drive 31 s, the wire study's ladders
 7 s and its LTRA runs 61 s, pytest 59 s and the signoff checks 92 s.
 
