@@ -17,6 +17,8 @@ build/venv/.installed: pyproject.toml
 run: setup
 	$(PYTHON) -m gust run --corners ci --jobs $(JOBS)
 	$(PYTHON) -m gust characterise --corners inversion --jobs $(JOBS)
+	$(PYTHON) -m gust drive --corners inversion --jobs $(JOBS)
+	$(PYTHON) -m gust paths --corners ci,inversion --jobs $(JOBS)
 	$(PYTHON) -m gust map --corners ci,inversion
 
 test: setup

@@ -134,8 +134,12 @@ wire cases were checked. The review gives that fault no severity.
        the path list holds paths whose wires carry 30 % or more of the delay.
      - ``test_s1_wire_by_hand`` in ``tests/test_moments.py`` for the shared
        denominator and the near end's numerator, and the refusal of c < 0 in
-       ``test_far_end_bad_input_fails`` of ``tests/test_delay.py``. The wire
-       and path comparisons wait for ``own:paths:sdf`` and
+       ``test_far_end_bad_input_fails`` of ``tests/test_delay.py``. The path
+       list holds the wire-heavy paths of P2. The path stage compares every
+       wire stage pin to pin with ngspice in the SPEF view and reports it by
+       pole class in ``build/reports/CORNER/paths.md``. That view times the
+       wires with OpenSTA's own delay calculation, so it does not judge the
+       SDF. The one-wire test and the SDF view wait for ``own:paths:sdf`` and
        ``own:paths:correlation``.
    * - R8
      - moderate
@@ -143,7 +147,11 @@ wire cases were checked. The review gives that fault no severity.
        within their own bound, 14 % of the path.
      - No bound changes. The path list keeps this short path, and the report
        gives each path stage by stage, so that a miss can be traced.
-     - ``own:paths:correlation``
+     - The path ``short`` in ``tests/cases/paths.toml``, three inv_2 stages
+       behind a 20 ps input into 2 fF. It runs at every corner of both sets,
+       fast_1p32V_m40C among them, under the 10 % path bound, and
+       ``build/reports/CORNER/paths.md`` gives it stage by stage. Its figures
+       are in ``doc/results.rst``.
    * - R9
      - moderate
      - signoff plants a fault in a copy of the project, but an editable
@@ -155,8 +163,10 @@ wire cases were checked. The review gives that fault no severity.
        project's root, and the venv under ``build/`` holds dependencies only.
        The [[fault]] entries ``complex_sigma_sign.patch`` and
        ``real_poles_exchanged.patch`` of ``signoff/gust.toml`` run their
-       value tests in the patched copy. The third, hot and cold swapped,
-       waits for ``own:faults:hot_cold_swapped``.
+       value tests in the patched copy, and so do the path stage's
+       ``sta_side_pins_enabled`` and ``sta_other_edges_enabled``. The third
+       fault of the plan, hot and cold swapped, waits for
+       ``own:faults:hot_cold_swapped``.
    * - R10
      - moderate
      - A 100 um metal1 line with L = 0 and G = 1e-8 S/um sent to plain LTRA
@@ -313,7 +323,14 @@ sections, and OpenSTA 3.1.0 reading one built library.
        names the wire. A path stage joins the gated family by its time of
        flight against the wire's own R(C/2 + CT), not against the stage's
        M1.
-     - ``own:paths:sdf``, ``own:paths:correlation``
+     - Built: the path stage places each wire stage of the SPEF view by its
+       time of flight against the wire's own R(C/2 + CT) (``wire_class`` in
+       ``gust/paths/correlate.py``, tested by
+       ``test_wire_class_of_a_millimetre_of_metal1`` and
+       ``test_wire_class_flight_rule_fails_on_top_metal`` in
+       ``tests/test_correlate.py``). Pending: the SDF writer, its tests and
+       the listed miss, ``own:paths:sdf``, and the SDF view,
+       ``own:paths:correlation``.
    * - T2
      - serious
      - The requirements define the real-pole delay as the dominant-pole
@@ -361,12 +378,12 @@ sections, and OpenSTA 3.1.0 reading one built library.
      - ``own:grid:release-set``
 
 
-Probes of the third turn
-========================
+Fourth review
+=============
 
-Rows P4 and P5 come from the section "Probes of the third turn". P1 to P3,
-P6 and P7 concern the path and receiver-load stages, and their rows come with
-those stages. The section gives no severities.
+Rows U1 and U2 come from the section "Fourth review (changed path plan,
+third turn)". Its reviewer read the changed plan against the requirements
+and ran OpenSTA on toy cells.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +394,109 @@ those stages. The section gives no severities.
      - failing case
      - fix in the plan, or the reason for none
      - covered by
+   * - U1
+     - serious
+     - xnor2_1 A with B = 1, or a221oi_1 C1 with its side inputs low, timed
+       with ``set_case_analysis`` and ``set_disable_timing`` on the side
+       pins. OpenSTA 3.1.0 still merges into the output slew the slews of
+       the path pin's arcs whose ``when`` is false and of the group without
+       ``when``. On gust's typ_1p20V_25C library the rising slew was
+       114.8 ps where the path's own group gives 55.3 ps. The delay was
+       right.
+     - Before the first report, the script also disables every timing edge
+       from the path pin to the output other than the one whose ``when``
+       matches the side state. The slew test uses a stage whose side state
+       is not the slowest.
+     - The path stage's ``keep_edge`` procedure
+       (``gust/paths/keep_edge.tcl``) keeps that one edge and disables the
+       rest, beside the side-pin disables of P3.
+       ``test_script_disables_side_pins_and_keeps_one_edge`` in
+       ``tests/test_path_sta.py`` finds both kinds in the script before the
+       first report, and ``test_keep_edge_leaves_the_side_state_group``
+       holds OpenSTA's slew of one xnor2_1 to its B group's table.
+       ``test_path_state_is_not_the_slowest`` checks that each side state
+       of the path list on a pin with several is not that pin's slowest.
+       ``test_xnor_side_slew_against_ngspice`` holds OpenSTA's slew after
+       xnor2_1 A with B = 1, in the path ``xnor_side``, to ngspice within
+       the path bound. Its rising-input case misses with both disables in
+       place, where OpenSTA's slew is the B group's own table value, and is
+       a listed miss, ``own:paths:probe:xnor-side-slew``. The [[fault]]
+       entries ``sta_side_pins_enabled`` and
+       ``sta_other_edges_enabled`` in ``signoff/gust.toml`` apply
+       ``tests/faults/sta_side_pins_enabled.patch`` and
+       ``tests/faults/sta_other_edges_enabled.patch`` to a copy, and each
+       must make ``test_xnor_side_slew_against_ngspice`` fail.
+   * - U2
+     - moderate
+     - An arc whose temperature coefficient keeps one sign from 0.90 to
+       1.65 V has no voltage pair around an inversion, so the grid sign test
+       as written fails a valid result.
+     - Such an arc is tested at the grid voltage where the ngspice difference
+       is largest. An arc without a pair fails only where its sweep changes
+       sign.
+     - ``own:temperature:sign-test``
+
+
+Probes of the third turn
+========================
+
+Rows P1 to P7 come from the section "Probes of the third turn". The section
+gives no severities.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan, or the reason for none
+     - covered by
+   * - P1
+     - not given
+     - The drive table's Rs is the default arc's, the first pin in its
+       slowest side state. a221oi_1 falls with 6102 ohm there and with
+       3184 ohm on C1 at typ, so an SDF wire behind C1 would take twice its
+       Rs.
+     - The SDF takes the Rs of the path stage's own arc (cell, input pin,
+       side state, output edge and corner), measured by the method of the
+       drive stage and cached.
+     - Not built: ``own:paths:sdf``. Until then the SPEF view uses the drive
+       table's default-arc Rs only to place each wire stage in a pole class
+       and family for the report, and no delay that the path bound judges
+       depends on it.
+   * - P2
+     - not given
+     - A probe path with two wires of 0.3 and 1 mm put only 1 to 6 % of its
+       delay in the wires, so the path bound would not judge the SDF.
+     - The wire-heavy paths hold 1 to 3 mm of metal1 or metal2 behind buf_8
+       or inv_2.
+     - ``heavy_buf_metal1`` and ``heavy_buf_metal2`` in
+       ``tests/cases/paths.toml``, buf_8 behind 3 mm of metal1 and of metal2
+       into inv_2, and ``heavy_inv_metal1``, inv_2 behind 2 mm of metal1. The
+       path stage fails when, at a corner of the ``ci`` set and an input
+       edge, fewer than two paths carry 30 % or more of their ngspice delay
+       in wires. ``test_heavy_shortfall_names_the_edge`` and
+       ``test_heavy_share_at_and_below_the_limit`` in
+       ``tests/test_correlate.py`` test that rule, and
+       ``test_committed_list_has_heavy_wires`` in ``tests/test_pathlist.py``
+       the list. Each run's wire shares are in ``build/reports/paths.md``,
+       and the figures in ``doc/results.rst``. The path bound judges these
+       wires in the SPEF view. The SDF view that P2 concerns waits for
+       ``own:paths:sdf`` and ``own:paths:correlation``.
+   * - P3
+     - not given
+     - OpenSTA 3.1.0 merges the slews of arcs from constant side inputs into
+       a cell's output. In a probe path the slew was twice ngspice's, and
+       the next stage read 18 to 27 % slow.
+     - ``set_disable_timing`` on the side-input pins, together with the
+       edges of U1.
+     - The path stage's OpenSTA script puts ``set_disable_timing`` on every
+       side-input pin of a path's cells before the first report, which
+       ``test_script_disables_side_pins_and_keeps_one_edge`` in
+       ``tests/test_path_sta.py`` checks. The [[fault]]
+       ``sta_side_pins_enabled`` drops those lines in a copy and is caught
+       as in U1.
    * - P4
      - not given
      - The wire study, with configurations drawn by the generator with
@@ -408,3 +528,23 @@ those stages. The section gives no severities.
        ``tests/test_delay.py``, whose first check is the delay. The
        [[fault]] entries ``real_poles_exchanged.patch`` and
        ``real_poles_exchanged_in_the_study`` in ``signoff/gust.toml``.
+   * - P6
+     - not given
+     - The kit's pin capacitances are 16 to 20 % below gust's full-swing
+       ones, in the direction that a three-cell chain's error on the falling
+       input needs.
+     - A stage after the first correlation takes each pin's capacitance over
+       the part of the swing that sets the driver's delay.
+     - Not built: ``own:paths:receiver-load``. The chain is the path
+       ``chain``, whose figures are in ``doc/results.rst``.
+   * - P7
+     - not given
+     - The model's step through a linear Rs overstates the pin-to-pin time
+       of a wire that shields its driver. 1, 2 and 3 mm behind buf_8 read
+       +11.6, +22.4 and +27.8 % against ngspice with the real cells, and no
+       Rs fixes it. Gating the SDF view on every wire-heavy path would judge
+       the delay paper's premise, not gust.
+     - The SDF family holds the wires whose Rw is at most the Rs of their
+       driving arc. The SDF view is gated on the paths whose wires lie in
+       it and mapped beyond it, with every wire's error and Rw/Rs reported.
+     - Not built: ``own:paths:correlation``.

@@ -17,13 +17,19 @@ What gust does
 gust correlates OpenSTA with ngspice on short paths of IHP SG13G2 standard
 cells joined by distributed RLCG wires, across supply voltage and temperature.
 Every number in a model that it writes comes from its own ngspice runs or its
-own Magic extraction. Five parts are built so far. The cell
+own Magic extraction. Six parts are built so far. The cell
 characterisation writes one NLDM Liberty library per corner from ngspice runs
 of the kit's plain SPICE netlist, the netlist that signoff simulates. The
 drive stage measures the effective drive resistance of each cell. The
 extraction gives per-unit wire R and C from Magic. The wire model gives the
 moments of a distributed RLCG line and its delay in each pole class, and the
-wire study holds that delay against ngspice in each class.
+wire study holds that delay against ngspice in each class. The path stage
+times a list of short paths in OpenSTA, with each wire given as RC parasitics
+in SPEF, simulates the same paths with the whole RLCG wires in ngspice, and
+compares the two path by path and stage by stage. This is the SPEF view of
+the paths. The SDF view, in which the wire model's delays replace OpenSTA's
+own wire delays, the temperature study and the report stage are not built
+yet.
 
 Stages
 ------
@@ -31,18 +37,21 @@ Stages
 The flow runs in stages. Each stage reads the results of the one before from
 ``build/`` and can be run alone.
 
-============  ==================================  ==================================  =========================================  =========
-stage         command                             reads                               writes                                     state
-============  ==================================  ==================================  =========================================  =========
-kit           (library)                           ``$PDK_ROOT/ihp-sg13g2``            corner table, shipped header values        built
-characterise  ``python -m gust characterise``     kit SPICE netlist, corner models    ``build/liberty/gust_CORNER.lib``          built
-drive         ``python -m gust drive``            kit SPICE netlist                   ``build/drive/CORNER.csv``                 built    
-extract       ``python -m gust extract``          Magic tech of the kit               ``build/wires/layers.csv``                 built
-wires         ``python -m gust wires``            layers, drive                       ``build/reports/wires.*``                  built    
-paths         ``python -m gust paths``            path list, Liberty, layers, drive   Verilog, SPEF, SDF, path reports           not built
-temperature   ``python -m gust temperature``      Liberty at the V/T points           inversion table, k factors, sign test      not built
-report        ``python -m gust report``           all of ``build/reports``            ``build/reports/index.md``                 not built
-============  ==================================  ==================================  =========================================  =========
+============  ==================================  ==================================  ===============================================  ==============
+stage         command                             reads                               writes                                           state
+============  ==================================  ==================================  ===============================================  ==============
+kit           (library)                           ``$PDK_ROOT/ihp-sg13g2``            corner table, shipped header values              built
+characterise  ``python -m gust characterise``     kit SPICE netlist, corner models    ``build/liberty/gust_CORNER.lib``                built
+drive         ``python -m gust drive``            kit SPICE netlist                   ``build/drive/CORNER.csv``                       built
+extract       ``python -m gust extract``          Magic tech of the kit               ``build/wires/layers.csv``                       built
+wires         ``python -m gust wires``            layers, drive                       ``build/reports/wires.*``                        built
+paths         ``python -m gust paths``            path list, Liberty, layers, drive   ``build/paths/CORNER/top.v``, ``top.spef``,      built, SPEF
+                                                                                      ``sta_spef.tcl`` and ``PATH.sp``,                view only
+                                                                                      ``build/reports/CORNER/paths.md`` and
+                                                                                      ``paths.csv``, ``build/reports/paths.md``
+temperature   ``python -m gust temperature``      Liberty at the V/T points           inversion table, k factors, sign test            not built
+report        ``python -m gust report``           all of ``build/reports``            ``build/reports/index.md``                       not built
+============  ==================================  ==================================  ===============================================  ==============
 
 More commands serve the stages.
 
@@ -50,8 +59,10 @@ More commands serve the stages.
 command                               what it does
 ====================================  ==========================================================
 ``python -m gust run``                every built stage for a corner set: characterise, drive,
-                                      extract and wires, then a line naming the stages that are
-                                      not built
+                                      extract, wires and paths, the last for that set alone,
+                                      then a line naming the stages that are not built
+``python -m gust paths``              times the path list in OpenSTA and ngspice and compares
+                                      the two (see `Timing the paths`_)
 ``python -m gust configurations``     writes the wire study's configurations
                                       (see `Generating the wire configurations`_)
 ``python -m gust map``                maps a small design in Yosys with each written library
@@ -123,8 +134,9 @@ How drive resistance is measured
 --------------------------------
 
 The drive stage (``python -m gust drive``) gives the effective resistance
-Rs of each cell, output edge and corner, which the wire study and the SDF
-writer put in series with a wire. The cell is driven on its default arc, the
+Rs of each cell, output edge and corner. The wire study puts it in series
+with a wire, and the path stage uses it to place each wire stage in a pole
+class. The cell is driven on its default arc, the
 first input pin to the output, by a ramp whose 20 to 80 % time is 50 ps, as
 the tables define slew. It drives 10 fF and then 50 fF, and Rs follows from
 the two 50 % times. ::
@@ -302,6 +314,328 @@ A run from the cache shows the seconds that it took when it ran.
 which reads the layer and drive tables of that build folder. ``--pending
 PATH`` reads another open items list.
 
+How a path is timed
+-------------------
+
+The path stage (``python -m gust paths``) times each path of a list in two
+ways and compares them. OpenSTA times it from the corner's library and a
+SPEF of its wires. ngspice simulates the same path with the kit's cells and
+each wire as a whole RLCG line. The two are compared for every path, input
+edge and corner, path by path and stage by stage. This is the plan's SPEF
+view. Four parts of the path plan are not built yet.
+
+=============================  ==============================================================
+``signoff/pending``            part that is not built
+=============================  ==============================================================
+``own:paths:sdf``              the SDF writer, with INTERCONNECT delays from the wire model
+                               and the Rs of each stage's own arc
+``own:paths:correlation``      the SDF view of the path list and its gate on the paths whose
+                               wires lie in the SDF family
+``own:paths:calculators``      the SPEF view with OpenSTA's other delay calculators
+``own:paths:receiver-load``    each receiver's effective load at every V/T point
+=============================  ==============================================================
+
+The path list
+~~~~~~~~~~~~~
+
+A path list is a TOML file of ``[[path]]`` tables. Each path is an input
+port, then cells and wires in turn, and a load at the output. A cell stage
+names the cell, the input pin that the path enters by and the level of every
+other input. Its output is the cell's one output, read from the kit. A wire
+stage joins the output of the cell before it to the next cell, or to the
+path's output when it comes last. The project's list is
+``tests/cases/paths.toml``.
+
+=========================  ==========  =====================================================
+key                        in          meaning
+=========================  ==========  =====================================================
+``name``                   path        lower-case identifier, once in the list, that begins
+                                       every name of the path
+``note``                   path        what the path is for (optional)
+``slew_ns``                path        20 to 80 % slew of the input ramp, in ns
+``load_pf``                path        load on the output, in pF
+``stages``                 path        the cell and wire stages, in path order
+``cell``                   cell stage  one of the six cells that gust builds, by full name
+``pin``                    cell stage  the input pin that the path enters by
+``sides``                  cell stage  table of the other inputs, each at 0 or 1, left out
+                                       for a cell with one input
+``wire``                   wire stage  layer of the layer table, ``metal1`` to ``metal7``
+``length_um``              wire stage  length in um
+``inductance_ph_per_um``   wire stage  L per um in pH, one of the wire study's values
+``conductance_s_per_um``   wire stage  G per um in S, one of the wire study's values
+=========================  ==========  =====================================================
+
+The allowed values of L and G are the sweep of the wire study, listed under
+`How the wire model is judged`_. The stage reads the whole list before any
+run and refuses it, naming the file, the path and the stage, when
+
+- the file is missing or not TOML, holds a key other than ``[[path]]``, or
+  holds no path,
+- a path or a stage has an unknown key, or a path lacks ``name``,
+  ``slew_ns``, ``load_pf`` or ``stages``,
+- a name is not a lower-case identifier or appears twice, or a note is not
+  a string,
+- a slew, load or length is not a number above zero,
+- a stage names both a cell and a wire or neither, the first stage is a
+  wire, or two wires follow each other,
+- a cell is not one of the six, its pin is not one of its inputs, a side
+  input is not one of its other inputs, one of them is left unset, or a
+  level is not 0 or 1,
+- a layer is not in the layer table, or a wire lacks its length, L or G, or
+  gives an L or G outside the sweep.
+
+Before any deck runs, the side levels of each cell stage must select one of
+the cell's side states, found in ngspice at each corner. A stage under whose
+side levels the output does not follow the pin fails with those levels.
+
+The committed list holds nine paths. Together they use every cell and every
+timing sense of the six.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - name
+     - cells and wires
+     - purpose
+   * - ``chain``
+     - inv_2 A, nand3b_1 C (A_N = 0, B = 1), inv_2 A
+     - the plan's chain of three cells
+   * - ``short``
+     - inv_2 A three times, behind a fast input into a light load
+     - a short path of small stages, in which each stage's own error is a
+       large share of the path
+   * - ``heavy_inv_metal1``
+     - inv_2 A, 2 mm of metal1, nand3b_1 B (A_N = 0, C = 1), inv_2 A
+     - a long wire behind the weak driver, with the chain's cells
+   * - ``heavy_buf_metal1``
+     - buf_8 A, 3 mm of metal1, inv_2 A
+     - a wire-heavy path behind the strong driver
+   * - ``heavy_buf_metal2``
+     - buf_8 A, 3 mm of metal2, inv_2 A
+     - a wire-heavy path behind the strong driver, on metal2
+   * - ``xnor_side``
+     - inv_2 A, xnor2_1 A (B = 1), inv_2 A
+     - a side state that is not the pin's slowest, whose output slew
+       OpenSTA 3.1.0 would merge with other arcs' (see `The OpenSTA
+       script`_)
+   * - ``aoi_mux``
+     - inv_2 A, a221oi_1 A1 (A2 = 1, B1 = 0, B2 = 1, C1 = 0), 300 um of
+       metal3, mux2_1 A0 (A1 = 1, S = 0)
+     - a221oi_1 and mux2_1 each in one of their side states, with a short
+       wire
+   * - ``mux_select``
+     - buf_8 A, mux2_1 S (A0 = 0, A1 = 1), xnor2_1 B (A = 0), inv_2 A
+     - the non-unate pins
+   * - ``nand_aoi``
+     - nand3b_1 A_N (B = 1, C = 1), 500 um of metal1 with G, a221oi_1 C1
+       (A1 = 0, A2 = 1, B1 = 1, B2 = 0), buf_8 A
+     - the positive-unate pin of nand3b_1, and a wire with G
+
+Where a path runs
+~~~~~~~~~~~~~~~~~
+
+``--corners`` names corner sets, or single corners, separated by commas. A
+path runs at every corner of a named set whose cells include all of the
+path's cells, and a corner named alone counts as holding the six cells. The
+whole list therefore runs at the ``ci`` corners, and at the ``inversion``
+corners only the paths of inv_2 and nand3b_1, which in the committed list
+are ``chain``, ``short`` and ``heavy_inv_metal1``. Each of these corners
+needs its library in ``build/liberty``, and each corner with a wired path
+also its drive table in ``build/drive``. The stage stops before any run
+where one of these or the layer table is missing, or where no path of the
+list runs at the corners named.
+
+Names in the netlist
+~~~~~~~~~~~~~~~~~~~~
+
+All paths of a corner share one top module, ``top``, in
+``build/paths/CORNER/top.v``. Every name of a path begins with the path's
+name, here PATH, and the cells are counted from 1 along the path.
+
+================  ==========================================================
+name              what it is
+================  ==========================================================
+``PATH_in``       the input port
+``PATH_uK``       the instance of cell K
+``PATH_nK``       the output net of cell K, for every cell but the last
+``PATH_out``      the output port, driven by the last cell or its wire
+``PATH_uK_PIN``   the input port that holds side input PIN of cell K
+================  ==========================================================
+
+A wire stage gives parasitics to the output net of the cell before it. The
+ngspice deck writes every name in lower case, and a wire's far end there is
+a node of its own, the net's name with ``_far`` added.
+
+The SPEF
+~~~~~~~~
+
+``top.spef`` holds every wire of the corner's paths, from the driving pin to
+the receiving pin or port, as 20 pi sections of R and C. The ends carry half
+a section's shunt, C/40, and each of the 19 inner joints C/20, as in the
+wire study's ladder. R and C are the layer table's per-unit values times the
+length. The file holds no pin capacitance (``PIN_CAP NONE``), because
+OpenSTA takes it from the library. The wire's L and G are left out, so
+OpenSTA sees the RC line of the wire, while ngspice simulates the whole RLCG
+line, and the comparison therefore includes what L and G do. Time is in ns,
+capacitance in pF and resistance in ohm. Where no path of a corner has a
+wire, the stage writes no SPEF and OpenSTA reads none.
+
+The OpenSTA script
+~~~~~~~~~~~~~~~~~~
+
+``sta_spef.tcl`` times every path of one corner in one OpenSTA run. It reads
+the corner's library and ``top.v``, links ``top`` and reads ``top.spef``.
+For each path it sets ``set_input_transition`` of ``slew_ns`` on the input
+port, ``set_load`` of ``load_pf`` on the output port and
+``set_case_analysis`` of each side level on its port. Only the path input
+gets a transition, because the side ports hold constants.
+
+Before the first report the script disables two kinds of timing arc in every
+cell of a path.
+
+=============================================  =================================================
+command                                        what it disables
+=============================================  =================================================
+``set_disable_timing`` on each side-input pin  every arc from an input that a side level holds
+``keep_edge`` on the path pin and the output   every timing edge from the path pin to the output
+                                               except the one whose ``when`` holds the side
+                                               state's levels, the edge without ``when`` among
+                                               them
+=============================================  =================================================
+
+``keep_edge`` is a Tcl procedure of gust (``gust/paths/keep_edge.tcl``). A
+cell without side inputs keeps its one edge without ``when``. Where no edge,
+or more than one, matches the side state, the procedure stops OpenSTA with
+an error. Both disables are needed because OpenSTA 3.1.0 merges into a
+cell's output slew the slews of arcs that cannot switch: the arcs of pins
+that ``set_case_analysis`` holds, and the path pin's arcs of other side
+states and of the group without ``when``. The delay comes from the right
+group, but the slew, and with it the next stage's delay, would not. With
+both kinds disabled, OpenSTA times the circuit that the deck simulates. The
+probes behind this rule are given in "gust architecture", section Paths.
+
+For each path, ``report_checks -unconstrained -format json`` runs once from
+the rising and once from the falling input edge to the output port, and
+writes ``PATH_rise.json`` and ``PATH_fall.json``. OpenSTA runs as
+``sta -no_init -no_splash -exit`` in the corner's folder, and its output goes
+to ``sta_spef.log``. A line that begins with a warning or an error, or an
+exit status other than 0, fails the stage. So does a report that does not
+hold exactly one path from the input to the output port, or a pin on it
+without an arrival and a slew.
+
+OpenSTA's JSON gives each arrival and slew to four significant digits. An
+arrival between 100 ps and 1 ns is therefore rounded by up to 0.05 ps, and
+one above 1 ns by up to 0.5 ps. A stage delay is the difference of two
+arrivals, so on a stage of a few ps, such as a short wire, the rounding is
+a visible part of its error.
+
+The ngspice deck
+~~~~~~~~~~~~~~~~
+
+Each path at each corner is one deck, ``PATH.sp``, from the template
+``gust/spice/path.sp``. It holds the kit's cells from its SPICE netlist at
+the corner's model section, temperature and VDD. Each wire is the 100-section
+RLCG ladder of the wire study, written by the same code. The side inputs are
+DC sources at 0 or VDD, and ``load_pf`` loads the output. The input is the
+straight ramp of the tables, whose full swing takes ``slew_ns`` / 0.6. Each
+input edge runs in its own transient from the DC operating point of its
+starting level, as the tables were measured. The deck integrates by Gear's
+second-order method, as the wire study does, so that the ladders' own
+section resonances are damped.
+
+At every point of the path (the input, each cell's output and each wire's
+far end) the deck measures the 50 % time after the input's 50 % and the
+20 to 80 % slew, at the thresholds of the tables. The edge at each point
+follows the timing sense of each cell's side state. At the end of its window
+every point must lie within 1 % of VDD of its rail. A slew that is not above
+zero, or a crossing before the input ramp starts, fails the run.
+
+A probe run sizes each edge's window. It runs both edges over the ramp and
+a settling time of 10 ns, which below 1.2 V grows by (1.2 V / VDD)^2, with
+a largest step of 2 ps. Each edge's window then spans the full ramp, 1.5
+times the latest crossing of the probe, 3 times its largest slew and 50 ps.
+Its largest step is a twentieth of the fastest edge on the path, the input
+ramp's full swing or the quickest slew at any point, and never below 0.1 ps.
+A sized run that fails runs again with every window four times longer, and
+a probe that fails with its settling time four times longer, each at most
+twice.
+
+One ngspice process runs both edges of one path at one corner, and
+``--jobs`` workers share the decks. The result is cached under the SHA-256
+of the deck text, as every run is.
+
+The correlation
+~~~~~~~~~~~~~~~
+
+The path delay is OpenSTA's arrival at the output port less its arrival at
+the input, against ngspice's 50 % time at the output. The path bound is
+10 %: the error (OpenSTA - ngspice) / ngspice must lie within 10 % either
+way for every path, input edge and corner.
+
+Each stage is compared as well, a cell from its input pin to its output pin
+and a wire from the driving pin to the receiving pin or port, in delay and in
+slew. Stage errors are reported and collected by class, and no stage is
+gated on its own.
+
+- A cell stage's arc class is the timing sense of the pin's default group
+  (``positive_unate``, ``negative_unate`` or ``non_unate``) with the
+  stage's output edge.
+- A wire stage's pole class is that of the wire behind Rs, with Ls = 0, into
+  CT. Rs is the drive table's value for the driving cell and the wire's edge,
+  measured on the cell's default arc. CT is the receiving pin's capacitance
+  for that edge in the corner's library, or ``load_pf`` where the wire ends
+  at the output.
+
+A wire stage lies in the gated family by the wire study's rule, with one
+change: its time of flight is held to 0.1 of the wire's own R(C/2 + CT), not
+of the stage's M1, which includes the driver. The report marks each wire
+stage as gated family or map.
+
+The path bound judges the wires only where they carry a good part of the
+delay. At each corner of the ``ci`` set that the run covers and each input
+edge, at least two paths must carry 30 % or more of their ngspice delay in
+wire stages. A path's wire share is the sum of its wire stages' ngspice
+delays over its ngspice path delay.
+
+The stage writes every report first. It then prints a line that begins with
+``FAIL:`` for each path delay beyond the bound and for each corner and edge
+with fewer than two wire-heavy paths, and exits with status 1. Otherwise it
+prints how many path delays lie within the bound. The figures of the last
+run are in ``doc/results.rst``.
+
+What the stage writes
+~~~~~~~~~~~~~~~~~~~~~
+
+========================================  ======================================================
+path                                      content
+========================================  ======================================================
+``build/paths/CORNER/top.v``              The corner's paths in one structural Verilog module.
+``build/paths/CORNER/top.spef``           The wires of the corner's paths as RC pi sections.
+``build/paths/CORNER/sta_spef.tcl``       The OpenSTA script of the SPEF view.
+``build/paths/CORNER/sta_spef.log``       OpenSTA's output.
+``build/paths/CORNER/PATH_EDGE.json``     OpenSTA's report of one path and input edge.
+``build/paths/CORNER/PATH.sp``            The ngspice deck of one path, with its sized windows.
+``build/reports/CORNER/paths.md``         A table of each path and input edge with the delay in
+                                          OpenSTA and in ngspice, the error, the wire share and
+                                          the verdict, and the count within the bound. Then the
+                                          cell stages by arc class and the wire stages by pole
+                                          class, each class with its count, median and worst
+                                          error and its worst stage. Last, each path and input
+                                          edge stage by stage, with delays, slews and errors.
+``build/reports/CORNER/paths.csv``        One row for each path and input edge, followed by one
+                                          row for each of its stages, with every figure of the
+                                          report, the wire share and the gated family.
+``build/reports/paths.md``                A table of each corner with its number of path
+                                          delays, how many lie within the bound, the median and
+                                          worst error and the worst path. Then the wire share
+                                          of every wired path at every corner and input edge,
+                                          and the two class tables over all corners.
+========================================  ======================================================
+
+Each report begins with the command that wrote it, and each corner's report
+also names its library, path list and layer table.
+
 Normal operation
 ================
 
@@ -311,7 +645,8 @@ Before you start
 You need ngspice on ``PATH`` and the kit under ``$PDK_ROOT/ihp-sg13g2``
 (``PDK_ROOT`` defaults to ``/opt/pdk``). gust sets ``PDK=ihp-sg13g2`` for
 every ngspice run and copies the kit's ``.spiceinit`` beside every deck, so
-the machine's default kit does not matter. ``make setup`` makes a venv under
+the machine's default kit does not matter. The path stage also needs
+OpenSTA as ``sta`` on ``PATH``. ``make setup`` makes a venv under
 ``build/venv`` that holds the dependencies of ``pyproject.toml`` only. gust
 itself is never installed into it. You run it as ``python -m gust`` from the
 project's root, so that a copy of the project always runs its own source.
@@ -323,7 +658,9 @@ Make targets
 target                    what it runs
 ========================  ==============================================================
 ``make run``              ``python -m gust run --corners ci``, then
-                          ``python -m gust characterise --corners inversion`` and
+                          ``python -m gust characterise --corners inversion``,
+                          ``python -m gust drive --corners inversion``,
+                          ``python -m gust paths --corners ci,inversion`` and
                           ``python -m gust map --corners ci,inversion``
 ``make test``             ``python -m pytest`` over ``tests/``
 ``make refine``           ``python -m gust refine --corners ci,inversion``
@@ -357,6 +694,31 @@ option          meaning                                          default
 ``--template``  index templates, one per cell                    ``liberty/template.toml``
 ==============  ===============================================  =========================
 
+Timing the paths
+----------------
+
+``make run`` times the path list at the corners of both sets once their
+libraries and drive tables are built. ``python -m gust run --corners ci``,
+its first step, already times the ``ci`` corners, so the later
+``python -m gust paths --corners ci,inversion`` takes their ngspice results
+from the cache. You run the stage alone with the command below, in which
+every option may be left out. ::
+
+   build/venv/bin/python -m gust paths --corners SET,SET --paths FILE \
+       --jobs N --build FOLDER
+
+==============  ===============================================  ==========================
+option          meaning                                          default
+==============  ===============================================  ==========================
+``--corners``   corner sets or single corners, comma-separated   ``ci,inversion``
+``--paths``     path list                                        ``tests/cases/paths.toml``
+``--jobs``      worker processes, one ngspice run each           one per core
+``--build``     build folder                                     ``build``
+==============  ===============================================  ==========================
+
+`How a path is timed`_ gives the list's form, the corners at which a path
+runs, what the stage writes and when it fails.
+
 Outputs
 -------
 
@@ -389,6 +751,12 @@ path                                  content
                                       ``ci`` set, with the command that wrote them
 ``tests/cases/wires/ci-NAME.toml``    written wire cases of the ``ci`` set
 ``tests/cases/wires/probes.toml``     probe cases past their bound, each listed
+``build/paths/CORNER/``               the path stage's Verilog, SPEF, OpenSTA script,
+                                      log and JSON reports, and its ngspice decks, of
+                                      one corner
+``build/reports/paths.md``,           the path reports (see
+``build/reports/CORNER/paths.*``      `What the stage writes`_)
+``tests/cases/paths.toml``            the committed path list
 ====================================  ===============================================
 
 A library begins with a comment that names the generator and the command
@@ -486,8 +854,8 @@ and a failed ngspice run never enters it. A run that the settle check rejects
 is kept, because ngspice finished it. Its retry has a different deck text and
 so a different key.
 
-The drive and wire stages stop with a line that begins ``FAIL:`` and names
-what failed. A missing or garbled layer table, drive table or configuration
+The drive, wire and path stages stop with a line that begins ``FAIL:`` and
+names what failed. A missing or garbled layer table, drive table or configuration
 file, a configuration whose layer is not in the layer table, and a failed
 ngspice run of the drive stage each stop the stage before any report is
 written. The wire
@@ -496,7 +864,8 @@ its pole class, its place in the family or its driver's Rs in the drive
 table has changed. Generate the configurations again in that case (see
 `Generating the wire configurations`_). A missed gate stops ``python -m gust
 wires`` after the report is written, with one line for each gate that
-missed and the configurations that missed it.
+missed and the configurations that missed it. The path stage's own failures
+are listed under `How a path is timed`_.
 
 Sign-off
 --------
@@ -514,11 +883,16 @@ simulates delays and slews again on and between grid points, and compares
 the median error against the kit's tables. ``signoff/gust.toml`` also holds a
 ``[[rebuilt]]`` entry, which compares the committed sample library
 ``liberty/gust_typ_1p20V_25C.lib`` with the one just built, so each run shows
-that the characterisation reproduces. Its four ``[[fault]]`` entries plant the
-wire model's two faults in a copy of the project, each a patch under
-``tests/faults/``. Each fault must make its value test fail, and again the
-wire study's gate of its pole class, which runs from the cached ladder and
-LTRA results in the copy's ``build/``.
+that the characterisation reproduces. Its six ``[[fault]]`` entries plant
+faults in a copy of the project, each a patch under ``tests/faults/``. Four
+plant the wire model's two faults, each once for its value test and once for
+the wire study's gate of its pole class, which runs from the cached ladder
+and LTRA results in the copy's ``build/``. Each must make its check fail.
+The other two,
+``sta_side_pins_enabled`` and ``sta_other_edges_enabled``, each drop one of
+the two disables of the path stage's OpenSTA script (see `The OpenSTA
+script`_), and each must make ``test_xnor_side_slew_against_ngspice`` in
+``tests/test_path_sta.py`` fail.
 The last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on ``signoff/pending``. It is not a sign-off.
@@ -543,7 +917,12 @@ every library uses these indices. CI characterises on them without refining.
 ``make refine`` rebuilds them, each cell on its own tables at the corners of
 the ``ci`` and ``inversion`` sets where it is built, which ``--corners`` takes
 as ``ci,inversion``. Refinement starts every cell from the kit's 7 by 7 delay
-template and simulates each table at the centre of every grid cell and at
+template with one more slew of 4 ps before its first, 18.6 ps. The cells'
+own output edges are faster than 18.6 ps at the fast and 1.65 V corners, and
+OpenSTA extrapolates a table linearly below its first slew, which put the
+second stage of the ``short`` path 0.76 ps slow at ``typ_1p65V_m40C``
+(``doc/results.rst``). Refinement then simulates each table at the centre of
+every grid cell and at
 the midpoints of the grid cell's edges. Where the interpolated value at a
 centre is further from ngspice than 2.5 % or 1 ps, whichever is larger, the
 axis whose own edge midpoints miss more gets a new point. The new load point

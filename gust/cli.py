@@ -4,20 +4,26 @@ import argparse
 import shlex
 import sys
 
+from gust import corners as cornerlib
 from gust import pending, progress, stages
 from gust.cells import drive
 from gust.jobs import default_jobs
 from gust.kit import KitError
 from gust.liberty import yosys
+from gust.paths import stage as pathstage
+from gust.paths.pathlist import PATHS, PathError
+from gust.paths.pins import PinError
+from gust.paths.sta import StaError
 from gust.spice.runner import SpiceError
 from gust.wires import configurations, extract, study
 from gust.wires.moments import MomentsError
 
-# failures of the drive and wire stages that end in a message, not a trace;
-# ValueError covers an unknown corner set
+# failures of the drive, wire and path stages that end in a message, not a
+# trace; ValueError covers an unknown corner set
 STAGE_ERRORS = (
     drive.DriveError, configurations.ConfigurationError, study.StudyError,
-    extract.ExtractError, KitError, SpiceError, MomentsError, ValueError,
+    extract.ExtractError, KitError, SpiceError, MomentsError, PathError, PinError, StaError,
+    ValueError,
 )
 
 
@@ -71,6 +77,35 @@ def _wires(corner_set, jobs, build, command, pending_path="signoff/pending"):
     return 1 if missed or problems else 0
 
 
+def _paths(corner_set, jobs, build, command, paths_file=PATHS):
+    """Run the path stage and return the exit status: 1 where a path missed its bound."""
+    try:
+        results = pathstage.run(corner_set, jobs, build, command, paths_file)
+    except STAGE_ERRORS as error:
+        print(f"FAIL: {error}")
+        return 1
+    missed = [result for result in results if not result.passed]
+    for result in missed:
+        print(
+            f"FAIL: path {result.path} at {result.corner}, input {result.input_edge}:"
+            f" OpenSTA {result.sta * 1e12:.2f} ps against ngspice {result.spice * 1e12:.2f} ps,"
+            f" {result.error:+.2f} %, beyond {pathstage.correlatelib.PATH_LIMIT_PERCENT:g} %"
+        )
+    # wire-heavy paths at the corners of the ci set that the run covers
+    judged = [corner for corner in cornerlib.CI if any(r.corner == corner.name for r in results)]
+    shortfalls = pathstage.correlatelib.heavy_shortfalls(results, judged)
+    for corner, input_edge, count in shortfalls:
+        print(
+            f"FAIL: {count} paths at {corner}, input {input_edge}, carry"
+            f" {100 * pathstage.correlatelib.HEAVY_SHARE:g} % or more of their delay in wires,"
+            f" fewer than {pathstage.correlatelib.HEAVY_PATHS}"
+        )
+    if not missed and not shortfalls:
+        print(f"paths: {len(results)} path delays within"
+              f" {pathstage.correlatelib.PATH_LIMIT_PERCENT:g} % of ngspice")
+    return 1 if missed or shortfalls else 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python -m gust", description=__doc__)
@@ -92,6 +127,11 @@ def main(argv=None):
     )
     generation.add_argument("--corners", default="ci", help="corner set")
     generation.add_argument("--build", default="build", help="build folder")
+    timing = commands.add_parser("paths", help="time the path list in OpenSTA and ngspice")
+    timing.add_argument("--corners", default="ci,inversion", help="corner sets, comma-separated")
+    timing.add_argument("--jobs", type=int, default=default_jobs(), help="worker processes")
+    timing.add_argument("--build", default="build", help="build folder")
+    timing.add_argument("--paths", default=str(PATHS), help="path list")
     listing = commands.add_parser("pending", help="print the open items and refuse accuracy rows")
     listing.add_argument("path", nargs="?", default="signoff/pending")
     mapping = commands.add_parser("map", help="map a small design in Yosys with each library")
@@ -129,6 +169,11 @@ def main(argv=None):
             arguments.corners, arguments.jobs, arguments.build, command, arguments.pending
         )
 
+    if arguments.command == "paths":
+        return _paths(
+            arguments.corners, arguments.jobs, arguments.build, command, arguments.paths
+        )
+
     if arguments.command == "configurations":
         try:
             path = configurations.generate_file(
@@ -163,5 +208,7 @@ def main(argv=None):
             return 1
         if _wires(arguments.corners, arguments.jobs, arguments.build, command):
             return 1
-        progress.say("the paths, temperature and report stages are not built yet")
+        if _paths(arguments.corners, arguments.jobs, arguments.build, command):
+            return 1
+        progress.say("the temperature and report stages are not built yet")
     return 0

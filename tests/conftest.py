@@ -19,6 +19,31 @@ from gust.cells.nldm import Thresholds  # noqa: E402
 from gust.spice.runner import Cache  # noqa: E402
 
 
+class BuildCache(Cache):
+    """The test's own cache, which also reads a finished build's cache.
+
+    New values go to the test's folder only, so that the build is never
+    written to.
+    """
+
+    def __init__(self, folder, build_folder):
+        super().__init__(folder)
+        self.build = Cache(build_folder)
+        self.answered = 0
+
+    def get(self, deck_text):
+        found = super().get(deck_text)
+        if found is None:
+            found = self.build.get(deck_text)
+            if found is not None:
+                self.answered += 1
+        return found
+
+    def seconds(self, deck_text):
+        found = super().seconds(deck_text)
+        return self.build.seconds(deck_text) if found is None else found
+
+
 def pytest_configure(config):
     config.addinivalue_line("markers", "spice: runs ngspice on the kit")
 

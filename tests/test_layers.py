@@ -12,6 +12,7 @@ LAYERS = (
     ("gust.corners", "gust.jobs", "gust.kit", "gust.pending", "gust.progress", "gust.spice"),
     ("gust.cells",),
     ("gust.liberty", "gust.wires"),
+    ("gust.paths",),
     ("gust.stages",),
     ("gust.cli", "gust.__main__"),
 )

@@ -687,3 +687,24 @@ def test_committed_template_holds_every_ci_cell(typ_header):
         # refinement only adds points to the kit's template
         assert set(start["index_1"]) <= set(slews), cell
         assert set(start["index_2"]) <= set(loads), cell
+
+
+# starting index
+
+def test_starting_index_leads_with_the_fastest_slew():
+    template = {"index_1": [0.0186, 0.0576, 2.5074], "index_2": [0.001, 0.3]}
+    slews, loads = refine.starting_index(template)
+    print(f"start: slews {slews}, loads {loads}")
+    assert slews == [refine.FASTEST_SLEW_NS, 0.0186, 0.0576, 2.5074]
+    assert loads == [0.001, 0.3]
+
+
+def test_starting_index_keeps_a_faster_first_slew():
+    for first in (refine.FASTEST_SLEW_NS, refine.FASTEST_SLEW_NS / 2):
+        template = {"index_1": [first, 0.0186], "index_2": [0.001, 0.3]}
+        assert refine.starting_index(template)[0] == [first, 0.0186]
+
+
+def test_starting_index_refuses_an_empty_template():
+    with pytest.raises(ValueError, match="empty index"):
+        refine.starting_index({"index_1": [], "index_2": [0.001]})

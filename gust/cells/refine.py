@@ -13,6 +13,27 @@ TRIGGER_NS = 0.001
 
 ROUNDS = 4
 
+# First slew of every index, in ns, added below the kit's 18.6 ps. The six
+# cells' fastest output edge in the CI libraries is 5.76 ps (inv_2 at
+# typ_1p65V_m40C into 1 fF), and OpenSTA extrapolates a table linearly below
+# its first slew: there it put inv_2 0.76 ps slow at a 10 ps input slew.
+FASTEST_SLEW_NS = 0.004
+
+
+def starting_index(template):
+    """Slews and loads that refinement starts from: the kit's template, led by FASTEST_SLEW_NS.
+
+    A kit template whose first slew already lies at or below it is kept as
+    it is.
+    """
+    slews = [float(value) for value in template["index_1"]]
+    loads = [float(value) for value in template["index_2"]]
+    if not slews or not loads:
+        raise ValueError("the kit's delay template has an empty index")
+    if slews[0] > FASTEST_SLEW_NS:
+        slews.insert(0, FASTEST_SLEW_NS)
+    return slews, loads
+
 
 def slew_midpoints(slews):
     return [midpoint(slews, i) for i in range(len(slews) - 1)]

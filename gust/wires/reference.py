@@ -132,16 +132,22 @@ def _window(line, factor, expected=None):
     return stop, stop / STEPS
 
 
-def _shunts(line, sections, conductance_only=False):
+def _joint(index):
+    return f"n{index}"
+
+
+def _shunts(line, sections, conductance_only=False, joint=_joint, prefix=""):
     """Shunt elements at the joints: a full share inside, half at each end."""
     lines = []
     for node in range(sections + 1):
         share = 0.5 if node in (0, sections) else 1.0
         if not conductance_only:
-            lines.append(f"c{node} n{node} 0 {_value(share * line.capacitance / sections)}")
+            lines.append(
+                f"c{prefix}{node} {joint(node)} 0 {_value(share * line.capacitance / sections)}"
+            )
         if line.conductance > 0:
             resistance = sections / (share * line.conductance)
-            lines.append(f"rg{node} n{node} 0 {_value(resistance)}")
+            lines.append(f"rg{prefix}{node} {joint(node)} 0 {_value(resistance)}")
     return lines
 
 
@@ -164,18 +170,32 @@ def _fields(line, title, threshold, sections, elements, factor, expected=None):
     )
 
 
-def ladder_deck(line, title, threshold=0.5, factor=1.0, sections=LADDER_SECTIONS):
-    """Deck of the line as a ladder of pi sections."""
+def ladder_elements(line, sections=LADDER_SECTIONS, joint=_joint, prefix=""):
+    """Elements of the line as a ladder of pi sections.
+
+    joint(i) names the node at joint i, from the near end at 0 to the far
+    end at sections. prefix keeps the element names of several ladders in
+    one deck apart. The source, driver and load are not included.
+    """
     elements = []
     for section in range(sections):
-        near, far = f"n{section}", f"n{section + 1}"
+        near, far = joint(section), joint(section + 1)
+        middle = f"m{prefix}{section}"
         resistance = _value(line.resistance / sections)
         if line.inductance > 0:
-            elements.append(f"r{section} {near} m{section} {resistance}")
-            elements.append(f"l{section} m{section} {far} {_value(line.inductance / sections)}")
+            elements.append(f"r{prefix}{section} {near} {middle} {resistance}")
+            elements.append(
+                f"l{prefix}{section} {middle} {far} {_value(line.inductance / sections)}"
+            )
         else:
-            elements.append(f"r{section} {near} {far} {resistance}")
-    elements += _shunts(line, sections)
+            elements.append(f"r{prefix}{section} {near} {far} {resistance}")
+    elements += _shunts(line, sections, joint=joint, prefix=prefix)
+    return elements
+
+
+def ladder_deck(line, title, threshold=0.5, factor=1.0, sections=LADDER_SECTIONS):
+    """Deck of the line as a ladder of pi sections."""
+    elements = ladder_elements(line, sections)
     return render("ladder.sp", **_fields(line, title, threshold, sections, elements, factor))
 
 

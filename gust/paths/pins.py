@@ -1,0 +1,55 @@
+"""Pin capacitance of a written library"""
+
+import math
+import re
+from pathlib import Path
+
+_CELL = re.compile(r"^  cell \((\S+)\) \{$")
+_PIN = re.compile(r"^    pin \((\S+)\) \{$")
+_VALUE = re.compile(r"^      (rise_capacitance|fall_capacitance) : (\S+);$")
+_DIRECTION = re.compile(r"^      direction : (\w+);$")
+
+
+class PinError(ValueError):
+    """A library whose pin capacitances gust cannot read."""
+
+
+def pin_capacitances(path):
+    """Rise and fall capacitance of every input pin, in pF, as gust's writer lays them out.
+
+    Returns {(cell, pin): {"rise": value, "fall": value}}. A missing file, a
+    value that is not a positive number or an input pin without both fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PinError(f"library missing: {path}")
+    found = {}
+    inputs = set()
+    cell = pin = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        match = _CELL.match(line)
+        if match:
+            cell, pin = match.group(1), None
+            continue
+        match = _PIN.match(line)
+        if match:
+            pin = match.group(1)
+            continue
+        match = _DIRECTION.match(line)
+        if match and cell and pin and match.group(1) == "input":
+            inputs.add((cell, pin))
+            continue
+        match = _VALUE.match(line)
+        if match and cell and pin:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise PinError(f"{path} line {number}: {match.group(2)!r} is not a number") from None
+            if not (math.isfinite(value) and value > 0):
+                raise PinError(f"{path} line {number}: {match.group(1)} {value} is not positive")
+            edge = match.group(1).split("_")[0]
+            found.setdefault((cell, pin), {})[edge] = value
+    for key in sorted(inputs | set(found)):
+        if set(found.get(key, {})) != {"rise", "fall"}:
+            raise PinError(f"{path}: pin {key[1]} of {key[0]} lacks a rise or fall capacitance")
+    return found

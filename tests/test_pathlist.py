@@ -1,0 +1,196 @@
+"""Path list tests"""
+
+import itertools
+
+import pytest
+
+from conftest import CASES, ROOT
+from gust import corners as cornerlib
+from gust.cells.logic import CellLogic, side_states
+from gust.paths.pathlist import (
+    CellStage, PathError, WireStage, corners_of, read_paths, side_state,
+)
+from gust.wires.extract import read_layers
+
+PATHS = CASES / "paths.toml"
+
+# the plan's six cells
+SIX = {
+    "sg13g2_inv_2", "sg13g2_buf_8", "sg13g2_nand3b_1",
+    "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1",
+}
+
+# a good path that each garbled list changes in one place
+GOOD_STAGES = """[
+    { cell = "sg13g2_inv_2", pin = "A" },
+    { wire = "metal1", length_um = 1000, inductance_ph_per_um = 0.3, conductance_s_per_um = 0 },
+    { cell = "sg13g2_nand3b_1", pin = "C", sides = { A_N = 0, B = 1 } },
+]"""
+
+
+@pytest.fixture
+def layers():
+    return read_layers(ROOT / "wires" / "layers.csv")
+
+
+@pytest.fixture
+def cases(kit, layers):
+    return read_paths(PATHS, kit, layers)
+
+
+def entry(name="bad", slew="0.1", stages=GOOD_STAGES):
+    return f'[[path]]\nname = "{name}"\nslew_ns = {slew}\nload_pf = 0.01\nstages = {stages}\n'
+
+
+def nand_logic():
+    """CellLogic of sg13g2_nand3b_1 from its hand-written truth table, Y = !(!A_N & B & C)."""
+    inputs = ["A_N", "B", "C"]
+    table = {
+        vector: {"Y": 0 if (vector[0] == 0 and vector[1] and vector[2]) else 1}
+        for vector in itertools.product((0, 1), repeat=3)
+    }
+    return CellLogic("sg13g2_nand3b_1", inputs, ["Y"], table, states=side_states(inputs, table, "Y"))
+
+
+# committed list
+
+def test_committed_list_reads_and_uses_every_cell(cases):
+    used = {stage.cell for case in cases for stage in case.cells}
+    print(f"{len(cases)} paths, cells {sorted(used)}")
+    assert used == SIX
+
+
+def test_committed_list_has_heavy_wires(cases):
+    # Count wire stages of 1 to 3 mm of metal1 or metal2 right behind buf_8 or inv_2.
+    heavy = []
+    for case in cases:
+        for before, stage in zip(case.stages, case.stages[1:]):
+            if isinstance(stage, WireStage) and stage.layer in ("metal1", "metal2") \
+                    and 1000 <= stage.length_um <= 3000 \
+                    and before.cell in ("sg13g2_buf_8", "sg13g2_inv_2"):
+                heavy.append((case.name, before.cell, stage.layer, stage.length_um))
+    print(f"heavy wire stages: {heavy}")
+    assert len(heavy) >= 2
+
+
+def test_committed_list_has_the_chain(cases):
+    chain = ["sg13g2_inv_2", "sg13g2_nand3b_1", "sg13g2_inv_2"]
+    found = [
+        case.name for case in cases
+        if any([stage.cell for stage in case.cells][start:start + 3] == chain
+               for start in range(len(case.cells)))
+    ]
+    print(f"paths with the chain: {found}")
+    assert found
+
+
+def test_inversion_corners_by_cells(cases):
+    by_name = {case.name: case for case in cases}
+    chain, aoi = by_name["chain"], by_name["aoi_mux"]
+    assert {stage.cell for stage in chain.cells} <= set(cornerlib.CELLS_INVERSION)
+    assert "sg13g2_a221oi_1" in {stage.cell for stage in aoi.cells}
+    print(f"chain: {[c.name for c in corners_of(chain, 'inversion')]}")
+    assert corners_of(chain, "inversion") == cornerlib.INVERSION
+    assert corners_of(aoi, "inversion") == []
+    assert corners_of(aoi, "ci,inversion") == cornerlib.CI
+
+
+# garbled lists
+
+def test_missing_file_fails(kit, layers, tmp_path):
+    with pytest.raises(PathError, match="path list missing: .*nothere.toml"):
+        read_paths(tmp_path / "nothere.toml", kit, layers)
+
+
+def test_unreadable_toml_fails(kit, layers, tmp_path):
+    path = tmp_path / "paths.toml"
+    path.write_text('[[path]]\nname = "bad\n')
+    with pytest.raises(PathError, match="paths.toml is not readable"):
+        read_paths(path, kit, layers)
+
+
+GARBLED = [
+    ("unknown cell", entry(stages='[{ cell = "sg13g2_frob_1", pin = "A" }]'),
+     r"\(bad\), stage 1: unknown cell 'sg13g2_frob_1'"),
+    ("unknown pin", entry(stages='[{ cell = "sg13g2_nand3b_1", pin = "D", sides = { A_N = 0, B = 1 } }]'),
+     r"\(bad\), stage 1: sg13g2_nand3b_1 has no input pin 'D'"),
+    ("unknown layer", entry(stages=GOOD_STAGES.replace('"metal1"', '"metal9"')),
+     r"\(bad\), stage 2: unknown layer 'metal9'"),
+    ("side unset", entry(stages=GOOD_STAGES.replace("A_N = 0, ", "")),
+     r"\(bad\), stage 3: side input A_N of sg13g2_nand3b_1 is not set"),
+    ("side not a pin", entry(stages=GOOD_STAGES.replace("B = 1 }", "B = 1, Q = 1 }")),
+     r"\(bad\), stage 3: sg13g2_nand3b_1 has no side input 'Q'"),
+    ("side level 2", entry(stages=GOOD_STAGES.replace("B = 1", "B = 2")),
+     r"\(bad\), stage 3: side input B is 2, not 0 or 1"),
+    ("side level 1.0", entry(stages=GOOD_STAGES.replace("B = 1", "B = 1.0")),
+     r"\(bad\), stage 3: side input B is 1.0, not 0 or 1"),
+    ("no length", entry(stages=GOOD_STAGES.replace("length_um = 1000, ", "")),
+     r"\(bad\), stage 2: wire on metal1 has no length_um"),
+    ("zero length", entry(stages=GOOD_STAGES.replace("1000", "0")),
+     r"\(bad\), stage 2: length_um 0 is not above zero"),
+    ("negative length", entry(stages=GOOD_STAGES.replace("1000", "-1000")),
+     r"\(bad\), stage 2: length_um -1000 is not above zero"),
+    ("L off the sweep", entry(stages=GOOD_STAGES.replace("= 0.3", "= 0.25")),
+     r"\(bad\), stage 2: inductance_ph_per_um 0.25 is not in the plan's sweep"),
+    ("wire first", entry(stages="[" + GOOD_STAGES.split("\n", 2)[2]),
+     r"\(bad\): the first stage is a wire, not a cell"),
+    ("two wires", entry(stages=GOOD_STAGES.replace(
+        "conductance_s_per_um = 0 },",
+        "conductance_s_per_um = 0 },\n"
+        '    { wire = "metal2", length_um = 500, inductance_ph_per_um = 0, conductance_s_per_um = 0 },')),
+     r"\(bad\): two wires follow each other"),
+    ("duplicate name", entry() + entry(),
+     r"path 2: name 'bad' appears twice"),
+    ("name not an identifier", entry(name="Bad-path"),
+     r"path 1: name 'Bad-path' is not a lower-case identifier"),
+    ("slew of zero", entry(slew="0"),
+     r"\(bad\): slew_ns 0 is not above zero"),
+]
+
+
+@pytest.mark.parametrize("text, message", [case[1:] for case in GARBLED],
+                         ids=[case[0] for case in GARBLED])
+def test_garbled_list_fails(kit, layers, tmp_path, text, message):
+    path = tmp_path / "paths.toml"
+    path.write_text(text)
+    with pytest.raises(PathError, match=message) as caught:
+        read_paths(path, kit, layers)
+    print(caught.value)
+    assert str(path) in str(caught.value)
+
+
+def test_good_list_reads(kit, layers, tmp_path):
+    # the list every garbled one starts from
+    path = tmp_path / "paths.toml"
+    path.write_text(entry())
+    (case,) = read_paths(path, kit, layers)
+    assert [type(stage).__name__ for stage in case.stages] == ["CellStage", "WireStage", "CellStage"]
+    assert case.wires[0].length_um == 1000.0
+
+
+# side states
+
+def test_hand_logic_has_three_side_states():
+    states = nand_logic().states
+    print([(state.pin, state.levels, state.sense) for state in states])
+    assert [(state.pin, state.levels) for state in states] == [
+        ("A_N", {"B": 1, "C": 1}), ("B", {"A_N": 0, "C": 1}), ("C", {"A_N": 0, "B": 1}),
+    ]
+
+
+def test_side_state_that_selects_nothing_fails():
+    # With A_N = 1 the nand's other term is 0, so Y stays at 1 whatever C does.
+    stage = CellStage("sg13g2_nand3b_1", "C", "Y", (("A_N", 1), ("B", 1)))
+    with pytest.raises(PathError, match="path bad, u2: sg13g2_nand3b_1 Y does not follow C"
+                                        " under A_N = 1, B = 1"):
+        side_state(stage, nand_logic(), "path bad, u2: ")
+
+
+def test_side_state_of_committed_stages(cases):
+    by_name = {case.name: case for case in cases}
+    chain_nand = by_name["chain"].cells[1]
+    aoi_nand = by_name["nand_aoi"].cells[0]
+    state = side_state(chain_nand, nand_logic())
+    print(f"chain C: {state.levels} {state.sense}; nand_aoi A_N: {side_state(aoi_nand, nand_logic()).sense}")
+    assert (state.pin, state.levels, state.sense) == ("C", {"A_N": 0, "B": 1}, "negative_unate")
+    assert side_state(aoi_nand, nand_logic()).sense == "positive_unate"

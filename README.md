@@ -1,7 +1,7 @@
 # gust
 
 ```
-make run     # set-up, characterise both corner sets, measure drive, extract wires, run the wire study, map a design in Yosys
+make run     # set-up, characterise both corner sets, measure drive, extract wires, run the wire study, time the paths, map a design in Yosys
 make test    # set-up, then every test
 ```
 
@@ -14,9 +14,11 @@ measures each cell's drive resistance, extracts per-unit wire R and C with
 Magic (`wires/layers.csv`) and models a wire's delay in each pole class from
 its first two moments. The wire study holds that model to a 100-section
 ngspice ladder in every pole class, with LTRA beside the ladder
-(`build/reports/wires.md`). SDF, SPEF, path correlation and the temperature
-study of the plan are not built yet. `signoff/pending` lists every part that
-is still open.
+(`build/reports/wires.md`). The path stage, which `make run` runs, times a
+list of short paths in OpenSTA with each wire as RC parasitics in SPEF,
+simulates them in ngspice and compares the two (`build/reports/paths.md`).
+The plan's SDF view of the paths, its temperature study and its report stage
+are not built yet. `signoff/pending` lists every part that is still open.
 
 ## What you need
 
@@ -28,7 +30,7 @@ is still open.
 | `signoff` | the project's sign-off of every written library |
 | yosys | the project's mapping check of every library, and signoff's |
 | magic | the wire extraction |
-| sta | signoff's library checks and the later path stages |
+| sta | signoff's library checks and the path stage |
 
 `make setup` makes a venv under `build/venv` with the dependencies of
 `pyproject.toml`. gust is never installed into it, so a copy of this folder
