@@ -12,61 +12,75 @@ Index templates
 ===============
 
 ``liberty/template.toml`` holds one index per cell. It was written at commit
-``3892f56`` by ``python -m gust refine --corners ci,inversion --jobs 8 --build
-/tmp/refine_build``, each cell refined on its own tables at the corners where
-it is built. The file records every round. An earlier refinement run, whose
-decks differed only in the window lengths and ramp corners, gave the same
-indices.
+``dd26712`` by ``python -m gust refine --corners ci,inversion --jobs 8``, each
+cell refined on its own tables at the corners where it is built, from the
+kit's 7 by 7 template with a first slew of 4 ps put before its 18.6 ps. The
+file records every round. The run took 20.5 minutes on 8 workers. Every cell
+ended with the splits of the earlier template, written at commit ``3892f56``
+from the kit's template alone, and the new first slew interval gained no
+point.
 
 ===================  =======  ======  ==========================  ========  ======
 cell                 corners  rounds  misses in the first round   index     points
 ===================  =======  ======  ==========================  ========  ======
-``sg13g2_inv_2``     7        5       221                         14 x 11   154
-``sg13g2_buf_8``     3        2       3                           8 x 7     56
-``sg13g2_nand3b_1``  7        4       345                         14 x 11   154
-``sg13g2_a221oi_1``  3        4       1148                        14 x 11   154
-``sg13g2_mux2_1``    3        4       296                         10 x 10   100
-``sg13g2_xnor2_1``   3        4       191                         12 x 11   132
+``sg13g2_inv_2``     7        5       225                         15 x 11   165
+``sg13g2_buf_8``     3        2       3                           9 x 7     63
+``sg13g2_nand3b_1``  7        4       344                         15 x 11   165
+``sg13g2_a221oi_1``  3        4       1172                        15 x 11   165
+``sg13g2_mux2_1``    3        4       342                         11 x 10   110
+``sg13g2_xnor2_1``   3        4       197                         13 x 11   143
 ===================  =======  ======  ==========================  ========  ======
 
 A round counts the grid-cell centres of all tables of the cell that missed
 2.5 % or 1 ps. ``sg13g2_a221oi_1`` needs the densest index. Its worst first
-miss was 23.31 ps where 3.11 ps is allowed, at ``fast_1p32V_m40C`` for pin C1,
+miss was 23.32 ps where 3.11 ps is allowed, at ``fast_1p32V_m40C`` for pin C1,
 in the second-largest slew interval and the first load interval. Only
 ``sg13g2_buf_8`` and ``sg13g2_mux2_1`` gained from having an index of their
 own.
+
+The first slew of 4 ps lies below the fastest output edge of the six cells
+in the libraries of commit ``5bbd1e2``, 5.76 ps, which inv_2 gives at
+``typ_1p65V_m40C`` into 1 fF from the 18.6 ps ramp. Below its first slew
+OpenSTA extrapolates a table linearly. In the path ``short`` at
+``typ_1p65V_m40C`` (see Paths below), ``report_dcalc`` showed the second
+inv_2 stage at a 10.0 ps input slew and 6.96 fF taken as 14.35 ps from the
+18.6 and 38.1 ps rows, where ngspice gives 13.59 ps for a lone inv_2 driven
+by a 10 ps ramp into 6.96 fF.
 
 
 Step rule
 =========
 
 ``python -m gust steps --corners ci,inversion --jobs 6`` ran at commit
-``b7862b8``. It measured one side state of each cell, its first, at every
-point of the cell's template under the edge rule and again with the fixed
-step of the faster of the ramp and the output edge, at the corner where the
-cell's probed delay at the far end of the index is largest. The table gives
-the largest change over every point and all four tables, against 0.5 % or
-0.5 ps, whichever is larger.
+``dd26712``, held to six cores with ``taskset -c 2-7`` while the 2-worker CI
+below held cores 0 and 1. It measured one side state of each cell, its
+first, at every point of the cell's template under the edge rule and again
+with the fixed step of the faster of the ramp and the output edge, at the
+corner where the cell's probed delay at the far end of the index is largest.
+The table gives the largest change over every point and all four tables,
+against 0.5 % or 0.5 ps, whichever is larger.
 
 ===================  ====================  ===============  ======  ===================  =========  ==========  =========
 cell                 side state            corner           points  largest change       of limit   fixed       edge
                                                                                                     (core-s)    (core-s)
 ===================  ====================  ===============  ======  ===================  =========  ==========  =========
-``sg13g2_inv_2``     A                     typ_0p90V_m40C   154     cell_fall 0.568 ps   0.11       8.9         7.6
-``sg13g2_buf_8``     A                     slow_1p08V_125C  56      cell_rise 0.236 ps   0.19       6.6         6.7
-``sg13g2_nand3b_1``  A_N, B = C = 1        typ_0p90V_m40C   154     cell_rise 1.603 ps   0.47       52.7        25.8
-``sg13g2_a221oi_1``  A1, A2 = 1, others 0  slow_1p08V_125C  154     fall_transition      0.19       51.0        25.1
-                                                                    0.105 ps
-``sg13g2_mux2_1``    A0, A1 = 0, S = 0     slow_1p08V_125C  100     cell_rise 1.083 ps   0.35       37.1        26.7
-``sg13g2_xnor2_1``   A, B = 0              slow_1p08V_125C  132     rise_transition      0.13       44.6        20.4
-                                                                    0.151 ps
+``sg13g2_inv_2``     A                     typ_0p90V_m40C   165     rise_transition      0.11       12.0        6.8
+                                                                    0.080 ps
+``sg13g2_buf_8``     A                     slow_1p08V_125C  63      cell_rise 0.235 ps   0.18       8.5         6.7
+``sg13g2_nand3b_1``  A_N, B = C = 1        typ_0p90V_m40C   165     cell_rise 2.729 ps   0.83       98.4        24.8
+``sg13g2_a221oi_1``  A1, A2 = 1, others 0  slow_1p08V_125C  165     fall_transition      0.19       105.8       25.1
+                                                                    0.096 ps
+``sg13g2_mux2_1``    A0, A1 = 0, S = 0     slow_1p08V_125C  110     cell_rise 1.088 ps   0.35       68.4        27.0
+``sg13g2_xnor2_1``   A, B = 0              slow_1p08V_125C  143     cell_fall 0.254 ps   0.23       88.9        21.8
 ===================  ====================  ===============  ======  ===================  =========  ==========  =========
 
-No delay or slew moved by more than 0.47 of the limit, so the edge rule is
-kept at every point. The CPU times were measured with six runs in parallel.
-The edge rule halves the cost of the cells with slow output edges and gains
-little on ``sg13g2_inv_2`` and ``sg13g2_buf_8``, whose edges are fast at
-every load.
+No delay or slew moved by more than 0.83 of the limit, so the edge rule is
+kept at every point. The largest change, 2.729 ps on 660.96 ps, is at the
+new first slew of 4 ps, into 108 fF. At commit ``b7862b8``, before that slew
+was added, the largest was 0.47 of the limit at the same cell. The edge
+rule cuts the cost of the cells with slow output edges to a quarter or less
+of the fixed rule's and gains little on ``sg13g2_inv_2`` and
+``sg13g2_buf_8``, whose edges are fast at every load.
 
 
 Kit median error
@@ -74,20 +88,21 @@ Kit median error
 
 signoff's reference check compares every delay and slew table with the
 kit's own table of the same cell and corner. These figures come from
-``signoff run signoff/gust.toml`` in the 2-worker CI run of commit
-``3892f56`` below, over all six cells. ``make run JOBS=8`` at commit
-``b7862b8`` gave the same figures. The limit is 25 % for the plain netlist.
+``signoff run signoff/gust.toml`` in the 8-worker CI run of commit
+``dd26712`` below, over all six cells, on the index that begins at 4 ps. The
+2-worker CI run of ``3892f56``, on the kit's first slew of 18.6 ps, gave
+3.13, 2.58 and 3.44 %. The limit is 25 % for the plain netlist.
 
 ================  ================
 corner            median error (%)
 ================  ================
 typ_1p20V_25C     3.13
 slow_1p08V_125C   2.58
-fast_1p32V_m40C   3.44
+fast_1p32V_m40C   3.43
 ================  ================
 
 The kit ships no tables at the four corners of the ``inversion`` set, so
-signoff compares none there. The same run passed all 1293 arcs items of the
+signoff compares none there. The same run passed all 1305 arcs items of the
 ``ci`` set and all 240 of the ``inversion`` set.
 
 
@@ -213,6 +228,35 @@ characterisation decks are those of ``8e71b6d``, whose 8-worker CI took
 do not compare with the tables above.
 Of the rest, ``inversion`` took 73 s, drive 31 s, the wire study's ladders
 7 s and its LTRA runs 61 s, pytest 59 s and the signoff checks 92 s.
+
+With the path stage and the index that begins at 4 ps, ``bash .ci/run`` ran
+on fresh clones of ``dd26712``, with 8 workers in 646 s and held to two cores
+with ``taskset -c 0,1`` in 2087 s (34.8 min). Both ended in gust SIGNOFF PASS,
+with all six faults caught, and inversion SIGNOFF PASS, and pytest gave 749
+passed and 6 expected failures, the listed misses. The 2-core run shared the
+machine for its first minutes with ``python -m gust steps`` on the other six
+cores. The host is the one of the Paths figures and of the refinement above,
+and about half as fast as the host of ``b21af6a``.
+
+===============================================  ==================  ==================
+step                                             8 workers, wall     2 workers, wall
+                                                                     (core-min)
+===============================================  ==================  ==================
+pytest                                           91 s                129 s
+characterise ``ci`` (108 side states, 16260      271 s               1176 s (39.0)
+points)
+characterise ``inversion`` (16 side states,      38 s                185 s (5.9)
+2640 points)
+drive, both sets                                 20 s                63 s (2.0)
+paths at the ``ci`` corners, in ``gust run``     17 s                93 s (3.0)
+paths at both sets, after ``inversion``          10 s                34 s (1.0)
+whole CI                                         646 s               2087 s
+===============================================  ==================  ==================
+
+In the 2-core run the path decks cost 3.0 core-minutes at the ``ci`` corners
+and 1.0 at the ``inversion`` corners, where the plan's budget allowed 8 for
+about 100 decks over seven corners. The second path run repeats the ``ci`` corners from the
+cache and times them in OpenSTA again, which costs a few seconds.
 
 Drive resistance
 ================
@@ -380,6 +424,90 @@ a tenth of the largest step            -0.115 %        27.4
 ``reltol=1e-4`` or ``1e-5``,
 ``trtol=1``
 =====================================  ==============  ==========
+
+Paths
+=====
+
+``python -m gust paths --corners ci,inversion --jobs 8`` ran in ``make run``
+of the 8-worker CI run of commit ``dd26712`` (see CI time). It timed the nine
+paths of ``tests/cases/paths.toml`` at the three ``ci`` corners, and the
+three paths of inv_2 and nand3b_1 at the four ``inversion`` corners, each
+from both input edges, 78 path delays in all. OpenSTA's SPEF view met the
+10 % bound on every one. The same command in the work tree before the commit
+gave the same report.
+
+================  ===========  ================  ===============  ===================
+corner            path delays  median error (%)  worst error (%)  worst path, input
+================  ===========  ================  ===============  ===================
+typ_1p20V_25C     18           +1.08             +5.10            chain, fall
+slow_1p08V_125C   18           +1.44             +4.76            xnor_side, rise
+fast_1p32V_m40C   18           +1.05             +6.02            chain, fall
+typ_0p90V_m40C    6            -0.17             +4.61            chain, fall
+typ_0p90V_125C    6            +1.04             +5.21            chain, fall
+typ_1p65V_m40C    6            +4.82             +7.04            short, rise
+typ_1p65V_125C    6            +4.84             +7.51            short, rise
+================  ===========  ================  ===============  ===================
+
+The wire share is the sum of a path's wire stages over its path delay, both
+in ngspice. The stage requires two paths of 30 % or more at each ``ci``
+corner and input edge, and the two paths behind buf_8 give them.
+
+================  ======================  ======================  ======================
+corner            ``heavy_buf_metal1``    ``heavy_buf_metal2``    ``heavy_inv_metal1``
+                  rise / fall (%)         rise / fall (%)         rise / fall (%)
+================  ======================  ======================  ======================
+typ_1p20V_25C     57.3 / 55.6             46.0 / 43.8             26.2 / 21.3
+slow_1p08V_125C   49.3 / 47.4             37.6 / 36.0             17.0 / 13.9
+fast_1p32V_m40C   64.1 / 63.9             52.9 / 51.9             35.8 / 31.0
+typ_0p90V_m40C    not run                 not run                 12.1 / 9.7
+typ_0p90V_125C    not run                 not run                 14.7 / 12.0
+typ_1p65V_m40C    not run                 not run                 39.5 / 35.5
+typ_1p65V_125C    not run                 not run                 37.3 / 32.2
+================  ======================  ======================  ======================
+
+No stage is gated on its own, and the stages' errors are larger than the
+paths'. Over all corners the cell stages of class ``negative_unate rise``
+had a median of +6.06 % and a worst of +16.25 % (the second inv_2 of
+``short``), and ``negative_unate fall`` a worst of -17.39 % (its third). The
+38 wire stages, all in the real class, had a median of -5.62 % and a worst
+of -15.44 % (the 2 mm of metal1 of ``heavy_inv_metal1``). Each corner's
+stage table is in ``build/reports/CORNER/paths.md``.
+
+The short path at 1.65 V
+------------------------
+
+With the path stage of ``dd26712`` and the template of ``5bbd1e2``, whose
+first slew was the kit's 18.6 ps, ``short`` missed the bound at
+``typ_1p65V_m40C`` by +10.71 % (input rise, 39.75 ps against 35.90 ps) and
++10.24 % (input fall), and came to +9.32 % at ``typ_1p65V_125C`` (input
+rise). At ``typ_1p65V_m40C`` its three inv_2 stages read +11.60 %, +21.94 %
+and -3.64 % for the rising input. Two causes were found, and one was fixed.
+
+- The second and third stages see input slews of 10.0 and 10.7 ps, below the
+  first slew of the tables, which OpenSTA extrapolated (see Index
+  templates). With the 4 ps first slew the same run gives +7.04 % and
+  +5.66 % at ``typ_1p65V_m40C`` and +7.51 % and +6.27 % at
+  ``typ_1p65V_125C``.
+- The first stage is driven by the same ramp as the tables, into a real
+  inv_2. Hand-written decks of inv_2 behind the path's 20 ps ramp at
+  ``typ_1p65V_m40C`` gave 15.92 ps into a lumped 6.96 fF, the library's
+  pin capacitance, where the table gives 15.69 ps, and 14.06 ps into the
+  real receiver, the time of a lumped 4.75 fF. The receiver's charge over
+  its whole swing is not the load that sets the driver's delay. This is
+  the receiver-load stage of the plan, ``own:paths:receiver-load``.
+
+A probe of that stage, not built into gust, took each pin's capacitance as
+the charge from the start of the swing to its 50 % point over half the
+swing, with the decks of the capacitance stage, at the seven CI corners. It
+came 0.4 to 10.2 % above the effective load of an inv_2 driver behind a
+100 ps ramp for every pin and edge, and brought ``short`` at
+``typ_1p65V_m40C`` to +2.30 %. It also brought ``short`` at
+``typ_0p90V_m40C`` to -14.25 % and at ``slow_1p08V_125C`` to -10.87 %,
+because the slews behind the first stage need the charge of the whole swing.
+Its capacitance lay more than a factor of 1.35 below the full-swing charge,
+signoff's rough bound, on 40 of the 61 pins and corners. It was therefore
+not taken, and the row stays open.
+
 
 Wire layers
 ===========

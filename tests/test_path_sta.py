@@ -137,8 +137,6 @@ def opensta_slews(view, script_text, folder):
     """OpenSTA's slew at PIN for each input edge, in s, from a script run in folder.
 
     Every listed path goes into the one top module, as in the path stage.
-    OpenSTA 3.1.0 refuses a SPEF without a net, so xnor_side, which has no
-    wire, cannot be timed alone.
     """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "top.v").write_text(write_verilog(view.netlists, GENERATOR, COMMAND))
