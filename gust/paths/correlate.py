@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from gust.wires import delay as delaylib
-from gust.wires.configurations import FLIGHT_SHARE
+from gust.wires.configurations import FLIGHT_SHARE, REAL_GATED_FROM
 from gust.wires.moments import moments
 
 # the path bound: OpenSTA against ngspice, each path, input edge and corner
@@ -125,8 +125,6 @@ def wire_class(line, source_resistance, load_capacitance):
     wire's own R(C/2 + CT), not against the stage's M1, which holds the
     driver. The real class also needs D of at least REAL_GATED_FROM b^2.
     """
-    from gust.wires.configurations import REAL_GATED_FROM
-
     found = moments(
         line.resistance, line.inductance, line.conductance, line.capacitance,
         source_resistance, 0.0, load_capacitance,
