@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 from gust.cells.logic import net
 from gust.cells.nldm import (
+    RETRIES,
+    RETRY_FACTOR,
     SETTLE_SHARE,
     SMALLEST_STEP,
     START,
@@ -34,10 +36,6 @@ PROBE_VDD = 1.2
 WINDOW_DELAYS = 1.5
 WINDOW_SLEWS = 3
 WINDOW_MARGIN = 50e-12
-
-# each retry widens every window by this factor, at most this often
-RETRY_FACTOR = 4.0
-RETRIES = 2
 
 # input edges, each in its own transient
 INPUT_EDGES = ("rise", "fall")
@@ -290,7 +288,8 @@ def measure_path(kit, corner, case, netlist, states, layers, thresholds, title, 
 
     A probe with a long window and a coarse step sizes each input edge's
     window and step, and the path then runs again in them. A run that fails
-    runs again with every window RETRY_FACTOR longer, at most RETRIES times.
+    runs again with every window RETRY_FACTOR longer, at most RETRIES times,
+    as the table decks do.
     """
     names = expected_names(netlist)
 
