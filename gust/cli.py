@@ -4,7 +4,6 @@ import argparse
 import shlex
 import sys
 
-from gust import corners as cornerlib
 from gust import pending, progress, stages
 from gust.cells import drive
 from gust.jobs import default_jobs
@@ -78,32 +77,27 @@ def _wires(corner_set, jobs, build, command, pending_path="signoff/pending"):
 
 
 def _paths(corner_set, jobs, build, command, paths_file=PATHS):
-    """Run the path stage and return the exit status: 1 where a path missed its bound."""
+    """Run the path stage and return the exit status.
+
+    The status is 1 where a judged path missed its bound, the SDF wire gate
+    missed, or the SDF family or the wire-heavy paths fell short.
+    """
     try:
-        results = pathstage.run(corner_set, jobs, build, command, paths_file)
+        found = pathstage.run(corner_set, jobs, build, command, paths_file)
     except STAGE_ERRORS as error:
         print(f"FAIL: {error}")
         return 1
-    missed = [result for result in results if not result.passed]
-    for result in missed:
+    failures = found.failures()
+    for failure in failures:
+        print(f"FAIL: {failure}")
+    if not failures:
+        judged = [result for result in found.results if result.judged]
         print(
-            f"FAIL: path {result.path} at {result.corner}, input {result.input_edge}:"
-            f" OpenSTA {result.sta * 1e12:.2f} ps against ngspice {result.spice * 1e12:.2f} ps,"
-            f" {result.error:+.2f} %, beyond {pathstage.correlatelib.PATH_LIMIT_PERCENT:g} %"
+            f"paths: {len(judged)} judged path delays within"
+            f" {pathstage.correlatelib.PATH_LIMIT_PERCENT:g} % of ngspice,"
+            f" {len(found.results) - len(judged)} mapped; SDF wire gate and family passed"
         )
-    # wire-heavy paths at the corners of the ci set that the run covers
-    judged = [corner for corner in cornerlib.CI if any(r.corner == corner.name for r in results)]
-    shortfalls = pathstage.correlatelib.heavy_shortfalls(results, judged)
-    for corner, input_edge, count in shortfalls:
-        print(
-            f"FAIL: {count} paths at {corner}, input {input_edge}, carry"
-            f" {100 * pathstage.correlatelib.HEAVY_SHARE:g} % or more of their delay in wires,"
-            f" fewer than {pathstage.correlatelib.HEAVY_PATHS}"
-        )
-    if not missed and not shortfalls:
-        print(f"paths: {len(results)} path delays within"
-              f" {pathstage.correlatelib.PATH_LIMIT_PERCENT:g} % of ngspice")
-    return 1 if missed or shortfalls else 0
+    return 1 if failures else 0
 
 
 def main(argv=None):

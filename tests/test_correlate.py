@@ -8,8 +8,8 @@ from conftest import ROOT
 from gust import corners as cornerlib
 from gust.paths import netlist as netlistlib
 from gust.paths.correlate import (
-    HEAVY_SHARE, PATH_LIMIT_PERCENT, PathResult, StageResult, correlate, heavy_shortfalls,
-    median, relative_error, wire_class, within, worst,
+    HEAVY_SHARE, PATH_LIMIT_PERCENT, PathResult, StageResult, WireFigures, correlate,
+    heavy_shortfalls, median, relative_error, wire_class, within, worst,
 )
 from gust.paths.pathlist import CellStage, PathCase, WireStage
 from gust.paths.sta import Arrivals
@@ -138,7 +138,7 @@ TIMES_PS = {"rise": [0.0, 42.0, 58.0, 85.0], "fall": [0.0, 31.0, 45.0, 88.0]}
 EDGES = {"rise": ["rise", "fall", "fall", "rise"], "fall": ["fall", "rise", "rise", "fall"]}
 
 
-def correlated(arrivals_ps=ARRIVALS_PS):
+def correlated(arrivals_ps=ARRIVALS_PS, view="spef", declared=None):
     netlist = netlistlib.build(CASE)
     arrivals = {
         edge: Arrivals({pin: value * PS for pin, value in pins.items()},
@@ -148,8 +148,21 @@ def correlated(arrivals_ps=ARRIVALS_PS):
     times = {edge: [value * PS for value in values] for edge, values in TIMES_PS.items()}
     slews = {edge: [25 * PS] * 4 for edge in TIMES_PS}
     senses = {"p_u1": "negative_unate", "p_u2": "negative_unate"}
-    classes = {("p_n1", "fall"): ("real", True), ("p_n1", "rise"): ("complex", False)}
-    return correlate("spef", TYP, netlist, arrivals, times, slews, EDGES, senses, classes)
+    figures = {
+        ("p_n1", "fall"): figures_of(14.0, 15.0, "real", True),
+        ("p_n1", "rise"): figures_of(15.0, 16.5, "complex", False),
+    }
+    return correlate(
+        view, TYP, netlist, arrivals, times, slews, EDGES, senses, figures, declared
+    )
+
+
+def figures_of(model_ps, ladder_ps, pole_class="real", gated=True, elmore_ps=13.0):
+    return WireFigures(
+        "p_n1", TYP.name, "sg13g2_inv_2", model_ps * PS, 60.0 * PS, 60.0 * PS - model_ps * PS,
+        ladder_ps * PS, 61.0 * PS, 61.0 * PS - ladder_ps * PS, elmore_ps * PS, 687.5, 2015.0,
+        pole_class, gated,
+    )
 
 
 def test_correlate_stage_delays_and_path():
@@ -175,6 +188,53 @@ def test_correlate_classes():
     assert (rise.stages[1].gated_family, fall.stages[1].gated_family) == (True, False)
     assert fall.stages[1].arc_class == "complex"
     assert rise.stages[1].name == "metal1 1000 um"
+
+
+def test_sdf_view_judged_only_where_gated():
+    spef = correlated()
+    gated = correlated(view="sdf", declared={"rise": "gated", "fall": "gated"})
+    mapped = correlated(view="sdf", declared={"rise": "gated", "fall": "mapped"})
+    print([(r.view, r.input_edge, r.declared, r.judged) for r in spef + gated + mapped])
+    assert [r.judged for r in spef] == [True, True]
+    assert [r.judged for r in gated] == [True, True]
+    assert [r.judged for r in mapped] == [True, False]
+
+
+def test_budget_terms_by_hand():
+    # rise: cells 40 + 25 against 42 + 27, the wire 15 in OpenSTA against 16,
+    # its model 14 and its linear ladder 15
+    rise, _ = correlated()
+    terms = rise.budget()
+    share = 16.0 / 85.0
+    cell = 100 * (65.0 - 69.0) / 69.0
+    premise = 100 * (15.0 - 16.0) / 16.0
+    model = 100 * (14.0 - 15.0) / 16.0
+    print(terms)
+    assert terms["share"] == pytest.approx(share)
+    assert terms["cell"] == pytest.approx(cell)
+    assert terms["premise"] == pytest.approx(premise)
+    assert terms["model"] == pytest.approx(model)
+    assert terms["total"] == pytest.approx((1 - share) * cell + share * (premise + model))
+
+    # A view whose wire takes the model's value has exactly the budget's error.
+    exact = result(65.0 * PS + 14.0 * PS, 85.0 * PS)
+    assert relative_error(exact.sta, exact.spice) == pytest.approx(terms["total"])
+
+
+def test_budget_of_a_path_without_wires_is_none():
+    assert result(1.0, 1.0).budget() is None
+
+
+def test_stage_premise_and_elmore_errors():
+    rise, fall = correlated()
+    wire = rise.stages[1]
+    print(f"premise {wire.premise_error:+.3f} %, Elmore {wire.elmore_error:+.3f} %,"
+          f" model {wire.wire.model_error:+.3f} %")
+    assert wire.premise_error == pytest.approx(100 * (15.0 - 16.0) / 16.0)
+    assert wire.elmore_error == pytest.approx(100 * (13.0 - 16.0) / 16.0)
+    assert wire.wire.model_error == pytest.approx(100 * (14.0 - 15.0) / 15.0)
+    assert wire.wire.ratio == pytest.approx(687.5 / 2015.0)
+    assert rise.stages[0].gated_family is None
 
 
 def test_correlate_without_an_arrival_fails():

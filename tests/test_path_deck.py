@@ -50,8 +50,9 @@ def layers():
 
 
 @pytest.fixture
-def cases(kit, layers):
-    return {case.name: case for case in read_paths(PATH_LIST, kit, layers)}
+def cases(kit, layers, typ):
+    # every path sized for typ, where the tests run it
+    return {case.name: case.at(typ.name) for case in read_paths(PATH_LIST, kit, layers)}
 
 
 @pytest.fixture
@@ -123,7 +124,7 @@ def same_to_nine_digits(first, second):
 
 
 def path_wire(kit, typ, typ_thresholds, layers, cases, name):
-    """A committed path with one wire: the wire, its driving cell and the path deck's text."""
+    """A committed path with one wire at typ: the wire, its driving cell and the path deck's text."""
     case = cases[name]
     assert len(case.wires) == 1
     netlist = netlistlib.build(case)

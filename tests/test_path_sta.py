@@ -98,7 +98,7 @@ def xnor_side(tmp_path_factory):
     kit = kitlib.open_kit()
     corner = cornerlib.parse_corner(CORNER)
     layers = read_layers(LAYERS)
-    cases = read_paths(PATH_LIST, kit, layers)
+    cases = [case.at(CORNER) for case in read_paths(PATH_LIST, kit, layers)]
     netlists = [netlistlib.build(case) for case in cases]
     case = next(case for case in cases if case.name == PATH)
     netlist = netlists[cases.index(case)]

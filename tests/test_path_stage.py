@@ -1,11 +1,16 @@
 """Path stage"""
 
 import shutil
+from dataclasses import replace
+
+import pytest
 
 from gust import cli
+from gust.paths import sdf as sdflib
 from gust.paths import stage as stagelib
 from gust.paths.pathlist import read_paths
 from gust.wires.extract import read_layers
+from gust.wires.reference import Line
 
 from conftest import CASES, ROOT
 
@@ -44,16 +49,24 @@ def test_missing_layer_table_fails_the_stage(tmp_path, capsys):
     assert "FAIL: layer table missing:" in said
 
 
-def test_missing_drive_table_fails_before_any_run(tmp_path, capsys):
+def test_wire_without_a_length_fails_before_any_run(tmp_path, capsys):
     build = build_with_layers(tmp_path)
     (build / "liberty").mkdir()
     for name in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
         shutil.copyfile(SAMPLE_LIBRARY, build / "liberty" / f"gust_{name}.lib")
-    status = run_paths(build, "--corners", "ci")
+    short = tmp_path / "paths.toml"
+    short.write_text(
+        '[[path]]\nname = "sized"\nslew_ns = 0.1\nload_pf = 0.01\nsdf = "gated"\nstages = [\n'
+        '    { cell = "sg13g2_inv_2", pin = "A" },\n'
+        '    { wire = "metal1", length_um = { typ_1p20V_25C = 1000 },'
+        ' inductance_ph_per_um = 0.3, conductance_s_per_um = 0 },\n'
+        '    { cell = "sg13g2_inv_2", pin = "A" },\n]\n'
+    )
+    status = run_paths(build, "--corners", "ci", "--paths", str(short))
     said = capsys.readouterr().out
     print(said)
     assert status == 1
-    assert "FAIL: drive table missing:" in said
+    assert "FAIL: path sized: wire on metal1 has no length at slow_1p08V_125C" in said
     assert not (build / "runs").exists(), "a deck ran before the inputs were read"
 
 
@@ -101,3 +114,60 @@ def test_plan_runs_each_path_where_its_cells_are_built(kit):
     assert len(by_path["chain"]) == 7
     assert by_path["aoi_mux"] == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
     assert set(by_path) == {case.name for case in cases}
+
+
+# SDF read back
+
+def two_models():
+    """Rise and fall models of one 1 mm metal1 wire behind 2 kohm into 6 fF."""
+    line = Line("p_n1", 1e-3, 687.5, 0.3e-9, 0.0, 84.9e-15, 2000.0, 0.0, 6e-15)
+    return [
+        sdflib.model_wire("p_n1", "p_u1/Y", "p_u2/A", edge, line, 0.5, 0.5)
+        for edge in ("rise", "fall")
+    ]
+
+
+def test_sdf_reads_back_to_its_models():
+    models = two_models()
+    text = sdflib.write_sdf(models, "gust test", "0")
+    print(text)
+    stagelib.check_sdf(text, models)
+
+
+@pytest.mark.parametrize("share, passed", [(0.5e-6, True), (2e-6, False)])
+def test_sdf_read_back_just_either_side_of_its_share(share, passed):
+    models = two_models()
+    text = sdflib.write_sdf(models, "gust test", "0")
+    moved = [replace(model, far=replace(model.far, delay=model.far.delay + share * model.interconnect))
+             if model.edge == "fall" else model for model in models]
+    if passed:
+        stagelib.check_sdf(text, moved)
+    else:
+        with pytest.raises(sdflib.SdfError, match="p_n1.*fall.*the SDF holds"):
+            stagelib.check_sdf(text, moved)
+
+
+def test_sdf_without_a_wire_fails_its_read_back():
+    models = two_models()
+    other = [replace(model, receiver="p_u3/A") for model in models]
+    text = sdflib.write_sdf(other, "gust test", "0")
+    with pytest.raises(sdflib.SdfError, match="the SDF holds None"):
+        stagelib.check_sdf(text, models)
+
+
+# one level for the linear ladder
+
+def test_ladder_threshold_of_equal_levels(typ_thresholds):
+    for model in two_models():
+        level = stagelib.ladder_threshold(model, typ_thresholds)
+        print(f"{model.edge}: level {level}")
+        assert level == 0.5
+
+
+def test_ladder_threshold_of_unequal_levels_fails(typ_thresholds):
+    # driver output at 49 %, receiver input at 50 %
+    unequal = replace(typ_thresholds, output_fall=0.49)
+    rise, fall = two_models()
+    assert stagelib.ladder_threshold(rise, unequal) == 0.5
+    with pytest.raises(sdflib.SdfError, match="p_n1 .*fall: the far end's level 0.5 and the near end's 0.51 differ"):
+        stagelib.ladder_threshold(fall, unequal)

@@ -8,7 +8,7 @@ from conftest import CASES, ROOT
 from gust import corners as cornerlib
 from gust.cells.logic import CellLogic, side_states
 from gust.paths.pathlist import (
-    CellStage, PathError, WireStage, corners_of, read_paths, side_state,
+    GATED, MAPPED, CellStage, PathError, WireStage, corners_of, read_paths, side_state,
 )
 from gust.wires.extract import read_layers
 
@@ -38,8 +38,12 @@ def cases(kit, layers):
     return read_paths(PATHS, kit, layers)
 
 
-def entry(name="bad", slew="0.1", stages=GOOD_STAGES):
-    return f'[[path]]\nname = "{name}"\nslew_ns = {slew}\nload_pf = 0.01\nstages = {stages}\n'
+def entry(name="bad", slew="0.1", stages=GOOD_STAGES, sdf='"gated"'):
+    declared = "" if sdf is None else f"sdf = {sdf}\n"
+    return (
+        f'[[path]]\nname = "{name}"\nslew_ns = {slew}\nload_pf = 0.01\n{declared}'
+        f"stages = {stages}\n"
+    )
 
 
 def nand_logic():
@@ -61,10 +65,13 @@ def test_committed_list_reads_and_uses_every_cell(cases):
 
 
 def test_committed_list_has_heavy_wires(cases):
-    # Count wire stages of 1 to 3 mm of metal1 or metal2 right behind buf_8 or inv_2.
+    # Count wire stages of 1 to 3 mm of metal1 or metal2 right behind buf_8 or inv_2 at typ.
     heavy = []
     for case in cases:
-        for before, stage in zip(case.stages, case.stages[1:]):
+        if "typ_1p20V_25C" not in [corner.name for corner in corners_of(case, "ci")]:
+            continue
+        sized = case.at("typ_1p20V_25C")
+        for before, stage in zip(sized.stages, sized.stages[1:]):
             if isinstance(stage, WireStage) and stage.layer in ("metal1", "metal2") \
                     and 1000 <= stage.length_um <= 3000 \
                     and before.cell in ("sg13g2_buf_8", "sg13g2_inv_2"):
@@ -145,6 +152,27 @@ GARBLED = [
      r"path 1: name 'Bad-path' is not a lower-case identifier"),
     ("slew of zero", entry(slew="0"),
      r"\(bad\): slew_ns 0 is not above zero"),
+    ("wired path without sdf", entry(sdf=None),
+     r"\(bad\): no sdf declaration \(gated or mapped\) for its wires"),
+    ("sdf on a path without wires", entry(stages='[{ cell = "sg13g2_inv_2", pin = "A" }]'),
+     r"\(bad\): sdf is declared, but the path has no wire"),
+    ("sdf neither", entry(sdf='"both"'),
+     r"\(bad\): sdf 'both' is neither gated nor mapped"),
+    ("sdf at a wrong corner", entry(sdf='{ typ_1p20V_99Q = "gated" }'),
+     r"\(bad\): not a corner name: 'typ_1p20V_99Q'"),
+    ("sdf with one edge", entry(sdf='{ typ_1p20V_25C = { rise = "gated" } }'),
+     r"\(bad\): sdf at typ_1p20V_25C is not a declaration or a table of rise and fall"),
+    ("sdf of a number", entry(sdf="1"),
+     r"\(bad\): sdf is not a declaration or a table of corners"),
+    ("length at a wrong corner", entry(stages=GOOD_STAGES.replace(
+        "length_um = 1000", "length_um = { nokit_1p20V_25C = 1000 }")),
+     r"\(bad\), stage 2: not a corner name: 'nokit_1p20V_25C'"),
+    ("length of zero at a corner", entry(stages=GOOD_STAGES.replace(
+        "length_um = 1000", "length_um = { typ_1p20V_25C = 0 }")),
+     r"\(bad\), stage 2: length_um at typ_1p20V_25C 0 is not above zero"),
+    ("empty table of lengths", entry(stages=GOOD_STAGES.replace(
+        "length_um = 1000", "length_um = {}")),
+     r"\(bad\), stage 2: wire on metal1 has an empty table of lengths"),
 ]
 
 
@@ -166,6 +194,73 @@ def test_good_list_reads(kit, layers, tmp_path):
     (case,) = read_paths(path, kit, layers)
     assert [type(stage).__name__ for stage in case.stages] == ["CellStage", "WireStage", "CellStage"]
     assert case.wires[0].length_um == 1000.0
+    assert case.at("slow_1p08V_125C") == case
+    assert case.declaration("slow_1p08V_125C", "fall") == GATED
+
+
+# lengths and declarations per corner
+
+PER_CORNER = GOOD_STAGES.replace(
+    "length_um = 1000", "length_um = { fast_1p32V_m40C = 1400, typ_1p20V_25C = 2000 }"
+)
+
+
+def test_lengths_per_corner(kit, layers, tmp_path):
+    path = tmp_path / "paths.toml"
+    path.write_text(entry(stages=PER_CORNER))
+    (case,) = read_paths(path, kit, layers)
+    assert case.wires[0].length_um is None
+    fast, typ = case.at("fast_1p32V_m40C"), case.at("typ_1p20V_25C")
+    print(f"fast {fast.wires[0].length_um} um, typ {typ.wires[0].length_um} um")
+    assert (fast.wires[0].length_um, typ.wires[0].length_um) == (1400.0, 2000.0)
+    assert fast.wires[0].lengths == ()
+    assert [type(stage).__name__ for stage in fast.stages] == ["CellStage", "WireStage", "CellStage"]
+
+
+def test_corner_without_a_length_fails(kit, layers, tmp_path):
+    path = tmp_path / "paths.toml"
+    path.write_text(entry(stages=PER_CORNER))
+    (case,) = read_paths(path, kit, layers)
+    with pytest.raises(PathError, match="path bad: wire on metal1 has no length at slow_1p08V_125C"):
+        case.at("slow_1p08V_125C")
+
+
+def test_declarations_per_corner_and_edge(kit, layers, tmp_path):
+    path = tmp_path / "paths.toml"
+    path.write_text(entry(
+        sdf='{ fast_1p32V_m40C = "mapped", typ_1p20V_25C = { rise = "gated", fall = "mapped" } }'
+    ))
+    (case,) = read_paths(path, kit, layers)
+    found = {
+        (corner, edge): case.declaration(corner, edge)
+        for corner in ("fast_1p32V_m40C", "typ_1p20V_25C") for edge in ("rise", "fall")
+    }
+    print(found)
+    assert found == {
+        ("fast_1p32V_m40C", "rise"): MAPPED, ("fast_1p32V_m40C", "fall"): MAPPED,
+        ("typ_1p20V_25C", "rise"): GATED, ("typ_1p20V_25C", "fall"): MAPPED,
+    }
+    with pytest.raises(PathError, match="path bad: no sdf declaration for slow_1p08V_125C, input rise"):
+        case.declaration("slow_1p08V_125C", "rise")
+    with pytest.raises(PathError, match="unknown input edge 'up'"):
+        case.declaration("fast_1p32V_m40C", "up")
+
+
+def test_path_without_wires_is_gated(kit, layers, tmp_path):
+    path = tmp_path / "paths.toml"
+    path.write_text(entry(stages='[{ cell = "sg13g2_inv_2", pin = "A" }]', sdf=None))
+    (case,) = read_paths(path, kit, layers)
+    assert case.declaration("typ_1p20V_25C", "rise") == GATED
+
+
+def test_committed_list_sizes_every_wire_where_it_runs(cases):
+    # every wired path has a length and a declaration at each corner it runs at
+    for case in cases:
+        for corner in corners_of(case, "ci,inversion"):
+            sized = case.at(corner.name)
+            assert all(wire.length_um > 0 for wire in sized.wires)
+            for edge in ("rise", "fall"):
+                assert case.declaration(corner.name, edge) in (GATED, MAPPED)
 
 
 # side states

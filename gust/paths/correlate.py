@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+from gust.paths.pathlist import GATED
 from gust.wires import delay as delaylib
 from gust.wires.configurations import FLIGHT_SHARE, REAL_GATED_FROM
 from gust.wires.moments import moments
@@ -15,6 +16,47 @@ PATH_LIMIT_PERCENT = 10.0
 # bound also judges the wires.
 HEAVY_SHARE = 0.30
 HEAVY_PATHS = 2
+
+
+@dataclass(frozen=True)
+class WireFigures:
+    """The SDF model of one wire and edge beside its linear ladder, in s and ohm.
+
+    model is far less near, the INTERCONNECT value, and ladder the same
+    difference of the 100-section ladder behind the same step through Rs.
+    elmore is the wire's own R(C/2 + CT). pole_class and gated_family place
+    the wire as the wire study places its configurations.
+    """
+
+    net: str
+    corner: str
+    driver_cell: str
+    model: float
+    far_model: float
+    near_model: float
+    ladder: float
+    far_ladder: float
+    near_ladder: float
+    elmore: float
+    wire_ohm: float
+    drive_ohm: float
+    pole_class: str
+    gated_family: bool
+
+    @property
+    def ratio(self):
+        """Rw / Rs."""
+        return self.wire_ohm / self.drive_ohm
+
+    @property
+    def model_error(self):
+        """Far less near against the linear ladder, in percent."""
+        return relative_error(self.model, self.ladder)
+
+    @property
+    def far_error(self):
+        """Far end alone against the linear ladder, in percent."""
+        return relative_error(self.far_model, self.far_ladder)
 
 
 @dataclass(frozen=True)
@@ -32,11 +74,26 @@ class StageResult:
     spice: float
     sta_slew: float
     spice_slew: float
-    gated_family: bool | None = None
+    wire: WireFigures | None = None
+
+    @property
+    def gated_family(self):
+        """Whether a wire stage lies in the wire study's gated family; None for a cell."""
+        return None if self.wire is None else self.wire.gated_family
 
     @property
     def error(self):
         return relative_error(self.sta, self.spice)
+
+    @property
+    def premise_error(self):
+        """The linear ladder against the real cells' pin-to-pin time, in percent."""
+        return relative_error(self.wire.ladder, self.spice)
+
+    @property
+    def elmore_error(self):
+        """The Elmore difference R(C/2 + CT) against the real cells, in percent."""
+        return relative_error(self.wire.elmore, self.spice)
 
     @property
     def slew_error(self):
@@ -54,14 +111,44 @@ class PathResult:
     sta: float
     spice: float
     stages: tuple
+    declared: str = GATED
 
     @property
     def error(self):
         return relative_error(self.sta, self.spice)
 
     @property
+    def judged(self):
+        """The SPEF view is judged on every path, the SDF view on the gated ones."""
+        return self.view == "spef" or self.declared == GATED
+
+    @property
     def passed(self):
         return within(self.error, PATH_LIMIT_PERCENT)
+
+    def budget(self):
+        """Terms of (1 - w) e_cell + w (e_premise + e_model), in percent, and their sum.
+
+        e_cell is the cell stages' summed error, e_premise the linear ladder
+        against the real cells over the wire stages, and e_model the model
+        against the linear ladder, both over the wire stages' ngspice time
+        so that the terms add. Returns None for a path without wires.
+        """
+        cells = [stage for stage in self.stages if stage.kind == "cell"]
+        wires = [stage for stage in self.stages if stage.kind == "wire"]
+        if not wires:
+            return None
+        spice_wires = sum(stage.spice for stage in wires)
+        share = self.wire_share
+        cell = relative_error(
+            sum(stage.sta for stage in cells), sum(stage.spice for stage in cells)
+        )
+        ladder = sum(stage.wire.ladder for stage in wires)
+        model = sum(stage.wire.model for stage in wires)
+        premise = 100.0 * (ladder - spice_wires) / spice_wires
+        own = 100.0 * (model - ladder) / spice_wires
+        total = (1 - share) * cell + share * (premise + own)
+        return {"share": share, "cell": cell, "premise": premise, "model": own, "total": total}
 
     @property
     def wire_share(self):
@@ -142,14 +229,17 @@ def arc_class(sense, edge):
     return f"{sense} {edge}"
 
 
-def correlate(view, corner, netlist, arrivals, times, slews, edges, arc_senses, wire_classes):
+def correlate(view, corner, netlist, arrivals, times, slews, edges, arc_senses, wire_figures,
+              declared=None):
     """PathResult of each input edge of one path.
 
     arrivals maps an input edge to OpenSTA's Arrivals; times, slews and
     edges to ngspice's lists over the path's points. arc_senses gives the
-    default timing sense of each instance's pin, and wire_classes the pole
-    class and family of each wired net.
+    default timing sense of each instance's pin, wire_figures the
+    WireFigures of each wired net and edge, and declared the SDF
+    declaration of each input edge (gated where not given).
     """
+    declared = declared or {}
     pins = [netlist.input_port] + [step.end.pin for step in netlist.steps]
     starts = [step.start.pin for step in netlist.steps]
     results = []
@@ -166,22 +256,23 @@ def correlate(view, corner, netlist, arrivals, times, slews, edges, arc_senses, 
                 instance = step.stage
                 name = f"{instance.stage.cell} {instance.stage.pin}"
                 kind = arc_class(arc_senses[instance.name], edge)
-                family = None
+                figures = None
             else:
                 wire = step.stage
                 name = f"{wire.stage.layer} {wire.stage.length_um:g} um"
-                kind, family = wire_classes[(wire.net, edge)]
+                figures = wire_figures[(wire.net, edge)]
+                kind = figures.pole_class
             stages.append(StageResult(
                 index=step.index, kind=step.kind, start=first, end=pins[position], name=name,
                 arc_class=kind, edge=edge,
                 sta=found.arrival[pins[position]] - found.arrival[first],
                 spice=times[input_edge][position] - times[input_edge][start],
                 sta_slew=found.slew[pins[position]], spice_slew=slews[input_edge][position],
-                gated_family=family,
+                wire=figures,
             ))
         results.append(PathResult(
             view, netlist.name, corner.name, input_edge,
             found.arrival[pins[-1]] - found.arrival[netlist.input_port],
-            times[input_edge][-1], tuple(stages),
+            times[input_edge][-1], tuple(stages), declared.get(input_edge, GATED),
         ))
     return results

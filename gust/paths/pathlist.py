@@ -14,11 +14,17 @@ from gust.wires.configurations import CONDUCTANCE_S_PER_UM, INDUCTANCE_PH_PER_UM
 PATHS = Path("tests") / "cases" / "paths.toml"
 
 # keys of each entry
-PATH_KEYS = {"name", "note", "slew_ns", "load_pf", "stages"}
+PATH_KEYS = {"name", "note", "slew_ns", "load_pf", "stages", "sdf"}
 CELL_KEYS = {"cell", "pin", "sides"}
 WIRE_KEYS = {"wire", "length_um", "inductance_ph_per_um", "conductance_s_per_um"}
 
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+# declarations of a path's SDF view at one corner and input edge
+GATED = "gated"
+MAPPED = "mapped"
+DECLARATIONS = (GATED, MAPPED)
+INPUT_EDGES = ("rise", "fall")
 
 
 class PathError(ValueError):
@@ -41,12 +47,28 @@ class CellStage:
 
 @dataclass(frozen=True)
 class WireStage:
-    """One wire between two stages, in the list's units."""
+    """One wire between two stages, in the list's units.
+
+    lengths holds (corner, length) pairs where the list sizes the wire per
+    corner, and length_um is then None until the path is taken at a corner.
+    """
 
     layer: str
-    length_um: float
+    length_um: float | None
     inductance_ph_per_um: float
     conductance_s_per_um: float
+    lengths: tuple = ()
+
+    def at(self, corner_name, where=""):
+        """The wire with its length at one corner."""
+        if not self.lengths:
+            return self
+        sized = dict(self.lengths)
+        if corner_name not in sized:
+            raise PathError(f"{where}wire on {self.layer} has no length at {corner_name}")
+        return WireStage(
+            self.layer, sized[corner_name], self.inductance_ph_per_um, self.conductance_s_per_um
+        )
 
 
 @dataclass(frozen=True)
@@ -58,6 +80,7 @@ class PathCase:
     slew_ns: float
     load_pf: float
     stages: tuple
+    sdf: tuple = ()
 
     @property
     def cells(self):
@@ -66,6 +89,33 @@ class PathCase:
     @property
     def wires(self):
         return [stage for stage in self.stages if isinstance(stage, WireStage)]
+
+    def at(self, corner_name):
+        """The path with every wire sized for one corner."""
+        where = f"path {self.name}: "
+        stages = tuple(
+            stage.at(corner_name, where) if isinstance(stage, WireStage) else stage
+            for stage in self.stages
+        )
+        return PathCase(self.name, self.note, self.slew_ns, self.load_pf, stages, self.sdf)
+
+    def declaration(self, corner_name, input_edge):
+        """Whether the path's SDF view is gated or mapped at a corner and input edge.
+
+        A path without wires is gated, since its SDF view holds no wire. A
+        wired path that declares nothing for the corner fails.
+        """
+        if input_edge not in INPUT_EDGES:
+            raise PathError(f"path {self.name}: unknown input edge {input_edge!r}")
+        if not self.wires:
+            return GATED
+        declared = dict(self.sdf)
+        for key in ((corner_name, input_edge), (corner_name, "*"), ("*", "*")):
+            if key in declared:
+                return declared[key]
+        raise PathError(
+            f"path {self.name}: no sdf declaration for {corner_name}, input {input_edge}"
+        )
 
 
 def read_paths(path, kit, layers):
@@ -142,7 +192,50 @@ def _read_path(entry, where, kit, layers):
     for first, second in zip(read, read[1:]):
         if isinstance(first, WireStage) and isinstance(second, WireStage):
             raise PathError(f"{where}: two wires follow each other")
-    return PathCase(name, note, slew, load, tuple(read))
+
+    # SDF declarations of a wired path
+    wired = any(isinstance(stage, WireStage) for stage in read)
+    if "sdf" in entry and not wired:
+        raise PathError(f"{where}: sdf is declared, but the path has no wire")
+    if wired and "sdf" not in entry:
+        raise PathError(f"{where}: no sdf declaration ({' or '.join(DECLARATIONS)}) for its wires")
+    sdf = _read_declarations(entry["sdf"], where) if wired else ()
+    return PathCase(name, note, slew, load, tuple(read), sdf)
+
+
+def _corner_name(name, where):
+    try:
+        cornerlib.parse_corner(name)
+    except ValueError as error:
+        raise PathError(f"{where}: {error}") from None
+    return name
+
+
+def _declared(value, where):
+    if value not in DECLARATIONS:
+        raise PathError(f"{where}: sdf {value!r} is neither {' nor '.join(DECLARATIONS)}")
+    return value
+
+
+def _read_declarations(value, where):
+    """(corner, input edge) and declaration pairs; '*' stands for any."""
+    if isinstance(value, str):
+        return ((("*", "*"), _declared(value, where)),)
+    if not isinstance(value, dict) or not value:
+        raise PathError(f"{where}: sdf is not a declaration or a table of corners")
+    pairs = []
+    for corner_name, declared in value.items():
+        _corner_name(corner_name, where)
+        if isinstance(declared, str):
+            pairs.append(((corner_name, "*"), _declared(declared, where)))
+            continue
+        if not isinstance(declared, dict) or set(declared) != set(INPUT_EDGES):
+            raise PathError(
+                f"{where}: sdf at {corner_name} is not a declaration or a table of rise and fall"
+            )
+        for input_edge in INPUT_EDGES:
+            pairs.append(((corner_name, input_edge), _declared(declared[input_edge], where)))
+    return tuple(pairs)
 
 
 def _positive(value, key, where):
@@ -199,7 +292,20 @@ def _read_wire(stage, where, layers):
         raise PathError(f"{where}: unknown layer {layer!r}; known: {', '.join(layers)}")
     if "length_um" not in stage:
         raise PathError(f"{where}: wire on {layer} has no length_um")
-    length = _positive(stage["length_um"], "length_um", where)
+
+    # one length, or one per corner
+    length = stage["length_um"]
+    lengths = ()
+    if isinstance(length, dict):
+        if not length:
+            raise PathError(f"{where}: wire on {layer} has an empty table of lengths")
+        lengths = tuple(
+            (_corner_name(corner_name, where), _positive(value, f"length_um at {corner_name}", where))
+            for corner_name, value in length.items()
+        )
+        length = None
+    else:
+        length = _positive(length, "length_um", where)
     values = {}
     for key, sweep in (
         ("inductance_ph_per_um", INDUCTANCE_PH_PER_UM),
@@ -214,7 +320,9 @@ def _read_wire(stage, where, layers):
                 f" ({', '.join(f'{step:g}' for step in sweep)})"
             )
         values[key] = float(value)
-    return WireStage(layer, length, values["inductance_ph_per_um"], values["conductance_s_per_um"])
+    return WireStage(
+        layer, length, values["inductance_ph_per_um"], values["conductance_s_per_um"], lengths
+    )
 
 
 def side_state(stage, cell_logic, where=""):

@@ -8,8 +8,11 @@ from gust.paths.correlate import PATH_LIMIT_PERCENT, median, worst
 CSV_COLUMNS = [
     "view", "corner", "path", "input_edge", "row", "index", "kind", "name", "class", "edge",
     "from", "to", "sta_ps", "spice_ps", "error_pct", "sta_slew_ps", "spice_slew_ps",
-    "slew_error_pct", "gated_family", "wire_share",
+    "slew_error_pct", "gated_family", "wire_share", "declared", "rw_ohm", "rs_ohm",
+    "model_ps", "ladder_ps", "elmore_ps", "model_error_pct", "premise_pct",
 ]
+
+VIEW_NAMES = {"spef": "SPEF view", "sdf": "SDF view"}
 
 
 def _ps(value):
@@ -21,11 +24,13 @@ def _percent(value):
 
 
 def _verdict(result):
+    if not result.judged:
+        return "map"
     return "pass" if result.passed else "MISS"
 
 
 def write_csv(path, results):
-    """One row per path and input edge, then one per stage."""
+    """One row per path, view and input edge, then one per stage."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
@@ -35,51 +40,137 @@ def write_csv(path, results):
             writer.writerow([
                 result.view, result.corner, result.path, result.input_edge, "path", "", "path",
                 "", "", "", "", "", _ps(result.sta), _ps(result.spice), f"{result.error:.4f}",
-                "", "", "", "", f"{result.wire_share:.4f}",
+                "", "", "", "", f"{result.wire_share:.4f}", result.declared,
+                "", "", "", "", "", "", "",
             ])
             for stage in result.stages:
                 family = "" if stage.gated_family is None else str(stage.gated_family).lower()
+                wire = stage.wire
+                figures = ["", "", "", "", "", "", ""] if wire is None else [
+                    f"{wire.wire_ohm:.2f}", f"{wire.drive_ohm:.2f}", _ps(wire.model),
+                    _ps(wire.ladder), _ps(wire.elmore), f"{wire.model_error:.4f}",
+                    f"{stage.premise_error:.4f}",
+                ]
                 writer.writerow([
                     result.view, result.corner, result.path, result.input_edge, "stage",
                     stage.index, stage.kind, stage.name, stage.arc_class, stage.edge, stage.start,
                     stage.end, _ps(stage.sta), _ps(stage.spice), f"{stage.error:.4f}",
                     _ps(stage.sta_slew), _ps(stage.spice_slew), f"{stage.slew_error:.4f}",
-                    family, "",
+                    family, "", "", *figures,
                 ])
     return path
 
 
+def _pairs(results):
+    """(SPEF result, SDF result or None) of each path and input edge, in order."""
+    found = {}
+    for result in results:
+        key = (result.corner, result.path, result.input_edge)
+        found.setdefault(key, {})[result.view] = result
+    return [(views["spef"], views.get("sdf")) for views in found.values()]
+
+
 def path_table(results):
     lines = [
-        "| path | input | OpenSTA (ps) | ngspice (ps) | error (%) | wire share | verdict |",
-        "|---|---|---|---|---|---|---|",
+        "| path | input | SDF view | ngspice (ps) | SPEF view (ps) | error (%) | verdict"
+        " | SDF view (ps) | error (%) | verdict | wire share |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for result in results:
+    for spef, sdf in _pairs(results):
+        shown = (
+            ["-", "-", "-"] if sdf is None
+            else [_ps(sdf.sta), _percent(sdf.error), _verdict(sdf)]
+        )
+        declared = "-" if sdf is None else sdf.declared
         lines.append(
-            f"| {result.path} | {result.input_edge} | {_ps(result.sta)} | {_ps(result.spice)}"
-            f" | {_percent(result.error)} | {100 * result.wire_share:.1f} % | {_verdict(result)} |"
+            f"| {spef.path} | {spef.input_edge} | {declared} | {_ps(spef.spice)} | {_ps(spef.sta)}"
+            f" | {_percent(spef.error)} | {_verdict(spef)} | {' | '.join(shown)}"
+            f" | {100 * spef.wire_share:.1f} % |"
         )
     return lines
 
 
-def stage_table(result):
+def budget_table(results):
+    """The SDF view's budget of each wired path: its measured terms and their sum."""
     lines = [
-        f"#### {result.path}, input {result.input_edge}",
-        "",
-        "| stage | kind | what | class | edge | OpenSTA (ps) | ngspice (ps) | error (%)"
-        " | OpenSTA slew (ps) | ngspice slew (ps) | slew error (%) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| path | input | SDF view | w | e_cell (%) | e_premise (%) | e_model (%)"
+        " | (1 - w) e_cell + w (e_premise + e_model) (%) | SDF view error (%) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for stage in result.stages:
-        kind = stage.kind
-        if stage.gated_family is not None:
-            kind += ", gated family" if stage.gated_family else ", map"
+    for result in results:
+        if result.view != "sdf":
+            continue
+        terms = result.budget()
+        if terms is None:
+            continue
         lines.append(
-            f"| {stage.start} to {stage.end} | {kind} | {stage.name} | {stage.arc_class}"
-            f" | {stage.edge} | {_ps(stage.sta)} | {_ps(stage.spice)} | {_percent(stage.error)}"
-            f" | {_ps(stage.sta_slew)} | {_ps(stage.spice_slew)} | {_percent(stage.slew_error)} |"
+            f"| {result.path} | {result.input_edge} | {result.declared} | {terms['share']:.3f}"
+            f" | {_percent(terms['cell'])} | {_percent(terms['premise'])}"
+            f" | {_percent(terms['model'])} | {_percent(terms['total'])} | {_percent(result.error)} |"
         )
-    return lines + [""]
+    return lines
+
+
+def arc_table(arcs):
+    lines = [
+        "| cell | pin | side state | Rs rise (ohm) | Rs fall (ohm) |",
+        "|---|---|---|---|---|",
+    ]
+    for arc in sorted(arcs, key=lambda arc: (arc.cell, arc.pin, arc.side_state)):
+        lines.append(
+            f"| {arc.cell} | {arc.pin} | {arc.side_state} | {arc.rise_ohm:.1f} | {arc.fall_ohm:.1f} |"
+        )
+    return lines
+
+
+def wire_stages(results):
+    """(SPEF stage, SDF stage, result) of every wire stage, by path and input edge."""
+    found = []
+    for spef, sdf in _pairs(results):
+        for position, stage in enumerate(spef.stages):
+            if stage.kind == "wire":
+                other = None if sdf is None else sdf.stages[position]
+                found.append((stage, other, spef))
+    return found
+
+
+def wire_table(results):
+    lines = [
+        "| path | input | wire | edge | Rw/Rs | pole class | study family | model (ps)"
+        " | linear ladder (ps) | model error (%) | far end error (%) | Elmore (ps)"
+        " | ngspice (ps) | premise (%) | Elmore error (%) | SPEF view (%) | SDF view (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for stage, other, result in wire_stages(results):
+        wire = stage.wire
+        family = "gated" if wire.gated_family else "map"
+        sdf = "-" if other is None else _percent(other.error)
+        lines.append(
+            f"| {result.path} | {result.input_edge} | {stage.name} | {stage.edge}"
+            f" | {wire.ratio:.3f} | {wire.pole_class} | {family} | {_ps(wire.model)}"
+            f" | {_ps(wire.ladder)} | {_percent(wire.model_error)} | {_percent(wire.far_error)}"
+            f" | {_ps(wire.elmore)} | {_ps(stage.spice)} | {_percent(stage.premise_error)}"
+            f" | {_percent(stage.elmore_error)} | {_percent(stage.error)} | {sdf} |"
+        )
+    return lines
+
+
+def family_table(memberships):
+    lines = [
+        "| path | input | declared | computed | wires (Rw/Rs) | wire share |",
+        "|---|---|---|---|---|---|",
+    ]
+    for membership in memberships:
+        if not membership.members:
+            continue
+        wires = ", ".join(
+            f"{member.net} {member.edge} {member.ratio:.3f}" for member in membership.members
+        )
+        lines.append(
+            f"| {membership.path} | {membership.input_edge} | {membership.declared}"
+            f" | {membership.computed} | {wires} | {100 * membership.wire_share:.1f} % |"
+        )
+    return lines
 
 
 def class_table(results, kind):
@@ -104,90 +195,193 @@ def class_table(results, kind):
     return lines
 
 
-def write_corner(path, corner, results, command, sources):
-    """build/reports/CORNER/paths.md: every path, then every stage."""
+def wire_class_table(results):
+    """Per pole class, the wire stages' model, premise and Elmore errors: median and worst."""
+    by_class = {}
+    for stage, _, _ in wire_stages(results):
+        by_class.setdefault(stage.wire.pole_class, []).append(stage)
+    lines = [
+        "| pole class | wire stages | model against the ladder, median / worst (%)"
+        " | premise, median / worst (%) | Elmore against ngspice, median / worst (%) |",
+        "|---|---|---|---|---|",
+    ]
+    for name in sorted(by_class):
+        stages = by_class[name]
+        cells = []
+        for figure in (
+            lambda stage: stage.wire.model_error,
+            lambda stage: stage.premise_error,
+            lambda stage: stage.elmore_error,
+        ):
+            values = [figure(stage) for stage in stages]
+            cells.append(f"{_percent(median(values))} / {_percent(max(values, key=abs))}")
+        lines.append(f"| {name} | {len(stages)} | {' | '.join(cells)} |")
+    return lines
+
+
+def stage_table(result):
+    lines = [
+        f"#### {result.path}, input {result.input_edge}, {VIEW_NAMES[result.view]}",
+        "",
+        "| stage | kind | what | class | edge | OpenSTA (ps) | ngspice (ps) | error (%)"
+        " | OpenSTA slew (ps) | ngspice slew (ps) | slew error (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for stage in result.stages:
+        kind = stage.kind
+        if stage.gated_family is not None:
+            kind += ", gated family" if stage.gated_family else ", map"
+        lines.append(
+            f"| {stage.start} to {stage.end} | {kind} | {stage.name} | {stage.arc_class}"
+            f" | {stage.edge} | {_ps(stage.sta)} | {_ps(stage.spice)} | {_percent(stage.error)}"
+            f" | {_ps(stage.sta_slew)} | {_ps(stage.spice_slew)} | {_percent(stage.slew_error)} |"
+        )
+    return lines + [""]
+
+
+def _judged_count(results):
+    judged = [result for result in results if result.judged]
+    return judged, [result for result in judged if result.passed]
+
+
+def write_corner(path, corner, results, command, sources, arcs=(), memberships=()):
+    """build/reports/CORNER/paths.md: every path in both views, its wires and stages."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    missed = [result for result in results if not result.passed]
     lines = [
         f"# Paths at {corner.name}",
         "",
         f"Generated by `{command}`.",
-        f"Each path's delay in OpenSTA's SPEF view against ngspice, gated at {PATH_LIMIT_PERCENT:g} %.",
+        f"Each path's delay in OpenSTA's SPEF and SDF views against ngspice. The SPEF view is"
+        f" gated at {PATH_LIMIT_PERCENT:g} % on every path, the SDF view on the paths declared"
+        " gated, whose wires lie in the SDF family (Rw at most the Rs of the driving arc).",
         f"Sources: {sources}.",
         "",
         *path_table(results),
         "",
-        f"Result: {len(results) - len(missed)} of {len(results)} path delays within"
-        f" {PATH_LIMIT_PERCENT:g} %.",
+    ]
+    for view in ("spef", "sdf"):
+        here = [result for result in results if result.view == view]
+        if here:
+            judged, passed = _judged_count(here)
+            lines.append(
+                f"Result, {VIEW_NAMES[view]}: {len(passed)} of {len(judged)} judged path delays"
+                f" within {PATH_LIMIT_PERCENT:g} %, {len(here) - len(judged)} mapped."
+            )
+    lines += ["", "## SDF budget of each wired path", "", *budget_table(results), ""]
+    if arcs:
+        lines += ["## Rs of the arcs that drive wires", "", *arc_table(arcs), ""]
+    lines += [
+        "## SDF wires",
         "",
-        "## Cell stages by arc class",
+        "Model is the INTERCONNECT value, far less near. The linear ladder is a step through"
+        " the same Rs into the 100-section ladder and CT. Premise is that ladder against the"
+        " real cells' pin-to-pin time in ngspice. The study family places each wire as the wire"
+        " study does, by its time of flight against its own R(C/2 + CT).",
         "",
-        *class_table(results, "cell"),
-        "",
-        "## Wire stages by pole class",
-        "",
-        *class_table(results, "wire"),
-        "",
-        "## Stages",
+        *wire_table(results),
         "",
     ]
+    if memberships:
+        lines += ["## SDF family", "", *family_table(memberships), ""]
+    for view in ("spef", "sdf"):
+        here = [result for result in results if result.view == view]
+        if not here:
+            continue
+        lines += [
+            f"## Cell stages by arc class, {VIEW_NAMES[view]}",
+            "",
+            *class_table(here, "cell"),
+            "",
+            f"## Wire stages by pole class, {VIEW_NAMES[view]}",
+            "",
+            *class_table(here, "wire"),
+            "",
+        ]
+    lines += ["## Wire stages by pole class: model, premise and Elmore", "",
+              *wire_class_table(results), "", "## Stages", ""]
     for result in results:
         lines += stage_table(result)
     path.write_text("\n".join(lines))
     return path
 
 
-def write_summary(path, results_by_corner, command):
-    """build/reports/paths.md: worst and median path error of each corner."""
+def write_summary(path, results_by_corner, command, verdicts=(), memberships=()):
+    """build/reports/paths.md: worst and median path error of each corner and view."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [
         "# Paths against ngspice",
         "",
         f"Generated by `{command}`.",
-        f"OpenSTA's SPEF view against ngspice, every path and input edge, gated at"
-        f" {PATH_LIMIT_PERCENT:g} %. Each corner's report is CORNER/paths.md.",
+        f"OpenSTA's SPEF view on every path and its SDF view on the gated paths, against"
+        f" ngspice, gated at {PATH_LIMIT_PERCENT:g} %. Mapped paths are reported and not gated."
+        " Each corner's report is CORNER/paths.md.",
         "",
-        "| corner | path delays | within the bound | median error (%) | worst error (%) | worst path |",
-        "|---|---|---|---|---|---|",
+        "| corner | view | judged path delays | within the bound | median error (%)"
+        " | worst error (%) | worst path | mapped | worst mapped (%) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     everything = []
     for corner, results in results_by_corner.items():
         everything += results
-        worst_result = worst(results)
-        passed = sum(result.passed for result in results)
-        lines.append(
-            f"| {corner} | {len(results)} | {passed} | {_percent(median([r.error for r in results]))}"
-            f" | {_percent(worst_result.error)} | {worst_result.path} {worst_result.input_edge} |"
-        )
-    missed = [result for result in everything if not result.passed]
+        for view in ("spef", "sdf"):
+            here = [result for result in results if result.view == view]
+            if not here:
+                continue
+            judged, passed = _judged_count(here)
+            mapped = [result for result in here if not result.judged]
+            worst_judged = worst(judged)
+            worst_mapped = _percent(worst(mapped).error) if mapped else "-"
+            lines.append(
+                f"| {corner} | {VIEW_NAMES[view]} | {len(judged)} | {len(passed)}"
+                f" | {_percent(median([r.error for r in judged]))} | {_percent(worst_judged.error)}"
+                f" | {worst_judged.path} {worst_judged.input_edge} | {len(mapped)} | {worst_mapped} |"
+            )
+    judged, passed = _judged_count(everything)
     lines += [
         "",
-        f"Result: {len(everything) - len(missed)} of {len(everything)} path delays within"
+        f"Result: {len(passed)} of {len(judged)} judged path delays within"
         f" {PATH_LIMIT_PERCENT:g} %.",
         "",
-        "## Wire share of each path in ngspice",
-        "",
-        "| path | corner | input | wire share |",
-        "|---|---|---|---|",
     ]
-    for result in everything:
-        if any(stage.kind == "wire" for stage in result.stages):
-            lines.append(
-                f"| {result.path} | {result.corner} | {result.input_edge}"
-                f" | {100 * result.wire_share:.1f} % |"
-            )
+    if verdicts:
+        lines += ["## SDF wire gate", ""]
+        lines += [f"- {verdict.describe()}" for verdict in verdicts]
+        lines += [""]
+    lines += [
+        "## Wire stages by pole class: model, premise and Elmore, all corners",
+        "",
+        *wire_class_table(everything),
+        "",
+        "## SDF family, all corners",
+        "",
+        "| corner | path | input | declared | computed | wires (Rw/Rs) | wire share |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for membership in memberships:
+        if not membership.members:
+            continue
+        wires = ", ".join(
+            f"{member.net} {member.edge} {member.ratio:.3f}" for member in membership.members
+        )
+        lines.append(
+            f"| {membership.corner} | {membership.path} | {membership.input_edge}"
+            f" | {membership.declared} | {membership.computed} | {wires}"
+            f" | {100 * membership.wire_share:.1f} % |"
+        )
     lines += [
         "",
-        "## Cell stages by arc class, all corners",
+        "## Cell stages by arc class, all corners, SPEF view",
         "",
-        *class_table(everything, "cell"),
+        *class_table([r for r in everything if r.view == "spef"], "cell"),
         "",
         "## Wire stages by pole class, all corners",
         "",
-        *class_table(everything, "wire"),
-        "",
     ]
+    for view in ("spef", "sdf"):
+        here = [result for result in everything if result.view == view]
+        if here:
+            lines += [f"### {VIEW_NAMES[view]}", "", *class_table(here, "wire"), ""]
     path.write_text("\n".join(lines))
     return path

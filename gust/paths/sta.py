@@ -8,9 +8,18 @@ from pathlib import Path
 from string import Template
 
 
-# script template and the procedure it holds, beside this module
+# script templates and the procedure they hold, beside this module
 SPEF_SCRIPT = Path(__file__).parent / "sta_spef.tcl"
+SDF_SCRIPT = Path(__file__).parent / "sta_sdf.tcl"
 KEEP_EDGE = Path(__file__).parent / "keep_edge.tcl"
+
+# views of a path, each with its template
+SCRIPTS = {"spef": SPEF_SCRIPT, "sdf": SDF_SCRIPT}
+VIEWS = tuple(SCRIPTS)
+
+# annotation list of the SDF view, in the script's folder
+ANNOTATION = "annotated.txt"
+ANNOTATION_LINES = 1000
 
 # input edges, each reported on its own
 REPORTS = ("rise", "fall")
@@ -20,6 +29,11 @@ DEFAULT_CALCULATOR = "dmp_ceff_elmore"
 
 # lines of OpenSTA's output that fail a view
 _TROUBLE = re.compile(r"^\s*(warning|error)\b", re.I)
+
+# lines of report_annotated_delay: the totals row, a list's heading and an arc
+_TOTALS = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
+_LISTS = {"Annotated Arcs": "annotated", "Unannotated Arcs": "unannotated"}
+_ARC = re.compile(r"^\s*(?P<kind>\S.*?)\s+(?P<driver>\S+) -> (?P<receiver>\S+)")
 
 
 class StaError(RuntimeError):
@@ -39,19 +53,39 @@ def literals(stage):
     return [pin if level else f"!{pin}" for pin, level in stage.sides]
 
 
-def report_name(netlist, input_edge):
-    """JSON report of one path and input edge."""
-    return f"{netlist.name}_{input_edge}.json"
+def _check_view(view):
+    if view not in SCRIPTS:
+        raise StaError(f"unknown OpenSTA view {view!r}, not one of {', '.join(VIEWS)}")
+
+
+def report_name(netlist, input_edge, view="spef"):
+    """JSON report of one path, input edge and view."""
+    _check_view(view)
+    if view == "spef":
+        return f"{netlist.name}_{input_edge}.json"
+    return f"{netlist.name}_{input_edge}_{view}.json"
 
 
 def script(corner, netlists, slews, loads, files, generator, command,
-           calculator=DEFAULT_CALCULATOR):
-    """Tcl text of the SPEF view of every path at one corner.
+           calculator=DEFAULT_CALCULATOR, view="spef"):
+    """Tcl text of one view of every path at one corner.
 
-    files maps liberty, verilog and spef to paths, where spef is None for
-    a corner without wires; slews and loads map a path's name to its input
-    slew in ns and output load in pF.
+    files maps liberty, verilog, spef and sdf to paths. In the SPEF view,
+    spef is None for a corner without wires and sdf is not read. The SDF
+    view needs both, the SPEF for the cells' loads and the SDF for the
+    wires. slews and loads map a path's name to its input slew in ns and
+    output load in pF.
     """
+    _check_view(view)
+    if view == "sdf":
+        missing = [name for name in ("spef", "sdf") if not files.get(name)]
+        if missing:
+            raise StaError(
+                f"the SDF view at {corner.name} has no"
+                f" {' and no '.join(name.upper() for name in missing)} file, and needs"
+                f" the SPEF for the cells' loads and the SDF for the wires"
+            )
+
     constraints, disables, reports = [], [], []
     for netlist in netlists:
         constraints += [
@@ -75,10 +109,10 @@ def script(corner, netlists, slews, loads, files, generator, command,
             reports.append(
                 f"report_checks -unconstrained -format json -{input_edge}_from"
                 f" [get_ports {netlist.input_port}] -to [get_ports {netlist.output_port}]"
-                f" > {report_name(netlist, input_edge)}"
+                f" > {report_name(netlist, input_edge, view)}"
             )
     chosen = "" if calculator == DEFAULT_CALCULATOR else f"set_delay_calculator {calculator}\n"
-    return Template(SPEF_SCRIPT.read_text()).substitute(
+    return Template(SCRIPTS[view].read_text()).substitute(
         corner=corner.name,
         generator=generator,
         command=command,
@@ -93,6 +127,10 @@ def script(corner, netlists, slews, loads, files, generator, command,
             f"read_spef {files['spef']}" if files.get("spef")
             else "# no wired net: OpenSTA reads no SPEF"
         ),
+        spef=files.get("spef"),
+        sdf=files.get("sdf"),
+        lines=ANNOTATION_LINES,
+        annotation=ANNOTATION,
     )
 
 
@@ -156,3 +194,73 @@ def read_report(path, netlist):
         except (KeyError, TypeError, ValueError):
             raise StaError(f"OpenSTA report {path}: pin {pin!r} without arrival or slew") from None
     return Arrivals(arrival, slew)
+
+
+def read_annotation(path, wires):
+    """Check OpenSTA's annotation list of the SDF view against the wires.
+
+    wires holds (driver, receiver) pin names, with a port's own name for a
+    wire into an output port. Every wire must be listed as annotated, and
+    every annotated net arc must be a wire. A missing list, one without
+    its totals, or one whose lists do not add up to its totals (cut short
+    by -max_lines) fails, as does an empty wire list.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise StaError(f"OpenSTA annotation list missing: {path}")
+    wanted = list(dict.fromkeys((str(driver), str(receiver)) for driver, receiver in wires))
+    if not wanted:
+        raise StaError(f"no wire to check against the OpenSTA annotation list {path}")
+
+    # Read the totals row, the last row of three counts before the lists.
+    totals = None
+    found = {"annotated": [], "unannotated": []}
+    current = None
+    for line in path.read_text().splitlines():
+        if line.strip() in _LISTS:
+            current = _LISTS[line.strip()]
+            continue
+        if current is None:
+            match = _TOTALS.match(line)
+            if match:
+                totals = tuple(int(group) for group in match.groups())
+            continue
+        if not line.strip():
+            continue
+        match = _ARC.match(line)
+        if not match:
+            raise StaError(f"OpenSTA annotation list {path}: unreadable line {line.strip()!r}")
+        found[current].append((match["driver"], match["receiver"]))
+
+    # check the lists against the totals
+    if totals is None:
+        raise StaError(f"OpenSTA annotation list {path} has no totals")
+    total, annotated, unannotated = totals
+    if (len(found["annotated"]), len(found["unannotated"])) != (annotated, unannotated) or (
+        annotated + unannotated != total
+    ):
+        raise StaError(
+            f"OpenSTA annotation list {path} lists {len(found['annotated'])} annotated and"
+            f" {len(found['unannotated'])} unannotated arcs against totals of {annotated}"
+            f" and {unannotated} of {total}"
+        )
+
+    # every wire annotated, and nothing else
+    annotated_arcs = set(found["annotated"])
+    unannotated_arcs = set(found["unannotated"])
+    for driver, receiver in wanted:
+        if (driver, receiver) in unannotated_arcs:
+            raise StaError(
+                f"OpenSTA lists wire {driver} -> {receiver} as unannotated in {path}:"
+                f" the SDF lacks it or one of its edges"
+            )
+        if (driver, receiver) not in annotated_arcs:
+            raise StaError(
+                f"OpenSTA annotation list {path} does not hold wire {driver} -> {receiver}"
+            )
+    extra = [arc for arc in found["annotated"] if arc not in set(wanted)]
+    if extra:
+        raise StaError(
+            f"the SDF annotates net arc {extra[0][0]} -> {extra[0][1]}, which is no wire"
+            f" of the paths, as listed in {path}"
+        )

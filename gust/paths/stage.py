@@ -1,30 +1,78 @@
 """Path stage"""
 
 import time
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import gust
 from gust import corners as cornerlib
 from gust import kit as kitlib
-from gust.cells import drive as drivelib
 from gust.cells.characterise import Workspace, deck_title, find_logic
 from gust.cells.logic import pin_sense
 from gust.cells.nldm import Thresholds
 from gust.jobs import run_jobs
+from gust.paths import arcs as arclib
 from gust.paths import correlate as correlatelib
 from gust.paths import deck as decklib
+from gust.paths import family as familylib
 from gust.paths import netlist as netlistlib
 from gust.paths import report as reportlib
+from gust.paths import sdf as sdflib
 from gust.paths import sta as stalib
 from gust.paths.pathlist import PATHS, PathError, corners_of, read_paths, side_state
 from gust.paths.pins import pin_capacitances
 from gust.paths.spef import write_spef
 from gust.paths.verilog import write_verilog
 from gust.progress import GENERATOR, child_seconds, say
+from gust.wires import gate as gatelib
+from gust.wires import reference
 from gust.wires.extract import TABLE, read_layers
 
-# the view that this stage times
-VIEW = "spef"
+# the two views that this stage times
+VIEWS = ("spef", "sdf")
+
+# each INTERCONNECT read back from the SDF against its model
+READ_BACK_SHARE = 1e-6
+
+
+@dataclass(frozen=True)
+class PathRun:
+    """Everything one run of the stage found.
+
+    results holds the PathResults of both views, verdicts the SDF wire
+    gate's, and memberships the SDF family of every path, corner and input
+    edge.
+    """
+
+    results: tuple
+    verdicts: tuple
+    memberships: tuple
+    ci_corners: tuple
+
+    def failures(self):
+        """One message for each path, gate and family rule that missed."""
+        found = []
+        for result in self.results:
+            if result.judged and not result.passed:
+                found.append(
+                    f"path {result.path} at {result.corner}, input {result.input_edge},"
+                    f" {result.view} view: OpenSTA {result.sta * 1e12:.2f} ps against ngspice"
+                    f" {result.spice * 1e12:.2f} ps, {result.error:+.2f} %, beyond"
+                    f" {correlatelib.PATH_LIMIT_PERCENT:g} %"
+                )
+        spef = [result for result in self.results if result.view == "spef"]
+        judged = [corner for corner in cornerlib.CI if corner.name in self.ci_corners]
+        for corner, input_edge, count in correlatelib.heavy_shortfalls(spef, judged):
+            found.append(
+                f"{count} paths at {corner}, input {input_edge}, carry"
+                f" {100 * correlatelib.HEAVY_SHARE:g} % or more of their delay in wires,"
+                f" fewer than {correlatelib.HEAVY_PATHS}"
+            )
+        found += [verdict.describe() for verdict in self.verdicts if not verdict.passed]
+        found += familylib.mismatches(self.memberships)
+        corners = list(dict.fromkeys(membership.corner for membership in self.memberships))
+        found += familylib.shortfalls(self.memberships, corners, self.ci_corners)
+        return found
 
 
 def library_path(build, corner):
@@ -38,6 +86,38 @@ def _path_job(job, run_folder):
         kit, corner, case, netlist, states, layers, thresholds, title, run_folder,
         workspace.cache, workspace.failed,
     )
+
+
+def _arc_job(job, run_folder):
+    kit, corner, cell, state, thresholds, workspace = job
+    title = deck_title(kit, f"arc drive {cell} {state.pin} {state.name} {corner.name}")
+    return arclib.measure_arc(
+        kit, corner, cell, state, thresholds, title, run_folder, workspace.cache, workspace.failed
+    )
+
+
+def _ladder_job(job, run_folder):
+    kit, line, threshold, workspace = job
+    title = deck_title(kit, f"linear ladder {line.name}")
+    return reference.measure(
+        kit, reference.ladder_deck, line, title, run_folder, workspace.cache, workspace.failed,
+        threshold=threshold,
+    )
+
+
+def ladder_threshold(model, thresholds):
+    """The one level at which the linear ladder times both ends of a wire.
+
+    The ladder deck measures both ends at one level, so a library whose
+    driver output and receiver input thresholds differ fails here.
+    """
+    far, near = sdflib.levels(thresholds, model.edge)
+    if far != near:
+        raise sdflib.SdfError(
+            f"{model.where}: the far end's level {far:g} and the near end's {near:g} differ,"
+            " and the linear ladder times both at one"
+        )
+    return far
 
 
 def plan(corner_set, cases):
@@ -78,33 +158,100 @@ def arc_senses(netlist, cell_logic_of):
     return senses
 
 
-def wire_classes(netlist, layers, drive_rows, pins, load_pf):
-    """Pole class and family of each wired net for each edge at its driver.
+def drivers(netlist):
+    """Instance that drives each wired net."""
+    return {wire.net: wire.driver.split("/")[0] for wire in netlist.wires}
 
-    Rs is the drive table's, of the driving cell and edge; CT is the
-    receiving pin's capacitance for that edge, or the path's load.
-    """
-    found = {}
+
+def driver_cells(netlist):
+    """Cell that drives each wired net."""
+    cells = {instance.name: instance.stage.cell for instance in netlist.instances}
+    return {net: cells[name] for net, name in drivers(netlist).items()}
+
+
+def receiver_loads(netlist, pins, load_pf):
+    """CT of each wire's receiver for each edge, in pF: its pin capacitance, or the path's load."""
     cells = {instance.name: instance.stage for instance in netlist.instances}
+    loads = {}
     for wire in netlist.wires:
-        line = decklib.wire_line(wire, layers)
-        driver = cells[wire.driver.split("/")[0]]
-        for edge in drivelib.EDGES:
-            rs = drivelib.drive_resistance(drive_rows, driver.cell, edge)
-            if wire.receiver == netlist.output_port:
-                load = load_pf
-            else:
-                receiver = cells[wire.receiver.split("/")[0]]
-                load = pins[(receiver.cell, receiver.pin)][edge]
-            found[(wire.net, edge)] = correlatelib.wire_class(line, rs, load * 1e-12)
-    return found
+        if wire.receiver == netlist.output_port:
+            loads[wire.receiver] = {"rise": load_pf, "fall": load_pf}
+        else:
+            receiver = cells[wire.receiver.split("/")[0]]
+            loads[wire.receiver] = dict(pins[(receiver.cell, receiver.pin)])
+    return loads
+
+
+def wire_figures(corner, models, ladders, driver_cells):
+    """WireFigures of each SDF wire and edge of one path, by (net, edge).
+
+    ladders maps (net, edge) to the linear ladder's Ends, and driver_cells
+    a wired net to the cell that drives it.
+    """
+    figures = {}
+    for model in models:
+        ends = ladders[(model.net, model.edge)]
+        line = model.line
+        kind, gated = correlatelib.wire_class(line, line.source_resistance, line.load_capacitance)
+        figures[(model.net, model.edge)] = correlatelib.WireFigures(
+            net=model.net,
+            corner=corner.name,
+            driver_cell=driver_cells[model.net],
+            model=model.interconnect,
+            far_model=model.far.delay,
+            near_model=model.near.delay,
+            ladder=ends.far - ends.near,
+            far_ladder=ends.far,
+            near_ladder=ends.near,
+            elmore=line.resistance * (line.capacitance / 2 + line.load_capacitance),
+            wire_ohm=line.resistance,
+            drive_ohm=line.source_resistance,
+            pole_class=kind,
+            gated_family=gated,
+        )
+    return figures
+
+
+def wire_verdicts(figures):
+    """The SDF wire gate: far less near against the linear ladder, per pole class.
+
+    Only the wires of the wire study's gated family are judged, as the study
+    judges its own. A class with no such wire is not judged; no judged wire
+    at all fails.
+    """
+    judged = {}
+    for (corner, net, edge), figure in sorted(figures.items()):
+        if figure.gated_family:
+            judged.setdefault(figure.pole_class, []).append(gatelib.Judged(
+                f"{net} {edge} at {corner}", figure.model, figure.ladder, gatelib.MODEL_SHARE,
+            ))
+    if not judged:
+        return (gatelib.Verdict("SDF wire gate", 0, None, ()),)
+    return tuple(
+        gatelib.verdict(
+            f"SDF wire gate, {kind} class, far less near against the linear ladder", judged[kind]
+        )
+        for kind in gatelib.CLASSES if kind in judged
+    )
+
+
+def check_sdf(text, models, share=READ_BACK_SHARE):
+    """Read an SDF text back and hold each INTERCONNECT to its model, to share relative."""
+    written = sdflib.read_interconnects(text)
+    for model in models:
+        value = written.get((model.driver, model.receiver), {}).get(model.edge)
+        if value is None or abs(value - model.interconnect) > share * model.interconnect:
+            raise sdflib.SdfError(
+                f"{model.where}: the SDF holds {value!r} s against the model's"
+                f" {model.interconnect!r} s"
+            )
 
 
 def run(corner_set, jobs, build, command, paths_file=PATHS):
     """Time every path of the list at every corner of the sets in OpenSTA and ngspice.
 
-    Returns the PathResults in corner order. Any missing input, OpenSTA
-    warning or failed ngspice run raises.
+    Returns a PathRun. Any missing input, OpenSTA warning, failed ngspice
+    run or SDF wire that the model cannot time raises.
     """
     kit = kitlib.open_kit()
     build = Path(build)
@@ -130,96 +277,193 @@ def run(corner_set, jobs, build, command, paths_file=PATHS):
             raise PathError(
                 f"library missing: {library_path(build, corner)}; run gust characterise first"
             )
-
-    # pin capacitances and, where a path has a wire, drive resistances
     pins = {corner.name: pin_capacitances(library_path(build, corner)) for corner in corners}
-    drive_rows = {
-        corner.name: drivelib.read_drive(build / drivelib.TABLE / f"{corner.name}.csv")
-        for corner in corners
-        if any(built == corner and case.wires for case, built in pairs)
-    }
     say(f"{len(cases)} paths of {paths_file}, {len(pairs)} paths and corners")
+
+    # paths sized and declared for each corner, before any run
+    by_corner = {corner: [] for corner in corners}
+    for case, corner in pairs:
+        sized = case.at(corner.name)
+        for input_edge in stalib.REPORTS:
+            case.declaration(corner.name, input_edge)
+        by_corner[corner].append((sized, netlistlib.build(sized)))
 
     # side states
     cell_pairs = sorted({
         (stage.cell, corner) for case, corner in pairs for stage in case.cells
     }, key=lambda pair: (pair[0], pair[1].name))
     logic = find_logic(kit, cell_pairs, jobs, workspace)
-    by_corner = {corner: [] for corner in corners}
-    for case, corner in pairs:
-        by_corner[corner].append((case, netlistlib.build(case)))
     states = resolve_states(by_corner, logic)
-
-    # ngspice, one run per path and corner
     thresholds = {
         process: Thresholds.from_header(kitlib.read_header(kit, process))
         for process in {corner.process for corner in corners}
     }
-    work = [
+
+    # Rs of every arc that drives a wire
+    arc_work = {}
+    for corner in corners:
+        for case, netlist in by_corner[corner]:
+            cells = driver_cells(netlist)
+            for net, instance_name in drivers(netlist).items():
+                state = states[(case.name, corner.name)][instance_name]
+                cell = cells[net]
+                key = (cell, state.pin, state.name, corner.name)
+                arc_work.setdefault(
+                    key, (kit, corner, cell, state, thresholds[corner.process], workspace)
+                )
+    say(f"measuring Rs of {len(arc_work)} arcs that drive wires")
+    measured = run_jobs(_arc_job, arc_work.values(), jobs, workspace.runs, "arcs")
+    arc_drive = dict(zip(arc_work, measured))
+
+    # model of every SDF wire
+    models = {}
+    for corner in corners:
+        for case, netlist in by_corner[corner]:
+            if not netlist.wires:
+                continue
+            drive = {}
+            cells = driver_cells(netlist)
+            for net, instance_name in drivers(netlist).items():
+                state = states[(case.name, corner.name)][instance_name]
+                arc = arc_drive[(cells[net], state.pin, state.name, corner.name)]
+                drive[instance_name] = {edge: arc.resistance(edge) for edge in ("rise", "fall")}
+            loads = receiver_loads(netlist, pins[corner.name], case.load_pf)
+            found = sdflib.wire_models(netlist, layers, drive, loads, thresholds[corner.process])
+
+            # name each line by corner, net and edge, which keys its ladder run
+            models[(case.name, corner.name)] = [
+                replace(model, line=replace(
+                    model.line, name=f"{corner.name}_{model.net}_{model.edge}"
+                ))
+                for model in found
+            ]
+
+    # linear ladder of every SDF wire, and the real paths
+    ladder_work = [
+        (kit, model.line, ladder_threshold(model, thresholds[corner.process]), workspace)
+        for corner in corners for case, _ in by_corner[corner]
+        for model in models.get((case.name, corner.name), [])
+    ]
+    path_work = [
         (kit, corner, case, netlist, states[(case.name, corner.name)], layers,
          thresholds[corner.process], workspace)
         for corner in corners for case, netlist in by_corner[corner]
     ]
-    say(f"simulating {len(work)} path decks")
-    simulated = run_jobs(_path_job, work, jobs, workspace.runs, "paths")
-    spice = {(job[2].name, job[1].name): found for job, found in zip(work, simulated)}
+    say(f"simulating {len(ladder_work)} linear ladders and {len(path_work)} path decks")
+    ladder_ends = run_jobs(_ladder_job, ladder_work, jobs, workspace.runs, "ladders")
+    ladders = {job[1].name: ends for job, ends in zip(ladder_work, ladder_ends)}
+    simulated = run_jobs(_path_job, path_work, jobs, workspace.runs, "paths")
+    spice = {(job[2].name, job[1].name): found for job, found in zip(path_work, simulated)}
 
-    # OpenSTA, one run per corner, and the correlation
+    # OpenSTA, both views at each corner, and the correlation
     results_by_corner = {}
+    all_figures = {}
+    memberships = []
     for corner in corners:
         folder = build / "paths" / corner.name
         folder.mkdir(parents=True, exist_ok=True)
-        for old in folder.glob("*.json"):
-            old.unlink()
-        netlists = [netlist for _, netlist in by_corner[corner]]
+        for old in [*folder.glob("*.json"), folder / "top.sdf", folder / stalib.ANNOTATION]:
+            old.unlink(missing_ok=True)
+        cases_here = by_corner[corner]
+        netlists = [netlist for _, netlist in cases_here]
         (folder / "top.v").write_text(write_verilog(netlists, GENERATOR, command))
         wired = any(netlist.wires for netlist in netlists)
         spef = folder / "top.spef"
         spef.unlink(missing_ok=True)
+        corner_models = [
+            model for case, _ in cases_here for model in models.get((case.name, corner.name), [])
+        ]
         if wired:
             spef.write_text(write_spef(netlists, layers, GENERATOR, gust.__version__))
-        for case, _ in by_corner[corner]:
+            text = sdflib.write_sdf(corner_models, GENERATOR, gust.__version__)
+            check_sdf(text, corner_models)
+            (folder / "top.sdf").write_text(text)
+        for case, _ in cases_here:
             (folder / f"{case.name}.sp").write_text(spice[(case.name, corner.name)].deck)
         files = {
             "liberty": library_path(build, corner).resolve(),
             "verilog": "top.v",
             "spef": "top.spef" if wired else None,
+            "sdf": "top.sdf" if wired else None,
         }
-        slews = {case.name: case.slew_ns for case, _ in by_corner[corner]}
-        loads = {case.name: case.load_pf for case, _ in by_corner[corner]}
-        script = folder / "sta_spef.tcl"
-        script.write_text(
-            stalib.script(corner, netlists, slews, loads, files, GENERATOR, command)
-        )
-        say(f"timing {len(netlists)} paths at {corner.name} in OpenSTA")
-        stalib.run_sta(script, folder)
+        slews = {case.name: case.slew_ns for case, _ in cases_here}
+        loads = {case.name: case.load_pf for case, _ in cases_here}
+        views = VIEWS if wired else ("spef",)
+        for view in views:
+            script = folder / f"sta_{view}.tcl"
+            script.write_text(stalib.script(
+                corner, netlists, slews, loads, files, GENERATOR, command, view=view
+            ))
+            say(f"timing {len(netlists)} paths at {corner.name} in OpenSTA's {view.upper()} view")
+            stalib.run_sta(script, folder)
+        if wired:
+            stalib.read_annotation(
+                folder / stalib.ANNOTATION,
+                [(model.driver, model.receiver) for model in corner_models if model.edge == "rise"],
+            )
 
+        # figures of every SDF wire
+        figures = {}
+        for case, netlist in cases_here:
+            found = models.get((case.name, corner.name), [])
+            ends = {(model.net, model.edge): ladders[model.line.name] for model in found}
+            figures.update(wire_figures(corner, found, ends, driver_cells(netlist)))
+        all_figures.update({(corner.name, *key): value for key, value in figures.items()})
+
+        # both views against ngspice, and the family
         results = []
-        for case, netlist in by_corner[corner]:
-            arrivals = {
-                edge: stalib.read_report(folder / stalib.report_name(netlist, edge), netlist)
-                for edge in stalib.REPORTS
-            }
+        for case, netlist in cases_here:
             found = spice[(case.name, corner.name)]
             senses = arc_senses(netlist, lambda cell: logic[(cell, corner.name)])
-            classes = wire_classes(
-                netlist, layers, drive_rows.get(corner.name, []), pins[corner.name], case.load_pf
-            )
-            results += correlatelib.correlate(
-                VIEW, corner, netlist, arrivals, found.times, found.slews, found.edges,
-                senses, classes,
-            )
+            declared = {
+                input_edge: case.declaration(corner.name, input_edge)
+                for input_edge in stalib.REPORTS
+            }
+            for view in views:
+                arrivals = {
+                    edge: stalib.read_report(
+                        folder / stalib.report_name(netlist, edge, view), netlist
+                    )
+                    for edge in stalib.REPORTS
+                }
+                results += correlatelib.correlate(
+                    view, corner, netlist, arrivals, found.times, found.slews, found.edges,
+                    senses, figures, declared,
+                )
+
+            # place both input edges of the path in the family
+            for result in results[-len(stalib.REPORTS):]:
+                members = tuple(
+                    familylib.Member(
+                        stage.wire.net, stage.wire.driver_cell, stage.edge, stage.wire.wire_ohm,
+                        stage.wire.drive_ohm,
+                    )
+                    for stage in result.stages if stage.kind == "wire"
+                )
+                memberships.append(familylib.Membership(
+                    case.name, corner.name, result.input_edge, result.declared, members,
+                    result.wire_share,
+                ))
         results_by_corner[corner.name] = results
         sources = f"{library_path(build, corner)}, {paths_file}, {build / TABLE}"
+        arcs_here = [arc for key, arc in arc_drive.items() if key[3] == corner.name]
         report = reportlib.write_corner(
-            build / "reports" / corner.name / "paths.md", corner, results, command, sources
+            build / "reports" / corner.name / "paths.md", corner, results, command, sources,
+            arcs_here, [m for m in memberships if m.corner == corner.name],
         )
         reportlib.write_csv(build / "reports" / corner.name / "paths.csv", results)
         say(f"wrote {report}")
 
-    summary = reportlib.write_summary(build / "reports" / "paths.md", results_by_corner, command)
+    verdicts = wire_verdicts(all_figures)
+    ci_corners = tuple(corner.name for corner in corners if corner in cornerlib.CI)
+    summary = reportlib.write_summary(
+        build / "reports" / "paths.md", results_by_corner, command, verdicts, memberships
+    )
     say(f"wrote {summary}")
     elapsed = time.monotonic() - started
     core = child_seconds() - core_started
     say(f"correlated {len(pairs)} paths and corners in {elapsed:.1f} s with {jobs} jobs, {core:.0f} core-s")
-    return [result for results in results_by_corner.values() for result in results]
+    return PathRun(
+        tuple(result for results in results_by_corner.values() for result in results),
+        verdicts, tuple(memberships), ci_corners,
+    )

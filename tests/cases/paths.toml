@@ -4,6 +4,14 @@
 # level of every other input. A wire stage names the layer, its length and
 # L and G per um from the plan's sweep. A path runs at every corner whose
 # library holds all of its cells.
+#
+# A wired path declares its SDF view gated or mapped, for every corner or
+# per corner and input edge, and the run fails where the declaration does
+# not match the wires' Rw against the Rs of their driving arcs. Lengths are
+# given per corner where the family needs it. The gated heavy wires sit near
+# Rw = 0.85 Rs of the driver's weaker edge, the buf_8 wire at the family's
+# edge near Rw = 0.87 to 0.90 Rs, and the mapped buf_8 wires near
+# Rw = 2.1 to 2.5 Rs, where the near end still crosses its threshold upward.
 
 [[path]]
 name = "chain"
@@ -29,35 +37,74 @@ stages = [
 
 [[path]]
 name = "heavy_inv_metal1"
-note = "inv_2 behind 2 mm of metal1, the chain's cells with a wire, also at the inversion corners"
+note = "inv_2 behind metal1 at 0.85 of its Rs, the chain's cells with a wire, also at the inversion corners"
 slew_ns = 0.1
 load_pf = 0.01
+sdf = "gated"
 stages = [
     { cell = "sg13g2_inv_2", pin = "A" },
-    { wire = "metal1", length_um = 2000, inductance_ph_per_um = 0.3, conductance_s_per_um = 0 },
+    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 1400, typ_1p20V_25C = 2000, slow_1p08V_125C = 3300, typ_0p90V_m40C = 4300, typ_0p90V_125C = 3850, typ_1p65V_m40C = 1300, typ_1p65V_125C = 1550 } },
     { cell = "sg13g2_nand3b_1", pin = "B", sides = { A_N = 0, C = 1 } },
     { cell = "sg13g2_inv_2", pin = "A" },
 ]
 
 [[path]]
 name = "heavy_buf_metal1"
-note = "buf_8 behind 3 mm of metal1 into inv_2, a wire-heavy path"
+note = "buf_8 behind metal1 at 2.2 to 2.5 times its Rs into inv_2, a wire-heavy path of the SDF map"
 slew_ns = 0.1
 load_pf = 0.005
+sdf = "mapped"
 stages = [
     { cell = "sg13g2_buf_8", pin = "A" },
-    { wire = "metal1", length_um = 3000, inductance_ph_per_um = 0.3, conductance_s_per_um = 0 },
+    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 1400, typ_1p20V_25C = 2000, slow_1p08V_125C = 3000 } },
+    { cell = "sg13g2_inv_2", pin = "A" },
+]
+
+[[path]]
+name = "edge_buf_metal1"
+note = "buf_8 behind metal1 at 0.87 to 0.90 of its Rs into inv_2, the strongest driver at the SDF family's edge"
+slew_ns = 0.1
+load_pf = 0.005
+sdf = "gated"
+stages = [
+    { cell = "sg13g2_buf_8", pin = "A" },
+    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 500, typ_1p20V_25C = 750, slow_1p08V_125C = 1200 } },
     { cell = "sg13g2_inv_2", pin = "A" },
 ]
 
 [[path]]
 name = "heavy_buf_metal2"
-note = "buf_8 behind 3 mm of metal2 into inv_2, a wire-heavy path"
+note = "buf_8 behind metal2 at 2.1 to 2.3 times its Rs into inv_2, a wire-heavy path of the SDF map"
 slew_ns = 0.1
 load_pf = 0.005
+sdf = "mapped"
 stages = [
     { cell = "sg13g2_buf_8", pin = "A" },
-    { wire = "metal2", length_um = 3000, inductance_ph_per_um = 0.6, conductance_s_per_um = 0 },
+    { wire = "metal2", inductance_ph_per_um = 0.6, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 1900, typ_1p20V_25C = 3000, slow_1p08V_125C = 4700 } },
+    { cell = "sg13g2_inv_2", pin = "A" },
+]
+
+[[path]]
+name = "wire_inv_metal1"
+note = "inv_2 behind metal1 at 0.85 of its Rs into a lightly loaded inv_2, a gated wire-heavy path"
+slew_ns = 0.05
+load_pf = 0.002
+sdf = "gated"
+stages = [
+    { cell = "sg13g2_inv_2", pin = "A" },
+    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 1400, typ_1p20V_25C = 2000, slow_1p08V_125C = 3300, typ_0p90V_m40C = 4300, typ_0p90V_125C = 3850, typ_1p65V_m40C = 1300, typ_1p65V_125C = 1550 } },
+    { cell = "sg13g2_inv_2", pin = "A" },
+]
+
+[[path]]
+name = "wire_inv_metal2"
+note = "inv_2 behind metal2 with L at 0.85 of its Rs into a lightly loaded inv_2, a gated wire-heavy path"
+slew_ns = 0.05
+load_pf = 0.002
+sdf = "gated"
+stages = [
+    { cell = "sg13g2_inv_2", pin = "A" },
+    { wire = "metal2", inductance_ph_per_um = 0.6, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 2200, typ_1p20V_25C = 3100, slow_1p08V_125C = 5200, typ_0p90V_m40C = 6700, typ_0p90V_125C = 6000, typ_1p65V_m40C = 2050, typ_1p65V_125C = 2450 } },
     { cell = "sg13g2_inv_2", pin = "A" },
 ]
 
@@ -77,6 +124,7 @@ name = "aoi_mux"
 note = "a221oi_1 A1 in one of its three side states, then mux2_1 A0 behind metal3"
 slew_ns = 0.1
 load_pf = 0.01
+sdf = "gated"
 stages = [
     { cell = "sg13g2_inv_2", pin = "A" },
     { cell = "sg13g2_a221oi_1", pin = "A1", sides = { A2 = 1, B1 = 0, B2 = 1, C1 = 0 } },
@@ -101,6 +149,7 @@ name = "nand_aoi"
 note = "nand3b_1 A_N, the positive-unate pin, behind metal1 with G into a221oi_1 C1"
 slew_ns = 0.2
 load_pf = 0.05
+sdf = "gated"
 stages = [
     { cell = "sg13g2_nand3b_1", pin = "A_N", sides = { B = 1, C = 1 } },
     { wire = "metal1", length_um = 500, inductance_ph_per_um = 0, conductance_s_per_um = 1e-10 },
