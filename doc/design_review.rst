@@ -135,12 +135,13 @@ wire cases were checked. The review gives that fault no severity.
      - ``test_s1_wire_by_hand`` in ``tests/test_moments.py`` for the shared
        denominator and the near end's numerator, and the refusal of c < 0 in
        ``test_far_end_bad_input_fails`` of ``tests/test_delay.py``. The path
-       list holds the wire-heavy paths of P2. The path stage compares every
-       wire stage pin to pin with ngspice in the SPEF view and reports it by
-       pole class in ``build/reports/CORNER/paths.md``. That view times the
-       wires with OpenSTA's own delay calculation, so it does not judge the
-       SDF. The one-wire test and the SDF view wait for ``own:paths:sdf`` and
-       ``own:paths:correlation``.
+       list holds the wire-heavy paths of P2. The one-wire test of T1,
+       ``test_metal1_wire_behind_inv_2_against_the_ladder`` in
+       ``tests/test_sdf.py``, holds one wire to 10 % of the ladder per edge.
+       The path stage compares every wire stage pin to pin with ngspice in
+       both views and reports it by pole class in
+       ``build/reports/CORNER/paths.md``, and the path bound judges the SDF
+       view on the paths of P7. The figures are in ``doc/results.rst``.
    * - R8
      - moderate
      - Three inv_2 stages of 24 ps at fast_1p32V_m40C may each be 2 ps off
@@ -252,7 +253,10 @@ S1 wire to a listed miss, and T2 overrides part of S4.
        dense evaluation of the same two-pole, two-zero response. Its
        comparison with the ladder is a listed miss since T1.
      - ``test_near_end_of_s1_wire`` in ``tests/test_delay.py`` (59.24 ps).
-       The SDF writer and the listed miss wait for ``own:paths:sdf``.
+       The SDF writer takes its near end from the same solver. The wire's
+       far less near against the ladder is the listed miss
+       ``test_topmetal1_wire_against_the_ladder`` in ``tests/test_sdf.py``,
+       ``own:paths:probe:topmetal1-sdf``.
    * - S2
      - serious
      - One set of k factors, fitted about the nominal corner, goes into
@@ -323,14 +327,24 @@ sections, and OpenSTA 3.1.0 reading one built library.
        names the wire. A path stage joins the gated family by its time of
        flight against the wire's own R(C/2 + CT), not against the stage's
        M1.
-     - Built: the path stage places each wire stage of the SPEF view by its
-       time of flight against the wire's own R(C/2 + CT) (``wire_class`` in
-       ``gust/paths/correlate.py``, tested by
+     - ``test_metal1_wire_behind_inv_2_against_the_ladder`` in
+       ``tests/test_sdf.py`` takes 1 mm of metal1 with L = 0.3 pH/um behind
+       inv_2 into nand3b_1 C at typ_1p20V_25C, with Rs measured and CT from
+       the committed typ library. The ladder at 100 and at 400 sections must
+       agree within 1 %, and the model must then lie within 10 % of it on
+       each edge, both pins timed at their first rise. The TopMetal1 wire's
+       comparison is the listed miss
+       ``test_topmetal1_wire_against_the_ladder``,
+       ``own:paths:probe:topmetal1-sdf``.
+       ``test_far_end_before_the_near_end_fails`` puts the same wire behind
+       300 ohm and sees the writer stop with an error that names it, and
+       ``test_far_end_just_after_and_just_before_the_near_end`` puts Rs just
+       either side of the point where the two ends meet. The path stage
+       places each wire stage by its time of flight against the wire's own
+       R(C/2 + CT) (``wire_class`` in ``gust/paths/correlate.py``, tested by
        ``test_wire_class_of_a_millimetre_of_metal1`` and
        ``test_wire_class_flight_rule_fails_on_top_metal`` in
-       ``tests/test_correlate.py``). Pending: the SDF writer, its tests and
-       the listed miss, ``own:paths:sdf``, and the SDF view,
-       ``own:paths:correlation``.
+       ``tests/test_correlate.py``).
    * - T2
      - serious
      - The requirements define the real-pole delay as the dominant-pole
@@ -461,29 +475,37 @@ gives no severities.
      - The SDF takes the Rs of the path stage's own arc (cell, input pin,
        side state, output edge and corner), measured by the method of the
        drive stage and cached.
-     - Not built: ``own:paths:sdf``. Until then the SPEF view uses the drive
-       table's default-arc Rs only to place each wire stage in a pole class
-       and family for the report, and no delay that the path bound judges
-       depends on it.
+     - The path stage measures the Rs of every arc that drives a wire
+       (``gust/paths/arcs.py``) and reads no drive table. Each corner's
+       report lists these arcs with their Rs.
+       ``test_a221oi_c1_arc_against_its_default_arc`` in
+       ``tests/test_arcs.py`` measures a221oi_1 C1 in the side state of the
+       path ``nand_aoi`` at typ and holds its falling Rs below 0.7 of the
+       default arc's. ``test_single_state_arc_matches_the_drive_table_method``
+       holds inv_2's one arc to its row of the drive table. The writer tests
+       of V3 hold every INTERCONNECT to the Rs of its own arc.
    * - P2
      - not given
      - A probe path with two wires of 0.3 and 1 mm put only 1 to 6 % of its
        delay in the wires, so the path bound would not judge the SDF.
      - The wire-heavy paths hold 1 to 3 mm of metal1 or metal2 behind buf_8
        or inv_2.
-     - ``heavy_buf_metal1`` and ``heavy_buf_metal2`` in
-       ``tests/cases/paths.toml``, buf_8 behind 3 mm of metal1 and of metal2
-       into inv_2, and ``heavy_inv_metal1``, inv_2 behind 2 mm of metal1. The
-       path stage fails when, at a corner of the ``ci`` set and an input
-       edge, fewer than two paths carry 30 % or more of their ngspice delay
-       in wires. ``test_heavy_shortfall_names_the_edge`` and
+     - The heavy paths of ``tests/cases/paths.toml``, sized for each
+       corner. ``heavy_buf_metal1`` and ``heavy_buf_metal2`` hold buf_8
+       behind metal1 and metal2 beyond the SDF family, and
+       ``heavy_inv_metal1``, ``wire_inv_metal1`` and ``wire_inv_metal2``
+       hold inv_2 behind metal1 and metal2 inside it. The path stage fails
+       when, at a corner of the ``ci`` set and an input edge, fewer than two
+       paths carry 30 % or more of their ngspice delay in wires, and when
+       the rules of the SDF family (V2) fall short.
+       ``test_heavy_shortfall_names_the_edge`` and
        ``test_heavy_share_at_and_below_the_limit`` in
-       ``tests/test_correlate.py`` test that rule, and
+       ``tests/test_correlate.py`` test the first rule, the tests of
+       ``tests/test_family.py`` the others, and
        ``test_committed_list_has_heavy_wires`` in ``tests/test_pathlist.py``
-       the list. Each run's wire shares are in ``build/reports/paths.md``,
-       and the figures in ``doc/results.rst``. The path bound judges these
-       wires in the SPEF view. The SDF view that P2 concerns waits for
-       ``own:paths:sdf`` and ``own:paths:correlation``.
+       the list. The path bound judges these wires in the SPEF view and, on
+       the gated paths, in the SDF view. Each run's wire shares are in
+       ``build/reports/paths.md``, and the figures in ``doc/results.rst``.
    * - P3
      - not given
      - OpenSTA 3.1.0 merges the slews of arcs from constant side inputs into
@@ -547,4 +569,201 @@ gives no severities.
      - The SDF family holds the wires whose Rw is at most the Rs of their
        driving arc. The SDF view is gated on the paths whose wires lie in
        it and mapped beyond it, with every wire's error and Rw/Rs reported.
-     - Not built: ``own:paths:correlation``.
+     - The SDF family of ``gust/paths/family.py``. The path stage gates the
+       SDF view on the paths declared gated, which must be those whose wires
+       all lie in the family, and reports the mapped paths. The SDF wires
+       table of each corner's report gives every wire's Rw/Rs and its error
+       against ngspice in both views and against the linear ladder.
+       ``test_wire_either_side_of_rw_equal_rs`` and
+       ``test_one_wire_in_and_one_beyond_is_mapped`` in
+       ``tests/test_family.py`` place wires and paths, and
+       ``test_sdf_view_judged_only_where_gated`` in
+       ``tests/test_correlate.py`` judges each view. The figures are in
+       ``doc/results.rst``.
+
+
+Fifth review
+============
+
+Rows V1 to V4 come from the section "Fifth review (the SDF family)". Its
+reviewer rebuilt the model and a ladder behind a linear Rs in numpy and read
+the change that brought in the SDF family. The figures in the failing cases
+are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan, or the reason for none
+     - covered by
+   * - V1
+     - serious
+     - The family's limit, Rw at most Rs, had no stated error budget, and
+       mapping every wire beyond it would hide the model's own error there.
+       At 3 mm of metal1 behind buf_8 the model is 7.7 % off a ladder behind
+       a linear Rs, with its near end at 12.2 ps against 25.8 ps.
+     - Every SDF wire also runs against the ladder behind a linear Rs and is
+       gated there as in the wire study. Only the real cells against that
+       ladder are mapped. The plan writes down the family's budget.
+     - The path stage runs the linear ladder of every SDF wire at every
+       corner and edge, and its SDF wire gate judges the model against it
+       on the wire study's gated family (``wire_verdicts`` in
+       ``gust/paths/stage.py``). The verdicts are in
+       ``build/reports/paths.md``, and the figures in ``doc/results.rst``.
+       The 3 mm wire lies beyond the SDF family and in the wire study's
+       gated family. It is the listed miss
+       ``test_shielded_near_end_against_the_ladder`` in
+       ``tests/test_sdf_probes.py``, ``own:paths:probe:shielded-near-end``,
+       and the path list keeps its mapped buf_8 wires at Rw/Rs of 2.1 to
+       2.5. The budget is W3's.
+   * - V2
+     - serious
+     - Membership changes with corner and edge. Behind inv_2 the family ends
+       at 1.5 to 1.9 mm of metal1 at the fast corner and at 3.5 to 4.4 mm at
+       the slow one, so one path cannot be heavy and gated at every corner,
+       and a shift of Rs by 1 % could move a path into the map unseen.
+     - The path list declares each path gated or mapped per corner and
+       input edge, with lengths per corner. A path declared gated with a
+       wire beyond the family, or fewer than two heavy gated paths at a
+       corner and input edge, fails the run.
+     - The keys ``sdf`` and ``length_um`` of ``gust/paths/pathlist.py``,
+       tested by ``test_lengths_per_corner``,
+       ``test_corner_without_a_length_fails``,
+       ``test_declarations_per_corner_and_edge`` and the refusals of
+       ``test_garbled_list_fails`` in ``tests/test_pathlist.py``, and on the
+       committed list by ``test_committed_list_sizes_every_wire_where_it_runs``.
+       The family checks of ``gust/paths/family.py``, tested by
+       ``test_declared_gated_beyond_the_family_fails``,
+       ``test_one_heavy_gated_path_fails`` and
+       ``test_heavy_gated_share_at_and_below_the_limit`` in
+       ``tests/test_family.py``. Each run's memberships are in
+       ``build/reports/paths.md``.
+   * - V3
+     - serious
+     - The one-wire test's rise and fall values lie 1.3 % apart, and inside
+       the family halving or doubling Rs moves far less near by only 3 to
+       5 %. A swapped edge or the Rs of a wrong arc would pass every path
+       gate.
+     - A writer test holds the SDF to a hand calculation within 1e-6, on
+       a221oi_1 A1 against C1.
+     - ``test_writer_against_the_hand_calculation`` in
+       ``tests/test_sdf.py`` writes two a221oi_1 stages, entered by A1 and
+       by C1, each behind metal1, with every Rs and CT different, and holds
+       each INTERCONNECT to the closed forms within 1e-6.
+       ``test_swapped_edges_and_arcs_move_every_value`` swaps the edges'
+       and the arcs' Rs and sees every value move. The stage reads each
+       written SDF back to its models (``check_sdf``, tested in
+       ``tests/test_path_stage.py``), and
+       ``test_opensta_reads_the_sdf_as_written`` holds OpenSTA's own copy of
+       the file to the models.
+   * - V4
+     - serious
+     - At fast_1p32V_m40C, buf_8 behind 2.5 to 3 mm of metal1 gives a near
+       end that starts at z2/c of 0.53 to 0.58, so it never crosses one half
+       upward.
+     - The writer stops and names the wire. The paths beyond the family are
+       sized per corner to stay clear of it.
+     - ``test_near_end_that_never_crosses_fails`` in ``tests/test_sdf.py``
+       puts buf_8, with its Rs measured, behind 3 mm of metal1 at
+       fast_1p32V_m40C and sees the writer stop with an error that names
+       the wire on both edges, and the path's own call stop too. The mapped
+       buf_8 paths of ``tests/cases/paths.toml`` hold 1.4 mm of metal1 and
+       1.9 mm of metal2 at fast_1p32V_m40C.
+
+
+Sixth review
+============
+
+Rows W1 to W4 come from the section "Sixth review (fresh draws, LTRA, the
+SDF budget; fourth turn)". Its reviewer read the changed wire study, LTRA
+and SDF sections against the requirements, by reading only. The figures in
+the failing cases are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan, or the reason for none
+     - covered by
+   * - W1
+     - serious
+     - seed2-real-19, TopMetal2 with L = 0.6 pH/um behind 751 ohm into
+       3.3 fF, at a time of flight of 0.084 M1 and a D of about 0.97 b^2,
+       lies in the gated real family and misses by +8.19 %. The class gate
+       passes on the committed draw, and the plan still said that the two
+       moments cost at most 3.7 %.
+     - The plan states that the class gate runs on the committed draw. A
+       miss of a fresh draw inside the family is a probe case, run as a
+       listed miss and listed by name with its error, and it blocks a
+       release like every row. The ``grid`` draw is expected to hold such
+       misses, and the 3.7 % sentence is corrected. The plan does not move
+       fresh-draw misses into the CI gate, because a failing case stays in
+       as a listed miss that does not fail CI, and the limit is not moved
+       after a miss either way.
+     - The probe cases of ``tests/cases/wires/probes.toml``, run as listed
+       misses by ``test_probe_case_against_its_ladder`` in
+       ``tests/test_wire_probes.py``, with seed2-real-19 on the row
+       ``own:wires:probe:model-flight``.
+       ``test_every_probe_case_has_its_listed_row`` ties each case to its
+       row.
+   * - W2
+     - serious
+     - LTRA runs 1 to 3 % early on lines of R/Z0 of 1 to 2 behind a large
+       Ls and CT. Choosing LTRA's settings by its distance to the ladder
+       would tune the check to what it checks, and a rule in the line's own
+       quantities cannot see the Ls, CT and window that set the error.
+     - LTRA's compaction and largest step come from a rule in quantities
+       known before the run, the window set by Rs, Ls and CT among them.
+       The rule is set by LTRA's own convergence, where halving the step and
+       tightening the compaction tenfold must move its delay by less than a
+       tenth of the bound. The RC form is used only past the kernel limit,
+       and each fresh-draw miss is a named case held to 1 % or 0.1 ps.
+     - Not built: ``own:wires:probe:ltra-step``, which names the
+       configurations of the fresh draws that miss.
+   * - W3
+     - serious
+     - A gated heavy buf_8 path at Rw/Rs 0.9, where the premise costs
+       18.2 % of the wire stage. At a wire share of 40 % and the cells'
+       6.7 % at 0.90 V, the path reads about 11 %.
+     - The budget is written as (1 - w) e_cell + w (e_premise + e_model),
+       per driver and corner. Behind buf_8 a wire in the family is at most
+       0.6 to 1.35 mm of metal1 and carries about 15 % of the path, so the
+       premise takes at most about 2.7 %. Behind inv_2 the wire carries
+       about 40 % and the premise takes about 3.4 %. At 0.90 V only inv_2
+       and nand3b_1 are built. Where the sum does not close, the path fails
+       and its cause is fixed.
+     - The budget table of each corner's report
+       (``PathResult.budget`` in ``gust/paths/correlate.py``, tested by
+       ``test_budget_terms_by_hand`` and
+       ``test_budget_of_a_path_without_wires_is_none`` in
+       ``tests/test_correlate.py``), and the path bound on the SDF view's
+       gated paths. ``edge_buf_metal1`` is the gated buf_8 path near
+       Rw/Rs 0.9. The figures are in ``doc/results.rst``.
+   * - W4
+     - serious
+     - buf_8 behind 0.5 mm of metal1 at typ, at Rw/Rs 0.58, lies in the
+       family, but the path list could declare it mapped, since only a path
+       declared gated beyond the family failed the run. The advice that the
+       gated paths are best built behind inv_2 chose the gated set by its
+       error.
+     - A declaration that does not match the computed membership fails the
+       run in either direction. Each corner and input edge of the ``ci``
+       set needs a gated path behind buf_8 with Rw at least 0.8 of its Rs.
+       The advice gives way to the physical reason that a strong driver's
+       wire in the family is short.
+     - The checks of ``gust/paths/family.py``, tested in
+       ``tests/test_family.py`` by
+       ``test_declared_gated_beyond_the_family_fails``,
+       ``test_declared_mapped_inside_the_family_fails``,
+       ``test_ci_corner_without_an_edge_path_fails``,
+       ``test_edge_path_at_and_below_the_share``,
+       ``test_edge_path_of_another_driver_does_not_count`` and
+       ``test_inversion_corner_needs_only_the_gated_paths``. In the committed
+       list ``edge_buf_metal1`` is the gated buf_8 path at the family's
+       edge.

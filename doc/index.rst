@@ -24,12 +24,12 @@ drive stage measures the effective drive resistance of each cell. The
 extraction gives per-unit wire R and C from Magic. The wire model gives the
 moments of a distributed RLCG line and its delay in each pole class, and the
 wire study holds that delay against ngspice in each class. The path stage
-times a list of short paths in OpenSTA, with each wire given as RC parasitics
-in SPEF, simulates the same paths with the whole RLCG wires in ngspice, and
-compares the two path by path and stage by stage. This is the SPEF view of
-the paths. The SDF view, in which the wire model's delays replace OpenSTA's
-own wire delays, the temperature study and the report stage are not built
-yet.
+times a list of short paths in OpenSTA, simulates the same paths with the
+whole RLCG wires in ngspice, and compares the two path by path and stage by
+stage. OpenSTA times each path in two views. In the SPEF view it computes the
+wire delays itself from RC parasitics. In the SDF view the wire model's
+delays replace OpenSTA's own wire delays. The temperature study and the
+report stage are not built yet.
 
 Stages
 ------
@@ -45,8 +45,9 @@ characterise  ``python -m gust characterise``     kit SPICE netlist, corner mode
 drive         ``python -m gust drive``            kit SPICE netlist                   ``build/drive/CORNER.csv``                       built
 extract       ``python -m gust extract``          Magic tech of the kit               ``build/wires/layers.csv``                       built
 wires         ``python -m gust wires``            layers, drive                       ``build/reports/wires.*``                        built
-paths         ``python -m gust paths``            path list, Liberty, layers, drive   ``build/paths/CORNER/top.v``, ``top.spef``,      built, SPEF
-                                                                                      ``sta_spef.tcl`` and ``PATH.sp``,                view only
+paths         ``python -m gust paths``            path list, Liberty, layers          ``build/paths/CORNER/top.v``, ``top.spef``,      built
+                                                                                      ``top.sdf``, ``sta_spef.tcl``, ``sta_sdf.tcl``
+                                                                                      and ``PATH.sp``,
                                                                                       ``build/reports/CORNER/paths.md`` and
                                                                                       ``paths.csv``, ``build/reports/paths.md``
 temperature   ``python -m gust temperature``      Liberty at the V/T points           inversion table, k factors, sign test            not built
@@ -135,8 +136,9 @@ How drive resistance is measured
 
 The drive stage (``python -m gust drive``) gives the effective resistance
 Rs of each cell, output edge and corner. The wire study puts it in series
-with a wire, and the path stage uses it to place each wire stage in a pole
-class. The cell is driven on its default arc, the
+with a wire. The path stage does not read this table, and measures the Rs
+of its own arcs by the same method (see `Rs of the driving arcs`_). The
+cell is driven on its default arc, the
 first input pin to the output, by a ramp whose 20 to 80 % time is 50 ps, as
 the tables define slew. It drives 10 fF and then 50 fF, and Rs follows from
 the two 50 % times. ::
@@ -317,20 +319,26 @@ PATH`` reads another open items list.
 How a path is timed
 -------------------
 
-The path stage (``python -m gust paths``) times each path of a list in two
-ways and compares them. OpenSTA times it from the corner's library and a
-SPEF of its wires. ngspice simulates the same path with the kit's cells and
-each wire as a whole RLCG line. The two are compared for every path, input
-edge and corner, path by path and stage by stage. This is the plan's SPEF
-view. Four parts of the path plan are not built yet.
+The path stage (``python -m gust paths``) times each path of a list in
+OpenSTA and simulates the same path in ngspice, with the kit's cells and
+each wire as a whole RLCG line. OpenSTA times every path in two views from
+the corner's library.
+
+==========  =================================================================
+view        wire delays
+==========  =================================================================
+SPEF        OpenSTA's own delay calculation on the RC parasitics of a SPEF
+SDF         the INTERCONNECT delays of an SDF from the wire model, which
+            replace OpenSTA's own, with the same SPEF for the cells' loads
+==========  =================================================================
+
+Both views are compared with the same ngspice run, for every path, input
+edge and corner, path by path and stage by stage. Two parts of the path plan
+are not built yet.
 
 =============================  ==============================================================
 ``signoff/pending``            part that is not built
 =============================  ==============================================================
-``own:paths:sdf``              the SDF writer, with INTERCONNECT delays from the wire model
-                               and the Rs of each stage's own arc
-``own:paths:correlation``      the SDF view of the path list and its gate on the paths whose
-                               wires lie in the SDF family
 ``own:paths:calculators``      the SPEF view with OpenSTA's other delay calculators
 ``own:paths:receiver-load``    each receiver's effective load at every V/T point
 =============================  ==============================================================
@@ -354,16 +362,27 @@ key                        in          meaning
 ``note``                   path        what the path is for (optional)
 ``slew_ns``                path        20 to 80 % slew of the input ramp, in ns
 ``load_pf``                path        load on the output, in pF
+``sdf``                    path        the SDF view's declaration of a path with wires,
+                                       ``gated`` or ``mapped`` (see `The SDF family`_)
 ``stages``                 path        the cell and wire stages, in path order
 ``cell``                   cell stage  one of the six cells that gust builds, by full name
 ``pin``                    cell stage  the input pin that the path enters by
 ``sides``                  cell stage  table of the other inputs, each at 0 or 1, left out
                                        for a cell with one input
 ``wire``                   wire stage  layer of the layer table, ``metal1`` to ``metal7``
-``length_um``              wire stage  length in um
+``length_um``              wire stage  length in um, or a table of corners, each with its
+                                       own length in um
 ``inductance_ph_per_um``   wire stage  L per um in pH, one of the wire study's values
 ``conductance_s_per_um``   wire stage  G per um in S, one of the wire study's values
 =========================  ==========  =====================================================
+
+``sdf`` takes one word for every corner, or a table of corners. In the
+table each corner takes a word, or a table of the input edges ``rise`` and
+``fall``, each with its own word. This entry declares a path gated at the
+fast corner and, at the typical corner, gated for the rising input and
+mapped for the falling one. ::
+
+   sdf = { fast_1p32V_m40C = "gated", typ_1p20V_25C = { rise = "gated", fall = "mapped" } }
 
 The allowed values of L and G are the sweep of the wire study, listed under
 `How the wire model is judged`_. The stage reads the whole list before any
@@ -375,62 +394,106 @@ run and refuses it, naming the file, the path and the stage, when
   ``slew_ns``, ``load_pf`` or ``stages``,
 - a name is not a lower-case identifier or appears twice, or a note is not
   a string,
-- a slew, load or length is not a number above zero,
+- a slew, load or length, or a length at one corner, is not a number above
+  zero, or a table of lengths is empty,
 - a stage names both a cell and a wire or neither, the first stage is a
   wire, or two wires follow each other,
 - a cell is not one of the six, its pin is not one of its inputs, a side
   input is not one of its other inputs, one of them is left unset, or a
   level is not 0 or 1,
 - a layer is not in the layer table, or a wire lacks its length, L or G, or
-  gives an L or G outside the sweep.
+  gives an L or G outside the sweep,
+- a path with wires lacks ``sdf``, or a path without wires has it,
+- a declaration is neither ``gated`` nor ``mapped``, ``sdf`` is neither a
+  word nor a table of corners, or a corner's table does not hold exactly
+  ``rise`` and ``fall``,
+- a table of lengths or of declarations holds a key that is not a corner
+  name.
 
 Before any deck runs, the side levels of each cell stage must select one of
 the cell's side states, found in ngspice at each corner. A stage under whose
 side levels the output does not follow the pin fails with those levels.
 
-The committed list holds nine paths. Together they use every cell and every
-timing sense of the six.
+The committed list holds twelve paths. Together they use every cell and
+every timing sense of the six. The column SDF gives each wired path's
+declaration, the same at every corner and input edge.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 52 30
+   :widths: 17 42 10 31
 
    * - name
      - cells and wires
+     - SDF
      - purpose
    * - ``chain``
      - inv_2 A, nand3b_1 C (A_N = 0, B = 1), inv_2 A
+     - no wire
      - the plan's chain of three cells
    * - ``short``
      - inv_2 A three times, behind a fast input into a light load
+     - no wire
      - a short path of small stages, in which each stage's own error is a
        large share of the path
    * - ``heavy_inv_metal1``
-     - inv_2 A, 2 mm of metal1, nand3b_1 B (A_N = 0, C = 1), inv_2 A
-     - a long wire behind the weak driver, with the chain's cells
+     - inv_2 A, 1.3 to 4.3 mm of metal1 by corner, nand3b_1 B (A_N = 0,
+       C = 1), inv_2 A
+     - gated
+     - a heavy wire behind the weak driver, with the chain's cells
    * - ``heavy_buf_metal1``
-     - buf_8 A, 3 mm of metal1, inv_2 A
-     - a wire-heavy path behind the strong driver
+     - buf_8 A, 1.4, 2 and 3 mm of metal1 at the fast, typical and slow
+       corner, inv_2 A
+     - mapped
+     - a heavy wire behind the strong driver, beyond the SDF family
+   * - ``edge_buf_metal1``
+     - buf_8 A, 0.5, 0.75 and 1.2 mm of metal1 at the fast, typical and
+       slow corner, inv_2 A
+     - gated
+     - the strong driver at the edge of the SDF family
    * - ``heavy_buf_metal2``
-     - buf_8 A, 3 mm of metal2, inv_2 A
-     - a wire-heavy path behind the strong driver, on metal2
+     - buf_8 A, 1.9, 3 and 4.7 mm of metal2 with L = 0.6 pH/um at the fast,
+       typical and slow corner, inv_2 A
+     - mapped
+     - a heavy wire behind the strong driver on metal2, beyond the SDF
+       family
+   * - ``wire_inv_metal1``
+     - inv_2 A, metal1 of the lengths of ``heavy_inv_metal1``, inv_2 A into
+       2 fF
+     - gated
+     - a heavy wire behind the weak driver into a light load
+   * - ``wire_inv_metal2``
+     - inv_2 A, 2.05 to 6.7 mm of metal2 with L = 0.6 pH/um by corner,
+       inv_2 A into 2 fF
+     - gated
+     - a heavy wire behind the weak driver on metal2
    * - ``xnor_side``
      - inv_2 A, xnor2_1 A (B = 1), inv_2 A
+     - no wire
      - a side state that is not the pin's slowest, whose output slew
        OpenSTA 3.1.0 would merge with other arcs' (see `The OpenSTA
-       script`_)
+       scripts`_)
    * - ``aoi_mux``
      - inv_2 A, a221oi_1 A1 (A2 = 1, B1 = 0, B2 = 1, C1 = 0), 300 um of
        metal3, mux2_1 A0 (A1 = 1, S = 0)
+     - gated
      - a221oi_1 and mux2_1 each in one of their side states, with a short
        wire
    * - ``mux_select``
      - buf_8 A, mux2_1 S (A0 = 0, A1 = 1), xnor2_1 B (A = 0), inv_2 A
+     - no wire
      - the non-unate pins
    * - ``nand_aoi``
      - nand3b_1 A_N (B = 1, C = 1), 500 um of metal1 with G, a221oi_1 C1
        (A1 = 0, A2 = 1, B1 = 1, B2 = 0), buf_8 A
+     - gated
      - the positive-unate pin of nand3b_1, and a wire with G
+
+The metal1 wires have L = 0.3 pH/um, except the one of ``nand_aoi``, which
+has L = 0. The heavy wires are sized for each corner by the Rs of their
+driving arcs. Behind inv_2 the wire's Rw is about 0.85 of the smaller of
+the driver's two Rs. Behind buf_8 it is 0.87 to 0.90 of Rs in
+``edge_buf_metal1``, and 2.1 to 2.5 times Rs in the two mapped paths, where
+the near end still crosses its threshold upward (see `The SDF`_).
 
 Where a path runs
 ~~~~~~~~~~~~~~~~~
@@ -440,11 +503,13 @@ path runs at every corner of a named set whose cells include all of the
 path's cells, and a corner named alone counts as holding the six cells. The
 whole list therefore runs at the ``ci`` corners, and at the ``inversion``
 corners only the paths of inv_2 and nand3b_1, which in the committed list
-are ``chain``, ``short`` and ``heavy_inv_metal1``. Each of these corners
-needs its library in ``build/liberty``, and each corner with a wired path
-also its drive table in ``build/drive``. The stage stops before any run
-where one of these or the layer table is missing, or where no path of the
-list runs at the corners named.
+are ``chain``, ``short``, ``heavy_inv_metal1``, ``wire_inv_metal1`` and
+``wire_inv_metal2``. Each of these corners needs its library in
+``build/liberty``. The stage stops before any run where a library or the
+layer table is missing, or where no path of the list runs at the corners
+named. It also stops before any run where a wired path runs at a corner
+that its table of lengths lacks, or at a corner and input edge that its
+``sdf`` does not declare.
 
 Names in the netlist
 ~~~~~~~~~~~~~~~~~~~~
@@ -481,8 +546,69 @@ line, and the comparison therefore includes what L and G do. Time is in ns,
 capacitance in pF and resistance in ohm. Where no path of a corner has a
 wire, the stage writes no SPEF and OpenSTA reads none.
 
-The OpenSTA script
-~~~~~~~~~~~~~~~~~~
+Rs of the driving arcs
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each wire is driven by an arc of the cell before it, the arc from the pin
+that the path enters by under the stage's side state, at one corner. The
+stage measures the Rs of every such arc for each output edge, by the method of the
+drive stage (see `How drive resistance is measured`_) on that one side
+state, in one ngspice run per arc. An arc that several paths share runs
+once, and every run is cached. The SDF and the placing of each wire stage
+in a pole class and in the families take this Rs. The drive table holds
+only the default arc, which can be far from the path's own (probe P1 in
+``doc/design_review.rst``), so the path stage does not read
+``build/drive``.
+
+The SDF
+~~~~~~~
+
+``top.sdf`` holds one INTERCONNECT for each wire of the corner's paths, from
+the driver's output pin to the receiver's input pin, or to the output port
+where the wire comes last. Its value for each edge is the far-end model
+delay less the near-end model delay (see `How a wire's delay is
+modelled`_) of the wire in this circuit.
+
+=============  ==============================================================
+part           value
+=============  ==============================================================
+line           R and C of the layer table, L and G of the list, each per um
+               times the length
+source         the driving arc's Rs for the wire's edge, with Ls = 0
+load           CT, the receiving pin's rise or fall capacitance in the
+               corner's library, or ``load_pf`` at the output port
+far end        timed at the receiver's input threshold
+near end       timed at the driver's output threshold
+=============  ==============================================================
+
+The wire's edge is the output edge of its driver. A falling wire is timed on
+the rising step at 1 less each threshold, which the linear circuit allows.
+The cell's own delay to its output pin is left to OpenSTA, which takes it
+from the library and the SPEF load, so no part of the driver's delay is
+counted twice.
+
+The file is SDF 3.0, with ``DESIGN "top"``, ``DIVIDER /`` and
+``TIMESCALE 1ps``, and one cell, ``top``. Each INTERCONNECT carries a rise
+and a fall triple, each with equal min, typ and max, written to at least six
+decimals and ten significant digits. The writer stops with an error that
+names the net, both pins and the edge when
+
+- the far end comes at or before the near end, which would give an
+  INTERCONNECT of zero or less that OpenSTA accepts without a word,
+- the near end never crosses its threshold upward, because its response
+  starts at z2/c at or above the level, as with buf_8 behind 3 mm of metal1
+  at ``fast_1p32V_m40C``,
+- a solver does not converge, or the far end never reaches its threshold,
+- the near-end fit has c <= 0, or the moments refuse the line.
+
+The stage then reads the written text back and holds every value to its
+model within 1e-6 relative. The models of all wires are found before any
+path deck runs, so a wire that the writer refuses stops the stage early.
+Where no path of a corner has a wire, the stage writes no SDF, and OpenSTA
+runs the SPEF view alone.
+
+The OpenSTA scripts
+~~~~~~~~~~~~~~~~~~~
 
 ``sta_spef.tcl`` times every path of one corner in one OpenSTA run. It reads
 the corner's library and ``top.v``, links ``top`` and reads ``top.spef``.
@@ -517,12 +643,30 @@ probes behind this rule are given in "gust architecture", section Paths.
 
 For each path, ``report_checks -unconstrained -format json`` runs once from
 the rising and once from the falling input edge to the output port, and
-writes ``PATH_rise.json`` and ``PATH_fall.json``. OpenSTA runs as
-``sta -no_init -no_splash -exit`` in the corner's folder, and its output goes
-to ``sta_spef.log``. A line that begins with a warning or an error, or an
-exit status other than 0, fails the stage. So does a report that does not
-hold exactly one path from the input to the output port, or a pin on it
-without an arrival and a slew.
+writes ``PATH_rise.json`` and ``PATH_fall.json``.
+
+``sta_sdf.tcl`` is the same script with ``read_sdf top.sdf`` after
+``read_spef``, and the same constraints and disables. OpenSTA takes the
+cells' loads from the SPEF, as in the SPEF view, and the delay of each wire
+from its INTERCONNECT. Its reports are ``PATH_rise_sdf.json`` and
+``PATH_fall_sdf.json``. After them the script lists every net arc,
+annotated or not, into ``annotated.txt``. ::
+
+   report_annotated_delay -net -from_in_ports -to_out_ports -report_annotated \
+       -report_unannotated -max_lines 1000 > annotated.txt
+
+OpenSTA counts a net arc as annotated only when the SDF gives it both edges.
+The stage fails unless every wire is listed as annotated, no other net arc
+is, and both lists hold as many arcs as the totals above them, so that a list
+that ``-max_lines`` cut short fails too.
+
+OpenSTA runs as ``sta -no_init -no_splash -exit`` in the corner's folder,
+and the output of each view goes to ``sta_spef.log`` or ``sta_sdf.log``. A
+line that begins with a warning or an error, or an exit status other than
+0, fails the stage. The warnings of ``read_sdf`` count too, such as one on a
+pin that the SDF names and the design lacks. A report that does not hold
+exactly one path from the input to the output port, or a pin on it without
+an arrival and a slew, fails the stage as well.
 
 OpenSTA's JSON gives each arrival and slew to four significant digits. An
 arrival between 100 ps and 1 ns is therefore rounded by up to 0.05 ps, and
@@ -568,70 +712,218 @@ of the deck text, as every run is.
 The correlation
 ~~~~~~~~~~~~~~~
 
-The path delay is OpenSTA's arrival at the output port less its arrival at
-the input, against ngspice's 50 % time at the output. The path bound is
-10 %: the error (OpenSTA - ngspice) / ngspice must lie within 10 % either
-way for every path, input edge and corner.
+In each view the path delay is OpenSTA's arrival at the output port less its
+arrival at the input, against ngspice's 50 % time at the output. The path
+bound is 10 %. The error (OpenSTA - ngspice) / ngspice of every judged path
+delay must lie within it either way.
+
+======  =====================================  ================================
+view    judged at each corner and input edge   reported and not judged
+======  =====================================  ================================
+SPEF    every path
+SDF     the paths declared gated               the paths declared mapped
+======  =====================================  ================================
+
+Each declaration must match the path's wires (see `The SDF family`_), so
+the SDF view is judged exactly on the paths whose wires all lie in the SDF
+family.
 
 Each stage is compared as well, a cell from its input pin to its output pin
 and a wire from the driving pin to the receiving pin or port, in delay and in
-slew. Stage errors are reported and collected by class, and no stage is
-gated on its own.
+slew. Stage errors are reported and collected by class, and no stage's error
+against ngspice is gated on its own.
 
 - A cell stage's arc class is the timing sense of the pin's default group
   (``positive_unate``, ``negative_unate`` or ``non_unate``) with the
   stage's output edge.
-- A wire stage's pole class is that of the wire behind Rs, with Ls = 0, into
-  CT. Rs is the drive table's value for the driving cell and the wire's edge,
-  measured on the cell's default arc. CT is the receiving pin's capacitance
-  for that edge in the corner's library, or ``load_pf`` where the wire ends
-  at the output.
+- A wire stage's pole class is that of the circuit of its INTERCONNECT (see
+  `The SDF`_), the wire behind the driving arc's Rs, with Ls = 0, into CT.
 
-A wire stage lies in the gated family by the wire study's rule, with one
-change: its time of flight is held to 0.1 of the wire's own R(C/2 + CT), not
-of the stage's M1, which includes the driver. The report marks each wire
-stage as gated family or map.
+A path's wire share is the sum of its wire stages' ngspice delays over its
+ngspice path delay.
 
-The path bound judges the wires only where they carry a good part of the
-delay. At each corner of the ``ci`` set that the run covers and each input
-edge, at least two paths must carry 30 % or more of their ngspice delay in
-wire stages. A path's wire share is the sum of its wire stages' ngspice
-delays over its ngspice path delay.
+The linear ladder and the SDF wire gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The stage writes every report first. It then prints a line that begins with
-``FAIL:`` for each path delay beyond the bound and for each corner and edge
-with fewer than two wire-heavy paths, and exits with status 1. Otherwise it
-prints how many path delays lie within the bound. The figures of the last
-run are in ``doc/results.rst``.
+The model treats the driver as a step behind a linear resistance. A CMOS
+driver acts as one only while the wire looks like a lumped load to it. Once
+the wire's own resistance Rw is comparable with Rs, the wire shields its far
+capacitance, the driver's output rises fast to its threshold and then
+slowly, and the model's far less near overstates the pin-to-pin time. The
+stage keeps this error apart from the model's own. Every SDF wire, at every
+corner and edge, also runs as the wire study's reference circuit, a step
+through the arc's Rs, with Ls = 0, into the wire's 100-section ladder and
+CT, each end timed at 50 % of the step. Its far end less its near end is the
+linear ladder's pin-to-pin time.
+
+=================================  ======================================  ===========================
+comparison                         what it shows                           use
+=================================  ======================================  ===========================
+model against the linear ladder    the model's own error                   the SDF wire gate
+linear ladder against ngspice      the driver's departure from the         reported by Rw/Rs, never
+with the real cells                model's premise                         gated
+Elmore difference R(C/2 + CT)      the Elmore baseline                     reported beside both
+against ngspice
+=================================  ======================================  ===========================
+
+The SDF wire gate judges the wires of the gated family, placed by the wire
+study's rule with one change. A wire's time of flight is held to 0.1 of its
+own R(C/2 + CT), not of the stage's M1, which includes the driver. On these
+wires the gate holds the model's far less near to the linear ladder's within
+the wire study's model bound (see `How the wire model is judged`_), in each
+pole class over all corners of the run. The other wires are reported. A pole
+class without a judged wire is not judged, and a run without any judged wire
+fails the gate.
+
+The SDF family
+~~~~~~~~~~~~~~
+
+A wire lies in the SDF family at a corner and edge where its Rw is at most
+the Rs of its driving arc for that corner and edge. This is the usual
+condition for treating a driver as a resistance behind its load. A path is
+gated at a corner and input edge where all its wires lie in the family, and
+mapped otherwise. A path without wires is gated. Beyond the family the
+SDF view would judge the delay paper's premise of a linear driver rather
+than gust's model (probe P7 in ``doc/design_review.rst``), so the view is
+judged inside it only.
+
+Because Rs changes with corner and edge, a path may lie on either side, and
+the list declares each wired path gated or mapped with the key ``sdf``. At
+every corner and input edge where a path runs, the stage computes its
+membership from the measured Rs, and a declaration that differs fails in
+either direction. A path declared gated with a wire beyond the family fails,
+and so does a path declared mapped whose wires all lie in it. A path that
+misses the bound is fixed at its cause, never by a change of its
+declaration.
+
+The gate and the map each need heavy wires. The run fails at a corner and
+input edge that breaks one of these rules, where the ``ci`` corners are
+those of the set that the run covers.
+
+========================  ======================================================================
+corners                   rule at each corner and input edge
+========================  ======================================================================
+every corner of the run   at least 2 gated paths carry 20 % or more of their ngspice delay in
+                          wires
+each ``ci`` corner        at least 1 gated path has a buf_8 driver whose wire has Rw at least
+                          0.8 of its Rs
+each ``ci`` corner        at least 2 mapped paths carry 30 % or more of their ngspice delay in
+                          wires
+each ``ci`` corner        at least 2 paths, gated or mapped, carry 30 % or more of their ngspice
+                          delay in wires
+========================  ======================================================================
+
+The ``inversion`` corners need only the first rule, because buf_8 is not
+built there. The second rule puts the strongest driver at the edge of the
+family, where the premise costs the most. The last rule is the earlier rule
+of the SPEF view, and it still stands.
+
+The SDF budget
+~~~~~~~~~~~~~~
+
+The SDF view's error on a wired path splits into the errors of its parts. ::
+
+   (1 - w) e_cell + w (e_premise + e_model)
+
+==========  ===================================================================
+term        what it is, for one path and input edge
+==========  ===================================================================
+w           the path's wire share
+e_cell      the cell stages' summed delay in the SDF view against their summed
+            ngspice delay, in %
+e_premise   the linear ladders' summed far less near less the wire stages'
+            summed ngspice delay, over that ngspice delay, in %
+e_model     the models' summed far less near less the linear ladders', over the
+            wire stages' summed ngspice delay, in %
+==========  ===================================================================
+
+Both wire terms are taken over the wire stages' ngspice delay, so the sum is
+the SDF view's path error exactly where OpenSTA's wire delay is the SDF
+value. The report gives the sum beside the SDF view's own error, so a wire
+delay that OpenSTA did not take from the SDF shows as a difference beyond
+the rounding of its arrivals. A path without wires has no budget.
+
+When the stage fails
+~~~~~~~~~~~~~~~~~~~~
+
+The stage stops at once with one line that begins with ``FAIL:`` when an
+input is missing or refused, an ngspice run fails, the SDF writer refuses a
+wire, the written SDF does not read back to its models, OpenSTA warns or
+fails, or OpenSTA's annotation list does not match the wires. Such a stop
+comes before the correlation of the corner, and the summary report is not
+written.
+
+Otherwise the stage writes every report first. It then prints a line that
+begins with ``FAIL:`` for each of the following, and exits with status 1.
+
+- a judged path delay beyond the bound, with its view
+- a pole class of the SDF wire gate that missed, or the gate without a
+  judged wire
+- a path, corner and input edge whose declaration differs from its computed
+  membership
+- a corner and input edge that breaks a rule of the SDF family
+
+With none of these it prints how many path delays were judged and lie within
+the bound, and how many were mapped. The figures of the last run are in
+``doc/results.rst``.
 
 What the stage writes
 ~~~~~~~~~~~~~~~~~~~~~
 
-========================================  ======================================================
-path                                      content
-========================================  ======================================================
-``build/paths/CORNER/top.v``              The corner's paths in one structural Verilog module.
-``build/paths/CORNER/top.spef``           The wires of the corner's paths as RC pi sections.
-``build/paths/CORNER/sta_spef.tcl``       The OpenSTA script of the SPEF view.
-``build/paths/CORNER/sta_spef.log``       OpenSTA's output.
-``build/paths/CORNER/PATH_EDGE.json``     OpenSTA's report of one path and input edge.
-``build/paths/CORNER/PATH.sp``            The ngspice deck of one path, with its sized windows.
-``build/reports/CORNER/paths.md``         A table of each path and input edge with the delay in
-                                          OpenSTA and in ngspice, the error, the wire share and
-                                          the verdict, and the count within the bound. Then the
-                                          cell stages by arc class and the wire stages by pole
-                                          class, each class with its count, median and worst
-                                          error and its worst stage. Last, each path and input
-                                          edge stage by stage, with delays, slews and errors.
-``build/reports/CORNER/paths.csv``        One row for each path and input edge, followed by one
-                                          row for each of its stages, with every figure of the
-                                          report, the wire share and the gated family.
-``build/reports/paths.md``                A table of each corner with its number of path
-                                          delays, how many lie within the bound, the median and
-                                          worst error and the worst path. Then the wire share
-                                          of every wired path at every corner and input edge,
-                                          and the two class tables over all corners.
-========================================  ======================================================
+===========================================  ======================================================
+path                                         content
+===========================================  ======================================================
+``build/paths/CORNER/top.v``                 The corner's paths in one structural Verilog module.
+``build/paths/CORNER/top.spef``              The wires of the corner's paths as RC pi sections.
+``build/paths/CORNER/top.sdf``               The INTERCONNECT delays of the corner's wires.
+``build/paths/CORNER/sta_spef.tcl``          The OpenSTA script of the SPEF view.
+``build/paths/CORNER/sta_sdf.tcl``           The OpenSTA script of the SDF view.
+``build/paths/CORNER/sta_spef.log``,         OpenSTA's output in each view.
+``sta_sdf.log``
+``build/paths/CORNER/PATH_EDGE.json``        OpenSTA's report of one path and input edge in the
+                                             SPEF view.
+``build/paths/CORNER/PATH_EDGE_sdf.json``    The same in the SDF view.
+``build/paths/CORNER/annotated.txt``         OpenSTA's list of the annotated and unannotated net
+                                             arcs in the SDF view.
+``build/paths/CORNER/PATH.sp``               The ngspice deck of one path, with its sized windows.
+``build/reports/CORNER/paths.md``            The corner's report, with the sections below.
+``build/reports/CORNER/paths.csv``           One row for each view, path and input edge, followed
+                                             by one row for each of its stages, with every figure
+                                             of the report, the wire share, the declaration and
+                                             the gated family.
+``build/reports/paths.md``                   The summary of all corners, with the sections below.
+===========================================  ======================================================
+
+The corner's report holds these sections in this order.
+
+=================================  ====================================================================
+section                            content
+=================================  ====================================================================
+(first table)                      each path and input edge with its declaration, its ngspice delay,
+                                   the delay, error and verdict of each view, and its wire share,
+                                   then the count within the bound of each view and of mapped paths
+SDF budget                         the terms of the budget of each wired path and its SDF view error
+Rs of the arcs                     Rs of each arc that drives a wire, for both output edges
+SDF wires                          each wire stage and edge with its Rw/Rs, pole class and gated
+                                   family, the model and the linear ladder, the model's error and
+                                   its far end's, the Elmore difference, ngspice, the premise's and
+                                   Elmore's errors, and the stage's error in both views
+SDF family                         each wired path and input edge, declared and computed, with the
+                                   Rw/Rs of its wires and its wire share
+stages by class                    for each view, the cell stages by arc class and the wire stages by
+                                   pole class, each class with its count, median and worst error and
+                                   its worst stage
+model, premise and Elmore          for each pole class, the median and worst of the three wire errors
+stages                             each path, input edge and view stage by stage, with delays, slews
+                                   and errors
+=================================  ====================================================================
+
+The summary opens with a table of each corner and view, with its number of
+judged path delays, how many lie within the bound, the median and worst
+error, the worst path, the number of mapped path delays and the worst of
+them, and a count over all corners. The verdict of each class of the SDF wire
+gate follows, then the model, premise and Elmore table, the SDF family and
+the cell and wire class tables, each over all corners.
 
 Each report begins with the command that wrote it, and each corner's report
 also names its library, path list and layer table.
@@ -698,7 +990,7 @@ Timing the paths
 ----------------
 
 ``make run`` times the path list at the corners of both sets once their
-libraries and drive tables are built. ``python -m gust run --corners ci``,
+libraries and the layer table are built. ``python -m gust run --corners ci``,
 its first step, already times the ``ci`` corners, so the later
 ``python -m gust paths --corners ci,inversion`` takes their ngspice results
 from the cache. You run the stage alone with the command below, in which
@@ -751,9 +1043,10 @@ path                                  content
                                       ``ci`` set, with the command that wrote them
 ``tests/cases/wires/ci-NAME.toml``    written wire cases of the ``ci`` set
 ``tests/cases/wires/probes.toml``     probe cases past their bound, each listed
-``build/paths/CORNER/``               the path stage's Verilog, SPEF, OpenSTA script,
-                                      log and JSON reports, and its ngspice decks, of
-                                      one corner
+``build/paths/CORNER/``               the path stage's Verilog, SPEF and SDF, its
+                                      OpenSTA scripts, logs, JSON reports and
+                                      annotation list, and its ngspice decks, of one
+                                      corner
 ``build/reports/paths.md``,           the path reports (see
 ``build/reports/CORNER/paths.*``      `What the stage writes`_)
 ``tests/cases/paths.toml``            the committed path list
@@ -855,17 +1148,18 @@ is kept, because ngspice finished it. Its retry has a different deck text and
 so a different key.
 
 The drive, wire and path stages stop with a line that begins ``FAIL:`` and
-names what failed. A missing or garbled layer table, drive table or configuration
-file, a configuration whose layer is not in the layer table, and a failed
-ngspice run of the drive stage each stop the stage before any report is
-written. The wire
-study also stops when a configuration no longer matches its record, because
+names what failed. Each of them stops before any report is written where
+a table or file that it reads is missing or garbled, such as the layer
+table, a drive table or a configuration file. A configuration whose layer
+is not in the layer table, and a failed ngspice run of the drive stage,
+stop the stage in the same way. The wire study also stops when a configuration no longer matches its record, because
 its pole class, its place in the family or its driver's Rs in the drive
 table has changed. Generate the configurations again in that case (see
 `Generating the wire configurations`_). A missed gate stops ``python -m gust
 wires`` after the report is written, with one line for each gate that
-missed and the configurations that missed it. The path stage's own failures
-are listed under `How a path is timed`_.
+missed and the configurations that missed it. The path stage's own failures,
+those of the SDF writer and of OpenSTA's annotation among them, are listed
+under `When the stage fails`_.
 
 Sign-off
 --------
@@ -890,8 +1184,8 @@ the wire study's gate of its pole class, which runs from the cached ladder
 and LTRA results in the copy's ``build/``. Each must make its check fail.
 The other two,
 ``sta_side_pins_enabled`` and ``sta_other_edges_enabled``, each drop one of
-the two disables of the path stage's OpenSTA script (see `The OpenSTA
-script`_), and each must make ``test_xnor_side_slew_against_ngspice`` in
+the two disables of the path stage's OpenSTA scripts (see `The OpenSTA
+scripts`_), and each must make ``test_xnor_side_slew_against_ngspice`` in
 ``tests/test_path_sta.py`` fail.
 The last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that

@@ -428,50 +428,165 @@ a tenth of the largest step            -0.115 %        27.4
 Paths
 =====
 
-``python -m gust paths --corners ci,inversion --jobs 8`` ran in ``make run``
-of the 8-worker CI run of commit ``dd26712`` (see CI time). It timed the nine
-paths of ``tests/cases/paths.toml`` at the three ``ci`` corners, and the
-three paths of inv_2 and nand3b_1 at the four ``inversion`` corners, each
-from both input edges, 78 path delays in all. OpenSTA's SPEF view met the
-10 % bound on every one. The same command in the work tree before the commit
-gave the same report.
+``python -m gust paths --corners ci,inversion --jobs 8`` ran at commit
+``b790ee8`` on the build of ``make run``, with the ngspice results of the
+same command in the work tree before the commit in the cache. It timed the
+twelve paths of ``tests/cases/paths.toml`` at the three ``ci`` corners and
+the five paths of inv_2 and nand3b_1 at the four ``inversion`` corners, each
+from both input edges, 112 path delays in each view. OpenSTA's SPEF view met
+the 10 % bound on all 112. The SDF view met it on all 100 that the list
+declares gated, and the 12 mapped ones are reported.
 
-================  ===========  ================  ===============  ===================
-corner            path delays  median error (%)  worst error (%)  worst path, input
-================  ===========  ================  ===============  ===================
-typ_1p20V_25C     18           +1.08             +5.10            chain, fall
-slow_1p08V_125C   18           +1.44             +4.76            xnor_side, rise
-fast_1p32V_m40C   18           +1.05             +6.02            chain, fall
-typ_0p90V_m40C    6            -0.17             +4.61            chain, fall
-typ_0p90V_125C    6            +1.04             +5.21            chain, fall
-typ_1p65V_m40C    6            +4.82             +7.04            short, rise
-typ_1p65V_125C    6            +4.84             +7.51            short, rise
-================  ===========  ================  ===============  ===================
+================  =========  ======  ================  ===============  ========================  ======  ===================
+corner            view       judged  median error (%)  worst error (%)  worst path, input         mapped  worst mapped (%)
+================  =========  ======  ================  ===============  ========================  ======  ===================
+typ_1p20V_25C     SPEF       24      +0.76             +5.10            chain, fall               0
+typ_1p20V_25C     SDF        20      +2.45             +5.67            heavy_inv_metal1, rise    4       +17.78
+slow_1p08V_125C   SPEF       24      +0.30             +4.76            xnor_side, rise           0
+slow_1p08V_125C   SDF        20      +2.41             +6.27            heavy_inv_metal1, rise    4       +20.37
+fast_1p32V_m40C   SPEF       24      +0.15             +6.02            chain, fall               0
+fast_1p32V_m40C   SDF        20      +2.77             +6.02            chain, fall               4       +13.85
+typ_0p90V_m40C    SPEF       10      -0.92             +4.61            chain, fall               0
+typ_0p90V_m40C    SDF        10      +3.37             +6.23            heavy_inv_metal1, rise    0
+typ_0p90V_125C    SPEF       10      -0.03             +5.21            chain, fall               0
+typ_0p90V_125C    SDF        10      +3.31             +5.79            heavy_inv_metal1, rise    0
+typ_1p65V_m40C    SPEF       10      +1.03             +7.04            short, rise               0
+typ_1p65V_m40C    SDF        10      +5.03             +7.04            short, rise               0
+typ_1p65V_125C    SPEF       10      -0.44             +7.51            short, rise               0
+typ_1p65V_125C    SDF        10      +4.25             +7.51            short, rise               0
+================  =========  ======  ================  ===============  ========================  ======  ===================
+
+The SDF view reads slower than the SPEF view on every wired path, because
+its wire delays come from a step through a linear Rs, and the real cells'
+output rises faster than that step into a wire. The mapped paths, buf_8
+behind metal1 and metal2 at Rw/Rs of 2.1 to 2.5, read 11 to 20 % slow.
 
 The wire share is the sum of a path's wire stages over its path delay, both
-in ngspice. The stage requires two paths of 30 % or more at each ``ci``
-corner and input edge, and the two paths behind buf_8 give them.
+in ngspice. The stage requires two gated paths of 20 % or more at every
+corner and input edge, and at each ``ci`` corner and input edge a gated
+path behind buf_8 at Rw/Rs of 0.8 or more and two mapped paths of 30 % or
+more. The table gives rise / fall of the input in percent.
 
-================  ======================  ======================  ======================
-corner            ``heavy_buf_metal1``    ``heavy_buf_metal2``    ``heavy_inv_metal1``
-                  rise / fall (%)         rise / fall (%)         rise / fall (%)
-================  ======================  ======================  ======================
-typ_1p20V_25C     57.3 / 55.6             46.0 / 43.8             26.2 / 21.3
-slow_1p08V_125C   49.3 / 47.4             37.6 / 36.0             17.0 / 13.9
-fast_1p32V_m40C   64.1 / 63.9             52.9 / 51.9             35.8 / 31.0
-typ_0p90V_m40C    not run                 not run                 12.1 / 9.7
-typ_0p90V_125C    not run                 not run                 14.7 / 12.0
-typ_1p65V_m40C    not run                 not run                 39.5 / 35.5
-typ_1p65V_125C    not run                 not run                 37.3 / 32.2
-================  ======================  ======================  ======================
+================  ==================  =================  =================  =================  ==================  ==================
+corner            heavy_inv_metal1    wire_inv_metal1    wire_inv_metal2    edge_buf_metal1    heavy_buf_metal1    heavy_buf_metal2
+================  ==================  =================  =================  =================  ==================  ==================
+SDF view          gated               gated              gated              gated              mapped              mapped
+typ_1p20V_25C     26.2 / 21.3         39.2 / 33.2        40.9 / 34.3        12.6 / 11.7        42.0 / 39.7         46.0 / 43.8
+slow_1p08V_125C   30.8 / 25.8         42.2 / 36.9        44.0 / 38.4        18.2 / 17.2        49.3 / 47.4         54.4 / 53.0
+fast_1p32V_m40C   23.5 / 19.7         37.9 / 33.7        40.6 / 35.6        8.9 / 8.5          34.9 / 33.5         35.2 / 33.8
+typ_0p90V_m40C    29.2 / 24.6         38.8 / 35.0        40.1 / 36.2        not run            not run             not run
+typ_0p90V_125C    32.2 / 27.0         43.7 / 38.2        45.0 / 39.2        not run            not run             not run
+typ_1p65V_m40C    24.0 / 21.0         39.1 / 35.2        42.0 / 37.3        not run            not run             not run
+typ_1p65V_125C    27.8 / 23.7         41.0 / 38.3        43.4 / 40.3        not run            not run             not run
+================  ==================  =================  =================  =================  ==================  ==================
 
-No stage is gated on its own, and the stages' errors are larger than the
-paths'. Over all corners the cell stages of class ``negative_unate rise``
-had a median of +6.06 % and a worst of +16.25 % (the second inv_2 of
-``short``), and ``negative_unate fall`` a worst of -17.39 % (its third). The
-38 wire stages, all in the real class, had a median of -5.62 % and a worst
-of -15.44 % (the 2 mm of metal1 of ``heavy_inv_metal1``). Each corner's
-stage table is in ``build/reports/CORNER/paths.md``.
+Each corner's report, ``build/reports/CORNER/paths.md``, gives every path
+by stage in both views, every SDF wire and the budget of each wired path.
+
+Rs of the arcs that drive wires
+-------------------------------
+
+The same run measured Rs on each wire's own driving arc, by the drive
+stage's method. buf_8 and inv_2 have one arc each, so their values are the
+drive table's. a221oi_1 A1 in the side state of ``aoi_mux`` falls with
+6082.5 ohm at ``typ_1p20V_25C``. ``test_a221oi_c1_arc_against_its_default_arc``
+in ``tests/test_arcs.py`` measured C1 in the side state of ``nand_aoi`` at
+3189.5 ohm falling against the default arc's 6101.6 ohm, as probe P1 found.
+
+================  ====================  =============================  ===============  ===============
+corner            cell                  pin, side state                Rs rise (ohm)    Rs fall (ohm)
+================  ====================  =============================  ===============  ===============
+typ_1p20V_25C     ``sg13g2_inv_2``      A                              2015.4           1613.2
+typ_1p20V_25C     ``sg13g2_buf_8``      A                              593.5            572.9
+typ_1p20V_25C     ``sg13g2_nand3b_1``   A_N, B1_C1                     4001.0           8619.2
+typ_1p20V_25C     ``sg13g2_a221oi_1``   A1, A21_B10_B21_C10            12665.6          6082.5
+slow_1p08V_125C   ``sg13g2_inv_2``      A                              3156.0           2684.5
+slow_1p08V_125C   ``sg13g2_buf_8``      A                              924.7            913.9
+fast_1p32V_m40C   ``sg13g2_inv_2``      A                              1335.3           1143.0
+fast_1p32V_m40C   ``sg13g2_buf_8``      A                              393.9            383.6
+================  ====================  =============================  ===============  ===============
+
+SDF wires against the linear ladder
+-----------------------------------
+
+Every SDF wire at every corner and edge also ran as the linear ladder, a step
+through its arc's Rs into the 100-section ladder and CT. All 72 wire stages
+are in the real class. The model is far less near against the ladder's far
+minus near, the premise is that ladder against the real cells' pin-to-pin
+time in ngspice, and Elmore is R(C/2 + CT) against the real cells. The table
+gives the median and the worst of each, in percent.
+
+================  ======  ============  ==============  ==============  ===============
+corner            wires   study family  model           premise         Elmore
+================  ======  ============  ==============  ==============  ===============
+typ_1p20V_25C     16      8             -0.11 / +2.12   +8.70 / +32.56  +1.71 / +15.37
+slow_1p08V_125C   16      12            -0.14 / +1.04   +8.65 / +31.43  +2.14 / +13.07
+fast_1p32V_m40C   16      2             -0.15 / +3.47   +7.89 / +32.50  +1.78 / +16.51
+typ_0p90V_m40C    6       6             -0.45 / -0.55   +8.20 / +9.64   -4.10 / -4.75
+typ_0p90V_125C    6       6             -0.43 / -0.55   +6.56 / +7.84   -5.41 / -5.83
+typ_1p65V_m40C    6       0             -0.42 / -0.59   +6.34 / +12.90  -5.20 / -7.26
+typ_1p65V_125C    6       0             -0.43 / -0.56   +5.50 / +8.75   -6.15 / -8.31
+================  ======  ============  ==============  ==============  ===============
+
+The SDF wire gate judged the 34 wires of the wire study's gated family and
+passed, worst +2.119 % (+3.07 ps) on ``heavy_buf_metal1`` falling at
+``typ_1p20V_25C``, against 5 % or 0.1 ps. A wire whose time of flight
+exceeds a tenth of its own R(C/2 + CT) is reported and not judged. These are
+the shorter wires, every wire at ``fast_1p32V_m40C`` but that of
+``nand_aoi``, which has no L, and every wire at 1.65 V.
+
+Inside the SDF family the premise is +2.4 to +12.9 % for inv_2 at Rw/Rs of
+0.68 to 0.85, and +12.1 to +25.4 % for buf_8 at 0.87 to 0.90. Both lie above
+the plan's probe, which put them at +2.7 to +8.4 % and +8.0 to +18.2 %.
+Beyond the family, buf_8 at Rw/Rs of 2.1 to 2.5 reads +20.8 to +32.6 %.
+
+The budget of the SDF view closes on every wired path. The sum
+(1 - w) e_cell + w (e_premise + e_model) of its measured terms lies within
+0.04 % of the SDF view's error, which is OpenSTA's JSON rounding. The gated
+paths with the largest SDF error at ``typ_1p20V_25C``:
+
+====================  =====  =====  ============  ===============  =============  ============  ===============
+path                  input  w      e_cell (%)    e_premise (%)    e_model (%)    budget (%)    SDF error (%)
+====================  =====  =====  ============  ===============  =============  ============  ===============
+heavy_inv_metal1      rise   0.262  +4.73         +8.96            -0.62          +5.67         +5.67
+wire_inv_metal1       rise   0.392  +1.94         +9.26            -0.66          +4.55         +4.55
+wire_inv_metal2       rise   0.409  +1.73         +8.45            -0.60          +4.23         +4.23
+edge_buf_metal1       fall   0.117  +0.18         +22.42           -0.96          +2.67         +2.70
+====================  =====  =====  ============  ===============  =============  ============  ===============
+
+Unit tests of the SDF
+---------------------
+
+``tests/test_sdf.py`` at commit ``b790ee8`` ran the plan's one-wire test, 1 mm
+of metal1 with L of 0.3 pH/um behind inv_2 into nand3b_1 C at
+``typ_1p20V_25C``, with Rs of 2015.4 and 1613.2 ohm and CT of 3.686 and
+3.623 fF. The ladder at 100 and at 400 sections agreed within 0.001 %.
+
+=====  ==================  ==================  =====================
+edge   model (ps)          ladder (ps)         model error (%)
+=====  ==================  ==================  =====================
+rise   33.4665             33.4794             -0.04
+fall   33.8361             33.8561             -0.06
+=====  ==================  ==================  =====================
+
+Two wires stand as listed misses on ``signoff/pending``.
+
+- ``own:paths:probe:topmetal1-sdf``. 1 mm of TopMetal1 with L of 0.6 pH/um,
+  R of 10 ohm and C of 80 fF behind 1 kohm into 5 fF gives 0.132 ps far less
+  near against the ladder's 0.375 ps, -64.8 %. Both of its pins climb a
+  staircase of one step per round trip. The ladder's own figure follows its
+  time step here, 0.86 ps at a step of 0.01 ps in a probe of the same
+  100 sections.
+- ``own:paths:probe:shielded-near-end``. buf_8 behind 3 mm of metal1 into
+  inv_2 at ``typ_1p20V_25C``, Rw/Rs of 3.48 and 3.60, lies in the wire
+  study's gated family and beyond the SDF family. Its far less near reads
+  +8.24 % rising and +8.94 % falling against the ladder, with the near end
+  at 10.5 ps against 25.7 ps. The committed path list held this wire before
+  the SDF view and now sizes its mapped buf_8 wires at Rw/Rs of 2.1 to 2.5.
+
+buf_8 behind 3 mm of metal1 at ``fast_1p32V_m40C``, Rw/Rs of 5.24 and 5.38,
+starts its near end at z2/c of 0.575 and 0.582, and the writer stops on it
+with the reason, as ``test_near_end_that_never_crosses_fails`` checks.
 
 The short path at 1.65 V
 ------------------------

@@ -8,7 +8,9 @@ import pytest
 from gust import cli
 from gust.paths import sdf as sdflib
 from gust.paths import stage as stagelib
-from gust.paths.pathlist import read_paths
+from gust.paths.correlate import PathResult, WireFigures
+from gust.paths.family import Member, Membership
+from gust.paths.pathlist import GATED, MAPPED, read_paths
 from gust.wires.extract import read_layers
 from gust.wires.reference import Line
 
@@ -169,5 +171,96 @@ def test_ladder_threshold_of_unequal_levels_fails(typ_thresholds):
     unequal = replace(typ_thresholds, output_fall=0.49)
     rise, fall = two_models()
     assert stagelib.ladder_threshold(rise, unequal) == 0.5
-    with pytest.raises(sdflib.SdfError, match="p_n1 .*fall: the far end's level 0.5 and the near end's 0.51 differ"):
+    differ = "p_n1 .*fall: the far end's level 0.5 and the near end's 0.51 differ"
+    with pytest.raises(sdflib.SdfError, match=differ):
         stagelib.ladder_threshold(fall, unequal)
+
+
+# the SDF wire gate and the stage's failures
+
+def figures(net, model_ps, ladder_ps, gated=True, pole_class="real", corner="typ_1p20V_25C"):
+    return WireFigures(
+        net, corner, "sg13g2_inv_2", model_ps * 1e-12, 0.0, 0.0, ladder_ps * 1e-12, 0.0, 0.0,
+        0.0, 1000.0, 2000.0, pole_class, gated,
+    )
+
+
+@pytest.mark.parametrize("model_ps, passed", [
+    (104.99, True), (105.01, False), (95.01, True), (94.99, False),
+])
+def test_sdf_wire_gate_just_either_side_of_five_percent(model_ps, passed):
+    found = {("typ_1p20V_25C", "p_n1", "rise"): figures("p_n1", model_ps, 100.0)}
+    (verdict,) = stagelib.wire_verdicts(found)
+    print(verdict.describe())
+    assert verdict.passed is passed
+
+
+def test_sdf_wire_gate_floor_of_a_tenth_of_a_ps():
+    # 0.09 ps off a 1 ps wire is 9 %, inside the 0.1 ps floor
+    found = {("typ_1p20V_25C", "p_n1", "rise"): figures("p_n1", 1.09, 1.0)}
+    assert stagelib.wire_verdicts(found)[0].passed
+    found = {("typ_1p20V_25C", "p_n1", "rise"): figures("p_n1", 1.11, 1.0)}
+    assert not stagelib.wire_verdicts(found)[0].passed
+
+
+def test_sdf_wire_gate_judges_only_the_study_family_and_names_the_worst():
+    far_off = figures("p_n2", 130.0, 100.0, gated=False)
+    small, large = figures("p_n1", 101.0, 100.0), figures("p_n3", 104.0, 100.0)
+    for order in ((small, large), (large, small)):
+        found = {("typ_1p20V_25C", item.net, "rise"): item for item in (*order, far_off)}
+        (verdict,) = stagelib.wire_verdicts(found)
+        print(verdict.describe())
+        assert verdict.passed and verdict.count == 2
+        assert verdict.worst.name == "p_n3 rise at typ_1p20V_25C"
+
+
+def test_sdf_wire_gate_per_pole_class():
+    found = {
+        ("typ_1p20V_25C", "p_n1", "rise"): figures("p_n1", 101.0, 100.0),
+        ("typ_1p20V_25C", "p_n2", "rise"): figures("p_n2", 110.0, 100.0, pole_class="complex"),
+    }
+    verdicts = stagelib.wire_verdicts(found)
+    print([verdict.describe() for verdict in verdicts])
+    assert [verdict.passed for verdict in verdicts] == [True, False]
+    assert "complex class" in verdicts[1].gate
+
+
+def test_sdf_wire_gate_without_a_judged_wire_fails():
+    found = {("typ_1p20V_25C", "p_n1", "rise"): figures("p_n1", 100.0, 100.0, gated=False)}
+    (verdict,) = stagelib.wire_verdicts(found)
+    print(verdict.describe())
+    assert not verdict.passed
+
+
+def path_result(view, error_percent, declared=GATED, name="p"):
+    return PathResult(
+        view, name, "typ_1p20V_25C", "rise", (100.0 + error_percent) * 1e-12, 100e-12, (),
+        declared,
+    )
+
+
+def test_failures_name_judged_misses_only():
+    results = (
+        path_result("spef", 10.5), path_result("sdf", 10.5, MAPPED),
+        path_result("sdf", 10.5, GATED, "q"), path_result("spef", 9.5, name="q"),
+    )
+    found = stagelib.PathRun(results, (), (), ()).failures()
+    print(found)
+    assert len(found) == 2
+    assert found[0].startswith("path p at typ_1p20V_25C, input rise, spef view:")
+    assert found[1].startswith("path q at typ_1p20V_25C, input rise, sdf view:")
+
+
+def test_failures_name_the_gate_and_the_family():
+    verdicts = stagelib.wire_verdicts(
+        {("typ_1p20V_25C", "p_n1", "rise"): figures("p_n1", 110.0, 100.0)}
+    )
+    beyond = Member("p_n1", "sg13g2_inv_2", "fall", 1200.0, 1000.0)
+    memberships = (Membership("p", "typ_1p20V_25C", "rise", GATED, (beyond,), 0.5),)
+    found = stagelib.PathRun((), verdicts, memberships, ()).failures()
+    print(found)
+    assert any(
+        line.startswith("SDF wire gate, real class") and "missed on 1" in line for line in found
+    )
+    assert any("is declared gated, but its wire p_n1" in line for line in found)
+    assert any("0 gated paths carry 20 % or more" in line for line in found)

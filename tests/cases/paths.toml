@@ -9,8 +9,8 @@
 # per corner and input edge, and the run fails where the declaration does
 # not match the wires' Rw against the Rs of their driving arcs. Lengths are
 # given per corner where the family needs it. The gated heavy wires sit near
-# Rw = 0.85 Rs of the driver's weaker edge, the buf_8 wire at the family's
-# edge near Rw = 0.87 to 0.90 Rs, and the mapped buf_8 wires near
+# Rw = 0.85 of the smaller of the driver's two Rs, the buf_8 wire at the
+# family's edge near Rw = 0.87 to 0.90 Rs, and the mapped buf_8 wires near
 # Rw = 2.1 to 2.5 Rs, where the near end still crosses its threshold upward.
 
 [[path]]
