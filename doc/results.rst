@@ -258,6 +258,14 @@ and 1.0 at the ``inversion`` corners, where the plan's budget allowed 8 for
 about 100 decks over seven corners. The second path run repeats the ``ci`` corners from the
 cache and times them in OpenSTA again, which costs a few seconds.
 
+With the SDF view, ``bash .ci/run`` ran on a fresh clone of ``b790ee8`` with
+8 workers in 891 s, with gust SIGNOFF PASS, all six faults caught, and
+inversion SIGNOFF PASS. pytest gave 867 passed and 9 expected failures, the
+listed misses. The path stage at the ``ci`` corners, now with the arcs' Rs
+and the linear ladders, took 37.2 s and 234 core-s inside ``gust run``, and
+the later run at both sets 21.6 s and 114 core-s. This run was not repeated
+on two cores.
+
 Drive resistance
 ================
 

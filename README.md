@@ -15,10 +15,11 @@ Magic (`wires/layers.csv`) and models a wire's delay in each pole class from
 its first two moments. The wire study holds that model to a 100-section
 ngspice ladder in every pole class, with LTRA beside the ladder
 (`build/reports/wires.md`). The path stage, which `make run` runs, times a
-list of short paths in OpenSTA with each wire as RC parasitics in SPEF,
-simulates them in ngspice and compares the two (`build/reports/paths.md`).
-The plan's SDF view of the paths, its temperature study and its report stage
-are not built yet. `signoff/pending` lists every part that is still open.
+list of short paths in OpenSTA in two views, with each wire as RC parasitics
+in SPEF and with each wire's delay from the model in SDF, simulates them in
+ngspice and compares both with it (`build/reports/paths.md`). The plan's
+temperature study and its report stage are not built yet. `signoff/pending`
+lists every part that is still open.
 
 ## What you need
 
