@@ -19,6 +19,7 @@ run: setup
 	$(PYTHON) -m gust characterise --corners inversion --jobs $(JOBS)
 	$(PYTHON) -m gust drive --corners inversion --jobs $(JOBS)
 	$(PYTHON) -m gust paths --corners ci,inversion --jobs $(JOBS)
+	$(PYTHON) -m gust report --corners ci,inversion
 	$(PYTHON) -m gust map --corners ci,inversion
 
 test: setup

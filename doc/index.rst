@@ -28,8 +28,10 @@ times a list of short paths in OpenSTA, simulates the same paths with the
 whole RLCG wires in ngspice, and compares the two path by path and stage by
 stage. OpenSTA times each path in two views. In the SPEF view it computes the
 wire delays itself from RC parasitics. In the SDF view the wire model's
-delays replace OpenSTA's own wire delays. The temperature study and the
-report stage are not built yet.
+delays replace OpenSTA's own wire delays, and the SPEF view also runs under
+each of OpenSTA's other delay calculators. The report stage gathers the path
+reports into one index with error histograms. The temperature study is not
+built yet.
 
 Stages
 ------
@@ -51,7 +53,8 @@ paths         ``python -m gust paths``            path list, Liberty, layers    
                                                                                       ``build/reports/CORNER/paths.md`` and
                                                                                       ``paths.csv``, ``build/reports/paths.md``
 temperature   ``python -m gust temperature``      Liberty at the V/T points           inversion table, k factors, sign test            not built
-report        ``python -m gust report``           all of ``build/reports``            ``build/reports/index.md``                       not built
+report        ``python -m gust report``           path reports, wire study, drive     ``build/reports/index.md``,                      built
+                                                                                      ``build/reports/figures/*.png``
 ============  ==================================  ==================================  ===============================================  ==============
 
 More commands serve the stages.
@@ -60,10 +63,12 @@ More commands serve the stages.
 command                               what it does
 ====================================  ==========================================================
 ``python -m gust run``                every built stage for a corner set: characterise, drive,
-                                      extract, wires and paths, the last for that set alone,
-                                      then a line naming the stages that are not built
+                                      extract, wires, paths and report, the last two for that
+                                      set alone, then a line naming the stage that is not built
 ``python -m gust paths``              times the path list in OpenSTA and ngspice and compares
                                       the two (see `Timing the paths`_)
+``python -m gust report``             writes the report index and its histograms
+                                      (see `Writing the report`_)
 ``python -m gust configurations``     writes the wire study's configurations
                                       (see `Generating the wire configurations`_)
 ``python -m gust map``                maps a small design in Yosys with each written library
@@ -333,13 +338,13 @@ SDF         the INTERCONNECT delays of an SDF from the wire model, which
 ==========  =================================================================
 
 Both views are compared with the same ngspice run, for every path, input
-edge and corner, path by path and stage by stage. Two parts of the path plan
-are not built yet.
+edge and corner, path by path and stage by stage. The SPEF view also runs
+under each of OpenSTA's other delay calculators, reported and not gated (see
+`Other delay calculators`_). One part of the path plan is not built yet.
 
 =============================  ==============================================================
 ``signoff/pending``            part that is not built
 =============================  ==============================================================
-``own:paths:calculators``      the SPEF view with OpenSTA's other delay calculators
 ``own:paths:receiver-load``    each receiver's effective load at every V/T point
 =============================  ==============================================================
 
@@ -867,6 +872,36 @@ With none of these it prints how many path delays were judged and lie within
 the bound, and how many were mapped. The figures of the last run are in
 ``doc/results.rst``.
 
+Other delay calculators
+~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA's default delay calculator, ``dmp_ceff_elmore``, is the one that the
+path bound judges. The stage runs the SPEF view again under each of the
+others, set by ``set_delay_calculator`` before the first report, so that
+you can see how far each is from ngspice on these wires.
+
+======================  =====================================================================
+calculator              what the report says of it
+======================  =====================================================================
+``dmp_ceff_two_pole``   its own delays
+``arnoldi``             its own delays
+``prima``               OpenSTA 3.1.0 runs it as ``dmp_ceff_elmore`` without CCS driver
+                        tables and a ``voltage_map``, and says so only in its debug output
+``ccs_ceff``            the same as ``prima``
+``lumped_cap``          its own delays, with every wire as one lumped capacitance
+======================  =====================================================================
+
+Each calculator has a script of its own, ``sta_spef_CALCULATOR.tcl``, with
+the SPEF view's constraints and disables, and writes
+``PATH_EDGE_spef_CALCULATOR.json``. Its figures are taken from
+``report_checks`` only, because ``report_dcalc`` under ``ccs_ceff`` ends sta
+with a segmentation fault in 3.1.0. A calculator's run never fails the
+stage. Where OpenSTA prints an error or exits with a status other than 0,
+the calculator is recorded as refused, with OpenSTA's line, and has no
+figures. Where it prints a warning, its figures are reported with the
+warning beside them. The report also says where a calculator gave the
+default's delay at every path and stage.
+
 What the stage writes
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -885,12 +920,17 @@ path                                         content
 ``build/paths/CORNER/PATH_EDGE_sdf.json``    The same in the SDF view.
 ``build/paths/CORNER/annotated.txt``         OpenSTA's list of the annotated and unannotated net
                                              arcs in the SDF view.
+``build/paths/CORNER/sta_spef_CALC.tcl``,    The script, output and reports of the SPEF view under
+``sta_spef_CALC.log``,                       the delay calculator CALC.
+``PATH_EDGE_spef_CALC.json``
 ``build/paths/CORNER/PATH.sp``               The ngspice deck of one path, with its sized windows.
 ``build/reports/CORNER/paths.md``            The corner's report, with the sections below.
 ``build/reports/CORNER/paths.csv``           One row for each view, path and input edge, followed
                                              by one row for each of its stages, with every figure
-                                             of the report, the wire share, the declaration and
-                                             the gated family.
+                                             of the report, the wire share, the declaration, the
+                                             gated family and the delay calculator.
+``build/reports/CORNER/calculators.csv``     One row for each other delay calculator, with
+                                             OpenSTA's refusal, if any, and its warnings.
 ``build/reports/paths.md``                   The summary of all corners, with the sections below.
 ===========================================  ======================================================
 
@@ -914,6 +954,9 @@ stages by class                    for each view, the cell stages by arc class a
                                    pole class, each class with its count, median and worst error and
                                    its worst stage
 model, premise and Elmore          for each pole class, the median and worst of the three wire errors
+delay calculators                  each calculator with what OpenSTA said, its median and worst path
+                                   error and a note, then each path's error and each wire stage's
+                                   error under every calculator, beside the SDF view's
 stages                             each path, input edge and view stage by stage, with delays, slews
                                    and errors
 =================================  ====================================================================
@@ -921,8 +964,9 @@ stages                             each path, input edge and view stage by stage
 The summary opens with a table of each corner and view, with its number of
 judged path delays, how many lie within the bound, the median and worst
 error, the worst path, the number of mapped path delays and the worst of
-them, and a count over all corners. The verdict of each class of the SDF wire
-gate follows, then the model, premise and Elmore table, the SDF family and
+them, and a count over all corners. The median and worst path error of each
+delay calculator at each corner follow, then the verdict of each class of the
+SDF wire gate, then the model, premise and Elmore table, the SDF family and
 the cell and wire class tables, each over all corners.
 
 Each report begins with the command that wrote it, and each corner's report
@@ -952,7 +996,8 @@ target                    what it runs
 ``make run``              ``python -m gust run --corners ci``, then
                           ``python -m gust characterise --corners inversion``,
                           ``python -m gust drive --corners inversion``,
-                          ``python -m gust paths --corners ci,inversion`` and
+                          ``python -m gust paths --corners ci,inversion``,
+                          ``python -m gust report --corners ci,inversion`` and
                           ``python -m gust map --corners ci,inversion``
 ``make test``             ``python -m pytest`` over ``tests/``
 ``make refine``           ``python -m gust refine --corners ci,inversion``
@@ -1011,6 +1056,72 @@ option          meaning                                          default
 `How a path is timed`_ gives the list's form, the corners at which a path
 runs, what the stage writes and when it fails.
 
+Writing the report
+------------------
+
+``make run`` ends its stages with the report of both sets, and
+``python -m gust run`` writes the report of its own set. You run the stage
+alone with the command below. ::
+
+   build/venv/bin/python -m gust report --corners SET,SET --build FOLDER
+
+``--corners`` takes the corner sets of the path stage, ``ci,inversion``
+unless you set it, and ``--build`` the build folder. The stage reads
+``build/reports/CORNER/paths.csv`` and ``calculators.csv`` of every corner of
+the sets, and needs ``build/reports/wires.md`` and ``build/drive/CORNER.csv``
+of each corner, which the index links. It stops with a line that begins
+``FAIL:`` and names the file where one of these is missing, or where a row
+of a CSV has the wrong number of fields, a view, calculator, edge, kind or
+declaration that the path stage does not write, or a figure that is not a
+finite number. It then writes no index.
+
+``build/reports/index.md`` holds these parts.
+
+=================================  ====================================================================
+part                               content
+=================================  ====================================================================
+links                              the wire study, the summary of the paths, each corner's path
+                                   report and drive table, and the temperature table once it is built
+path error by corner               for each corner, the SPEF view under ``dmp_ceff_elmore``, the SDF
+                                   view's gated and mapped paths and the SPEF view under each other
+                                   calculator, each with its count of path delays, median and worst
+                                   error and worst path, and a calculator that OpenSTA refused, with
+                                   its line
+histograms                         every histogram below, as a PNG under ``build/reports/figures/``
+                                   and as a table of its bins and counts
+=================================  ====================================================================
+
+Each histogram pools every corner of the sets. A bin holds the errors from
+its lower edge up to, not including, its upper edge, and its edges lie on
+multiples of its width. Every class has a panel of its own, and a class
+without stages is drawn as an empty panel, so that none drops out unseen.
+Where a figure has a bound, the panels draw it as a dashed line at either
+side.
+
+==============================  =======================  ==========  =========  ===========
+histogram                       figure                   classes     bin width  bound
+==============================  =======================  ==========  =========  ===========
+``cells_spef``, ``cells_sdf``   cell stage error         arc class   2 %        none
+                                against ngspice in
+                                each view
+``wires_sdf_model``             far less near against    pole class  0.5 %      the wire
+                                the linear ladder                                gate's
+``wires_sdf_premise``           the linear ladder        pole class  2 %        none
+                                against ngspice
+``wires_elmore``                R(C/2 + CT) against      pole class  2 %        none
+                                ngspice
+``wires_sdf_view``              wire stage error of the  pole class  2 %        none
+                                SDF view
+``wires_CALCULATOR``            wire stage error of the  pole class  2 %        none
+                                SPEF view under each
+                                calculator that ran
+==============================  =======================  ==========  =========  ===========
+
+The arc classes are the six pairs of timing sense and output edge, and the
+pole classes real, double and complex. With cell drivers every wire of the
+path list is in the real class, so the double and complex panels of the path
+figures are empty, and the wire study's report holds those classes.
+
 Outputs
 -------
 
@@ -1049,6 +1160,8 @@ path                                  content
                                       corner
 ``build/reports/paths.md``,           the path reports (see
 ``build/reports/CORNER/paths.*``      `What the stage writes`_)
+``build/reports/index.md``,           the report index and its histograms (see
+``build/reports/figures/``            `Writing the report`_)
 ``tests/cases/paths.toml``            the committed path list
 ====================================  ===============================================
 

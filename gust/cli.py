@@ -13,6 +13,8 @@ from gust.paths import stage as pathstage
 from gust.paths.pathlist import PATHS, PathError
 from gust.paths.pins import PinError
 from gust.paths.sta import StaError
+from gust.report import stage as reportstage
+from gust.report.tables import ReportError
 from gust.spice.runner import SpiceError
 from gust.wires import configurations, extract, study
 from gust.wires.moments import MomentsError
@@ -22,7 +24,7 @@ from gust.wires.moments import MomentsError
 STAGE_ERRORS = (
     drive.DriveError, configurations.ConfigurationError, study.StudyError,
     extract.ExtractError, KitError, SpiceError, MomentsError, PathError, PinError, StaError,
-    ValueError,
+    ReportError, ValueError,
 )
 
 
@@ -92,12 +94,26 @@ def _paths(corner_set, jobs, build, command, paths_file=PATHS):
         print(f"FAIL: {failure}")
     if not failures:
         judged = [result for result in found.results if result.judged]
+        mapped = [
+            result for result in found.results
+            if result.view == "sdf" and not result.judged
+        ]
         print(
             f"paths: {len(judged)} judged path delays within"
-            f" {pathstage.correlatelib.PATH_LIMIT_PERCENT:g} % of ngspice,"
-            f" {len(found.results) - len(judged)} mapped; SDF wire gate and family passed"
+            f" {pathstage.correlatelib.PATH_LIMIT_PERCENT:g} % of ngspice, {len(mapped)} mapped"
+            f" in the SDF view; SDF wire gate and family passed"
         )
     return 1 if failures else 0
+
+
+def _report(corner_set, build, command):
+    """Write the report index and return the exit status."""
+    try:
+        reportstage.run(corner_set, build, command)
+    except STAGE_ERRORS as error:
+        print(f"FAIL: {error}")
+        return 1
+    return 0
 
 
 def main(argv=None):
@@ -133,6 +149,9 @@ def main(argv=None):
     mapping.add_argument("--build", default="build", help="build folder")
     extraction = commands.add_parser("extract", help="per-unit wire R and C from Magic")
     extraction.add_argument("--build", default="build", help="build folder")
+    reporting = commands.add_parser("report", help="the report index and its histograms")
+    reporting.add_argument("--corners", default="ci,inversion", help="corner sets, comma-separated")
+    reporting.add_argument("--build", default="build", help="build folder")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "pending":
@@ -167,6 +186,9 @@ def main(argv=None):
         return _paths(
             arguments.corners, arguments.jobs, arguments.build, command, arguments.paths
         )
+
+    if arguments.command == "report":
+        return _report(arguments.corners, arguments.build, command)
 
     if arguments.command == "configurations":
         try:
@@ -204,5 +226,7 @@ def main(argv=None):
             return 1
         if _paths(arguments.corners, arguments.jobs, arguments.build, command):
             return 1
-        progress.say("the temperature and report stages are not built yet")
+        if _report(arguments.corners, arguments.build, command):
+            return 1
+        progress.say("the temperature stage is not built yet")
     return 0

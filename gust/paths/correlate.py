@@ -11,6 +11,9 @@ from gust.wires.moments import moments
 # the path bound: OpenSTA against ngspice, each path, input edge and corner
 PATH_LIMIT_PERCENT = 10.0
 
+# OpenSTA's default delay calculator, the one that the bound judges
+DEFAULT_CALCULATOR = "dmp_ceff_elmore"
+
 # At each corner of the ci set and each input edge, at least this many
 # paths carry this share of their ngspice delay in wires, so that the path
 # bound also judges the wires.
@@ -112,6 +115,7 @@ class PathResult:
     spice: float
     stages: tuple
     declared: str = GATED
+    calculator: str = DEFAULT_CALCULATOR
 
     @property
     def error(self):
@@ -119,7 +123,13 @@ class PathResult:
 
     @property
     def judged(self):
-        """The SPEF view is judged on every path, the SDF view on the gated ones."""
+        """The SPEF view is judged on every path, the SDF view on the gated ones.
+
+        Only OpenSTA's default delay calculator is judged. The others are
+        reported beside it.
+        """
+        if self.calculator != DEFAULT_CALCULATOR:
+            return False
         return self.view == "spef" or self.declared == GATED
 
     @property
@@ -230,14 +240,15 @@ def arc_class(sense, edge):
 
 
 def correlate(view, corner, netlist, arrivals, times, slews, edges, arc_senses, wire_figures,
-              declared=None):
+              declared=None, calculator=DEFAULT_CALCULATOR):
     """PathResult of each input edge of one path.
 
     arrivals maps an input edge to OpenSTA's Arrivals; times, slews and
     edges to ngspice's lists over the path's points. arc_senses gives the
     default timing sense of each instance's pin, wire_figures the
-    WireFigures of each wired net and edge, and declared the SDF
-    declaration of each input edge (gated where not given).
+    WireFigures of each wired net and edge, declared the SDF declaration
+    of each input edge (gated where not given), and calculator OpenSTA's
+    delay calculator.
     """
     declared = declared or {}
     pins = [netlist.input_port] + [step.end.pin for step in netlist.steps]
@@ -273,6 +284,6 @@ def correlate(view, corner, netlist, arrivals, times, slews, edges, arc_senses, 
         results.append(PathResult(
             view, netlist.name, corner.name, input_edge,
             found.arrival[pins[-1]] - found.arrival[netlist.input_port],
-            times[input_edge][-1], tuple(stages), declared.get(input_edge, GATED),
+            times[input_edge][-1], tuple(stages), declared.get(input_edge, GATED), calculator,
         ))
     return results

@@ -3,14 +3,20 @@
 import csv
 from pathlib import Path
 
-from gust.paths.correlate import PATH_LIMIT_PERCENT, median, worst
+from gust.paths.correlate import DEFAULT_CALCULATOR, PATH_LIMIT_PERCENT, median, worst
 
 CSV_COLUMNS = [
     "view", "corner", "path", "input_edge", "row", "index", "kind", "name", "class", "edge",
     "from", "to", "sta_ps", "spice_ps", "error_pct", "sta_slew_ps", "spice_slew_ps",
     "slew_error_pct", "gated_family", "wire_share", "declared", "rw_ohm", "rs_ohm",
-    "model_ps", "ladder_ps", "elmore_ps", "model_error_pct", "premise_pct",
+    "model_ps", "ladder_ps", "elmore_ps", "model_error_pct", "premise_pct", "calculator",
 ]
+
+CALCULATOR_COLUMNS = ["calculator", "refused", "warnings"]
+
+# Without CCS driver tables and a voltage_map, OpenSTA 3.1.0 runs these as
+# dmp_ceff_elmore and says so only in its debug output.
+FALLBACKS = ("prima", "ccs_ceff")
 
 VIEW_NAMES = {"spef": "SPEF view", "sdf": "SDF view"}
 
@@ -41,7 +47,7 @@ def write_csv(path, results):
                 result.view, result.corner, result.path, result.input_edge, "path", "", "path",
                 "", "", "", "", "", _ps(result.sta), _ps(result.spice), f"{result.error:.4f}",
                 "", "", "", "", f"{result.wire_share:.4f}", result.declared,
-                "", "", "", "", "", "", "",
+                "", "", "", "", "", "", "", result.calculator,
             ])
             for stage in result.stages:
                 family = "" if stage.gated_family is None else str(stage.gated_family).lower()
@@ -56,15 +62,32 @@ def write_csv(path, results):
                     stage.index, stage.kind, stage.name, stage.arc_class, stage.edge, stage.start,
                     stage.end, _ps(stage.sta), _ps(stage.spice), f"{stage.error:.4f}",
                     _ps(stage.sta_slew), _ps(stage.spice_slew), f"{stage.slew_error:.4f}",
-                    family, "", "", *figures,
+                    family, "", "", *figures, result.calculator,
                 ])
     return path
+
+
+def write_calculators(path, runs):
+    """One row per delay calculator: OpenSTA's refusal, if any, and its warnings."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(CALCULATOR_COLUMNS)
+        for run in runs:
+            writer.writerow([run.calculator, run.refused or "", " | ".join(run.warnings)])
+    return path
+
+
+def default_results(results):
+    """Results of OpenSTA's default delay calculator."""
+    return [result for result in results if result.calculator == DEFAULT_CALCULATOR]
 
 
 def _pairs(results):
     """(SPEF result, SDF result or None) of each path and input edge, in order."""
     found = {}
-    for result in results:
+    for result in default_results(results):
         key = (result.corner, result.path, result.input_edge)
         found.setdefault(key, {})[result.view] = result
     return [(views["spef"], views.get("sdf")) for views in found.values()]
@@ -239,15 +262,122 @@ def stage_table(result):
     return lines + [""]
 
 
+def same_as_default(results, calculator):
+    """Whether a calculator gave the default's delay at every path and stage."""
+    by_key = {
+        (result.corner, result.path, result.input_edge): result
+        for result in results if result.view == "spef" and result.calculator == DEFAULT_CALCULATOR
+    }
+    found = [result for result in results if result.calculator == calculator]
+    if not found:
+        return False
+    for result in found:
+        default = by_key[(result.corner, result.path, result.input_edge)]
+        if result.sta != default.sta or [stage.sta for stage in result.stages] != [
+            stage.sta for stage in default.stages
+        ]:
+            return False
+    return True
+
+
+def calculator_notes(results, runs):
+    """One line per calculator: what OpenSTA said and how it compares."""
+    lines = [
+        "| calculator | OpenSTA | path delays | median error (%) | worst error (%) | note |",
+        "|---|---|---|---|---|---|",
+    ]
+    default = [r for r in results if r.view == "spef" and r.calculator == DEFAULT_CALCULATOR]
+    if default:
+        worst_default = worst(default)
+        lines.append(
+            f"| {DEFAULT_CALCULATOR} | no warning | {len(default)}"
+            f" | {_percent(median([r.error for r in default]))} | {_percent(worst_default.error)}"
+            f" | the default, gated at {PATH_LIMIT_PERCENT:g} % |"
+        )
+    for run in runs:
+        found = [result for result in results if result.calculator == run.calculator]
+        if run.refused:
+            lines.append(f"| {run.calculator} | refused: {run.refused} | 0 | - | - | no reports |")
+            continue
+        said = "; ".join(run.warnings) or "no warning"
+        notes = []
+        if same_as_default(results, run.calculator):
+            notes.append(f"the same delays as {DEFAULT_CALCULATOR} at every path and stage")
+        if run.calculator in FALLBACKS:
+            notes.append(
+                f"without CCS driver tables OpenSTA 3.1.0 runs it as {DEFAULT_CALCULATOR}"
+            )
+        worst_found = worst(found)
+        lines.append(
+            f"| {run.calculator} | {said} | {len(found)} | {_percent(median([r.error for r in found]))}"
+            f" | {_percent(worst_found.error)} | {'; '.join(notes) or 'reported, not gated'} |"
+        )
+    return lines
+
+
+def calculator_table(results, runs):
+    """Each path and input edge: the SPEF view's error under every calculator that ran."""
+    names = [DEFAULT_CALCULATOR] + [run.calculator for run in runs if not run.refused]
+    by_key = {}
+    for result in results:
+        if result.view == "spef":
+            key = (result.path, result.input_edge)
+            by_key.setdefault(key, {})[result.calculator] = result
+    lines = [
+        "| path | input | ngspice (ps) | " + " | ".join(f"{name} (%)" for name in names) + " |",
+        "|---|---|---|" + "---|" * len(names),
+    ]
+    for (name, input_edge), found in by_key.items():
+        first = found[DEFAULT_CALCULATOR]
+        cells = [_percent(found[c].error) if c in found else "-" for c in names]
+        lines.append(
+            f"| {name} | {input_edge} | {_ps(first.spice)} | " + " | ".join(cells) + " |"
+        )
+    return lines
+
+
+def calculator_wire_table(results, runs):
+    """Each wire stage: its error under every calculator that ran, beside the SDF view's."""
+    names = [DEFAULT_CALCULATOR] + [run.calculator for run in runs if not run.refused]
+    by_key = {}
+    for result in results:
+        for position, stage in enumerate(result.stages):
+            if stage.kind != "wire":
+                continue
+            key = (result.path, result.input_edge, position)
+            column = "SDF view" if result.view == "sdf" else result.calculator
+            by_key.setdefault(key, {"stage": stage})[column] = stage
+    columns = names + ["SDF view"]
+    lines = [
+        "| path | input | wire | Rw/Rs | ngspice (ps) | "
+        + " | ".join(f"{name} (%)" for name in columns) + " |",
+        "|---|---|---|---|---|" + "---|" * len(columns),
+    ]
+    for (name, input_edge, _), found in by_key.items():
+        stage = found["stage"]
+        cells = [_percent(found[c].error) if c in found else "-" for c in columns]
+        lines.append(
+            f"| {name} | {input_edge} | {stage.name} | {stage.wire.ratio:.3f} | {_ps(stage.spice)} | "
+            + " | ".join(cells) + " |"
+        )
+    return lines
+
+
 def _judged_count(results):
     judged = [result for result in results if result.judged]
     return judged, [result for result in judged if result.passed]
 
 
-def write_corner(path, corner, results, command, sources, arcs=(), memberships=()):
-    """build/reports/CORNER/paths.md: every path in both views, its wires and stages."""
+def write_corner(path, corner, results, command, sources, arcs=(), memberships=(), runs=()):
+    """build/reports/CORNER/paths.md: every path in both views, its wires and stages.
+
+    runs holds OpenSTA's run of each other delay calculator, whose results
+    are reported in a section of their own and never gated.
+    """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    everything = results
+    results = default_results(results)
     lines = [
         f"# Paths at {corner.name}",
         "",
@@ -299,7 +429,26 @@ def write_corner(path, corner, results, command, sources, arcs=(), memberships=(
             "",
         ]
     lines += ["## Wire stages by pole class: model, premise and Elmore", "",
-              *wire_class_table(results), "", "## Stages", ""]
+              *wire_class_table(results), ""]
+    if runs:
+        lines += [
+            "## OpenSTA's delay calculators",
+            "",
+            "The SPEF view under each of OpenSTA's delay calculators, set by"
+            " `set_delay_calculator` before the first report. Only the default is gated.",
+            "",
+            *calculator_notes(everything, runs),
+            "",
+            "### Path delays",
+            "",
+            *calculator_table(everything, runs),
+            "",
+            "### Wire stages",
+            "",
+            *calculator_wire_table(everything, runs),
+            "",
+        ]
+    lines += ["## Stages", ""]
     for result in results:
         lines += stage_table(result)
     path.write_text("\n".join(lines))
@@ -323,7 +472,10 @@ def write_summary(path, results_by_corner, command, verdicts=(), memberships=())
         "|---|---|---|---|---|---|---|---|---|",
     ]
     everything = []
+    calculators = []
     for corner, results in results_by_corner.items():
+        calculators += results
+        results = default_results(results)
         everything += results
         for view in ("spef", "sdf"):
             here = [result for result in results if result.view == view]
@@ -345,6 +497,26 @@ def write_summary(path, results_by_corner, command, verdicts=(), memberships=())
         f" {PATH_LIMIT_PERCENT:g} %.",
         "",
     ]
+    lines += [
+        "## OpenSTA's delay calculators, SPEF view",
+        "",
+        "Reported beside the default and not gated.",
+        "",
+        "| corner | calculator | path delays | median error (%) | worst error (%) | worst path |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in results_by_corner:
+        by_calculator = {}
+        for result in calculators:
+            if result.corner == corner and result.view == "spef":
+                by_calculator.setdefault(result.calculator, []).append(result)
+        for name, found in by_calculator.items():
+            worst_found = worst(found)
+            lines.append(
+                f"| {corner} | {name} | {len(found)} | {_percent(median([r.error for r in found]))}"
+                f" | {_percent(worst_found.error)} | {worst_found.path} {worst_found.input_edge} |"
+            )
+    lines.append("")
     if verdicts:
         lines += ["## SDF wire gate", ""]
         lines += [f"- {verdict.describe()}" for verdict in verdicts]

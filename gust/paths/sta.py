@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+from gust.paths.correlate import DEFAULT_CALCULATOR
+
 
 # script templates and the procedure they hold, beside this module
 SPEF_SCRIPT = Path(__file__).parent / "sta_spef.tcl"
@@ -24,8 +26,9 @@ ANNOTATION_LINES = 1000
 # input edges, each reported on its own
 REPORTS = ("rise", "fall")
 
-# OpenSTA's default delay calculator
-DEFAULT_CALCULATOR = "dmp_ceff_elmore"
+# OpenSTA's other delay calculators, each run on the SPEF view and reported
+# beside the default, never gated
+CALCULATORS = ("dmp_ceff_two_pole", "arnoldi", "prima", "ccs_ceff", "lumped_cap")
 
 # lines of OpenSTA's output that fail a view
 _TROUBLE = re.compile(r"^\s*(warning|error)\b", re.I)
@@ -58,9 +61,11 @@ def _check_view(view):
         raise StaError(f"unknown OpenSTA view {view!r}, not one of {', '.join(VIEWS)}")
 
 
-def report_name(netlist, input_edge, view="spef"):
-    """JSON report of one path, input edge and view."""
+def report_name(netlist, input_edge, view="spef", calculator=DEFAULT_CALCULATOR):
+    """JSON report of one path, input edge, view and delay calculator."""
     _check_view(view)
+    if calculator != DEFAULT_CALCULATOR:
+        return f"{netlist.name}_{input_edge}_{view}_{calculator}.json"
     if view == "spef":
         return f"{netlist.name}_{input_edge}.json"
     return f"{netlist.name}_{input_edge}_{view}.json"
@@ -109,7 +114,7 @@ def script(corner, netlists, slews, loads, files, generator, command,
             reports.append(
                 f"report_checks -unconstrained -format json -{input_edge}_from"
                 f" [get_ports {netlist.input_port}] -to [get_ports {netlist.output_port}]"
-                f" > {report_name(netlist, input_edge, view)}"
+                f" > {report_name(netlist, input_edge, view, calculator)}"
             )
     chosen = "" if calculator == DEFAULT_CALCULATOR else f"set_delay_calculator {calculator}\n"
     return Template(SCRIPTS[view].read_text()).substitute(
@@ -156,6 +161,47 @@ def run_sta(script_path, folder):
         tail = output.strip().splitlines()[-1:] or ["no output"]
         raise StaError(f"OpenSTA exited with {done.returncode} on {script_path}: {tail[0]}")
     return output
+
+
+@dataclass(frozen=True)
+class CalculatorRun:
+    """One delay calculator's OpenSTA run: what OpenSTA said, and whether it refused.
+
+    refused holds OpenSTA's error line or exit status where it gave no
+    reports, and warnings every warning line of a run that finished.
+    """
+
+    calculator: str
+    refused: str | None
+    warnings: tuple
+
+
+def run_calculator(script_path, folder, calculator):
+    """Run one calculator's script in folder and record what OpenSTA said.
+
+    Unlike run_sta, an error, a warning or an exit status other than 0 is
+    recorded, not raised, because a calculator is reported and never gated.
+    A missing sta fails.
+    """
+    try:
+        done = subprocess.run(
+            ["sta", "-no_init", "-no_splash", "-exit", str(Path(script_path).resolve())],
+            cwd=folder, capture_output=True, text=True,
+        )
+    except FileNotFoundError:
+        raise StaError("sta is not on PATH; the path stage needs OpenSTA") from None
+    output = done.stdout + done.stderr
+    (Path(folder) / (Path(script_path).stem + ".log")).write_text(output)
+    lines = [line.strip() for line in output.splitlines()]
+    errors = [line for line in lines if re.match(r"^error\b", line, re.I)]
+    warnings = tuple(line for line in lines if re.match(r"^warning\b", line, re.I))
+    refused = None
+    if errors:
+        refused = errors[0]
+    elif done.returncode != 0:
+        tail = (lines or ["no output"])[-1]
+        refused = f"OpenSTA exited with {done.returncode}: {tail}"
+    return CalculatorRun(calculator, refused, warnings)
 
 
 def read_report(path, netlist):

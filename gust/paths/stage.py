@@ -39,15 +39,17 @@ READ_BACK_SHARE = 1e-6
 class PathRun:
     """Everything one run of the stage found.
 
-    results holds the PathResults of both views, verdicts the SDF wire
-    gate's, and memberships the SDF family of every path, corner and input
-    edge.
+    results holds the PathResults of both views and of every delay
+    calculator, verdicts the SDF wire gate's, memberships the SDF family of
+    every path, corner and input edge, and calculators each corner's
+    CalculatorRuns by corner name.
     """
 
     results: tuple
     verdicts: tuple
     memberships: tuple
     ci_corners: tuple
+    calculators: tuple = ()
 
     def failures(self):
         """One message for each path, gate and family rule that missed."""
@@ -60,7 +62,10 @@ class PathRun:
                     f" {result.spice * 1e12:.2f} ps, {result.error:+.2f} %, beyond"
                     f" {correlatelib.PATH_LIMIT_PERCENT:g} %"
                 )
-        spef = [result for result in self.results if result.view == "spef"]
+        spef = [
+            result for result in self.results
+            if result.view == "spef" and result.calculator == correlatelib.DEFAULT_CALCULATOR
+        ]
         judged = [corner for corner in cornerlib.CI if corner.name in self.ci_corners]
         for corner, input_edge, count in correlatelib.heavy_shortfalls(spef, judged):
             found.append(
@@ -260,7 +265,7 @@ def run(corner_set, jobs, build, command, paths_file=PATHS):
     # remove the old reports, so that a failed run leaves none to read
     (build / "reports" / "paths.md").unlink(missing_ok=True)
     for corner in cornerlib.selection(corner_set)[0]:
-        for name in ("paths.md", "paths.csv"):
+        for name in ("paths.md", "paths.csv", "calculators.csv"):
             (build / "reports" / corner.name / name).unlink(missing_ok=True)
     started = time.monotonic()
     core_started = child_seconds()
@@ -357,6 +362,7 @@ def run(corner_set, jobs, build, command, paths_file=PATHS):
 
     # OpenSTA, both views at each corner, and the correlation
     results_by_corner = {}
+    calculator_runs = {}
     all_figures = {}
     memberships = []
     for corner in corners:
@@ -444,14 +450,44 @@ def run(corner_set, jobs, build, command, paths_file=PATHS):
                     case.name, corner.name, result.input_edge, result.declared, members,
                     result.wire_share,
                 ))
+
+        # OpenSTA's other delay calculators on the SPEF view, reported only
+        runs = []
+        for calculator in stalib.CALCULATORS:
+            script = folder / f"sta_spef_{calculator}.tcl"
+            script.write_text(stalib.script(
+                corner, netlists, slews, loads, files, GENERATOR, command, calculator=calculator
+            ))
+            say(f"timing {len(netlists)} paths at {corner.name} with {calculator}")
+            found = stalib.run_calculator(script, folder, calculator)
+            runs.append(found)
+            if found.refused:
+                say(f"OpenSTA refused {calculator}: {found.refused}")
+                continue
+            for case, netlist in cases_here:
+                arrivals = {
+                    edge: stalib.read_report(
+                        folder / stalib.report_name(netlist, edge, "spef", calculator), netlist
+                    )
+                    for edge in stalib.REPORTS
+                }
+                results += correlatelib.correlate(
+                    "spef", corner, netlist, arrivals, spice[(case.name, corner.name)].times,
+                    spice[(case.name, corner.name)].slews, spice[(case.name, corner.name)].edges,
+                    arc_senses(netlist, lambda cell: logic[(cell, corner.name)]), figures,
+                    calculator=calculator,
+                )
+        calculator_runs[corner.name] = tuple(runs)
+
         results_by_corner[corner.name] = results
         sources = f"{library_path(build, corner)}, {paths_file}, {build / TABLE}"
         arcs_here = [arc for key, arc in arc_drive.items() if key[3] == corner.name]
         report = reportlib.write_corner(
             build / "reports" / corner.name / "paths.md", corner, results, command, sources,
-            arcs_here, [m for m in memberships if m.corner == corner.name],
+            arcs_here, [m for m in memberships if m.corner == corner.name], runs,
         )
         reportlib.write_csv(build / "reports" / corner.name / "paths.csv", results)
+        reportlib.write_calculators(build / "reports" / corner.name / "calculators.csv", runs)
         say(f"wrote {report}")
 
     verdicts = wire_verdicts(all_figures)
@@ -465,5 +501,5 @@ def run(corner_set, jobs, build, command, paths_file=PATHS):
     say(f"correlated {len(pairs)} paths and corners in {elapsed:.1f} s with {jobs} jobs, {core:.0f} core-s")
     return PathRun(
         tuple(result for results in results_by_corner.values() for result in results),
-        verdicts, tuple(memberships), ci_corners,
+        verdicts, tuple(memberships), ci_corners, tuple(calculator_runs.items()),
     )

@@ -1,7 +1,7 @@
 # gust
 
 ```
-make run     # set-up, characterise both corner sets, measure drive, extract wires, run the wire study, time the paths, map a design in Yosys
+make run     # set-up, characterise both corner sets, measure drive, extract wires, run the wire study, time the paths, write the report, map a design in Yosys
 make test    # set-up, then every test
 ```
 
@@ -17,9 +17,11 @@ ngspice ladder in every pole class, with LTRA beside the ladder
 (`build/reports/wires.md`). The path stage, which `make run` runs, times a
 list of short paths in OpenSTA in two views, with each wire as RC parasitics
 in SPEF and with each wire's delay from the model in SDF, simulates them in
-ngspice and compares both with it (`build/reports/paths.md`). The plan's
-temperature study and its report stage are not built yet. `signoff/pending`
-lists every part that is still open.
+ngspice and compares both with it (`build/reports/paths.md`), and also runs
+the SPEF view under each of OpenSTA's other delay calculators. The report
+stage gathers the reports into `build/reports/index.md`, with error
+histograms by arc class and pole class. The plan's temperature study is not
+built yet. `signoff/pending` lists every part that is still open.
 
 ## What you need
 
