@@ -596,6 +596,39 @@ buf_8 behind 3 mm of metal1 at ``fast_1p32V_m40C``, Rw/Rs of 5.24 and 5.38,
 starts its near end at z2/c of 0.575 and 0.582, and the writer stops on it
 with the reason, as ``test_near_end_that_never_crosses_fails`` checks.
 
+OpenSTA's delay calculators
+---------------------------
+
+The same command at commit ``062fb70`` also ran the SPEF view under each of
+OpenSTA's other delay calculators, and
+``python -m gust report --corners ci,inversion`` gathered them into
+``build/reports/index.md``. Its SPEF and SDF views gave the figures of the
+first table of this section. OpenSTA 3.1.0 ran every calculator at every
+corner with no warning and refused none. The table gives each calculator's
+median and worst path error in percent, over every path and input edge of
+the corner. Only ``dmp_ceff_elmore`` is gated.
+
+================  =================  =================  ================  ================
+corner            dmp_ceff_elmore    dmp_ceff_two_pole  arnoldi           lumped_cap
+================  =================  =================  ================  ================
+typ_1p20V_25C     +0.76 / +5.10      -1.22 / -9.82      +2.51 / +14.19    -5.35 / -34.13
+slow_1p08V_125C   +0.30 / +4.76      -1.53 / -10.99     +2.48 / +15.25    -6.88 / -38.73
+fast_1p32V_m40C   +0.15 / +6.02      -0.81 / -7.49      +2.30 / +6.02     -4.45 / -29.24
+typ_0p90V_m40C    -0.92 / +4.61      -3.66 / -5.25      +2.47 / +15.95    -15.03 / -18.51
+typ_0p90V_125C    -0.03 / +5.21      -2.33 / +5.21      +2.84 / +14.39    -13.93 / -20.14
+typ_1p65V_m40C    +1.03 / +7.04      -0.59 / +7.04      +5.69 / +14.73    -10.96 / -19.09
+typ_1p65V_125C    -0.44 / +7.51      -1.60 / +7.51      +2.97 / +7.51     -12.58 / -20.56
+================  =================  =================  ================  ================
+
+``prima`` and ``ccs_ceff`` gave the delays of ``dmp_ceff_elmore`` at every
+path and stage of every corner, as OpenSTA 3.1.0 does without CCS driver
+tables. Over the 72 wire stages of all corners, ``dmp_ceff_elmore`` read the
+wires -8.66 % in the median and -15.28 % at worst, ``dmp_ceff_two_pole``
+-7.14 % and -18.34 %, ``arnoldi`` +8.53 % and +17.57 %, and the SDF view
++6.99 % and +37.07 %. ``lumped_cap`` puts the whole wire into the driver's
+load, so every wire stage reads 0 ps and the wires' R is lost. On paths of
+cells alone all calculators agree.
+
 The short path at 1.65 V
 ------------------------
 
