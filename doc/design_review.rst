@@ -96,11 +96,18 @@ wire cases were checked. The review gives that fault no severity.
        inversion of both its cells. In the grid run each arc uses the nearest
        voltages on both sides whose ngspice difference exceeds the libraries'
        measured error, and an arc with no such pair fails.
-     - Built: the ``inversion`` set
+     - The ``inversion`` set
        (``python -m gust characterise --corners inversion``, part of
-       ``make run``), judged by ``signoff run signoff/inversion.toml``.
-       Pending: the sign test ``own:temperature:sign-test`` and its fault
-       ``own:faults:hot_cold_swapped``.
+       ``make run``), judged by ``signoff run signoff/inversion.toml``. The
+       sign test of ``python -m gust temperature``, part of ``make run``,
+       holds the sign of OpenSTA's hot minus cold delay to ngspice's for
+       every arc of inv_2 and nand3b_1 at 0.90 V and 1.65 V, with the
+       corners in both orders, and fails CI where one differs. The
+       [[fault]] ``hot_cold_swapped`` of ``signoff/inversion.toml`` swaps
+       the two libraries in a copy and is caught by that command. The sweep
+       put every inversion voltage of inv_2 and buf_8 between 1.40 and
+       1.47 V (``doc/results.rst``). The grid run's pairs of voltages wait
+       for ``own:grid:release-set``.
    * - R6
      - serious
      - For inv_2 at typ, interpolation is 10 % off at the load midpoint of
@@ -203,7 +210,11 @@ wire cases were checked. The review gives that fault no severity.
      - The temperature coefficient was divided by d(25 C), which the sweep
        never simulates.
      - The coefficient divides by the mean of the hot and cold delays.
-     - ``own:temperature:inversion``
+     - ``coefficient`` in ``gust/temperature/inversion.py``, held to a hand
+       calculation in both orders of hot and cold by ``tests/test_inversion.py``,
+       and against a deck of its own at each temperature by
+       ``test_coefficient_against_a_second_simulation`` in
+       ``tests/test_temperature_sweep.py``.
    * - time of flight
      - not graded
      - On lines whose time of flight is a large share of the Elmore delay,
@@ -267,7 +278,11 @@ S1 wire to a listed miss, and T2 overrides part of S4.
        and ``nom_temperature``, with ``k_temp`` at the library's own
        voltage. OpenSTA derates both libraries to 125 C, and the sign of
        each change is held to ngspice's.
-     - ``own:temperature:k-factors``
+     - The failing case itself is measured: the inversion sweep gives every
+       arc of the six cells a negative coefficient at 0.90 V and a positive
+       one at 1.65 V (``doc/results.rst``), and the sign test holds
+       OpenSTA's hot minus cold of the ``inversion`` libraries to those
+       signs. The k factors wait for ``own:temperature:k-factors``.
    * - S3
      - serious
      - The release set has 28 corners, and the two CI configurations judge
@@ -448,7 +463,10 @@ and ran OpenSTA on toy cells.
      - Such an arc is tested at the grid voltage where the ngspice difference
        is largest. An arc without a pair fails only where its sweep changes
        sign.
-     - ``own:temperature:sign-test``
+     - The CI sign test runs at 0.90 V and 1.65 V, where every arc of inv_2
+       and nand3b_1 has one sign on each side, and the inversion table
+       writes an arc without a crossing with its sign. The grid rule waits
+       for ``own:grid:release-set``.
 
 
 Probes of the third turn

@@ -29,9 +29,11 @@ whole RLCG wires in ngspice, and compares the two path by path and stage by
 stage. OpenSTA times each path in two views. In the SPEF view it computes the
 wire delays itself from RC parasitics. In the SDF view the wire model's
 delays replace OpenSTA's own wire delays, and the SPEF view also runs under
-each of OpenSTA's other delay calculators. The report stage gathers the path
-reports into one index with error histograms. The temperature study is not
-built yet.
+each of OpenSTA's other delay calculators. The temperature study sweeps every
+arc of the six cells over the supply at -40 and 125 C, finds the voltage
+where the sign of its temperature coefficient changes, and holds OpenSTA's
+hot minus cold to ngspice's sign. The report stage gathers the reports into
+one index with error histograms. The k factors are not built yet.
 
 Stages
 ------
@@ -52,7 +54,8 @@ paths         ``python -m gust paths``            path list, Liberty, layers    
                                                                                       and ``PATH.sp``,
                                                                                       ``build/reports/CORNER/paths.md`` and
                                                                                       ``paths.csv``, ``build/reports/paths.md``
-temperature   ``python -m gust temperature``      Liberty at the V/T points           inversion table, k factors, sign test            not built
+temperature   ``python -m gust temperature``      kit SPICE netlist,                  ``build/reports/inversion.md``, ``.csv`` and     built
+                                                  ``inversion`` libraries             ``inversion_CELL.png``, ``sign_test.md``
 report        ``python -m gust report``           path reports, wire study, drive     ``build/reports/index.md``,                      built
                                                                                       ``build/reports/figures/*.png``
 ============  ==================================  ==================================  ===============================================  ==============
@@ -64,11 +67,13 @@ command                               what it does
 ====================================  ==========================================================
 ``python -m gust run``                every built stage for a corner set: characterise, drive,
                                       extract, wires, paths and report, the last two for that
-                                      set alone, then a line naming the stage that is not built
+                                      set alone
 ``python -m gust paths``              times the path list in OpenSTA and ngspice and compares
                                       the two (see `Timing the paths`_)
 ``python -m gust report``             writes the report index and its histograms
                                       (see `Writing the report`_)
+``python -m gust temperature``        sweeps every arc over the supply at two temperatures and
+                                      runs the sign test (see `Running the temperature study`_)
 ``python -m gust configurations``     writes the wire study's configurations
                                       (see `Generating the wire configurations`_)
 ``python -m gust map``                maps a small design in Yosys with each written library
@@ -972,6 +977,79 @@ the cell and wire class tables, each over all corners.
 Each report begins with the command that wrote it, and each corner's report
 also names its library, path list and layer table.
 
+How the temperature study works
+-------------------------------
+
+The temperature stage (``python -m gust temperature``) runs direct ngspice
+decks, apart from the corner tables, for the default arc of every input pin
+of the set's cells. The decks use the kit's ``mos_tt`` section.
+
+==================  ====================================================
+quantity            value
+==================  ====================================================
+input slew          100 ps, a straight ramp as in the tables
+load                20 fF
+supply              0.90 to 1.65 V in 50 mV steps, 16 voltages
+temperature         -40 C and 125 C
+==================  ====================================================
+
+A pin's default arc is its side state that is slowest at the plan's point,
+1.2 V and 25 C, chosen for each output edge on its own, as Liberty's group
+without ``when`` holds the slowest state. One ngspice process per cell and
+pin first runs every side state of the pin at that point, and a second runs
+the chosen states over the sweep, each for the output edge it was chosen
+for. A deck sets each point's temperature with ``option temp`` and alters
+the supply, the side sources and the ramp in place. Each input edge runs in
+its own transient from the DC operating point of its starting level at that
+supply and temperature, as in the tables. The windows, the largest step of
+0.5 ps, the settle check and the retries are those of the drive stage.
+
+The temperature coefficient at each supply is::
+
+   (d(125 C) - d(-40 C)) / (165 K x (d(125 C) + d(-40 C)) / 2)
+
+so that it divides by the mean of the two delays that the sweep ran. The
+inversion voltage of an arc and edge is where the coefficient changes sign,
+by linear interpolation between the two supplies around it. An arc whose
+coefficient changes sign more than once gets every crossing, and an arc
+whose coefficient keeps one sign is written with that sign.
+
+The sign test times each arc of inv_2 and nand3b_1, every pin and both
+output edges, as a single-cell design in OpenSTA with the ``inversion``
+set's libraries, at the sweep's slew and load. At 0.90 V it reads
+``gust_typ_0p90V_m40C.lib`` and ``gust_typ_0p90V_125C.lib`` as a cold and a
+hot corner of one OpenSTA run, and at 1.65 V the two 1.65 V libraries. Each
+supply runs twice, with the corners defined and read in the order cold, hot
+and in the order hot, cold. The script holds the side inputs with
+``set_case_analysis`` and disables them and the other timing edges as the
+path stage's scripts do. For every arc, output edge, supply and order, the
+sign of OpenSTA's hot minus cold delay must equal the sign of ngspice's
+d(125 C) - d(-40 C) from the sweep. A difference of zero on either side
+does not agree.
+
+Before any run the stage refuses a missing library of the sign test, naming
+it. A failed ngspice run stops it with the deck and the log, as every stage
+does, and so do a side state of the sweep other than the one that the sign
+test holds, an OpenSTA warning or error, and a missing or garbled OpenSTA
+report. The stage writes its reports first and then prints a line that
+begins with ``FAIL:`` for every sign that differs, and exits with status 1.
+
+============================================  ==================================================
+file                                          content
+============================================  ==================================================
+``build/reports/inversion.md``                each cell, pin, side state and output edge with its
+                                              inversion voltage, or none in the range with its
+                                              sign, and its coefficient at both ends of the range
+``build/reports/inversion.csv``               the same, one row per arc and edge, with the
+                                              command that wrote it
+``build/reports/inversion_CELL.png``          the coefficient against VDD of each pin and edge
+                                              of one cell
+``build/reports/sign_test.md``                each arc, edge, supply and corner order with
+                                              OpenSTA's and ngspice's hot minus cold and whether
+                                              the signs agree
+``build/temperature/sign/``                   the sign test's Verilog, script, log and reports
+============================================  ==================================================
+
 Normal operation
 ================
 
@@ -996,6 +1074,7 @@ target                    what it runs
 ``make run``              ``python -m gust run --corners ci``, then
                           ``python -m gust characterise --corners inversion``,
                           ``python -m gust drive --corners inversion``,
+                          ``python -m gust temperature --corners ci``,
                           ``python -m gust paths --corners ci,inversion``,
                           ``python -m gust report --corners ci,inversion`` and
                           ``python -m gust map --corners ci,inversion``
@@ -1121,6 +1200,20 @@ The arc classes are the six pairs of timing sense and output edge, and the
 pole classes real, double and complex. With cell drivers every wire of the
 path list is in the real class, so the double and complex panels of the path
 figures are empty, and the wire study's report holds those classes.
+
+Running the temperature study
+-----------------------------
+
+``make run`` runs the temperature stage once the ``inversion`` set's
+libraries are built, because its sign test reads them. You run it alone
+with the command below, in which every option may be left out. ::
+
+   build/venv/bin/python -m gust temperature --corners SET --jobs N --build FOLDER
+
+``--corners`` names the corner sets whose cells are swept, ``ci`` unless you
+set it, and the sign test always reads the ``inversion`` libraries under
+``--build``. `How the temperature study works`_ gives what it runs and
+writes.
 
 Outputs
 -------
@@ -1299,7 +1392,10 @@ The other two,
 ``sta_side_pins_enabled`` and ``sta_other_edges_enabled``, each drop one of
 the two disables of the path stage's OpenSTA scripts (see `The OpenSTA
 scripts`_), and each must make ``test_xnor_side_slew_against_ngspice`` in
-``tests/test_path_sta.py`` fail.
+``tests/test_path_sta.py`` fail. ``signoff/inversion.toml`` holds one
+``[[fault]]``, ``hot_cold_swapped``, which swaps the cold and hot libraries of
+the sign test in a copy, and ``python -m gust temperature`` must then fail
+on the signs, with the sweep's ngspice results from the copy's cache.
 The last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on ``signoff/pending``. It is not a sign-off.

@@ -15,6 +15,8 @@ from gust.paths.pins import PinError
 from gust.paths.sta import StaError
 from gust.report import stage as reportstage
 from gust.report.tables import ReportError
+from gust.temperature import stage as temperaturestage
+from gust.temperature.signtest import SignError
 from gust.spice.runner import SpiceError
 from gust.wires import configurations, extract, study
 from gust.wires.moments import MomentsError
@@ -24,7 +26,7 @@ from gust.wires.moments import MomentsError
 STAGE_ERRORS = (
     drive.DriveError, configurations.ConfigurationError, study.StudyError,
     extract.ExtractError, KitError, SpiceError, MomentsError, PathError, PinError, StaError,
-    ReportError, ValueError,
+    ReportError, SignError, ValueError,
 )
 
 
@@ -106,6 +108,25 @@ def _paths(corner_set, jobs, build, command, paths_file=PATHS):
     return 1 if failures else 0
 
 
+def _temperature(corner_set, jobs, build, command):
+    """Run the temperature stage and return the exit status: 1 where a sign differs."""
+    try:
+        found = temperaturestage.run(corner_set, jobs, build, command)
+    except STAGE_ERRORS as error:
+        print(f"FAIL: {error}")
+        return 1
+    failures = found.failures()
+    for failure in failures:
+        print(f"FAIL: {failure}")
+    if not failures:
+        crossed = sum(1 for row in found.rows if row.crossings)
+        print(
+            f"temperature: {len(found.rows)} arcs and edges swept, {crossed} with an inversion"
+            f" voltage; {len(found.signs)} signs of the sign test agree with ngspice"
+        )
+    return 1 if failures else 0
+
+
 def _report(corner_set, build, command):
     """Write the report index and return the exit status."""
     try:
@@ -149,6 +170,12 @@ def main(argv=None):
     mapping.add_argument("--build", default="build", help="build folder")
     extraction = commands.add_parser("extract", help="per-unit wire R and C from Magic")
     extraction.add_argument("--build", default="build", help="build folder")
+    sweeping = commands.add_parser(
+        "temperature", help="inversion voltage of every arc and OpenSTA's sign test"
+    )
+    sweeping.add_argument("--corners", default="ci", help="corner sets whose cells are swept")
+    sweeping.add_argument("--jobs", type=int, default=default_jobs(), help="worker processes")
+    sweeping.add_argument("--build", default="build", help="build folder")
     reporting = commands.add_parser("report", help="the report index and its histograms")
     reporting.add_argument("--corners", default="ci,inversion", help="corner sets, comma-separated")
     reporting.add_argument("--build", default="build", help="build folder")
@@ -190,6 +217,9 @@ def main(argv=None):
     if arguments.command == "report":
         return _report(arguments.corners, arguments.build, command)
 
+    if arguments.command == "temperature":
+        return _temperature(arguments.corners, arguments.jobs, arguments.build, command)
+
     if arguments.command == "configurations":
         try:
             path = configurations.generate_file(
@@ -228,5 +258,4 @@ def main(argv=None):
             return 1
         if _report(arguments.corners, arguments.build, command):
             return 1
-        progress.say("the temperature stage is not built yet")
     return 0

@@ -13,6 +13,7 @@ LAYERS = (
     ("gust.cells",),
     ("gust.liberty", "gust.wires"),
     ("gust.paths",),
+    ("gust.temperature",),
     ("gust.report",),
     ("gust.stages",),
     ("gust.cli", "gust.__main__"),

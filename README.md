@@ -1,7 +1,7 @@
 # gust
 
 ```
-make run     # set-up, characterise both corner sets, measure drive, extract wires, run the wire study, time the paths, write the report, map a design in Yosys
+make run     # set-up, characterise both corner sets, measure drive, extract wires, run the wire study, sweep temperature, time the paths, write the report, map a design in Yosys
 make test    # set-up, then every test
 ```
 
@@ -20,8 +20,11 @@ in SPEF and with each wire's delay from the model in SDF, simulates them in
 ngspice and compares both with it (`build/reports/paths.md`), and also runs
 the SPEF view under each of OpenSTA's other delay calculators. The report
 stage gathers the reports into `build/reports/index.md`, with error
-histograms by arc class and pole class. The plan's temperature study is not
-built yet. `signoff/pending` lists every part that is still open.
+histograms by arc class and pole class. The temperature stage sweeps every
+arc over the supply at -40 and 125 C, writes the voltage where its
+temperature coefficient changes sign (`build/reports/inversion.md`), and
+holds the sign of OpenSTA's hot minus cold delay to ngspice's. The k factors
+are not built yet. `signoff/pending` lists every part that is still open.
 
 ## What you need
 
