@@ -1001,8 +1001,8 @@ the chosen states over the sweep, each for the output edge it was chosen
 for. A deck sets each point's temperature with ``option temp`` and alters
 the supply, the side sources and the ramp in place. Each input edge runs in
 its own transient from the DC operating point of its starting level at that
-supply and temperature, as in the tables. The windows, the largest step of
-0.5 ps, the settle check and the retries are those of the drive stage.
+supply and temperature, as in the tables. The windows, the settle check and
+the retries are those of the drive stage, and the largest step is 2 ps.
 
 The temperature coefficient at each supply is::
 

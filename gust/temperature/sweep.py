@@ -27,8 +27,10 @@ TEMPERATURES = (COLD_C, HOT_C)
 PLAN_VDD = 1.2
 PLAN_TEMPERATURE = 25.0
 
-# the drive stage's largest step, at which its t50 moved by 0.005 %
-STEP = drivelib.STEP
+# Hold the largest step at 2 ps. The same sweep at the drive stage's 0.5 ps
+# put every inversion voltage within 1.6 mV of this one and cost 778 core-s
+# on 8 workers, against 226 core-s here.
+STEP = 2e-12
 
 EDGES = ("rise", "fall")
 
