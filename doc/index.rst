@@ -1255,6 +1255,8 @@ path                                  content
 ``build/reports/CORNER/paths.*``      `What the stage writes`_)
 ``build/reports/index.md``,           the report index and its histograms (see
 ``build/reports/figures/``            `Writing the report`_)
+``build/reports/inversion.*``,        the inversion table and plots and the sign
+``build/reports/sign_test.md``        test (see `How the temperature study works`_)
 ``tests/cases/paths.toml``            the committed path list
 ====================================  ===============================================
 

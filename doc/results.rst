@@ -266,6 +266,36 @@ and the linear ladders, took 37.2 s and 234 core-s inside ``gust run``, and
 the later run at both sets 21.6 s and 114 core-s. This run was not repeated
 on two cores.
 
+With the calculators, the report and the temperature stage, ``bash .ci/run``
+ran on fresh clones of ``ea88bdc``, with 8 workers in 1092 s and held to two
+cores with ``taskset -c 0,1`` in 2598 s (43.3 min), within the
+specification's 60 minutes. Both ended in gust SIGNOFF PASS, with all six
+faults caught, and inversion SIGNOFF PASS, with ``hot_cold_swapped`` caught.
+pytest gave 1037 passed, 9 expected failures, the listed misses, and one
+test skipped for want of the build's inversion libraries, which the next
+commit removed. The host ran the ``ci`` characterisation at 0.171 core-s per
+point, against 0.147 at ``dbb936f``.
+
+===============================================  ==================  ==================
+step                                             8 workers, wall     2 workers, wall
+                                                                     (core-min)
+===============================================  ==================  ==================
+pytest                                           195 s               201 s
+characterise ``ci``                              373 s               1400 s (46.5)
+drive ``ci``                                     19 s                63 s (2.0)
+paths at the ``ci`` corners, in ``gust run``     39 s                111 s (3.5)
+characterise ``inversion``                       52 s                170 s (5.4)
+drive ``inversion``                              7 s                 13 s (0.4)
+temperature sweep and sign test                  36 s                120 s (3.8)
+paths at both sets, after ``inversion``          23 s                63 s (1.9)
+signoff fault checks, both sets                  80 s                133 s
+whole CI                                         1092 s              2598 s
+===============================================  ==================  ==================
+
+The temperature stage takes 3.8 core-minutes of the plan's 12 for the sweep
+and the k factors, and the 2-core CI stays within the 60 minutes with 16.7 to
+spare.
+
 Drive resistance
 ================
 
@@ -663,6 +693,73 @@ because the slews behind the first stage need the charge of the whole swing.
 Its capacitance lay more than a factor of 1.35 below the full-swing charge,
 signoff's rough bound, on 40 of the 61 pins and corners. It was therefore
 not taken, and the row stays open.
+
+
+Temperature inversion
+=====================
+
+``python -m gust temperature --corners ci --jobs 8`` swept the default arc of
+every input pin of the six cells at commit ``ea88bdc``, from direct ngspice
+decks at tt with 100 ps into 20 fF, 0.90 to 1.65 V in 50 mV steps, at -40 and
+125 C, with a largest step of 2 ps. In the 8-worker CI of that commit the
+stage took 36.2 s and 219 core-s. Every one of the 30 arcs and output edges changes
+sign once in the range, negative at 0.90 V and positive at 1.65 V. inv_2 and
+buf_8 invert between 1.408 and 1.464 V, and the other cells between 1.070
+and 1.160 V.
+
+=================  =====  ===================  =====  ===========  ==============  ==============
+cell               pin    side state           edge   inversion    at 0.90 V       at 1.65 V
+                                                      (V)          (ppm/K)         (ppm/K)
+=================  =====  ===================  =====  ===========  ==============  ==============
+inv_2              A      none                 rise   1.420        -714.1          +242.7
+inv_2              A      none                 fall   1.464        -798.1          +220.6
+buf_8              A      none                 rise   1.408        -895.4          +300.4
+buf_8              A      none                 fall   1.415        -936.3          +284.4
+nand3b_1           A_N    B1_C1                rise   1.159        -694.0          +619.0
+nand3b_1           A_N    B1_C1                fall   1.098        -886.4          +943.1
+nand3b_1           B      A_N0_C1              rise   1.154        -599.3          +358.2
+nand3b_1           B      A_N0_C1              fall   1.100        -911.6          +826.2
+nand3b_1           C      A_N0_B1              rise   1.140        -577.7          +363.2
+nand3b_1           C      A_N0_B1              fall   1.107        -910.1          +827.0
+a221oi_1           A1     A21_B11_B20_C10      rise   1.133        -832.1          +646.8
+a221oi_1           A1     A21_B10_B20_C10      fall   1.070        -749.4          +757.3
+a221oi_1           A2     A11_B11_B20_C10      rise   1.128        -808.5          +652.9
+a221oi_1           A2     A11_B10_B20_C10      fall   1.079        -756.3          +757.9
+a221oi_1           B1     A11_A20_B21_C10      rise   1.137        -846.5          +638.7
+a221oi_1           B1     A11_A20_B21_C10      fall   1.079        -787.3          +758.4
+a221oi_1           B2     A11_A20_B11_C10      rise   1.131        -821.0          +643.2
+a221oi_1           B2     A11_A20_B11_C10      fall   1.090        -793.5          +760.0
+a221oi_1           C1     A11_A20_B11_B20      rise   1.123        -830.5          +679.7
+a221oi_1           C1     A11_A20_B11_B20      fall   1.147        -722.4          +478.7
+mux2_1             A0     A10_S0               rise   1.092        -740.0          +702.1
+mux2_1             A0     A10_S0               fall   1.160        -961.1          +648.7
+mux2_1             A1     A00_S1               rise   1.092        -736.0          +702.0
+mux2_1             A1     A00_S1               fall   1.160        -961.3          +648.5
+mux2_1             S      A01_A10              rise   1.108        -760.1          +770.6
+mux2_1             S      A01_A10              fall   1.134        -829.9          +727.5
+xnor2_1            A      B0                   rise   1.148        -761.0          +545.2
+xnor2_1            A      B1                   fall   1.098        -823.3          +785.8
+xnor2_1            B      A0                   rise   1.129        -763.5          +562.1
+xnor2_1            B      A1                   fall   1.103        -827.7          +810.7
+=================  =====  ===================  =====  ===========  ==============  ==============
+
+At commit ``dbb936f`` the sweep stepped at the drive stage's 0.5 ps. It put
+every inversion voltage within 1.6 mV of this table, and in that commit's
+8-worker CI it took 122.2 s and 778 core-s, where the same sweep at 2 ps
+took 226 core-s on 8 workers in the work tree.
+``test_coefficient_against_a_second_simulation`` in
+``tests/test_temperature_sweep.py`` ran inv_2 A at 0.90 V in a deck of its
+own at each temperature, stepped at 0.5 ps. Its coefficient, -714.22 ppm/K
+rising and -798.23 ppm/K falling, lies within 0.03 % of the sweep's,
+-714.06 and -798.06 ppm/K.
+
+The sign test passed at the same commit, 32 of 32 signs, with the corners in
+both orders. At 0.90 V every arc of inv_2 and nand3b_1 was faster hot, by
+13.5 to 66.9 ps in OpenSTA against 13.4 to 66.7 ps in ngspice. At 1.65 V
+every arc was slower hot, by 1.75 to 20.8 ps in OpenSTA against 1.75 to
+20.8 ps in ngspice. Both orders gave the same OpenSTA delays. With the
+planted fault ``hot_cold_swapped`` applied to a copy of the work tree, the
+same command failed on the signs.
 
 
 Wire layers

@@ -19,7 +19,6 @@ from gust.temperature.sweep import LOAD_PF, SLEW_NS
 
 from conftest import ROOT
 
-BUILD = ROOT / "build"
 SAMPLE_LIBRARY = ROOT / "liberty" / "gust_typ_1p20V_25C.lib"
 SAMPLE_CORNER = "typ_1p20V_25C"
 HOT_COLD_SWAPPED = ROOT / "tests" / "faults" / "hot_cold_swapped.patch"
@@ -385,52 +384,6 @@ def test_order_must_hold_cold_and_hot(order):
     with pytest.raises(signtest.SignError, match="corner order") as caught:
         signtest.sign_script(libraries, order, [INVERTER])
     print(caught.value)
-
-
-# the inversion libraries of a finished build
-
-INVERSION_LIBRARIES = [
-    signtest.library_path(BUILD, name) for pair in signtest.SUPPLIES.values() for name in pair
-]
-
-
-@pytest.mark.skipif(
-    not all(path.is_file() for path in INVERSION_LIBRARIES),
-    reason="build/liberty lacks the inversion set's four libraries; the temperature stage runs"
-    " the sign test on them against ngspice",
-)
-def test_whole_sign_test_on_the_inversion_libraries(tmp_path):
-    # Take the signs from a first OpenSTA run with the libraries named here,
-    # not through check_libraries, so that a swap there shows.
-    signs = {}
-    for vdd, (cold, hot) in signtest.SUPPLIES.items():
-        libraries = {
-            "cold": (cold, signtest.library_path(BUILD, cold)),
-            "hot": (hot, signtest.library_path(BUILD, hot)),
-        }
-        folder = tmp_path / "first" / signtest.supply_name(vdd)
-        signtest.write_design(folder)
-        script = folder / signtest.SCRIPT
-        script.write_text(signtest.sign_script(libraries, ("cold", "hot")))
-        run_sta(script, folder)
-        delays = signtest.read_delays(folder)
-        for cell, pin, edge, _ in all_keys():
-            difference = delays[(cell, pin, edge, "hot")] - delays[(cell, pin, edge, "cold")]
-            signs[(cell, pin, edge, vdd)] = (difference > 0) - (difference < 0)
-
-    # the whole test in both orders
-    results = signtest.run_sign_test(BUILD, tmp_path / "sign", spice_by_sign(signs))
-    show(results)
-    wrong = [result for result in results if not result.agrees]
-    assert not wrong, f"{len(wrong)} of {len(results)} signs off OpenSTA's first run"
-
-    # the same delays in both orders
-    by_order = {}
-    for item in results:
-        by_order.setdefault((item.cell, item.pin, item.edge, item.vdd), set()).add(
-            (item.sta_cold, item.sta_hot)
-        )
-    assert all(len(pairs) == 1 for pairs in by_order.values()), by_order
 
 
 # the planted fault
