@@ -85,26 +85,38 @@ def transient_block(key, state, load_pf, length, step, vdd, thresholds):
     Each input edge runs in its own transient from the DC operating point
     of its starting level.
     """
+    lines = [f"* {key}: load {load_pf:g} pF", f"alter cl = {load_pf * 1e-12:.6e}"]
+    lines += edge_lines(key, state, SLEW_NS, START + length, step, vdd, thresholds)
+    return "\n".join(lines)
+
+
+def edge_lines(key, state, slew_ns, stop, step, vdd, thresholds, outputs=EDGES):
+    """Transient and measures of each input edge whose output edge is in outputs.
+
+    Tag 1 is the rising input and tag 2 the falling one. Each measures the
+    delay KEY_dTAG and the output's level KEY_eTAG at stop.
+    """
     pin = net(state.pin)
     out = net(state.output)
-    stop = START + length
-    segments = ramp_segments(SLEW_NS, step)
+    segments = ramp_segments(slew_ns, step)
     first, second = output_edges(state)
-    lines = [f"* {key}: load {load_pf:g} pF", f"alter cl = {load_pf * 1e-12:.6e}"]
     edges = (
         ("1", first, "rise", thresholds.input_rise, 0.0, vdd),
         ("2", second, "fall", thresholds.input_fall, vdd, 0.0),
     )
+    lines = []
     for tag, edge, input_edge, input_share, level_from, level_to in edges:
+        if edge not in outputs:
+            continue
         output_share = thresholds.output_rise if edge == "rise" else thresholds.output_fall
         lines += [
-            f"alter @vin[pwl] = [ {ramp_source(SLEW_NS, level_from, level_to, segments)} ]",
+            f"alter @vin[pwl] = [ {ramp_source(slew_ns, level_from, level_to, segments)} ]",
             f"tran {step:.4e} {stop + 2 * step:.6e} 0 {step:.4e}",
             f"meas tran {key}_d{tag} trig v({pin}) val={vdd * input_share:.6g} {input_edge}=1"
             f" targ v({out}) val={vdd * output_share:.6g} {edge}=1",
             f"meas tran {key}_e{tag} find v({out}) at={stop:.6e}",
         ]
-    return "\n".join(lines)
+    return lines
 
 
 def transient_key(state_index, load_index):

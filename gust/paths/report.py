@@ -178,10 +178,12 @@ def wire_table(results):
     return lines
 
 
-def family_table(memberships):
+def family_table(memberships, corners=False):
+    """Each wired path and input edge, declared and computed; corners adds a column."""
+    first = "| corner " if corners else ""
     lines = [
-        "| path | input | declared | computed | wires (Rw/Rs) | wire share |",
-        "|---|---|---|---|---|---|",
+        f"{first}| path | input | declared | computed | wires (Rw/Rs) | wire share |",
+        "|---" * (7 if corners else 6) + "|",
     ]
     for membership in memberships:
         if not membership.members:
@@ -189,8 +191,9 @@ def family_table(memberships):
         wires = ", ".join(
             f"{member.net} {member.edge} {member.ratio:.3f}" for member in membership.members
         )
+        corner = f"| {membership.corner} " if corners else ""
         lines.append(
-            f"| {membership.path} | {membership.input_edge} | {membership.declared}"
+            f"{corner}| {membership.path} | {membership.input_edge} | {membership.declared}"
             f" | {membership.computed} | {wires} | {100 * membership.wire_share:.1f} % |"
         )
     return lines
@@ -528,20 +531,8 @@ def write_summary(path, results_by_corner, command, verdicts=(), memberships=())
         "",
         "## SDF family, all corners",
         "",
-        "| corner | path | input | declared | computed | wires (Rw/Rs) | wire share |",
-        "|---|---|---|---|---|---|---|",
+        *family_table(memberships, corners=True),
     ]
-    for membership in memberships:
-        if not membership.members:
-            continue
-        wires = ", ".join(
-            f"{member.net} {member.edge} {member.ratio:.3f}" for member in membership.members
-        )
-        lines.append(
-            f"| {membership.corner} | {membership.path} | {membership.input_edge}"
-            f" | {membership.declared} | {membership.computed} | {wires}"
-            f" | {100 * membership.wire_share:.1f} % |"
-        )
     lines += [
         "",
         "## Cell stages by arc class, all corners, SPEF view",

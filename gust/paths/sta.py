@@ -139,12 +139,8 @@ def script(corner, netlists, slews, loads, files, generator, command,
     )
 
 
-def run_sta(script_path, folder):
-    """Run OpenSTA on a script in folder and return its output.
-
-    An exit status other than 0, or any warning or error line, fails with
-    the script and the line.
-    """
+def _run(script_path, folder):
+    """Exit status and output of OpenSTA on a script in folder, kept as SCRIPT.log."""
     try:
         done = subprocess.run(
             ["sta", "-no_init", "-no_splash", "-exit", str(Path(script_path).resolve())],
@@ -154,12 +150,22 @@ def run_sta(script_path, folder):
         raise StaError("sta is not on PATH; the path stage needs OpenSTA") from None
     output = done.stdout + done.stderr
     (Path(folder) / (Path(script_path).stem + ".log")).write_text(output)
+    return done.returncode, output
+
+
+def run_sta(script_path, folder):
+    """Run OpenSTA on a script in folder and return its output.
+
+    An exit status other than 0, or any warning or error line, fails with
+    the script and the line.
+    """
+    status, output = _run(script_path, folder)
     for line in output.splitlines():
         if _TROUBLE.match(line):
             raise StaError(f"OpenSTA on {script_path}: {line.strip()}")
-    if done.returncode != 0:
+    if status != 0:
         tail = output.strip().splitlines()[-1:] or ["no output"]
-        raise StaError(f"OpenSTA exited with {done.returncode} on {script_path}: {tail[0]}")
+        raise StaError(f"OpenSTA exited with {status} on {script_path}: {tail[0]}")
     return output
 
 
@@ -183,24 +189,16 @@ def run_calculator(script_path, folder, calculator):
     recorded, not raised, because a calculator is reported and never gated.
     A missing sta fails.
     """
-    try:
-        done = subprocess.run(
-            ["sta", "-no_init", "-no_splash", "-exit", str(Path(script_path).resolve())],
-            cwd=folder, capture_output=True, text=True,
-        )
-    except FileNotFoundError:
-        raise StaError("sta is not on PATH; the path stage needs OpenSTA") from None
-    output = done.stdout + done.stderr
-    (Path(folder) / (Path(script_path).stem + ".log")).write_text(output)
+    status, output = _run(script_path, folder)
     lines = [line.strip() for line in output.splitlines()]
     errors = [line for line in lines if re.match(r"^error\b", line, re.I)]
     warnings = tuple(line for line in lines if re.match(r"^warning\b", line, re.I))
     refused = None
     if errors:
         refused = errors[0]
-    elif done.returncode != 0:
+    elif status != 0:
         tail = (lines or ["no output"])[-1]
-        refused = f"OpenSTA exited with {done.returncode}: {tail}"
+        refused = f"OpenSTA exited with {status}: {tail}"
     return CalculatorRun(calculator, refused, warnings)
 
 

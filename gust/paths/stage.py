@@ -174,6 +174,16 @@ def driver_cells(netlist):
     return {net: cells[name] for net, name in drivers(netlist).items()}
 
 
+def driving_arcs(netlist, instance_states, corner_name):
+    """Arc key (cell, pin, side state, corner) and side state of each wire's driver."""
+    cells = driver_cells(netlist)
+    found = {}
+    for net, name in drivers(netlist).items():
+        state = instance_states[name]
+        found[name] = ((cells[net], state.pin, state.name, corner_name), state)
+    return found
+
+
 def receiver_loads(netlist, pins, load_pf):
     """CT of each wire's receiver for each edge, in pF: its pin capacitance, or the path's load."""
     cells = {instance.name: instance.stage for instance in netlist.instances}
@@ -308,13 +318,10 @@ def run(corner_set, jobs, build, command, paths_file=PATHS):
     arc_work = {}
     for corner in corners:
         for case, netlist in by_corner[corner]:
-            cells = driver_cells(netlist)
-            for net, instance_name in drivers(netlist).items():
-                state = states[(case.name, corner.name)][instance_name]
-                cell = cells[net]
-                key = (cell, state.pin, state.name, corner.name)
+            arcs = driving_arcs(netlist, states[(case.name, corner.name)], corner.name)
+            for key, state in arcs.values():
                 arc_work.setdefault(
-                    key, (kit, corner, cell, state, thresholds[corner.process], workspace)
+                    key, (kit, corner, key[0], state, thresholds[corner.process], workspace)
                 )
     say(f"measuring Rs of {len(arc_work)} arcs that drive wires")
     measured = run_jobs(_arc_job, arc_work.values(), jobs, workspace.runs, "arcs")
@@ -326,12 +333,11 @@ def run(corner_set, jobs, build, command, paths_file=PATHS):
         for case, netlist in by_corner[corner]:
             if not netlist.wires:
                 continue
-            drive = {}
-            cells = driver_cells(netlist)
-            for net, instance_name in drivers(netlist).items():
-                state = states[(case.name, corner.name)][instance_name]
-                arc = arc_drive[(cells[net], state.pin, state.name, corner.name)]
-                drive[instance_name] = {edge: arc.resistance(edge) for edge in ("rise", "fall")}
+            arcs = driving_arcs(netlist, states[(case.name, corner.name)], corner.name)
+            drive = {
+                name: {edge: arc_drive[key].resistance(edge) for edge in ("rise", "fall")}
+                for name, (key, _) in arcs.items()
+            }
             loads = receiver_loads(netlist, pins[corner.name], case.load_pf)
             found = sdflib.wire_models(netlist, layers, drive, loads, thresholds[corner.process])
 

@@ -8,7 +8,6 @@ from gust.cells.nldm import (
     SETTLE_SHARE,
     START,
     output_edges,
-    ramp_segments,
     ramp_source,
     side_sources,
 )
@@ -49,11 +48,6 @@ def point_block(key, state, vdd, temperature, factor, thresholds, outputs=EDGES)
 
     outputs names the output edges to run, each from its own input edge.
     """
-    pin = net(state.pin)
-    out = net(state.output)
-    stop = START + window_length(vdd, factor)
-    segments = ramp_segments(SLEW_NS, STEP)
-    first, second = output_edges(state)
     lines = [
         f"* {key}: {state.name}, {vdd:g} V, {temperature:g} C",
         f"option temp={temperature:g}",
@@ -62,21 +56,8 @@ def point_block(key, state, vdd, temperature, factor, thresholds, outputs=EDGES)
     lines += [
         f"alter vside_{net(side)} dc={vdd * level:.6g}" for side, level in state.levels.items()
     ]
-    edges = (
-        ("1", first, "rise", thresholds.input_rise, 0.0, vdd),
-        ("2", second, "fall", thresholds.input_fall, vdd, 0.0),
-    )
-    for tag, edge, input_edge, input_share, level_from, level_to in edges:
-        if edge not in outputs:
-            continue
-        output_share = thresholds.output_rise if edge == "rise" else thresholds.output_fall
-        lines += [
-            f"alter @vin[pwl] = [ {ramp_source(SLEW_NS, level_from, level_to, segments)} ]",
-            f"tran {STEP:.4e} {stop + 2 * STEP:.6e} 0 {STEP:.4e}",
-            f"meas tran {key}_d{tag} trig v({pin}) val={vdd * input_share:.6g} {input_edge}=1"
-            f" targ v({out}) val={vdd * output_share:.6g} {edge}=1",
-            f"meas tran {key}_e{tag} find v({out}) at={stop:.6e}",
-        ]
+    stop = START + window_length(vdd, factor)
+    lines += drivelib.edge_lines(key, state, SLEW_NS, stop, STEP, vdd, thresholds, outputs)
     return "\n".join(lines)
 
 
