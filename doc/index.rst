@@ -1061,8 +1061,9 @@ You need ngspice on ``PATH`` and the kit under ``$PDK_ROOT/ihp-sg13g2``
 every ngspice run and copies the kit's ``.spiceinit`` beside every deck, so
 the machine's default kit does not matter. The path stage also needs
 OpenSTA as ``sta`` on ``PATH``. ``make setup`` makes a venv under
-``build/venv`` that holds the dependencies of ``pyproject.toml`` only. gust
-itself is never installed into it. You run it as ``python -m gust`` from the
+``build/venv`` that holds the dependencies of ``pyproject.toml`` only, at the
+versions pinned in ``constraints.txt``. gust itself is never installed into
+it. You run it as ``python -m gust`` from the
 project's root, so that a copy of the project always runs its own source.
 
 Make targets
@@ -1083,6 +1084,8 @@ target                    what it runs
 ``make steps``            ``python -m gust steps --corners ci,inversion``
 ``make configurations``   ``python -m gust configurations --corners ci``
 ``make sample``           copies ``build/liberty/gust_typ_1p20V_25C.lib`` to ``liberty/``
+``make constraints``      rewrites ``constraints.txt`` from a fresh install of the
+                          dependencies of ``pyproject.toml``
 ``make clean``            removes ``build/``, the cache included
 ========================  ==============================================================
 
@@ -1226,9 +1229,9 @@ path                                  content
                                       by the SHA-256 of the deck text
 ``build/runs/worker-PID/``            the run folder of one worker, with its last
                                       deck, log and ``.spiceinit``
-``build/failed/KEY/``                 ``deck.sp`` and ``deck.log`` of a failed run,
-                                      where KEY is the first 16 hex digits of the
-                                      deck's SHA-256
+``build/failed/KEY/``                 ``deck.sp``, ``deck.log`` and ``.spiceinit`` of
+                                      a failed run, where KEY is the first 16 hex
+                                      digits of the deck's SHA-256
 ``liberty/template.toml``             the committed slew and load index of each cell,
                                       with the command that wrote it
 ``liberty/gust_typ_1p20V_25C.lib``    the committed sample library

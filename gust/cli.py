@@ -6,27 +6,32 @@ import sys
 
 from gust import pending, progress, stages
 from gust.cells import drive
+from gust.cells.refine import TemplateError
+from gust.corners import CornerError
 from gust.jobs import default_jobs
 from gust.kit import KitError
 from gust.liberty import yosys
+from gust.liberty.yosys import MappingError
 from gust.paths import stage as pathstage
 from gust.paths.pathlist import PATHS, PathError
 from gust.paths.pins import PinError
+from gust.paths.sdf import SdfError
 from gust.paths.sta import StaError
+from gust.pending import PendingError
 from gust.report import stage as reportstage
 from gust.report.tables import ReportError
+from gust.spice.runner import SpiceError
 from gust.temperature import stage as temperaturestage
 from gust.temperature.signtest import SignError
-from gust.spice.runner import SpiceError
 from gust.wires import configurations, extract, study
 from gust.wires.moments import MomentsError
 
-# failures of the drive, wire and path stages that end in a message, not a
-# trace; ValueError covers an unknown corner set
+# known failures of every stage, which end in one line and not a trace; any
+# other exception is a fault in gust and keeps its trace
 STAGE_ERRORS = (
-    drive.DriveError, configurations.ConfigurationError, study.StudyError,
-    extract.ExtractError, KitError, SpiceError, MomentsError, PathError, PinError, StaError,
-    ReportError, SignError, ValueError,
+    CornerError, TemplateError, KitError, SpiceError, drive.DriveError,
+    configurations.ConfigurationError, study.StudyError, extract.ExtractError, MomentsError,
+    PathError, PinError, SdfError, StaError, ReportError, SignError, MappingError, PendingError,
 )
 
 
@@ -38,62 +43,62 @@ def _common(parser):
     parser.add_argument("--template", default=str(stages.TEMPLATE), help="index template")
 
 
-def _extract(build, command):
-    """Run the extract stage and return the exit status."""
-    try:
-        extract.extract(build, command)
-    except (extract.ExtractError, KitError) as error:
-        print(f"FAIL: {error}")
-        return 1
-    return 0
+def _fail(prefix, message):
+    print(f"FAIL: {prefix}{message}")
 
 
-def _drive(arguments, command):
-    """Run the drive stage and return the exit status."""
+def _guarded(prefix, function, *arguments):
+    """Call function and return (status, result); a known failure prints one line."""
     try:
-        drive.drive(
-            arguments.corners, arguments.cells, arguments.jobs, arguments.build, command,
-            progress.GENERATOR,
-        )
+        return 0, function(*arguments)
     except STAGE_ERRORS as error:
-        print(f"FAIL: {error}")
-        return 1
-    return 0
+        _fail(prefix, error)
+        return 1, None
 
 
-def _wires(corner_set, jobs, build, command, pending_path="signoff/pending"):
+def _extract(build, command, prefix=""):
+    """Run the extract stage and return the exit status."""
+    return _guarded(prefix, extract.extract, build, command)[0]
+
+
+def _drive(arguments, command, prefix=""):
+    """Run the drive stage and return the exit status."""
+    return _guarded(
+        prefix, drive.drive, arguments.corners, arguments.cells, arguments.jobs,
+        arguments.build, command, progress.GENERATOR,
+    )[0]
+
+
+def _wires(corner_set, jobs, build, command, pending_path="signoff/pending", prefix=""):
     """Run the wire study and return the exit status.
 
     The status is 1 where a gate missed, or where the pending list and the
     failed map runs disagree.
     """
-    try:
-        verdicts, problems = study.run(corner_set, jobs, build, command, pending_path)
-    except STAGE_ERRORS as error:
-        print(f"FAIL: {error}")
-        return 1
+    status, found = _guarded(prefix, study.run, corner_set, jobs, build, command, pending_path)
+    if status:
+        return status
+    verdicts, problems = found
     missed = [verdict for verdict in verdicts if not verdict.passed]
     for verdict in missed:
-        print(f"FAIL: {verdict.describe()}: {', '.join(verdict.misses) or 'nothing to judge'}")
+        _fail(prefix, f"{verdict.describe()}: {', '.join(verdict.misses) or 'nothing to judge'}")
     for problem in problems:
-        print(f"FAIL: pending list: {problem}")
+        _fail(prefix, f"pending list: {problem}")
     return 1 if missed or problems else 0
 
 
-def _paths(corner_set, jobs, build, command, paths_file=PATHS):
+def _paths(corner_set, jobs, build, command, paths_file=PATHS, prefix=""):
     """Run the path stage and return the exit status.
 
     The status is 1 where a judged path missed its bound, the SDF wire gate
     missed, or the SDF family or the wire-heavy paths fell short.
     """
-    try:
-        found = pathstage.run(corner_set, jobs, build, command, paths_file)
-    except STAGE_ERRORS as error:
-        print(f"FAIL: {error}")
-        return 1
+    status, found = _guarded(prefix, pathstage.run, corner_set, jobs, build, command, paths_file)
+    if status:
+        return status
     failures = found.failures()
     for failure in failures:
-        print(f"FAIL: {failure}")
+        _fail(prefix, failure)
     if not failures:
         judged = [result for result in found.results if result.judged]
         mapped = [
@@ -108,16 +113,14 @@ def _paths(corner_set, jobs, build, command, paths_file=PATHS):
     return 1 if failures else 0
 
 
-def _temperature(corner_set, jobs, build, command):
+def _temperature(corner_set, jobs, build, command, prefix=""):
     """Run the temperature stage and return the exit status: 1 where a sign differs."""
-    try:
-        found = temperaturestage.run(corner_set, jobs, build, command)
-    except STAGE_ERRORS as error:
-        print(f"FAIL: {error}")
-        return 1
+    status, found = _guarded(prefix, temperaturestage.run, corner_set, jobs, build, command)
+    if status:
+        return status
     failures = found.failures()
     for failure in failures:
-        print(f"FAIL: {failure}")
+        _fail(prefix, failure)
     if not failures:
         crossed = sum(1 for row in found.rows if row.crossings)
         print(
@@ -127,13 +130,40 @@ def _temperature(corner_set, jobs, build, command):
     return 1 if failures else 0
 
 
-def _report(corner_set, build, command):
+def _report(corner_set, build, command, prefix=""):
     """Write the report index and return the exit status."""
-    try:
-        reportstage.run(corner_set, build, command)
-    except STAGE_ERRORS as error:
-        print(f"FAIL: {error}")
-        return 1
+    return _guarded(prefix, reportstage.run, corner_set, build, command)[0]
+
+
+def _characterise(arguments, command, prefix=""):
+    """Write the set's libraries and return the exit status."""
+    return _guarded(
+        prefix, stages.characterise, arguments.corners, arguments.cells, arguments.jobs,
+        arguments.build, arguments.template, command,
+    )[0]
+
+
+def _run(arguments, command):
+    """Run every built stage in order, stopping at the first that fails.
+
+    Each line of a failed stage names the stage, so that the user sees
+    where the run stopped and why.
+    """
+    stages_in_order = [
+        ("characterise", lambda prefix: _characterise(arguments, command, prefix)),
+        ("drive", lambda prefix: _drive(arguments, command, prefix)),
+        ("extract", lambda prefix: _extract(arguments.build, command, prefix)),
+        ("wires", lambda prefix: _wires(
+            arguments.corners, arguments.jobs, arguments.build, command, prefix=prefix
+        )),
+        ("paths", lambda prefix: _paths(
+            arguments.corners, arguments.jobs, arguments.build, command, prefix=prefix
+        )),
+        ("report", lambda prefix: _report(arguments.corners, arguments.build, command, prefix)),
+    ]
+    for name, stage in stages_in_order:
+        if stage(f"run stopped at stage {name}: "):
+            return 1
     return 0
 
 
@@ -182,19 +212,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.command == "pending":
-        try:
-            return 1 if pending.check(arguments.path) else 0
-        except pending.PendingError as error:
-            print(f"FAIL: {error}")
-            return 1
+        status, found = _guarded("", pending.check, arguments.path)
+        return status or (1 if found else 0)
 
     if arguments.command == "map":
-        try:
-            failures = yosys.map_corners(arguments.corners, arguments.build)
-        except ValueError as error:
-            print(f"FAIL: {error}")
-            return 1
-        return 1 if failures else 0
+        status, failures = _guarded("", yosys.map_corners, arguments.corners, arguments.build)
+        return status or (1 if failures else 0)
 
     command = "python -m gust " + " ".join(shlex.quote(word) for word in argv)
 
@@ -221,41 +244,28 @@ def main(argv=None):
         return _temperature(arguments.corners, arguments.jobs, arguments.build, command)
 
     if arguments.command == "configurations":
-        try:
-            path = configurations.generate_file(
-                arguments.corners, arguments.build, command, progress.GENERATOR
-            )
-        except STAGE_ERRORS as error:
-            print(f"FAIL: {error}")
-            return 1
-        progress.say(f"wrote {path}")
-        return 0
+        status, path = _guarded(
+            "", configurations.generate_file, arguments.corners, arguments.build, command,
+            progress.GENERATOR,
+        )
+        if not status:
+            progress.say(f"wrote {path}")
+        return status
 
     if arguments.command == "refine":
-        stages.refine(
-            arguments.corners, arguments.cells, arguments.jobs, arguments.build,
-            arguments.template, command,
-        )
-        return 0
+        return _guarded(
+            "", stages.refine, arguments.corners, arguments.cells, arguments.jobs,
+            arguments.build, arguments.template, command,
+        )[0]
 
     if arguments.command == "steps":
-        passed = stages.compare_steps(
-            arguments.corners, arguments.cells, arguments.jobs, arguments.build,
-            arguments.template, command,
+        status, passed = _guarded(
+            "", stages.compare_steps, arguments.corners, arguments.cells, arguments.jobs,
+            arguments.build, arguments.template, command,
         )
-        return 0 if passed else 1
+        return status or (0 if passed else 1)
 
-    stages.characterise(
-        arguments.corners, arguments.cells, arguments.jobs, arguments.build,
-        arguments.template, command,
-    )
     if arguments.command == "run":
-        if _drive(arguments, command) or _extract(arguments.build, command):
-            return 1
-        if _wires(arguments.corners, arguments.jobs, arguments.build, command):
-            return 1
-        if _paths(arguments.corners, arguments.jobs, arguments.build, command):
-            return 1
-        if _report(arguments.corners, arguments.build, command):
-            return 1
-    return 0
+        return _run(arguments, command)
+
+    return _characterise(arguments, command)

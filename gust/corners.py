@@ -17,6 +17,10 @@ PROCESS_SHORT = {
 }
 
 
+class CornerError(ValueError):
+    """A corner set, corner name or cell selection that gust cannot build."""
+
+
 @dataclass(frozen=True)
 class Corner:
     process: str
@@ -43,18 +47,18 @@ def parse_corner(name):
     """Read a corner name such as typ_1p20V_25C."""
     parts = name.split("_")
     if len(parts) != 3 or parts[0] not in PROCESS_SECTION:
-        raise ValueError(f"not a corner name: {name!r}")
+        raise CornerError(f"not a corner name: {name!r}")
     process, volts, degrees = parts
     if not volts.endswith("V") or not degrees.endswith("C"):
-        raise ValueError(f"not a corner name: {name!r}")
+        raise CornerError(f"not a corner name: {name!r}")
     try:
         vdd = float(volts[:-1].replace("p", "."))
         temp = float(degrees[:-1].replace("m", "-"))
     except ValueError:
-        raise ValueError(f"not a corner name: {name!r}") from None
+        raise CornerError(f"not a corner name: {name!r}") from None
     corner = Corner(process, vdd, temp)
     if corner.name != name:
-        raise ValueError(f"not a corner name: {name!r}")
+        raise CornerError(f"not a corner name: {name!r}")
     return corner
 
 
@@ -96,6 +100,10 @@ def _grid():
 
 GRID = _grid()
 
+# supply and temperature span of every set, the grid's own
+SUPPLY_SPAN = (min(GRID_VOLTAGES), max(GRID_VOLTAGES))
+TEMPERATURE_SPAN = (min(GRID_TEMPERATURES), max(GRID_TEMPERATURES))
+
 CELLS_CI = [
     "sg13g2_inv_2",
     "sg13g2_buf_8",
@@ -126,11 +134,21 @@ def corner_set(name):
     if name in SETS:
         return SETS[name]
     try:
-        return [parse_corner(name)], CELLS_CI
-    except ValueError:
-        raise ValueError(
+        corner = parse_corner(name)
+    except CornerError:
+        raise CornerError(
             f"unknown corner set {name!r}; known: {', '.join(SETS)} or a corner name"
         ) from None
+
+    # refuse a point outside the release grid
+    low, high = SUPPLY_SPAN
+    cold, hot = TEMPERATURE_SPAN
+    if not (low <= corner.vdd <= high and cold <= corner.temp <= hot):
+        raise CornerError(
+            f"corner {name!r} lies outside gust's span of {low:.2f} to {high:.2f} V"
+            f" and {cold} to {hot} C"
+        )
+    return [corner], CELLS_CI
 
 
 def selection(names, cells=None):
@@ -158,7 +176,7 @@ def built_pairs(names, cells=None):
     if cells:
         unknown = sorted(set(cells) - {cell for cell, _ in pairs})
         if unknown:
-            raise ValueError(f"{', '.join(unknown)} not built in corner set {names!r}")
+            raise CornerError(f"{', '.join(unknown)} not built in corner set {names!r}")
         pairs = [(cell, corner) for cell, corner in pairs if cell in cells]
     corners = [corner for corner in corners if any(corner == built for _, built in pairs)]
     return corners, pairs

@@ -171,12 +171,19 @@ def cell_pins(kit, cell):
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 
 
+def check_cells(kit, cells):
+    """Refuse the first cell that the kit's SPICE netlist or Verilog model lacks."""
+    for cell in cells:
+        subckt_ports(kit, cell)
+        cell_pins(kit, cell)
+
+
 def subckt_ports(kit, cell):
     """Return the port order of the cell's subcircuit in the kit netlist."""
     for match in _SUBCKT.finditer(kit.spice_netlist.read_text()):
         if match.group(1) == cell:
             return match.group(2).split()
-    raise KitError(f"unknown cell {cell!r}: no subcircuit in {kit.spice_netlist}")
+    raise KitError(f"unknown cell {cell!r}: the kit has no subcircuit of it in {kit.spice_netlist}")
 
 
 _MACRO = re.compile(r"^MACRO\s+(\S+)(.*?)^END\s+\1", re.S | re.M)

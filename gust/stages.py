@@ -25,16 +25,13 @@ def characterise(corner_set, cells, jobs, build, template, command):
     kit = kitlib.open_kit()
     corners, pairs = cornerlib.selection(corner_set, cells)
     cells = sorted({cell for cell, _ in pairs})
+    kitlib.check_cells(kit, cells)
     committed = refinelib.read_template(template)
     templates = {cell: refinelib.cell_template(committed, cell, template) for cell in cells}
     workspace = charlib.Workspace(Path(build))
     headers = _headers(kit, corners)
     started = time.monotonic()
     core_started = child_seconds()
-
-    # remove this set's old libraries, so that a failed run leaves none to sign off
-    for corner in corners:
-        (Path(build) / "liberty" / f"gust_{corner.name}.lib").unlink(missing_ok=True)
 
     # logic and arcs
     say(f"finding the logic of {len(cells)} cells at {len(corners)} corners")
@@ -55,14 +52,20 @@ def characterise(corner_set, cells, jobs, build, template, command):
     )
     capacitance = charlib.measure_capacitance(kit, logic, corners, jobs, workspace)
 
+    # build every model before any library is written, so that a failed run
+    # leaves each corner's earlier library as it was
+    models = {
+        corner: charlib.build_models(kit, logic, corner, templates, measured, capacitance)
+        for corner in corners
+    }
+
     # libraries
     folder = Path(build) / "liberty"
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for corner in corners:
-        models = charlib.build_models(kit, logic, corner, templates, measured, capacitance)
         path = folder / f"gust_{corner.name}.lib"
-        write_library(path, corner, headers[corner.process], models, command, GENERATOR)
+        write_library(path, corner, headers[corner.process], models[corner], command, GENERATOR)
         written.append(path)
         say(f"wrote {path}")
     elapsed = time.monotonic() - started
@@ -86,6 +89,7 @@ def refine(corner_set, cells, jobs, build, template, command):
     kit = kitlib.open_kit()
     corners, pairs = cornerlib.built_pairs(corner_set, cells)
     cells = sorted({cell for cell, _ in pairs})
+    kitlib.check_cells(kit, cells)
     workspace = charlib.Workspace(Path(build))
     headers = _headers(kit, corners)
     source = kitlib.delay_template(headers[corners[0].process])
@@ -145,6 +149,7 @@ def compare_steps(corner_set, cells, jobs, build, template, command):
     kit = kitlib.open_kit()
     corners, pairs = cornerlib.built_pairs(corner_set, cells)
     cells = sorted({cell for cell, _ in pairs})
+    kitlib.check_cells(kit, cells)
     committed = refinelib.read_template(template)
     workspace = charlib.Workspace(Path(build))
     headers = _headers(kit, corners)

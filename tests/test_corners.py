@@ -81,6 +81,22 @@ def test_unknown_corner_set(name):
         corners.corner_set(name)
 
 
+@pytest.mark.parametrize(
+    "name", ["typ_0p89V_25C", "typ_1p66V_25C", "slow_1p20V_m41C", "fast_1p20V_126C"]
+)
+def test_lone_corner_just_past_the_span_is_refused(name):
+    with pytest.raises(corners.CornerError, match=f"corner '{name}' lies outside"):
+        corners.corner_set(name)
+
+
+@pytest.mark.parametrize(
+    "name", ["typ_0p90V_25C", "typ_1p65V_25C", "slow_1p20V_m40C", "fast_1p20V_125C"]
+)
+def test_lone_corner_at_the_span_is_built(name):
+    found, cells = corners.corner_set(name)
+    assert [corner.name for corner in found] == [name] and cells == SIX_CELLS
+
+
 def test_unknown_set_in_a_selection():
     with pytest.raises(ValueError, match="unknown corner set 'nokit'"):
         corners.selection("ci,nokit")

@@ -522,7 +522,7 @@ def test_read_template(tmp_path):
 
 
 def test_read_template_missing(tmp_path):
-    with pytest.raises(FileNotFoundError, match="template missing"):
+    with pytest.raises(refine.TemplateError, match="template missing"):
         read_template(tmp_path / "absent.toml")
 
 

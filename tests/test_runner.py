@@ -146,6 +146,7 @@ def test_failed_run_names_deck_and_log(kit, tmp_path, cache, body):
     assert str(kept[0] / "deck.log") in message
     assert (kept[0] / "deck.sp").read_text() == text
     assert (kept[0] / "deck.log").is_file()
+    assert (kept[0] / ".spiceinit").read_text() == kit.spiceinit.read_text()
 
     # a failed run leaves nothing in the cache
     assert cache.get(text) is None

@@ -211,6 +211,10 @@ def refine_cells(start, measure, report=print):
     return {cell: (*indices[cell], history[cell]) for cell in start}
 
 
+class TemplateError(ValueError):
+    """A committed index template that is missing, garbled or lacks a cell."""
+
+
 def _index(path, cell, data, name):
     try:
         values = data[name]
@@ -218,11 +222,11 @@ def _index(path, cell, data, name):
             raise TypeError("not a list of numbers")
         index = [float(value) for value in values]
     except (KeyError, TypeError, ValueError) as error:
-        raise ValueError(f"template {path}: {cell} has no readable {name} ({error})") from None
+        raise TemplateError(f"template {path}: {cell} has no readable {name} ({error})") from None
     if not all(math.isfinite(value) for value in index):
-        raise ValueError(f"template {path}: {cell} {name} holds a value that is not finite")
+        raise TemplateError(f"template {path}: {cell} {name} holds a value that is not finite")
     if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
-        raise ValueError(f"template {path}: {cell} {name} must rise strictly from above 0")
+        raise TemplateError(f"template {path}: {cell} {name} must rise strictly from above 0")
     return index
 
 
@@ -233,14 +237,14 @@ def read_template(path):
     """
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"template missing: {path}")
+        raise TemplateError(f"template missing: {path}")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"template {path} is not readable: {error}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise TemplateError(f"template {path} is not readable: {error}") from None
     cells = data.get("cell")
     if not isinstance(cells, dict) or not cells:
-        raise ValueError(f"template {path} holds no [cell.NAME] table")
+        raise TemplateError(f"template {path} holds no [cell.NAME] table")
     return {
         cell: (
             _index(path, cell, entry, "input_net_transition"),
@@ -253,7 +257,7 @@ def read_template(path):
 def cell_template(templates, cell, path):
     """Indices of one cell, failing plainly where the template lacks it."""
     if cell not in templates:
-        raise ValueError(f"template {path} has no index for {cell}; run gust refine for it")
+        raise TemplateError(f"template {path} has no index for {cell}; run gust refine for it")
     return templates[cell]
 
 

@@ -1,5 +1,8 @@
 """Liberty writer"""
 
+import os
+from pathlib import Path
+
 from gust.cells.tables import TABLES
 from gust.kit import HEADER_DEFAULTS, HEADER_THRESHOLDS
 
@@ -78,7 +81,12 @@ def write_library(path, corner, header, models, command, generator):
     for model in models:
         _write_cell(add, model, template_name(model.cell), model.slews, model.loads)
     add("}")
-    path.write_text("\n".join(lines) + "\n")
+
+    # write beside the library and rename, so that no reader sees half of it
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, path)
 
 
 def _write_cell(add, model, template, slews, loads):

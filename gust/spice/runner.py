@@ -203,6 +203,7 @@ def run_deck_timed(kit, deck_text, expected, run_folder, cache=None, failed_fold
         keep = Path(failed_folder) / hashlib.sha256(deck_text.encode()).hexdigest()[:16]
         keep.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(deck, keep / "deck.sp")
+        shutil.copyfile(kit.spiceinit, keep / ".spiceinit")
         if log.exists():
             shutil.copyfile(log, keep / "deck.log")
         message = str(error).replace(str(deck), str(keep / "deck.sp"))

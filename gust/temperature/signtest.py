@@ -274,7 +274,7 @@ def check_libraries(build):
         str(path) for pair in found.values() for _, path in pair.values() if not path.is_file()
     ]
     if missing:
-        raise SignError(f"the sign test's library {', '.join(missing)} is missing")
+        raise SignError(f"library missing for the sign test: {', '.join(missing)}")
     return found
 
 

@@ -39,8 +39,26 @@ are not built yet. `signoff/pending` lists every part that is still open.
 | sta | signoff's library checks and the path stage |
 
 `make setup` makes a venv under `build/venv` with the dependencies of
-`pyproject.toml`. gust is never installed into it, so a copy of this folder
-always runs its own source.
+`pyproject.toml`, at the versions pinned in `constraints.txt`. gust is never
+installed into it, so a copy of this folder always runs its own source.
+`make constraints` rewrites `constraints.txt` from a fresh install of the
+newest versions.
+
+## When a command fails
+
+A command that meets bad input or a failed run prints one last line that
+starts with `FAIL:`, names the input or the run, and says what is wrong. It
+then exits with status 1. Such input is an unknown corner set or corner
+name, a cell that the kit does not have, a missing or unreadable file, a
+missing kit or tool, or a failed ngspice run. `gust run` names the stage where it stopped on that line.
+
+A failed ngspice run keeps its deck and log in `build/failed/KEY/deck.sp` and
+`deck.log`, with the kit's `.spiceinit` beside them, and the `FAIL:` line
+gives both paths. To see the simulator's own messages, run
+`PDK=ihp-sg13g2 ngspice -b deck.sp` in that folder.
+
+A failed `characterise` writes no library, and the libraries of an earlier
+run stay as they were. A Python traceback means a fault in gust itself.
 
 ## Sign-off
 
