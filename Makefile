@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: setup run test refine steps configurations sample constraints clean
+.PHONY: setup run test refine steps configurations kit-corners sample constraints clean
 
 # venv with the dependencies of pyproject.toml; gust itself runs from this folder
 setup: build/venv/.installed
@@ -46,6 +46,15 @@ steps: setup
 # wire study configurations of the ci set, from the drive table and layers of the last make run
 configurations: setup
 	$(PYTHON) -m gust configurations --corners ci
+
+# the kit's other three corners, outside CI, each characterised and signed off alone
+KIT_CORNERS := typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C
+
+kit-corners: setup
+	for corner in $(KIT_CORNERS); do \
+		$(PYTHON) -m gust characterise --corners $$corner --jobs $(JOBS) || exit 1; \
+		signoff run signoff/kit_$$corner.toml || exit 1; \
+	done
 
 # committed sample library, a copy of the typ library of the last make run
 sample: build/liberty/gust_typ_1p20V_25C.lib

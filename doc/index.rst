@@ -103,6 +103,18 @@ to 50 % of the output. Slew is measured from 20 % to 80 % on a rising output
 and from 80 % to 20 % on a falling one. All of these thresholds are read from
 the shipped library header.
 
+A delay may be negative. Behind a slow ramp into a light load, a cell whose
+switching point lies far from half the supply crosses its output threshold
+before its input does. ``sg13g2_a221oi_1`` C1, which pulls down through one
+NMOS against a stack of PMOS, is such a cell. gust writes such a delay as it
+is, as the kit's own libraries do, and OpenSTA reads it as it is. The deck
+therefore also times the output's own edge at its delay threshold, and its
+first and last crossing of that threshold in either direction. A point
+fails, and voids its table with the deck, the point and the reason named,
+where the output crosses before the input ramp starts, where its first
+crossing goes the other way, or where it crosses a second time in the
+window. A slew must be above zero.
+
 Each input edge runs in a transient of its own, which starts from the DC
 operating point of the edge's starting level, as signoff's own runs do. A
 falling edge that follows a rising one in the same transient meets inner
@@ -119,7 +131,8 @@ The window of each transient and its largest time step come from a probe.
 gust first simulates the four corners of the index (the smallest and largest
 slew, each with the smallest and largest load) and estimates delay and output
 slew at every point bilinearly between them. A window spans the input ramp,
-1.5 estimated delays, 3 estimated output slews and 20 ps. The largest step is
+1.5 estimated delays (none where the estimate is negative), 3 estimated
+output slews and 20 ps. The largest step is
 a twentieth of the output edge's estimated slew, never below 0.1 ps. Where
 that step is coarser than a twentieth of the input ramp, the ramp is written
 as twenty straight segments whose corners are breakpoints. The simulator then

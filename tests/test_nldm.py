@@ -1,9 +1,14 @@
 """NLDM measurement tests"""
 
+import math
 import re
+from pathlib import Path
 
 import pytest
 
+from gust import corners as cornerlib
+from gust import kit as kitlib
+from gust.cells import refine
 from gust.cells.logic import SideState
 from gust.cells.nldm import (
     RAMP_SEGMENTS,
@@ -401,6 +406,11 @@ def test_point_block_thresholds(typ_thresholds):
     assert "meas tran p0_s1 trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1" in block
     assert "meas tran p0_d2 trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1" in block
     assert "meas tran p0_s2 trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1" in block
+    assert "meas tran p0_t1 when v(y)=0.6 fall=1" in block
+    assert "meas tran p0_t2 when v(y)=0.6 rise=1" in block
+    for tag in ("1", "2"):
+        assert f"meas tran p0_f{tag} when v(y)=0.6 cross=1" in block
+        assert f"meas tran p0_l{tag} when v(y)=0.6 cross=LAST" in block
     assert re.search(r"^alter(param)? cl ?= ?2\.000000e-14$", block, re.M)
     assert "uic" not in block
 
@@ -419,7 +429,7 @@ def test_point_block_thresholds(typ_thresholds):
         assert step == pytest.approx(window.step, rel=1e-4)
         assert stop >= START + window.length
         measures = sorted(re.findall(r"^meas tran (p0_\w+)", "\n".join(part), re.M))
-        assert measures == [f"p0_d{tag}", f"p0_e{tag}", f"p0_s{tag}"]
+        assert measures == [f"p0_{kind}{tag}" for kind in "deflst"]
         settle = re.search(rf"^meas tran p0_e{tag} find v\(y\) at=(\S+)$", "\n".join(part), re.M)
         assert float(settle.group(1)) == pytest.approx(START + window.length, rel=1e-6)
 
@@ -440,10 +450,17 @@ def test_thresholds_from_header(typ_thresholds):
 
 # read_points on bad values
 
+# the output's own crossing of each edge, with the input's 50 % at 70 ps
+CROSSING_1 = 140e-12
+CROSSING_2 = 145e-12
+
+
 def point_values(**changes):
     values = {
         "p0_d1": 70e-12, "p0_s1": 40e-12, "p0_d2": 75e-12, "p0_s2": 50e-12,
         "p0_e1": 0.0, "p0_e2": 1.2,
+        "p0_t1": CROSSING_1, "p0_f1": CROSSING_1, "p0_l1": CROSSING_1,
+        "p0_t2": CROSSING_2, "p0_f2": CROSSING_2, "p0_l2": CROSSING_2,
     }
     values.update(changes)
     return values
@@ -466,11 +483,50 @@ def test_read_points_unsettled_output_fails(changes):
         read_points(point_values(**changes), [POINT], INV_STATE, 1.2, "probe")
 
 
-@pytest.mark.parametrize("name", ["p0_d1", "p0_s2"])
+@pytest.mark.parametrize("name", ["p0_s1", "p0_s2"])
 @pytest.mark.parametrize("value", [0.0, -5e-12])
-def test_read_points_nonpositive_value_fails(name, value):
-    with pytest.raises(SpiceError, match="ns at point"):
+def test_read_points_slew_not_above_zero_fails(name, value):
+    with pytest.raises(SpiceError, match=r"transition .* not above zero at point \(0\.1, 0\.02\) in probe"):
         read_points(point_values(**{name: value}), [POINT], INV_STATE, 1.2, "probe")
+
+
+@pytest.mark.parametrize("name", ["p0_d1", "p0_d2"])
+@pytest.mark.parametrize("value", [-1e-15, 1e-15, 0.0, -38e-12])
+def test_read_points_keeps_a_delay_of_either_sign(name, value):
+    result = read_points(point_values(**{name: value}), [POINT], INV_STATE, 1.2, "probe")
+    table = "cell_fall" if name == "p0_d1" else "cell_rise"
+    assert result[0][table] == pytest.approx(value * 1e9, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["p0_d1", "p0_s2"])
+def test_read_points_value_that_is_no_number_fails(name):
+    with pytest.raises(SpiceError, match="is not a number at point"):
+        read_points(point_values(**{name: math.nan}), [POINT], INV_STATE, 1.2, "probe")
+
+
+@pytest.mark.parametrize(
+    "changes, reason",
+    [
+        ({"p0_t1": 19e-12, "p0_f1": 19e-12, "p0_l1": 19e-12}, "before the input ramp starts"),
+        ({"p0_t2": 20e-12, "p0_f2": 20e-12, "p0_l2": 20e-12}, "before the input ramp starts"),
+        ({"p0_f1": 100e-12}, "first crosses its delay threshold at 1e-10 s against its fall"),
+        ({"p0_l2": 300e-12}, "crosses its delay threshold again at 3e-10 s after its rise"),
+        ({"p0_l1": CROSSING_1 + 2e-15}, "again at"),
+    ],
+    ids=["before the ramp", "at the ramp's start", "first crossing the other way",
+         "second crossing", "second crossing 2 fs later"],
+)
+def test_read_points_crossing_that_is_not_the_edge_fails(changes, reason):
+    with pytest.raises(SpiceError) as caught:
+        read_points(point_values(**changes), [POINT], INV_STATE, 1.2, "deck.sp (log deck.log)")
+    message = str(caught.value)
+    print(message)
+    assert reason in message
+    assert "at point (0.1, 0.02) in deck.sp (log deck.log)" in message
+
+
+def test_read_points_same_crossing_within_a_femtosecond():
+    read_points(point_values(p0_l1=CROSSING_1 + 0.5e-15), [POINT], INV_STATE, 1.2, "probe")
 
 
 def test_read_points_settled_within_one_percent():
@@ -496,3 +552,59 @@ def test_ramp_source_corners_in_both_directions():
     assert times[-1] == pytest.approx(START + ramp(0.1))
     assert levels == pytest.approx([0.0, 0.0, 0.3, 0.6, 0.9, 1.2])
     assert falling[1::2] == pytest.approx([1.2, 1.2, 0.9, 0.6, 0.3, 0.0])
+
+
+# negative delay against a second simulation
+
+TEMPLATE = Path(__file__).resolve().parent.parent / "liberty" / "template.toml"
+C1_STATE = SideState("C1", "Y", {"A1": 0, "A2": 0, "B1": 0, "B2": 0}, "negative_unate")
+
+
+def first_crossing(times, levels, level, edge):
+    """Time of the first crossing of level in the direction of edge, by linear interpolation."""
+    for index in range(1, len(times)):
+        before, after = levels[index - 1], levels[index]
+        if (edge == "rise" and before < level <= after) or (edge == "fall" and before > level >= after):
+            share = (level - before) / (after - before)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise AssertionError(f"no {edge} through {level} V in the waveform")
+
+
+@pytest.mark.spice
+def test_a221oi_1_negative_delay_against_its_waveform(kit, reference_decks, tmp_path):
+    corner = cornerlib.parse_corner("fast_1p65V_m40C")
+    thresholds = Thresholds.from_header(kitlib.read_header(kit, corner.process))
+    point = (2.5074, 0.001)
+
+    # run the hand deck, which writes its waveforms
+    folder = tmp_path / "reference"
+    values = run_hand_deck(
+        kit, reference_decks, "a221oi_1_negative.sp", ["level_before", "level_after"],
+        tmp_path, None,
+    )
+    rows = [line.split() for line in (folder / "waveforms.txt").read_text().splitlines()]
+    times = [float(row[0]) for row in rows]
+    c1 = [float(row[1]) for row in rows]
+    y = [float(row[2]) for row in rows]
+    half = corner.vdd * 0.5
+    waveform = (first_crossing(times, y, half, "fall") - first_crossing(times, c1, half, "rise")) * 1e9
+
+    # measure the same point through the table deck, its window sized as in the library
+    slews, loads = refine.read_template(TEMPLATE)["sg13g2_a221oi_1"]
+    assert point == (slews[-1], loads[0])
+    measured = measure_state(
+        kit, corner, "sg13g2_a221oi_1", C1_STATE, [point], thresholds,
+        "* gust test nldm a221oi_1 C1 negative", tmp_path / "run", None,
+        span=[(slew, load) for slew in slews for load in loads],
+    )[0]
+    print(
+        f"sg13g2_a221oi_1 C1 {C1_STATE.name} at {corner.name}, {point}: table cell_fall"
+        f" {measured['cell_fall'] * 1000:.2f} ps, waveform {waveform * 1000:.2f} ps,"
+        f" table cell_rise {measured['cell_rise'] * 1000:.2f} ps"
+    )
+
+    # hold the edge from rail to rail, then the table to the waveform within 2 ps
+    assert values["level_before"] > 0.99 * corner.vdd and abs(values["level_after"]) < 0.01 * corner.vdd
+    assert waveform < -0.010
+    assert abs(measured["cell_fall"] - waveform) <= 0.002
+    assert abs(measured["cell_rise"] - waveform) > 0.004

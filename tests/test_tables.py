@@ -124,6 +124,34 @@ def test_slowest_state_and_its_slew_win(order):
         assert result[name] == EXPECTED[name], name
 
 
+# two states whose delays are negative, as behind a slow ramp into a light
+# load; the one nearer zero is the slower, and its slew goes with it
+NEGATIVE_STATES = {
+    "A10": state_tables(
+        rise=[[-0.0384, 0.02], [0.03, 0.04]],
+        fall=[[-0.0076, 0.02], [0.03, 0.04]],
+        rise_slew=[[0.101, 0.102], [0.103, 0.104]],
+        fall_slew=[[0.111, 0.112], [0.113, 0.114]],
+    ),
+    "A11": state_tables(
+        rise=[[-0.0076, 0.01], [0.02, 0.03]],
+        fall=[[-0.0384, 0.01], [0.02, 0.03]],
+        rise_slew=[[0.201, 0.202], [0.203, 0.204]],
+        fall_slew=[[0.211, 0.212], [0.213, 0.214]],
+    ),
+}
+
+
+@pytest.mark.parametrize("order", [("A10", "A11"), ("A11", "A10")], ids="-".join)
+def test_slowest_of_negative_delays_is_the_one_nearer_zero(order):
+    tables = {name: NEGATIVE_STATES[name] for name in order}
+    result, winners = slowest(tables, SMALL_SLEWS, SMALL_LOADS)
+    print(f"order {order}: rise {winners['cell_rise'][0][0]}, fall {winners['cell_fall'][0][0]}")
+    assert winners["cell_rise"][0][0] == "A11" and winners["cell_fall"][0][0] == "A10"
+    assert result["cell_rise"][0][0] == -0.0076 and result["rise_transition"][0][0] == 0.201
+    assert result["cell_fall"][0][0] == -0.0076 and result["fall_transition"][0][0] == 0.111
+
+
 def test_slowest_of_one_state_is_that_state():
     only = {"none": STATES["B1"]}
     result, winners = slowest(only, SMALL_SLEWS, SMALL_LOADS)

@@ -1,5 +1,6 @@
 """NLDM measurement decks"""
 
+import math
 from dataclasses import dataclass
 
 from gust.cells.logic import instance_ports, net
@@ -14,6 +15,9 @@ PROBE_SETTLE = 15e-9
 
 # an output within this share of VDD of its rail has settled
 SETTLE_SHARE = 0.01
+
+# two printed crossing times this close are the same crossing, in s
+SAME_CROSSING = 1e-15
 
 # each retry widens every window by this factor, at most this often
 RETRY_FACTOR = 4.0
@@ -142,6 +146,14 @@ def point_block(key, slew_ns, load_pf, windows, state, vdd, thresholds):
             f"meas tran {key}_d{tag} trig v({pin}) val={vdd * input_share:.6g} {input_edge}=1"
             f" targ v({out}) val={vdd * output_share:.6g} {edge}=1"
         )
+
+        # time the output's own edge, and its first and last crossing either way
+        level = f"v({out})={vdd * output_share:.6g}"
+        lines += [
+            f"meas tran {key}_t{tag} when {level} {edge}=1",
+            f"meas tran {key}_f{tag} when {level} cross=1",
+            f"meas tran {key}_l{tag} when {level} cross=LAST",
+        ]
         if edge == "rise":
             low, high = thresholds.lower_rise, thresholds.upper_rise
             lines.append(
@@ -159,7 +171,9 @@ def point_block(key, slew_ns, load_pf, windows, state, vdd, thresholds):
 
 
 def point_names(key):
-    return [f"{key}_{suffix}" for suffix in ("d1", "s1", "d2", "s2", "e1", "e2")]
+    return [
+        f"{key}_{kind}{tag}" for tag in ("1", "2") for kind in ("d", "s", "e", "t", "f", "l")
+    ]
 
 
 def state_deck(kit, corner, cell, state, points, windows, thresholds, title):
@@ -192,23 +206,54 @@ def state_deck(kit, corner, cell, state, points, windows, thresholds, title):
     return deck, expected
 
 
+def check_crossing(values, key, tag, edge, point, deck_name):
+    """Fail unless the output's delay threshold is crossed once, by its own edge.
+
+    A delay may be negative, where the output passes its threshold before
+    the input does. It is refused where the crossing is not the cell's own
+    edge: one before the input ramp starts, a first crossing the other way,
+    or a second crossing in the window.
+    """
+    own = values[f"{key}_t{tag}"]
+    first = values[f"{key}_f{tag}"]
+    last = values[f"{key}_l{tag}"]
+    where = f"at point {point} in {deck_name}"
+    if not own > START:
+        raise SpiceError(
+            f"output {edge} crosses its delay threshold at {own:.4g} s, before the input ramp"
+            f" starts at {START:g} s, {where}"
+        )
+    if abs(first - own) > SAME_CROSSING:
+        raise SpiceError(
+            f"output first crosses its delay threshold at {first:.4g} s against its {edge} at"
+            f" {own:.4g} s, {where}"
+        )
+    if abs(last - own) > SAME_CROSSING:
+        raise SpiceError(
+            f"output crosses its delay threshold again at {last:.4g} s after its {edge} at"
+            f" {own:.4g} s, {where}"
+        )
+
+
 def read_points(values, points, state, vdd, deck_name):
     """Delay and slew of both output edges at each point, in ns.
 
     An output that has not settled at the end of either transient fails,
-    because its edge may not be whole.
+    because its edge may not be whole. A delay may be negative, and a slew
+    must be above zero.
     """
     first, second = output_edges(state)
     settled = {"rise": vdd, "fall": 0.0}
     results = []
     for index, point in enumerate(points):
         key = f"p{index}"
-        for tag, edge in (("e1", first), ("e2", second)):
-            level = values[f"{key}_{tag}"]
+        for tag, edge in (("1", first), ("2", second)):
+            level = values[f"{key}_e{tag}"]
             if abs(level - settled[edge]) > SETTLE_SHARE * vdd:
                 raise SpiceError(
-                    f"output not settled ({level:.4g} V) at {tag} of point {point} in {deck_name}"
+                    f"output not settled ({level:.4g} V) at e{tag} of point {point} in {deck_name}"
                 )
+            check_crossing(values, key, tag, edge, point, deck_name)
         measured = {
             f"cell_{first}": values[f"{key}_d1"] * 1e9,
             f"{first}_transition": values[f"{key}_s1"] * 1e9,
@@ -216,8 +261,12 @@ def read_points(values, points, state, vdd, deck_name):
             f"{second}_transition": values[f"{key}_s2"] * 1e9,
         }
         for name, value in measured.items():
-            if not value > 0:
-                raise SpiceError(f"{name} {value:g} ns at point {point} in {deck_name}")
+            if not math.isfinite(value):
+                raise SpiceError(f"{name} {value!r} is not a number at point {point} in {deck_name}")
+            if name.endswith("_transition") and not value > 0:
+                raise SpiceError(
+                    f"{name} {value:g} ns is not above zero at point {point} in {deck_name}"
+                )
         results.append(measured)
     return results
 
@@ -291,8 +340,9 @@ def estimate_window(slew_ns, load_pf, probe_points, probe, state, factor=1.0, ru
     for edge in output_edges(state):
         delay = estimate(f"cell_{edge}")
         slew_out = estimate(f"{edge}_transition")
+        # hold the window at its full length where the delay is negative
         length = (
-            edge_ramp + WINDOW_DELAYS * delay + WINDOW_SLEWS * slew_out + WINDOW_MARGIN
+            edge_ramp + WINDOW_DELAYS * max(delay, 0.0) + WINDOW_SLEWS * slew_out + WINDOW_MARGIN
         ) * factor
         if rule == "edge":
             step = slew_out / STEPS_PER_EDGE
