@@ -1096,6 +1096,9 @@ target                    what it runs
 ``make refine``           ``python -m gust refine --corners ci,inversion``
 ``make steps``            ``python -m gust steps --corners ci,inversion``
 ``make configurations``   ``python -m gust configurations --corners ci``
+``make kit-corners``      ``python -m gust characterise`` and ``signoff run`` of
+                          ``signoff/kit_CORNER.toml`` at each of ``typ_1p50V_25C``,
+                          ``slow_1p35V_125C`` and ``fast_1p65V_m40C``, outside CI
 ``make sample``           copies ``build/liberty/gust_typ_1p20V_25C.lib`` to ``liberty/``
 ``make constraints``      rewrites ``constraints.txt`` from a fresh install of the
                           dependencies of ``pyproject.toml``

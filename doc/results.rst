@@ -106,6 +106,51 @@ signoff compares none there. The same run passed all 1305 arcs items of the
 ``ci`` set and all 240 of the ``inversion`` set.
 
 
+The kit's other three corners
+=============================
+
+The kit ships three more corners than the ``ci`` set builds. Each was
+characterised alone for the six cells and signed off alone in a
+configuration of its own, outside CI, with the code of commit ``9753927``::
+
+   python -m gust characterise --corners CORNER --jobs 4
+   signoff run signoff/kit_CORNER.toml
+
+``make kit-corners`` runs both for all three. The characterisations ran
+while a CI run on 8 workers held the machine, so their core-seconds are an
+upper figure.
+
+=================  ==========  ===============  ===========  ================  ===============
+corner             arcs items  kit median (%)   points       core-s per point  verdict
+=================  ==========  ===============  ===========  ================  ===============
+typ_1p50V_25C      431 of 431  3.24             5420         0.197             SIGNOFF PASS
+slow_1p35V_125C    443 of 443  2.61             5420         0.189             SIGNOFF PASS
+fast_1p65V_m40C    431 of 431  3.18             5420         0.203             SIGNOFF PASS
+=================  ==========  ===============  ===========  ================  ===============
+
+Negative delays stand in two of the libraries, every one in a ``cell_fall``
+table, at the slowest ramp of 2.5074 ns, and counted with the group without
+``when``. ``fast_1p65V_m40C`` holds 50 entries in 11 tables, those of
+``sg13g2_a221oi_1`` C1 and one of ``sg13g2_xnor2_1`` B under ``!A``.
+``typ_1p50V_25C`` holds 5 in 3 tables of ``sg13g2_a221oi_1`` C1. The most
+negative is C1 under ``!A1&A2&!B1&B2`` into 1 fF, -96.45 ps at
+``fast_1p65V_m40C`` and -29.43 ps at ``typ_1p50V_25C``. Each passed the
+table deck's crossing checks as the output's own edge, and signoff passed
+every arc.
+
+The second simulation is ``test_a221oi_1_negative_delay_against_its_waveform``
+in ``tests/test_nldm.py``. A deck of its own,
+``tests/cases/decks/a221oi_1_negative.sp``, writes the waveforms of C1 and Y
+with A1, A2, B1 and B2 at 0, and the test finds both 50 % crossings in
+them by linear interpolation.
+
+===========================================  =================
+source, at 2.5074 ns and 1 fF                 cell_fall (ps)
+===========================================  =================
+the table deck, as in the library             -35.36
+the waveform deck                             -35.32
+===========================================  =================
+
 Time per table point and side state
 ===================================
 
