@@ -28,7 +28,7 @@ run: setup
 	$(PYTHON) -m gust run --corners ci --jobs $(JOBS)
 	$(PYTHON) -m gust characterise --corners inversion --jobs $(JOBS)
 	$(PYTHON) -m gust drive --corners inversion --jobs $(JOBS)
-	$(PYTHON) -m gust temperature --corners ci --jobs $(JOBS)
+	$(PYTHON) -m gust temperature --corners ci,inversion --jobs $(JOBS)
 	$(PYTHON) -m gust paths --corners ci,inversion --jobs $(JOBS)
 	$(PYTHON) -m gust report --corners ci,inversion
 	$(PYTHON) -m gust map --corners ci,inversion

@@ -282,7 +282,14 @@ S1 wire to a listed miss, and T2 overrides part of S4.
        arc of the six cells a negative coefficient at 0.90 V and a positive
        one at 1.65 V (``doc/results.rst``), and the sign test holds
        OpenSTA's hot minus cold of the ``inversion`` libraries to those
-       signs. The k factors wait for ``own:temperature:k-factors``.
+       signs. Each library's k factors are fitted about its own point by
+       ``python -m gust temperature``. Its derating tests derate
+       typ_0p90V_m40C and typ_1p65V_m40C to 125 C with ``set_pvt`` and
+       hold all 16 signs to ngspice's, falling at 0.90 V and rising at
+       1.65 V. The [[fault]] ``k_temp_sign`` of
+       ``signoff/inversion.toml`` and
+       ``test_k_temp_sign_patch_flips_every_derating`` in
+       ``tests/test_kfactors.py`` are caught on those signs.
    * - S3
      - serious
      - The release set has 28 corners, and the two CI configurations judge
@@ -389,14 +396,23 @@ sections, and OpenSTA 3.1.0 reading one built library.
        temperature at its voltage and 50 mV either side. One derating test
        is off tt, with slow_1p08V_125C derated to -40 C and compared with an
        ss run.
-     - ``own:temperature:k-factors``
+     - The derating test of slow_1p08V_125C to -40 C against ss runs at
+       1.08 V, in ``python -m gust temperature``. Its inv_2 arcs and 2 of
+       the 6 nand3b_1 arcs agree. The other 4 are listed misses
+       ``own:temperature:derating/gust_slow_1p08V_125C/sg13g2_nand3b_1/...``,
+       because nand3b_1's delay there is not monotone in temperature
+       (``doc/results.rst``). ``test_k_temp_of_inv_2_against_two_direct_runs``
+       in ``tests/test_kfactors.py`` holds one fitted factor to a second
+       simulation.
    * - T4
      - moderate
      - ``set_operating_conditions typ_0p90V_125C`` on the typ_0p90V_m40C
        library stops OpenSTA with Error 475, because the library names only
        its own operating conditions.
      - The derating tests derate with ``set_pvt`` on the instance.
-     - ``own:temperature:k-factors``
+     - The three derating tests of ``python -m gust temperature``, and
+       ``test_derating_holds_every_sign`` in ``tests/test_kfactors.py``,
+       whose script is checked to hold no ``set_operating_conditions``.
    * - T5
      - moderate
      - The grid budget allowed 4.5 core-hours, but one pass over the 1008

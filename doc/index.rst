@@ -17,7 +17,7 @@ What gust does
 gust correlates OpenSTA with ngspice on short paths of IHP SG13G2 standard
 cells joined by distributed RLCG wires, across supply voltage and temperature.
 Every number in a model that it writes comes from its own ngspice runs or its
-own Magic extraction. Six parts are built so far. The cell
+own Magic extraction. Seven parts are built so far. The cell
 characterisation writes one NLDM Liberty library per corner from ngspice runs
 of the kit's plain SPICE netlist, the netlist that signoff simulates. The
 drive stage measures the effective drive resistance of each cell. The
@@ -32,8 +32,11 @@ delays replace OpenSTA's own wire delays, and the SPEF view also runs under
 each of OpenSTA's other delay calculators. The temperature study sweeps every
 arc of the six cells over the supply at -40 and 125 C, finds the voltage
 where the sign of its temperature coefficient changes, and holds OpenSTA's
-hot minus cold to ngspice's sign. The report stage gathers the reports into
-one index with error histograms. The k factors are not built yet.
+hot minus cold to ngspice's sign. The same stage fits the k factors of
+every library from direct runs at its own process, voltage and temperature,
+writes them into the library, and holds the sign of OpenSTA's derated delay
+to ngspice's. The report stage gathers the reports into one index with
+error histograms.
 
 Stages
 ------
@@ -55,7 +58,9 @@ paths         ``python -m gust paths``            path list, Liberty, layers    
                                                                                       ``build/reports/CORNER/paths.md`` and
                                                                                       ``paths.csv``, ``build/reports/paths.md``
 temperature   ``python -m gust temperature``      kit SPICE netlist,                  ``build/reports/inversion.md``, ``.csv`` and     built
-                                                  ``inversion`` libraries             ``inversion_CELL.png``, ``sign_test.md``
+                                                  ``ci`` and ``inversion``            ``inversion_CELL.png``, ``sign_test.md``,
+                                                  libraries                           ``k_factors.md`` and ``.csv``, k factors in
+                                                                                      each library
 report        ``python -m gust report``           path reports, wire study, drive     ``build/reports/index.md``,                      built
                                                                                       ``build/reports/figures/*.png``
 ============  ==================================  ==================================  ===============================================  ==============
@@ -72,8 +77,10 @@ command                               what it does
                                       the two (see `Timing the paths`_)
 ``python -m gust report``             writes the report index and its histograms
                                       (see `Writing the report`_)
-``python -m gust temperature``        sweeps every arc over the supply at two temperatures and
-                                      runs the sign test (see `Running the temperature study`_)
+``python -m gust temperature``        sweeps every arc over the supply at two temperatures, runs
+                                      the sign test, fits and writes each library's k factors
+                                      and runs the derating tests (see `Running the temperature
+                                      study`_)
 ``python -m gust configurations``     writes the wire study's configurations
                                       (see `Generating the wire configurations`_)
 ``python -m gust map``                maps a small design in Yosys with each written library
@@ -1040,12 +1047,68 @@ sign of OpenSTA's hot minus cold delay must equal the sign of ngspice's
 d(125 C) - d(-40 C) from the sweep. A difference of zero on either side
 does not agree.
 
-Before any run the stage refuses a missing library of the sign test, naming
-it. A failed ngspice run stops it with the deck and the log, as every stage
+The k factors of each library follow. For every library of the named sets
+(the three ``ci`` libraries and the four ``inversion`` ones in ``make
+run``), one ngspice process per cell that the library holds runs every side
+state of every input pin at the library's own process section, at the
+sweep's slew and load, and at the points below. The default arc of a pin and
+output edge is its slowest side state at the library's own point. The
+checks of the table decks apply, and a delay must also be above zero.
+
+==================  ==========================================================
+points              at
+==================  ==========================================================
+temperature         the library's voltage, at -40, 25 and 125 C
+voltage             the library's temperature, at its voltage and 50 mV either
+                    side
+==================  ==========================================================
+
+Each factor is the least-squares slope through the library's own point of
+the relative change of the default arcs' delay (``cell_rise``,
+``cell_fall``) or 20 to 80 % slew (``rise_transition``,
+``fall_transition``), against the temperature step from ``nom_temperature``
+for ``k_temp_`` or the voltage step from ``nom_voltage`` for ``k_volt_``.
+The arcs of one output edge pool their points. Each cell gets a
+``scaling_factors`` group of its own, named ``gust_k_CELL``, and the library
+gets factors of its own, pooled over all its cells. Liberty applies a factor
+as 1 + k (T - ``nom_temperature``), so each library's factors hold about its
+own point, and a 0.90 V library and a 1.65 V one derate hot with opposite
+signs. The stage writes the factors into each library after
+``nom_temperature``, names each cell's group in the cell, says how they were
+fitted in the header comment, and reads them back. A later run replaces
+them.
+
+The derating tests time each arc of inv_2 and nand3b_1 of the sign test as a
+single-cell design in OpenSTA, once at the library's own point and once with
+``set_pvt`` on every instance. ``set_operating_conditions`` would need a
+group of that name in the library, and OpenSTA stops without one.
+
+===================  ==============  ==========================================
+library              derated to      ngspice reference
+===================  ==============  ==========================================
+``typ_0p90V_m40C``   125 C           tt, 0.90 V, -40 and 125 C
+``typ_1p65V_m40C``   125 C           tt, 1.65 V, -40 and 125 C
+``slow_1p08V_125C``  -40 C           ss, 1.08 V, 125 and -40 C
+===================  ==============  ==========================================
+
+For every arc and output edge, the sign of OpenSTA's derated minus underated
+delay must equal the sign of ngspice's change between the same two points,
+taken from the k factor runs. A difference of zero does not agree. The
+derated delay's error against ngspice is reported and not judged, because a
+linear factor over 165 K is a first-order model. A sign that differs fails
+the stage unless it stands on ``signoff/pending`` as
+``own:temperature:derating/LIBRARY/CELL/PIN/EDGE`` with its figures, and a
+row whose arc agrees, or that names no arc of the tests, fails it too.
+
+Before any run the stage refuses a missing library of the sign test or of
+the k factors, naming it. A failed ngspice run stops it with the deck and the log, as every stage
 does, and so do a side state of the sweep other than the one that the sign
 test holds, an OpenSTA warning or error, and a missing or garbled OpenSTA
-report. The stage writes its reports first and then prints a line that
-begins with ``FAIL:`` for every sign that differs, and exits with status 1.
+report. A library without k factors, or a cell that names a missing
+``scaling_factors`` group, stops the derating test with the library named.
+The stage writes its reports first and then prints a line that begins with
+``FAIL:`` for every sign that differs and is not listed, and for every
+stale row, and exits with status 1.
 
 ============================================  ==================================================
 file                                          content
@@ -1060,7 +1123,13 @@ file                                          content
 ``build/reports/sign_test.md``                each arc, edge, supply and corner order with
                                               OpenSTA's and ngspice's hot minus cold and whether
                                               the signs agree
+``build/reports/k_factors.md``                each library's factors per cell and for the library,
+                                              with the fit's RMS residual and point count, and
+                                              each derating test's arc, edge, OpenSTA's and
+                                              ngspice's delays, error and whether the signs agree
+``build/reports/k_factors.csv``               the factors, one row per library, cell and factor
 ``build/temperature/sign/``                   the sign test's Verilog, script, log and reports
+``build/temperature/derating/LIBRARY/``       the derating test's Verilog, script, log and reports
 ============================================  ==================================================
 
 Normal operation
@@ -1088,7 +1157,7 @@ target                    what it runs
 ``make run``              ``python -m gust run --corners ci``, then
                           ``python -m gust characterise --corners inversion``,
                           ``python -m gust drive --corners inversion``,
-                          ``python -m gust temperature --corners ci``,
+                          ``python -m gust temperature --corners ci,inversion``,
                           ``python -m gust paths --corners ci,inversion``,
                           ``python -m gust report --corners ci,inversion`` and
                           ``python -m gust map --corners ci,inversion``
@@ -1229,9 +1298,13 @@ with the command below, in which every option may be left out. ::
 
    build/venv/bin/python -m gust temperature --corners SET --jobs N --build FOLDER
 
-``--corners`` names the corner sets whose cells are swept, ``ci`` unless you
-set it, and the sign test always reads the ``inversion`` libraries under
-``--build``. `How the temperature study works`_ gives what it runs and
+``--corners`` names the corner sets whose cells are swept and whose
+libraries get k factors, ``ci,inversion`` unless you set it. The sign test
+always reads the ``inversion`` libraries under ``--build``, and the
+derating tests need ``typ_0p90V_m40C``, ``typ_1p65V_m40C`` and
+``slow_1p08V_125C`` among the named sets. ``--pending`` names the open items
+list that holds the derating tests' listed misses, ``signoff/pending``
+unless you set it. `How the temperature study works`_ gives what it runs and
 writes.
 
 Outputs
@@ -1300,7 +1373,9 @@ have both senses, as pin S of ``sg13g2_mux2_1`` and both pins of
 ``sg13g2_xnor2_1``, is ``non_unate`` in its default group, whose output edge
 may come from either input edge. This is the form of the kit's own library. A
 pin with no side inputs has the default group only. No table value is taken from the shipped library.
-The libraries hold no power tables and no k factors yet.
+Each library holds the k factors of the temperature stage, once that stage
+has run (see `How the temperature study works`_). The libraries hold no
+power tables yet.
 
 Corners
 -------
@@ -1413,10 +1488,12 @@ The other two,
 ``sta_side_pins_enabled`` and ``sta_other_edges_enabled``, each drop one of
 the two disables of the path stage's OpenSTA scripts (see `The OpenSTA
 scripts`_), and each must make ``test_xnor_side_slew_against_ngspice`` in
-``tests/test_path_sta.py`` fail. ``signoff/inversion.toml`` holds one
-``[[fault]]``, ``hot_cold_swapped``, which swaps the cold and hot libraries of
-the sign test in a copy, and ``python -m gust temperature`` must then fail
-on the signs, with the sweep's ngspice results from the copy's cache.
+``tests/test_path_sta.py`` fail. ``signoff/inversion.toml`` holds two
+``[[fault]]`` entries. ``hot_cold_swapped`` swaps the cold and hot libraries
+of the sign test in a copy, and ``k_temp_sign`` writes every ``k_temp``
+factor with the other sign. ``python -m gust temperature`` must then fail on
+the signs of the sign test or of the derating tests, with the ngspice
+results from the copy's cache.
 The last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on ``signoff/pending``. It is not a sign-off.

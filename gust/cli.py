@@ -22,6 +22,8 @@ from gust.report import stage as reportstage
 from gust.report.tables import ReportError
 from gust.spice.runner import SpiceError
 from gust.temperature import stage as temperaturestage
+from gust.temperature.derating import DeratingError
+from gust.temperature.kfactors import KFactorError
 from gust.temperature.signtest import SignError
 from gust.wires import configurations, extract, study
 from gust.wires.moments import MomentsError
@@ -32,6 +34,7 @@ STAGE_ERRORS = (
     CornerError, TemplateError, KitError, SpiceError, drive.DriveError,
     configurations.ConfigurationError, study.StudyError, extract.ExtractError, MomentsError,
     PathError, PinError, SdfError, StaError, ReportError, SignError, MappingError, PendingError,
+    KFactorError, DeratingError,
 )
 
 
@@ -113,9 +116,15 @@ def _paths(corner_set, jobs, build, command, paths_file=PATHS, prefix=""):
     return 1 if failures else 0
 
 
-def _temperature(corner_set, jobs, build, command, prefix=""):
-    """Run the temperature stage and return the exit status: 1 where a sign differs."""
-    status, found = _guarded(prefix, temperaturestage.run, corner_set, jobs, build, command)
+def _temperature(corner_set, jobs, build, command, pending_path="signoff/pending", prefix=""):
+    """Run the temperature stage and return the exit status.
+
+    The status is 1 where a sign differs and is not a listed miss, or where
+    the pending list and the derating tests disagree.
+    """
+    status, found = _guarded(
+        prefix, temperaturestage.run, corner_set, jobs, build, command, pending_path
+    )
     if status:
         return status
     failures = found.failures()
@@ -123,9 +132,12 @@ def _temperature(corner_set, jobs, build, command, prefix=""):
         _fail(prefix, failure)
     if not failures:
         crossed = sum(1 for row in found.rows if row.crossings)
+        libraries = len({row.library for row in found.factors})
         print(
             f"temperature: {len(found.rows)} arcs and edges swept, {crossed} with an inversion"
-            f" voltage; {len(found.signs)} signs of the sign test agree with ngspice"
+            f" voltage; {len(found.signs)} signs of the sign test agree with ngspice, and"
+            f" {len(found.deratings) - len(found.listed)} of the derating tests with"
+            f" {len(found.listed)} listed misses; k factors in {libraries} libraries"
         )
     return 1 if failures else 0
 
@@ -203,9 +215,15 @@ def main(argv=None):
     sweeping = commands.add_parser(
         "temperature", help="inversion voltage of every arc and OpenSTA's sign test"
     )
-    sweeping.add_argument("--corners", default="ci", help="corner sets whose cells are swept")
+    sweeping.add_argument(
+        "--corners", default="ci,inversion",
+        help="corner sets whose cells are swept and whose libraries get k factors",
+    )
     sweeping.add_argument("--jobs", type=int, default=default_jobs(), help="worker processes")
     sweeping.add_argument("--build", default="build", help="build folder")
+    sweeping.add_argument(
+        "--pending", default="signoff/pending", help="open items list of derating misses"
+    )
     reporting = commands.add_parser("report", help="the report index and its histograms")
     reporting.add_argument("--corners", default="ci,inversion", help="corner sets, comma-separated")
     reporting.add_argument("--build", default="build", help="build folder")
@@ -241,7 +259,9 @@ def main(argv=None):
         return _report(arguments.corners, arguments.build, command)
 
     if arguments.command == "temperature":
-        return _temperature(arguments.corners, arguments.jobs, arguments.build, command)
+        return _temperature(
+            arguments.corners, arguments.jobs, arguments.build, command, arguments.pending
+        )
 
     if arguments.command == "configurations":
         status, path = _guarded(

@@ -486,7 +486,7 @@ def test_read_points_unsettled_output_fails(changes):
 @pytest.mark.parametrize("name", ["p0_s1", "p0_s2"])
 @pytest.mark.parametrize("value", [0.0, -5e-12])
 def test_read_points_slew_not_above_zero_fails(name, value):
-    with pytest.raises(SpiceError, match=r"transition .* not above zero at point \(0\.1, 0\.02\) in probe"):
+    with pytest.raises(SpiceError, match=r"slew of the output (rise|fall) .* not above zero at point \(0\.1, 0\.02\) in probe"):
         read_points(point_values(**{name: value}), [POINT], INV_STATE, 1.2, "probe")
 
 
@@ -498,9 +498,11 @@ def test_read_points_keeps_a_delay_of_either_sign(name, value):
     assert result[0][table] == pytest.approx(value * 1e9, abs=1e-9)
 
 
-@pytest.mark.parametrize("name", ["p0_d1", "p0_s2"])
-def test_read_points_value_that_is_no_number_fails(name):
-    with pytest.raises(SpiceError, match="is not a number at point"):
+@pytest.mark.parametrize(
+    "name, reason", [("p0_d1", "nan is not a number"), ("p0_s2", "nan s is not above zero")]
+)
+def test_read_points_value_that_is_no_number_fails(name, reason):
+    with pytest.raises(SpiceError, match=f"{reason} at point"):
         read_points(point_values(**{name: math.nan}), [POINT], INV_STATE, 1.2, "probe")
 
 

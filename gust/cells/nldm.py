@@ -116,6 +116,45 @@ def output_edges(state):
     return "fall", "rise"
 
 
+def edge_measures(key, tag, state, edge, stop, vdd, thresholds):
+    """Measures of one output edge: delay, own crossing, first and last crossing, slew, level.
+
+    Tag 1 is the rising input and tag 2 the falling one.
+    """
+    pin = net(state.pin)
+    out = net(state.output)
+    input_edge, input_share = (
+        ("rise", thresholds.input_rise) if tag == "1" else ("fall", thresholds.input_fall)
+    )
+    output_share = thresholds.output_rise if edge == "rise" else thresholds.output_fall
+    lines = [
+        f"meas tran {key}_d{tag} trig v({pin}) val={vdd * input_share:.6g} {input_edge}=1"
+        f" targ v({out}) val={vdd * output_share:.6g} {edge}=1"
+    ]
+
+    # time the output's own edge, and its first and last crossing either way
+    level = f"v({out})={vdd * output_share:.6g}"
+    lines += [
+        f"meas tran {key}_t{tag} when {level} {edge}=1",
+        f"meas tran {key}_f{tag} when {level} cross=1",
+        f"meas tran {key}_l{tag} when {level} cross=LAST",
+    ]
+    if edge == "rise":
+        low, high = thresholds.lower_rise, thresholds.upper_rise
+        lines.append(
+            f"meas tran {key}_s{tag} trig v({out}) val={vdd * low:.6g} rise=1"
+            f" targ v({out}) val={vdd * high:.6g} rise=1"
+        )
+    else:
+        low, high = thresholds.lower_fall, thresholds.upper_fall
+        lines.append(
+            f"meas tran {key}_s{tag} trig v({out}) val={vdd * high:.6g} fall=1"
+            f" targ v({out}) val={vdd * low:.6g} fall=1"
+        )
+    lines.append(f"meas tran {key}_e{tag} find v({out}) at={stop:.6e}")
+    return lines
+
+
 def point_block(key, slew_ns, load_pf, windows, state, vdd, thresholds):
     """Control lines that simulate one table point and measure both edges.
 
@@ -123,50 +162,20 @@ def point_block(key, slew_ns, load_pf, windows, state, vdd, thresholds):
     its starting level, so that no inner node of a stack keeps charge from
     an earlier edge. windows holds the rising and the falling input's window.
     """
-    pin = net(state.pin)
-    out = net(state.output)
     first, second = output_edges(state)
     lines = [
         f"* point {key}: slew {slew_ns:g} ns, load {load_pf:g} pF",
         f"alter cl = {load_pf * 1e-12:.6e}",
     ]
-    edges = (
-        ("1", first, "rise", thresholds.input_rise, 0.0, vdd),
-        ("2", second, "fall", thresholds.input_fall, vdd, 0.0),
-    )
-    for (tag, edge, input_edge, input_share, level_from, level_to), window in zip(edges, windows):
+    edges = (("1", first, 0.0, vdd), ("2", second, vdd, 0.0))
+    for (tag, edge, level_from, level_to), window in zip(edges, windows):
         stop = START + window.length
         segments = ramp_segments(slew_ns, window.step)
         lines += [
             f"alter @vin[pwl] = [ {ramp_source(slew_ns, level_from, level_to, segments)} ]",
             f"tran {window.step:.4e} {stop + 2 * window.step:.6e} 0 {window.step:.4e}",
         ]
-        output_share = thresholds.output_rise if edge == "rise" else thresholds.output_fall
-        lines.append(
-            f"meas tran {key}_d{tag} trig v({pin}) val={vdd * input_share:.6g} {input_edge}=1"
-            f" targ v({out}) val={vdd * output_share:.6g} {edge}=1"
-        )
-
-        # time the output's own edge, and its first and last crossing either way
-        level = f"v({out})={vdd * output_share:.6g}"
-        lines += [
-            f"meas tran {key}_t{tag} when {level} {edge}=1",
-            f"meas tran {key}_f{tag} when {level} cross=1",
-            f"meas tran {key}_l{tag} when {level} cross=LAST",
-        ]
-        if edge == "rise":
-            low, high = thresholds.lower_rise, thresholds.upper_rise
-            lines.append(
-                f"meas tran {key}_s{tag} trig v({out}) val={vdd * low:.6g} rise=1"
-                f" targ v({out}) val={vdd * high:.6g} rise=1"
-            )
-        else:
-            low, high = thresholds.lower_fall, thresholds.upper_fall
-            lines.append(
-                f"meas tran {key}_s{tag} trig v({out}) val={vdd * high:.6g} fall=1"
-                f" targ v({out}) val={vdd * low:.6g} fall=1"
-            )
-        lines.append(f"meas tran {key}_e{tag} find v({out}) at={stop:.6e}")
+        lines += edge_measures(key, tag, state, edge, stop, vdd, thresholds)
     return "\n".join(lines)
 
 
@@ -206,7 +215,7 @@ def state_deck(kit, corner, cell, state, points, windows, thresholds, title):
     return deck, expected
 
 
-def check_crossing(values, key, tag, edge, point, deck_name):
+def check_crossing(values, key, tag, edge, where):
     """Fail unless the output's delay threshold is crossed once, by its own edge.
 
     A delay may be negative, where the output passes its threshold before
@@ -217,7 +226,6 @@ def check_crossing(values, key, tag, edge, point, deck_name):
     own = values[f"{key}_t{tag}"]
     first = values[f"{key}_f{tag}"]
     last = values[f"{key}_l{tag}"]
-    where = f"at point {point} in {deck_name}"
     if not own > START:
         raise SpiceError(
             f"output {edge} crosses its delay threshold at {own:.4g} s, before the input ramp"
@@ -235,6 +243,26 @@ def check_crossing(values, key, tag, edge, point, deck_name):
         )
 
 
+def read_edge(values, key, tag, edge, vdd, where):
+    """Delay and slew of one output edge, in s, after the checks of its crossing.
+
+    The output must have settled within SETTLE_SHARE of VDD of its rail, its
+    delay threshold must be crossed by its own edge alone, and its slew must
+    be above zero. where names the point and deck in any message.
+    """
+    level = values[f"{key}_e{tag}"]
+    rail = vdd if edge == "rise" else 0.0
+    if abs(level - rail) > SETTLE_SHARE * vdd:
+        raise SpiceError(f"output not settled ({level:.4g} V) at e{tag} {where}")
+    check_crossing(values, key, tag, edge, where)
+    delay, slew = values[f"{key}_d{tag}"], values[f"{key}_s{tag}"]
+    if not math.isfinite(delay):
+        raise SpiceError(f"delay of the output {edge} {delay!r} is not a number {where}")
+    if not (math.isfinite(slew) and slew > 0):
+        raise SpiceError(f"slew of the output {edge} {slew:g} s is not above zero {where}")
+    return delay, slew
+
+
 def read_points(values, points, state, vdd, deck_name):
     """Delay and slew of both output edges at each point, in ns.
 
@@ -243,30 +271,14 @@ def read_points(values, points, state, vdd, deck_name):
     must be above zero.
     """
     first, second = output_edges(state)
-    settled = {"rise": vdd, "fall": 0.0}
     results = []
     for index, point in enumerate(points):
         key = f"p{index}"
+        measured = {}
         for tag, edge in (("1", first), ("2", second)):
-            level = values[f"{key}_e{tag}"]
-            if abs(level - settled[edge]) > SETTLE_SHARE * vdd:
-                raise SpiceError(
-                    f"output not settled ({level:.4g} V) at e{tag} of point {point} in {deck_name}"
-                )
-            check_crossing(values, key, tag, edge, point, deck_name)
-        measured = {
-            f"cell_{first}": values[f"{key}_d1"] * 1e9,
-            f"{first}_transition": values[f"{key}_s1"] * 1e9,
-            f"cell_{second}": values[f"{key}_d2"] * 1e9,
-            f"{second}_transition": values[f"{key}_s2"] * 1e9,
-        }
-        for name, value in measured.items():
-            if not math.isfinite(value):
-                raise SpiceError(f"{name} {value!r} is not a number at point {point} in {deck_name}")
-            if name.endswith("_transition") and not value > 0:
-                raise SpiceError(
-                    f"{name} {value:g} ns is not above zero at point {point} in {deck_name}"
-                )
+            delay, slew = read_edge(values, key, tag, edge, vdd, f"at point {point} in {deck_name}")
+            measured[f"cell_{edge}"] = delay * 1e9
+            measured[f"{edge}_transition"] = slew * 1e9
         results.append(measured)
     return results
 

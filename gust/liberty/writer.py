@@ -83,10 +83,87 @@ def write_library(path, corner, header, models, command, generator):
     add("}")
 
     # write beside the library and rename, so that no reader sees half of it
-    path = Path(path)
+    _replace(Path(path), "\n".join(lines) + "\n")
+
+
+# markers of the k factor lines, so that a later fit replaces them
+FACTORS_BEGIN = "  /* k factors, added by the temperature stage */"
+FACTORS_END = "  /* end of k factors */"
+FACTORS_NOTE = " * k factors:"
+CELL_FACTORS = "    scaling_factors : "
+
+
+def _replace(path, text):
     partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
+    partial.write_text(text)
     os.replace(partial, path)
+
+
+def _without_factors(lines):
+    """A library's lines with the k factor lines of an earlier fit taken out."""
+    kept = []
+    inside = note = False
+    for line in lines:
+        if line == FACTORS_BEGIN:
+            inside = True
+        elif line == FACTORS_END:
+            inside = False
+        elif line.startswith(FACTORS_NOTE):
+            note = True
+        elif note and line == " */":
+            note = False
+            kept.append(line)
+        elif not (inside or note or line.startswith(CELL_FACTORS)):
+            kept.append(line)
+    return kept
+
+
+def add_factors(path, library_factors, cell_factors, group_names, note):
+    """Write k factors into a library that write_library wrote.
+
+    library_factors maps each factor to its value, cell_factors maps each
+    cell to its own, and group_names each cell to the name of its
+    scaling_factors group. note is the header comment's account of the fit.
+    Factors of an earlier fit are replaced. A cell of the library without
+    factors fails.
+    """
+    path = Path(path)
+    lines = _without_factors(path.read_text().splitlines())
+    cells = [line[len("  cell ("):-len(") {")] for line in lines
+             if line.startswith("  cell (") and line.endswith(") {")]
+    missing = [cell for cell in cells if cell not in cell_factors]
+    if missing:
+        raise ValueError(f"no k factors for {missing[0]} of {path}")
+
+    # library factors and one group per cell, after nom_temperature
+    block = [FACTORS_BEGIN]
+    block += [f"  {name} : {_number(value)};" for name, value in library_factors.items()]
+    for cell in cells:
+        block.append(f"  scaling_factors ({group_names[cell]}) {{")
+        block += [f"    {name} : {_number(value)};" for name, value in cell_factors[cell].items()]
+        block.append("  }")
+    block.append(FACTORS_END)
+
+    # the header note, the block and each cell's group name after its area
+    written = []
+    noted = False
+    cell = None
+    for line in lines:
+        if line == " */" and not noted:
+            written += [f"{FACTORS_NOTE} {note[0]}"] + [f" *   {text}" for text in note[1:]]
+            noted = True
+        written.append(line)
+        if line.startswith("  nom_temperature : "):
+            written += block
+        if line.startswith("  cell (") and line.endswith(") {"):
+            cell = line[len("  cell ("):-len(") {")]
+        elif cell and line.startswith("    area : "):
+            written.append(f"{CELL_FACTORS}{group_names[cell]};")
+            cell = None
+    named = sum(line.startswith(CELL_FACTORS) for line in written)
+    if named != len(cells):
+        raise ValueError(f"{len(cells) - named} cells of {path} have no area to follow")
+    _replace(path, "\n".join(written) + "\n")
 
 
 def _write_cell(add, model, template, slews, loads):

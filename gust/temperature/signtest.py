@@ -51,7 +51,7 @@ class Ports(NamedTuple):
     output_port: str
 
 
-def _sign(value):
+def sign_of(value):
     return (value > 0) - (value < 0)
 
 
@@ -74,11 +74,11 @@ class SignResult:
 
     @property
     def sta_sign(self):
-        return _sign(self.sta_hot - self.sta_cold)
+        return sign_of(self.sta_hot - self.sta_cold)
 
     @property
     def spice_sign(self):
-        return _sign(self.spice_hot - self.spice_cold)
+        return sign_of(self.spice_hot - self.spice_cold)
 
     @property
     def agrees(self):
@@ -108,9 +108,9 @@ def input_edge(arc, edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def report_name(temperature, arc, edge):
-    """JSON report of one arc and output edge at the cold or hot corner."""
-    return f"{temperature}_{arc_name(arc)}_{edge}.json"
+def report_name(label, arc, edge):
+    """JSON report of one arc and output edge, such as the cold or hot corner's."""
+    return f"{label}_{arc_name(arc)}_{edge}.json"
 
 
 def _check_names(arcs):
@@ -155,6 +155,52 @@ def write_design(folder, arcs=ARCS):
     return path
 
 
+def arc_constraints(arcs=ARCS):
+    """Tcl lines that set each arc's input slew, load and side inputs and disable the rest.
+
+    The side pins and the arcs of other side states are disabled before the
+    first report, as the path stage does.
+    """
+    lines = ["# inputs, loads and side inputs"]
+    for arc in arcs:
+        ports = arc_ports(arc)
+        lines.append(f"set_input_transition {SLEW_NS:g} [get_ports {ports.input_port}]")
+        lines.append(f"set_load {LOAD_PF:g} [get_ports {ports.output_port}]")
+        lines += [
+            f"set_case_analysis {level} [get_ports {arc_name(arc)}_{side}]"
+            for side, level in arc[3]
+        ]
+
+    lines += [
+        "",
+        "# Disable the side pins and the arcs of other side states before the first",
+        "# report. OpenSTA 3.1.0 merges the slews of all of them into the output.",
+    ]
+    for arc in arcs:
+        _, pin, output, sides = arc
+        instance = f"{arc_name(arc)}_u1"
+        lines += [f"set_disable_timing [get_pins {instance}/{side}]" for side, _ in sides]
+        terms = " ".join(side if level else f"!{side}" for side, level in sides)
+        lines.append(f"keep_edge {instance}/{pin} {instance}/{output} {{{terms}}}")
+    return lines
+
+
+def report_lines(label, arcs=ARCS, corner=None):
+    """Tcl lines that report both output edges of every arc into JSON files named by label."""
+    option = f" -corner {corner}" if corner else ""
+    lines = []
+    for arc in arcs:
+        ports = arc_ports(arc)
+        for edge in EDGES:
+            lines.append(
+                f"report_checks -unconstrained{option} -format json"
+                f" -{input_edge(arc, edge)}_from [get_ports {ports.input_port}]"
+                f" -{edge}_to [get_ports {ports.output_port}]"
+                f" > {report_name(label, arc, edge)}"
+            )
+    return lines
+
+
 def sign_script(libraries, order, arcs=ARCS, design=DESIGN):
     """Tcl text of one OpenSTA run that holds the cold and hot library in two corners.
 
@@ -184,50 +230,17 @@ def sign_script(libraries, order, arcs=ARCS, design=DESIGN):
 
     # design
     lines += ["", "# design", f"read_verilog {design}", f"link_design {MODULE}", ""]
-
-    # inputs, loads and side inputs
-    lines.append("# inputs, loads and side inputs")
-    for arc in arcs:
-        ports = arc_ports(arc)
-        lines.append(f"set_input_transition {SLEW_NS:g} [get_ports {ports.input_port}]")
-        lines.append(f"set_load {LOAD_PF:g} [get_ports {ports.output_port}]")
-        lines += [
-            f"set_case_analysis {level} [get_ports {arc_name(arc)}_{side}]"
-            for side, level in arc[3]
-        ]
-
-    # Disable the side pins and the arcs of other side states before the
-    # first report, as the path stage does.
-    lines += [
-        "",
-        "# Disable the side pins and the arcs of other side states before the first",
-        "# report. OpenSTA 3.1.0 merges the slews of all of them into the output.",
-    ]
-    for arc in arcs:
-        _, pin, output, sides = arc
-        instance = f"{arc_name(arc)}_u1"
-        lines += [f"set_disable_timing [get_pins {instance}/{side}]" for side, _ in sides]
-        terms = " ".join(side if level else f"!{side}" for side, level in sides)
-        lines.append(f"keep_edge {instance}/{pin} {instance}/{output} {{{terms}}}")
+    lines += arc_constraints(arcs)
 
     # both output edges of every arc at both corners
     lines += ["", "# both output edges of every arc at both corners"]
     for temperature in order:
-        corner = libraries[temperature][0]
-        for arc in arcs:
-            ports = arc_ports(arc)
-            for edge in EDGES:
-                lines.append(
-                    f"report_checks -unconstrained -corner {corner} -format json"
-                    f" -{input_edge(arc, edge)}_from [get_ports {ports.input_port}]"
-                    f" -{edge}_to [get_ports {ports.output_port}]"
-                    f" > {report_name(temperature, arc, edge)}"
-                )
+        lines += report_lines(temperature, arcs, libraries[temperature][0])
     return "\n".join(lines) + "\n"
 
 
-def read_delays(folder, arcs=ARCS):
-    """Delays of every arc and output edge at both corners from one run's reports, in s.
+def read_delays(folder, arcs=ARCS, labels=TEMPERATURES):
+    """Delays of every arc and output edge under each label from one run's reports, in s.
 
     The delay is the arrival at the output port less that at the input
     port. A missing or garbled report, or a delay that is not a positive
@@ -238,7 +251,7 @@ def read_delays(folder, arcs=ARCS):
         cell, pin, _, _ = arc
         ports = arc_ports(arc)
         for edge in EDGES:
-            for temperature in TEMPERATURES:
+            for temperature in labels:
                 path = Path(folder) / report_name(temperature, arc, edge)
                 try:
                     arrivals = read_report(path, ports).arrival

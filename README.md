@@ -1,7 +1,7 @@
 # gust
 
 ```
-make run     # set-up, characterise both corner sets, measure drive, extract wires, run the wire study, sweep temperature, time the paths, write the report, map a design in Yosys
+make run     # set-up, characterise both corner sets, measure drive, extract wires, run the wire study, sweep temperature and fit k factors, time the paths, write the report, map a design in Yosys
 make test    # set-up, then every test
 ```
 
@@ -23,8 +23,10 @@ stage gathers the reports into `build/reports/index.md`, with error
 histograms by arc class and pole class. The temperature stage sweeps every
 arc over the supply at -40 and 125 C, writes the voltage where its
 temperature coefficient changes sign (`build/reports/inversion.md`), and
-holds the sign of OpenSTA's hot minus cold delay to ngspice's. The k factors
-are not built yet. `signoff/pending` lists every part that is still open.
+holds the sign of OpenSTA's hot minus cold delay to ngspice's. It also fits
+the k factors of every library from direct runs at its own process, voltage
+and temperature, and holds OpenSTA's derated delays to ngspice's sign.
+`signoff/pending` lists every part that is still open.
 
 ## What you need
 
