@@ -807,6 +807,99 @@ planted fault ``hot_cold_swapped`` applied to a copy of the work tree, the
 same command failed on the signs.
 
 
+k factors and derating
+======================
+
+``python -m gust temperature --corners ci,inversion --jobs 8`` fitted the k
+factors of the seven libraries with the code of commit ``11adfda``, from the
+libraries of an earlier ``make run`` in the work tree. The tables below give
+each library's own factors, pooled over all its cells. Each cell's own
+factors are in ``build/reports/k_factors.csv``. The temperature factors are
+in ppm/K, and the voltage factors in 1/V.
+
+==================  ============  ============  ================  ================
+library             cell_rise     cell_fall     rise_transition   fall_transition
+==================  ============  ============  ================  ================
+typ_1p20V_25C       +60.9         +183.6        +668.7            +1021.0
+slow_1p08V_125C     -114.6        -33.0         +307.0            +504.5
+fast_1p32V_m40C     +187.2        +349.7        +877.7            +1356.6
+typ_0p90V_m40C      -586.9        -872.5        -263.4            -617.4
+typ_0p90V_125C      -721.0        -862.0        -358.7            -467.9
+typ_1p65V_m40C      +427.8        +720.4        +1054.1           +1570.1
+typ_1p65V_125C      +360.8        +700.4        +867.1            +1314.3
+==================  ============  ============  ================  ================
+
+==================  ============  ============  ================  ================
+library             cell_rise     cell_fall     rise_transition   fall_transition
+==================  ============  ============  ================  ================
+typ_1p20V_25C       -1.381        -1.477        -1.301            -1.527
+slow_1p08V_125C     -1.738        -1.859        -1.777            -2.041
+fast_1p32V_m40C     -1.133        -1.193        -0.950            -1.074
+typ_0p90V_m40C      -2.608        -3.610        -3.300            -4.318
+typ_0p90V_125C      -1.898        -2.572        -2.207            -2.856
+typ_1p65V_m40C      -0.714        -0.901        -0.439            -0.655
+typ_1p65V_125C      -0.585        -0.744        -0.412            -0.562
+==================  ============  ============  ================  ================
+
+The temperature factors change sign with the supply as the inversion study
+found. They are negative in both 0.90 V libraries and positive in both
+1.65 V ones. The RMS residual of the library factors lies between 0.32 and
+4.67 %, the largest in ``k_volt_cell_fall`` of ``typ_0p90V_m40C``, where
+the delay over 50 mV either side of 0.90 V is far from a straight line.
+
+The three derating tests gave the figures below. The error is OpenSTA's
+derated delay against ngspice's at the derated point.
+
+================  =========  =====  =====  ===========  ===========  ===========  ===========  ==========  ===========
+library           cell       pin    edge   OpenSTA      OpenSTA      ngspice      ngspice      error (%)   sign
+                                           under (ps)   derated      under (ps)   derated
+================  =========  =====  =====  ===========  ===========  ===========  ===========  ==========  ===========
+typ_0p90V_m40C    inv_2      A      rise   120.80       107.90       120.81       107.37       +0.50       yes
+typ_0p90V_m40C    inv_2      A      fall   118.50       103.20       118.53       103.88       -0.66       yes
+typ_0p90V_m40C    nand3b_1   A_N    rise   251.50       228.00       251.50       224.26       +1.67       yes
+typ_0p90V_m40C    nand3b_1   A_N    fall   489.80       416.90       489.45       422.74       -1.38       yes
+typ_0p90V_m40C    nand3b_1   B      rise   193.70       175.60       193.81       175.55       +0.03       yes
+typ_0p90V_m40C    nand3b_1   B      fall   450.80       383.60       450.88       387.81       -1.08       yes
+typ_0p90V_m40C    nand3b_1   C      rise   198.90       180.30       198.97       180.87       -0.32       yes
+typ_0p90V_m40C    nand3b_1   C      fall   464.10       394.90       464.17       399.34       -1.11       yes
+typ_1p65V_m40C    inv_2      A      rise   50.81        53.12        51.17        53.26        -0.26       yes
+typ_1p65V_m40C    inv_2      A      fall   46.87        48.34        47.19        48.94        -1.22       yes
+typ_1p65V_m40C    nand3b_1   A_N    rise   83.07        89.63        83.11        92.06        -2.64       yes
+typ_1p65V_m40C    nand3b_1   A_N    fall   123.50       141.70       123.48       144.32       -1.82       yes
+typ_1p65V_m40C    nand3b_1   B      rise   79.15        85.40        79.64        84.49        +1.07       yes
+typ_1p65V_m40C    nand3b_1   B      fall   113.10       129.80       113.11       129.65       +0.11       yes
+typ_1p65V_m40C    nand3b_1   C      rise   81.57        88.02        82.00        87.07        +1.09       yes
+typ_1p65V_m40C    nand3b_1   C      fall   112.00       128.60       112.07       128.48       +0.09       yes
+slow_1p08V_125C   inv_2      A      rise   100.40       105.10       100.43       104.45       +0.62       yes
+slow_1p08V_125C   inv_2      A      fall   94.00        98.11        94.07        98.48        -0.38       yes
+slow_1p08V_125C   nand3b_1   A_N    rise   200.10       202.30       200.13       201.61       +0.34       yes
+slow_1p08V_125C   nand3b_1   A_N    fall   342.30       340.60       342.30       343.45       -0.83       listed
+slow_1p08V_125C   nand3b_1   B      rise   162.00       163.70       162.01       162.61       +0.67       yes
+slow_1p08V_125C   nand3b_1   B      fall   309.20       307.60       309.24       310.29       -0.87       listed
+slow_1p08V_125C   nand3b_1   C      rise   167.10       169.00       167.21       167.18       +1.09       listed
+slow_1p08V_125C   nand3b_1   C      fall   318.80       317.20       318.89       319.87       -0.83       listed
+================  =========  =====  =====  ===========  ===========  ===========  ===========  ==========  ===========
+
+
+All 16 signs of ``typ_0p90V_m40C`` and ``typ_1p65V_m40C`` agree, and the
+derated errors there lie between -2.64 and +1.67 %. At ``slow_1p08V_125C``
+inv_2 and two of the six nand3b_1 arcs agree. The other four are listed
+misses on ``signoff/pending``. There nand3b_1 is near its inversion voltage
+of 1.07 to 1.16 V, and its delay is not monotone in temperature. Against
+125 C, its falling output is 1.37 to 1.89 % faster at 25 C and 0.31 to
+0.34 % slower at -40 C. Its rising output is 1.46 to 2.19 % slower at 25 C,
+and between 0.02 % faster and 0.74 % slower at -40 C. A straight line
+through the library's point takes its slope from the 25 C point, so
+OpenSTA moves the other way by 1.6 to 1.9 ps, where ngspice moves by 0.03
+to 1.15 ps. The derated errors stay within 1.1 %.
+
+``test_k_temp_of_inv_2_against_two_direct_runs`` in
+``tests/test_kfactors.py`` ran inv_2 A at ``typ_0p90V_m40C`` in a deck of
+its own at -40 and 125 C. Its falling output took 118.53 and 103.88 ps, a
+relative slope of -748.9 ppm/K, against the fitted ``k_temp_cell_fall`` of
+-781.8 ppm/K, 4.4 % apart. The fitted ``k_temp_cell_rise`` is -646.0 ppm/K.
+
+
 Wire layers
 ===========
 
