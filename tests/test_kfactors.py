@@ -260,6 +260,15 @@ def test_cell_naming_a_missing_group_fails(tmp_path):
         run_sta(script, tmp_path)
 
 
+def test_missing_or_garbled_library_fails(tmp_path):
+    with pytest.raises(kfactors.KFactorError, match="library missing"):
+        kfactors.read_factors(tmp_path / "none.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (gust_nokit) {\n  k_temp_cell_rise : ;\n")
+    with pytest.raises(kfactors.KFactorError, match="is not readable"):
+        kfactors.read_factors(garbled)
+
+
 # derating
 
 def derating_library(folder, fit_module=kfactors, per_kelvin=1e-3):

@@ -8,7 +8,7 @@ from gust.paths.sta import CALCULATORS
 from gust.progress import say
 from gust.report import histogram as histogramlib
 from gust.report.tables import ReportError, corner_summary, read_calculators, read_corner
-from gust.temperature.stage import INVERSION, SIGNS
+from gust.temperature.stage import FACTORS, INVERSION, SIGNS
 from gust.wires.gate import CLASSES, MODEL_SHARE
 
 # arc classes of the cell stages, timing sense and output edge
@@ -124,7 +124,11 @@ def run(corner_set, build, command):
             f"| drive table at {corner.name} | [../drive/{corner.name}.csv]"
             f"(../drive/{corner.name}.csv) |"
         )
-    temperature = (("temperature inversion", f"{INVERSION}.md"), ("temperature sign test", SIGNS))
+    temperature = (
+        ("temperature inversion", f"{INVERSION}.md"),
+        ("temperature sign test", SIGNS),
+        ("k factors and derating", f"{FACTORS}.md"),
+    )
     for title, name in temperature:
         if (reports / name).is_file():
             lines.append(f"| {title} | [{name}]({name}) |")

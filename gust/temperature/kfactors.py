@@ -355,6 +355,8 @@ def read_factors(path):
     path = Path(path)
     if not path.is_file():
         raise KFactorError(f"library missing: {path}")
+    # Catch any parse failure, because liberty-parser raises the exceptions of
+    # its own parser, a package that gust does not import.
     try:
         library = parse_liberty(path.read_text())
     except Exception as error:

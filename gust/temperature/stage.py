@@ -136,8 +136,9 @@ def factors_table(rows, deratings, listed, command):
         "",
         "Each arc of inv_2 and nand3b_1 as a single-cell design in OpenSTA with `set_pvt` on"
         " its instance, against direct ngspice runs at the library's process and voltage. A"
-        " sign of the change that differs fails. The error of the derated delay is reported"
-        " and not judged: a linear factor over 165 K is a first-order model.",
+        " sign of the change that differs fails, unless it stands on signoff/pending as a"
+        " listed miss. The error of the derated delay is reported and not judged, because a"
+        " linear factor over 165 K is a first-order model.",
         "",
         "| library | cell | pin | edge | to (C) | OpenSTA underated (ps) | OpenSTA derated (ps)"
         " | ngspice underated (ps) | ngspice derated (ps) | error (%) | sign agrees |",
