@@ -341,6 +341,41 @@ The temperature stage takes 3.8 core-minutes of the plan's 12 for the sweep
 and the k factors, and the 2-core CI stays within the 60 minutes with 16.7 to
 spare.
 
+With the k factors and the derating tests, ``bash .ci/run`` ran on a fresh
+clone of ``82245ad`` with 8 workers in 1015 s, and on a fresh clone of
+``966a2b4``, which adds only a report link, a message and a test, held to two
+cores with ``taskset -c 0,1`` in 3224 s (53.7 min). Both ended in gust
+SIGNOFF PASS, with all six faults caught, and inversion SIGNOFF PASS, with
+``hot_cold_swapped`` and ``k_temp_sign`` caught. pytest gave 1109 and 1110
+passed and 9 expected failures, the listed misses. The built
+``gust_typ_1p20V_25C.lib`` of the 8-worker run held the committed sample's
+figures, and its ``k_factors.csv`` was the work tree's. During the 2-core run
+four ngspice runs of an LTRA study held cores 4 to 7, and the host
+characterised ``ci`` at 0.200 core-s per point, against 0.157 in the
+8-worker run, so its times are an upper figure.
+
+===============================================  ==================  ==================
+step                                             8 workers, wall     2 workers, wall
+                                                                     (core-min)
+===============================================  ==================  ==================
+pytest                                           215 s               214 s
+characterise ``ci``                              331 s               1671 s (54.1)
+drive ``ci``                                     17 s                77 s (2.4)
+paths at the ``ci`` corners, in ``gust run``     33 s                149 s (4.4)
+characterise ``inversion``                       42 s                208 s (6.3)
+drive ``inversion``                              6 s                 16 s (0.5)
+temperature sweep, sign test, k factors and      80 s                314 s (9.8)
+derating
+paths at both sets, after ``inversion``          25 s                69 s (2.1)
+signoff fault checks, both sets                  72 s                131 s
+whole CI                                         1015 s              3224 s
+===============================================  ==================  ==================
+
+The temperature stage now takes 9.8 core-minutes of the plan's 12 for the
+sweep and the k factors, of which the k factor runs take about 6. The 2-core
+CI stayed within the specification's 60 minutes with 6.3 to spare on this
+loaded host.
+
 Drive resistance
 ================
 
