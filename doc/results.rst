@@ -543,6 +543,90 @@ a tenth of the largest step            -0.115 %        27.4
 ``trtol=1``
 =====================================  ==============  ==========
 
+LTRA's settings on lines of high R against Z0
+---------------------------------------------
+
+A study ran LTRA on 16 lines at six settings each, to find what sets its
+early error and what it costs to converge. The lines are the four LTRA
+probes of ``tests/cases/wires/probes.toml``, two configurations of a draw
+with seed 20261221 (now in the same file as ``seed20261221-real-21`` and
+``seed20261221-real-13``), and ten gated configurations of
+``tests/cases/wires/ci.toml`` that span alpha t at the window's end. Each
+LTRA deck is the one that ``gust.wires.reference.ltra_deck`` writes at
+commit ``5034cab``, with its ``compactrel`` and the largest step of its
+``tran`` line changed, run once without the cache. The ladder is the
+study's 100-section ladder. The runs shared the host with a 2-core CI run,
+four at a time on the other cores, so their seconds are an upper figure.
+
+The quantities below are known before any run. The window ends at 1.2
+times the ladder's far-end time, the largest step is the window over 2000,
+and a line with G > 0 runs as 20 LTRA sections.
+
+======================  =======  ==========  ====  ========  ========  ==========  ===============
+line                    layer    G (S/um)    R/Z0  alpha t   window    steps per   error as
+                                                               over      flight      written (%)
+                                                               flight
+======================  =======  ==========  ====  ========  ========  ==========  ===============
+seed2-real-30           metal1   1e-8        1.16  256.5     443.6     4.5         -1.376
+seed4-real-25           metal4   1e-10       1.08  111.8     207.4     9.6         -1.605
+seed4-real-30           metal1   1e-9        1.16  75.8      131.1     15.3        -1.044
+seed2-real-20           metal1   0           1.16  65.1      112.6     17.8        -1.451
+seed20261221-real-21    metal1   1e-10       1.16  62.7      108.4     18.4        -1.856
+seed20261221-real-13    metal1   1e-8        2.00  52.6      52.6      38.1        -1.442
+ci double-19            metal1   0           2.00  60.2      60.1      33.3        -0.165
+ci real-30              metal5   1e-8        0.60  48.6      160.7     12.4        -0.024
+ci real-26              metal2   1e-9        0.69  46.2      134.4     14.9        -0.121
+ci complex-25           metal3   0           1.12  41.1      73.2      27.3        -0.073
+ci real-16              metal1   1e-8        1.16  19.7      34.1      58.6        -0.097
+ci complex-22           metal5   1e-8        0.60  9.2       30.5      65.6        -0.009
+ci double-08            metal2   1e-10       0.38  3.2       16.9      118.4       -0.007
+ci real-05              metal5   1e-9        0.23  1.3       11.1      179.9       +0.028
+ci real-09              metal6   1e-8        0.03  0.7       42.9      46.6        -0.032
+ci complex-15           metal7   1e-9        0.01  0.05      23.1      86.6        +0.000
+======================  =======  ==========  ====  ========  ========  ==========  ===============
+
+LTRA's error against the ladder at each setting, in %, with the seconds of
+the run:
+
+======================  ===============  ==============  ==============  ===============
+line                    as written,      step halved     compactrel      compactrel
+                        compactrel 1e-4                  1e-5            1e-6
+======================  ===============  ==============  ==============  ===============
+seed2-real-30           -1.376 (23 s)    -1.376 (21 s)   -0.216 (280 s)  -0.021 (3924 s),
+                                                                         step halved
+seed4-real-25           -1.605 (5 s)     -1.605 (4 s)    -0.391 (60 s)   -0.039 (994 s)
+seed4-real-30           -1.044 (2 s)     -0.363 (4 s)    -0.164 (26 s)   -0.016 (394 s)
+seed2-real-20           -1.451 (1 s)     -0.500 (4 s)    -0.535 (5 s)    -0.084 (91 s)
+seed20261221-real-21    -1.856 (1 s)     -0.857 (6 s)    -0.294 (18 s)   -0.029 (272 s)
+seed20261221-real-13    -1.442 (1 s)     -0.647 (4 s)    -0.049 (16 s)   -0.048 (61 s)
+ci double-19            -0.165 (1 s)     -0.165 (2 s)    -0.129 (6 s)    -0.046 (27 s)
+ci real-30              -0.024 (3 s)     -0.031 (4 s)    -0.058 (9 s)    -0.002 (148 s)
+ci real-26              -0.121 (2 s)     -0.094 (6 s)    -0.123 (6 s)    -0.004 (102 s)
+ci complex-25           -0.073 (1 s)     -0.073 (2 s)    -0.095 (2 s)    -0.015 (38 s)
+ci real-16              -0.097 (1 s)     -0.043 (4 s)    -0.049 (2 s)    -0.005 (26 s)
+======================  ===============  ==============  ==============  ===============
+
+The five other lines of the committed draw moved by at most 0.007 % at any
+setting, and each of their runs took 1 to 5 s. At ``compactrel`` 1e-5 and
+1e-6 a halved step moved no far-end time by more than 0.0063 %, and the run
+of ``seed2-real-30`` at 1e-6 ran with the halved step only. Once the
+compaction is tightened, LTRA's own step control sets its steps, and the
+largest step no longer binds.
+
+Every line whose error as written passes 1 % has R/Z0 of 1.08 or more and
+alpha t of 52 or more at the window's end. ``double-19`` of the committed
+draw has R/Z0 2.00 and alpha t 60.2 and is early by 0.165 % only, so these
+quantities alone do not separate the misses. On the six lines, tightening the
+compaction from 1e-5 to 1e-6 moved the far-end time by 0.001 to 0.45 %, so
+the convergence that the open issue asks, a move below 0.1 % for a tenfold
+compaction, holds at 1e-5 only on ``seed20261221-real-13``. The others need
+1e-6 or tighter, at 91 to 3924 s a line, and no run at 1e-7 was made. On the
+committed draw, ``real-26`` and ``real-30`` alone cost 102 and 148 s at
+1e-6, where the study's LTRA runs took 61 s in all in the 2-core CI of
+``b21af6a``. No rule for LTRA's settings is set yet, and the six lines stand
+as listed misses under ``own:wires:probe:ltra-step``.
+
+
 Paths
 =====
 

@@ -21,6 +21,8 @@ MISSES = {
     "seed2-real-30": ("ltra", "own:wires:probe:ltra-step"),
     "seed4-real-25": ("ltra", "own:wires:probe:ltra-step"),
     "seed4-real-30": ("ltra", "own:wires:probe:ltra-step"),
+    "seed20261221-real-21": ("ltra", "own:wires:probe:ltra-step"),
+    "seed20261221-real-13": ("ltra", "own:wires:probe:ltra-step"),
 }
 
 # 100 and 400 ladder sections agree to this share

@@ -84,3 +84,40 @@ source_inductance_nh = 0.13512895730060703
 load_capacitance_ff = 167.3582509366957
 load = "drawn"
 solved = "source_inductance"
+
+# Two configurations of a draw with seed 20261221, from python -m gust wires
+# --corners ci --jobs 8 at commit 5bbd1e2, given by their figures alone. The
+# target is each line's own D/b^2 from its moments, and the draw's record
+# does not say which of Ls and CT it solved.
+
+[[configuration]]
+name = "seed20261221-real-21"
+group = "gated"
+pole_class = "real"
+target = 0.7907445781744233
+layer = "metal1"
+length_um = 100.0
+inductance_ph_per_um = 0.3
+conductance_s_per_um = 1e-10
+source_resistance_ohm = 131.09305051198095
+driver = "drawn"
+source_inductance_nh = 0.5934319060981751
+load_capacitance_ff = 313.7588752693343
+load = "drawn"
+solved = "none"
+
+[[configuration]]
+name = "seed20261221-real-13"
+group = "gated"
+pole_class = "real"
+target = 0.6410046836888867
+layer = "metal1"
+length_um = 100.0
+inductance_ph_per_um = 0.1
+conductance_s_per_um = 1e-8
+source_resistance_ohm = 102.84841508770339
+driver = "drawn"
+source_inductance_nh = 0.22156859075626056
+load_capacitance_ff = 95.4774713464753
+load = "drawn"
+solved = "none"
