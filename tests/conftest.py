@@ -1,7 +1,10 @@
 """Shared test fixtures"""
 
 import functools
+import importlib.util
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -42,6 +45,29 @@ class BuildCache(Cache):
     def seconds(self, deck_text):
         found = super().seconds(deck_text)
         return self.build.seconds(deck_text) if found is None else found
+
+
+def patched_module(relative, patch_file, folder, name):
+    """Import a copy of one gust module with a fault patch applied, under its own name.
+
+    relative is the module's path in the project, such as
+    gust/temperature/kfactors.py, and the copy keeps that path under folder.
+    """
+    copy = Path(folder) / relative
+    copy.parent.mkdir(parents=True)
+    shutil.copy(ROOT / relative, copy)
+    done = subprocess.run(
+        ["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch",
+         "-d", str(folder), "-i", str(patch_file)],
+        capture_output=True, text=True,
+    )
+    print(done.stdout.strip())
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location(name, copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert Path(module.__file__) == copy
+    return module
 
 
 def pytest_configure(config):

@@ -1,10 +1,7 @@
 """k factors and derating"""
 
-import importlib.util
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -19,6 +16,8 @@ from gust.paths.sta import StaError, run_sta
 from gust.spice.runner import run_deck
 from gust.temperature import derating, kfactors, signtest
 from gust.temperature.stage import TemperatureRun, derating_spice
+
+from conftest import patched_module
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE_LIBRARY = ROOT / "liberty" / "gust_typ_1p20V_25C.lib"
@@ -363,26 +362,10 @@ def test_derating_spice_refuses_another_side_state():
 
 # the planted fault
 
-def load_copy(path, name):
-    """Import one copy of a module from a file, under its own name."""
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_k_temp_sign_patch_flips_every_derating(tmp_path):
-    copy = tmp_path / "copy" / "gust" / "temperature" / "kfactors.py"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "gust" / "temperature" / "kfactors.py", copy)
-    done = subprocess.run(
-        ["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch",
-         "-d", str(tmp_path / "copy"), "-i", str(K_TEMP_SIGN)],
-        capture_output=True, text=True,
+    patched = patched_module(
+        "gust/temperature/kfactors.py", K_TEMP_SIGN, tmp_path / "copy", "patched_kfactors"
     )
-    print(done.stdout.strip())
-    assert done.returncode == 0, done.stdout + done.stderr
-    patched = load_copy(copy, "patched_kfactors")
 
     # the same made-up arcs fitted by the module and by its patched copy
     clean_path, spice = derating_library(tmp_path / "clean")

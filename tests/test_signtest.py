@@ -1,11 +1,9 @@
 """Temperature sign test tests"""
 
-import importlib.util
 import json
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -17,7 +15,7 @@ from gust.paths.sta import run_sta
 from gust.temperature import signtest
 from gust.temperature.sweep import LOAD_PF, SLEW_NS
 
-from conftest import ROOT
+from conftest import ROOT, patched_module
 
 SAMPLE_LIBRARY = ROOT / "liberty" / "gust_typ_1p20V_25C.lib"
 SAMPLE_CORNER = "typ_1p20V_25C"
@@ -388,27 +386,10 @@ def test_order_must_hold_cold_and_hot(order):
 
 # the planted fault
 
-def load_copy(path, name):
-    """Import one copy of the sign test module from a file, under its own name."""
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_hot_cold_swapped_patch_flips_every_sign(tmp_path):
-    copy = tmp_path / "copy" / "gust" / "temperature" / "signtest.py"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "gust" / "temperature" / "signtest.py", copy)
-    done = subprocess.run(
-        ["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch",
-         "-d", str(tmp_path / "copy"), "-i", str(HOT_COLD_SWAPPED)],
-        capture_output=True, text=True,
+    patched = patched_module(
+        "gust/temperature/signtest.py", HOT_COLD_SWAPPED, tmp_path / "copy", "patched_signtest"
     )
-    print(done.stdout.strip())
-    assert done.returncode == 0, done.stdout + done.stderr
-    patched = load_copy(copy, "patched_signtest")
-    assert Path(patched.__file__) == copy
 
     # the module and its patched copy on the same made-up libraries
     build = made_up_build(tmp_path / "build")
