@@ -592,8 +592,7 @@ the run:
 line                    as written,      step halved     compactrel      compactrel
                         compactrel 1e-4                  1e-5            1e-6
 ======================  ===============  ==============  ==============  ===============
-seed2-real-30           -1.376 (23 s)    -1.376 (21 s)   -0.216 (280 s)  -0.021 (3924 s),
-                                                                         step halved
+seed2-real-30           -1.376 (23 s)    -1.376 (21 s)   -0.216 (280 s)  -0.021 (3580 s)
 seed4-real-25           -1.605 (5 s)     -1.605 (4 s)    -0.391 (60 s)   -0.039 (994 s)
 seed4-real-30           -1.044 (2 s)     -0.363 (4 s)    -0.164 (26 s)   -0.016 (394 s)
 seed2-real-20           -1.451 (1 s)     -0.500 (4 s)    -0.535 (5 s)    -0.084 (91 s)
@@ -608,8 +607,7 @@ ci real-16              -0.097 (1 s)     -0.043 (4 s)    -0.049 (2 s)    -0.005 
 
 The five other lines of the committed draw moved by at most 0.007 % at any
 setting, and each of their runs took 1 to 5 s. At ``compactrel`` 1e-5 and
-1e-6 a halved step moved no far-end time by more than 0.0063 %, and the run
-of ``seed2-real-30`` at 1e-6 ran with the halved step only. Once the
+1e-6 a halved step moved no far-end time by more than 0.0063 %. Once the
 compaction is tightened, LTRA's own step control sets its steps, and the
 largest step no longer binds.
 
@@ -620,7 +618,10 @@ quantities alone do not separate the misses. On the six lines, tightening the
 compaction from 1e-5 to 1e-6 moved the far-end time by 0.001 to 0.45 %, so
 the convergence that the open issue asks, a move below 0.1 % for a tenfold
 compaction, holds at 1e-5 only on ``seed20261221-real-13``. The others need
-1e-6 or tighter, at 91 to 3924 s a line, and no run at 1e-7 was made. On the
+1e-6 or tighter, at 91 to 3580 s a line, and no run at 1e-7 was made. One
+tenfold step is no proof either. On ``double-19`` and ``real-26`` of the
+committed draw, 1e-5 moved the far-end time by 0.036 and 0.002 % from the
+setting as written, and 1e-6 by 0.119 and 0.117 %. On the
 committed draw, ``real-26`` and ``real-30`` alone cost 102 and 148 s at
 1e-6, where the study's LTRA runs took 61 s in all in the 2-core CI of
 ``b21af6a``. No rule for LTRA's settings is set yet, and the six lines stand
