@@ -47,6 +47,17 @@ class BuildCache(Cache):
         return self.build.seconds(deck_text) if found is None else found
 
 
+def apply_patch(patch_file, folder):
+    """Apply a fault patch to the copy of the project's files under folder, exactly."""
+    done = subprocess.run(
+        ["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch",
+         "-d", str(folder), "-i", str(patch_file)],
+        capture_output=True, text=True,
+    )
+    print(done.stdout.strip())
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
 def patched_module(relative, patch_file, folder, name):
     """Import a copy of one gust module with a fault patch applied, under its own name.
 
@@ -56,13 +67,7 @@ def patched_module(relative, patch_file, folder, name):
     copy = Path(folder) / relative
     copy.parent.mkdir(parents=True)
     shutil.copy(ROOT / relative, copy)
-    done = subprocess.run(
-        ["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch",
-         "-d", str(folder), "-i", str(patch_file)],
-        capture_output=True, text=True,
-    )
-    print(done.stdout.strip())
-    assert done.returncode == 0, done.stdout + done.stderr
+    apply_patch(patch_file, folder)
     spec = importlib.util.spec_from_file_location(name, copy)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

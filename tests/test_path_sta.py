@@ -31,7 +31,7 @@ from gust.paths.verilog import write_verilog
 from gust.progress import GENERATOR
 from gust.wires.extract import read_layers
 
-from conftest import CASES, ROOT, BuildCache
+from conftest import CASES, ROOT, BuildCache, apply_patch
 
 BUILD = ROOT / "build"
 PATH_LIST = CASES / "paths.toml"
@@ -180,13 +180,7 @@ def patched_script(view, patch_file, folder):
     """Script text written by a copy of the gust package with one fault patch applied."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copytree(ROOT / "gust", folder / "gust", ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(
-        ["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch",
-         "-d", str(folder), "-i", str(patch_file)],
-        capture_output=True, text=True,
-    )
-    print(done.stdout.strip())
-    assert done.returncode == 0, done.stdout + done.stderr
+    apply_patch(patch_file, folder)
 
     written = subprocess.run(
         [sys.executable, "-c", WRITER], input=pickle.dumps(script_arguments(view)),

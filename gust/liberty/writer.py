@@ -86,6 +86,13 @@ def write_library(path, corner, header, models, command, generator):
     _replace(Path(path), "\n".join(lines) + "\n")
 
 
+def cell_of(line):
+    """Cell name of a cell group's header line as write_library writes it, or None."""
+    if line.startswith("  cell (") and line.endswith(") {"):
+        return line[len("  cell ("):-len(") {")]
+    return None
+
+
 # markers of the k factor lines, so that a later fit replaces them
 FACTORS_BEGIN = "  /* k factors, added by the temperature stage */"
 FACTORS_END = "  /* end of k factors */"
@@ -129,8 +136,7 @@ def add_factors(path, library_factors, cell_factors, group_names, note):
     """
     path = Path(path)
     lines = _without_factors(path.read_text().splitlines())
-    cells = [line[len("  cell ("):-len(") {")] for line in lines
-             if line.startswith("  cell (") and line.endswith(") {")]
+    cells = [cell_of(line) for line in lines if cell_of(line)]
     missing = [cell for cell in cells if cell not in cell_factors]
     if missing:
         raise ValueError(f"no k factors for {missing[0]} of {path}")
@@ -155,8 +161,8 @@ def add_factors(path, library_factors, cell_factors, group_names, note):
         written.append(line)
         if line.startswith("  nom_temperature : "):
             written += block
-        if line.startswith("  cell (") and line.endswith(") {"):
-            cell = line[len("  cell ("):-len(") {")]
+        if cell_of(line):
+            cell = cell_of(line)
         elif cell and line.startswith("    area : "):
             written.append(f"{CELL_FACTORS}{group_names[cell]};")
             cell = None

@@ -1,13 +1,12 @@
 """Liberty k factors"""
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from gust.cells import drive as drivelib
 from gust.cells.logic import instance_ports, net
-from gust.liberty.writer import add_factors
+from gust.liberty.writer import add_factors, cell_of
 from gust.cells.nldm import (
     RETRIES,
     RETRY_FACTOR,
@@ -37,9 +36,6 @@ FACTORS = tuple(f"k_{kind}_{table}" for kind in KINDS for table, _, _ in TABLES)
 
 # name of the scaling_factors group of one cell
 GROUP = "gust_k_{cell}"
-
-# a library's cell groups, as the writer writes them
-_CELL = re.compile(r"^  cell \((\S+)\) \{$", re.M)
 
 EDGES = ("rise", "fall")
 
@@ -105,7 +101,7 @@ def library_cells(path):
     path = Path(path)
     if not path.is_file():
         raise KFactorError(f"library missing: {path}")
-    cells = _CELL.findall(path.read_text())
+    cells = [cell for cell in map(cell_of, path.read_text().splitlines()) if cell]
     if not cells:
         raise KFactorError(f"library {path} holds no cell group")
     return cells
