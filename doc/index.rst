@@ -177,7 +177,8 @@ the two 50 % times. ::
 
 t50 runs from the input's 50 % to the output's 50 %. Of the pin's side
 states, each output edge takes the one whose t50 at 50 fF is the largest,
-as Liberty's default timing group holds the slowest state. Each input edge
+as Liberty's default timing group holds the largest delay of the states.
+Each input edge
 runs from its DC operating point, as in the tables. All side states of one
 cell at one corner run in one ngspice process, which changes side inputs,
 load and ramp in place between transients. The largest step is 0.5 ps, and
@@ -1013,9 +1014,10 @@ supply              0.90 to 1.65 V in 50 mV steps, 16 voltages
 temperature         -40 C and 125 C
 ==================  ====================================================
 
-A pin's default arc is its side state that is slowest at the plan's point,
-1.2 V and 25 C, chosen for each output edge on its own, as Liberty's group
-without ``when`` holds the slowest state. One ngspice process per cell and
+A pin's default arc is its side state whose delay is the largest at the
+plan's point, 1.2 V and 25 C, chosen for each output edge on its own, as
+Liberty's group without ``when`` holds the largest delay of the states. The
+sweep measures delay alone, so it picks no state by slew. One ngspice process per cell and
 pin first runs every side state of the pin at that point, and a second runs
 the chosen states over the sweep, each for the output edge it was chosen
 for. A deck sets each point's temperature with ``option temp`` and alters
@@ -1052,8 +1054,11 @@ The k factors of each library follow. For every library of the named sets
 run``), one ngspice process per cell that the library holds runs every side
 state of every input pin at the library's own process section, at the
 sweep's slew and load, and at the points below. The default arc of a pin and
-output edge is its slowest side state at the library's own point. The
-checks of the table decks apply, and a delay must also be above zero.
+output edge takes its delay from the side state whose delay is the largest
+at the library's own point, and its slew from the state whose slew is the
+largest there, as the group without ``when`` takes each table's largest
+value. The two may be different states. The checks of the table decks
+apply, and a delay must also be above zero.
 
 ==================  ==========================================================
 points              at
@@ -1367,8 +1372,14 @@ equal to the last load index of the cell's template. Each cell's tables use
 its own ``lu_table_template``, named ``delay_`` and the cell's name. Each arc
 from an input pin to the output has one timing group per side state, with
 ``when``, ``sdf_cond`` and that state's own timing sense, and a default group
-without ``when`` that holds, at each table point and output edge, the delay
-of the slowest side state together with that state's slew. A pin whose states
+without ``when`` that holds, in each of its four tables on its own, the
+largest value over the side states at each table point. Its delays are those
+of the slowest state, and its slews are the largest slew of any state, which
+may belong to another state. A tool that reads no ``when`` thus gets a slew
+that bounds every state and stays continuous between table points. Where the
+slowest state changes between two points, that state's slew can jump (on
+``sg13g2_xnor2_1`` A, from 69 to 317 ps between two loads), and an
+interpolated slew from such a table belongs to no state. A pin whose states
 have both senses, as pin S of ``sg13g2_mux2_1`` and both pins of
 ``sg13g2_xnor2_1``, is ``non_unate`` in its default group, whose output edge
 may come from either input edge. This is the form of the kit's own library. A

@@ -7,6 +7,7 @@ import sys
 from gust import pending, progress, stages
 from gust.cells import drive
 from gust.cells.refine import TemplateError
+from gust.cells.tables import TableError
 from gust.corners import CornerError
 from gust.jobs import default_jobs
 from gust.kit import KitError
@@ -34,7 +35,7 @@ STAGE_ERRORS = (
     CornerError, TemplateError, KitError, SpiceError, drive.DriveError,
     configurations.ConfigurationError, study.StudyError, extract.ExtractError, MomentsError,
     PathError, PinError, SdfError, StaError, ReportError, SignError, MappingError, PendingError,
-    KFactorError, DeratingError,
+    KFactorError, DeratingError, TableError,
 )
 
 

@@ -96,7 +96,52 @@ def made_up_arc(cell, pin, edge, corner, per_kelvin, per_volt, slew_scale=2.0, b
         step = per_kelvin * (temperature - corner.temp) + per_volt * (vdd - corner.vdd)
         values[(vdd, temperature)] = (base * (1 + step), 0.5 * base * (1 + slew_scale * step))
     state = SideState(pin, "Y", {}, "negative_unate")
-    return kfactors.ArcRuns(f"gust_{corner.name}", cell, pin, state, edge, values)
+    return kfactors.ArcRuns(f"gust_{corner.name}", cell, pin, state, edge, values, state)
+
+
+# the default arc of a pin, as the group without when takes it
+
+# Two side states of pin A at two points, the nominal point first. B0 has
+# the larger delay and B1 the larger slew at the nominal point, and at the
+# second point the order of both is the other way round.
+PIN_A_STATES = (
+    SideState("A", "Y", {"B": 0}, "negative_unate"),
+    SideState("A", "Y", {"B": 1}, "positive_unate"),
+)
+PIN_A_POINTS = [(1.2, 25.0), (1.2, 125.0)]
+PIN_A_RUNS = {
+    "B0": {0: (120 * PS, 40 * PS), 1: (110 * PS, 90 * PS)},
+    "B1": {0: (100 * PS, 70 * PS), 1: (130 * PS, 30 * PS)},
+}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["B0 first", "B1 first"])
+def test_default_arc_takes_the_largest_delay_and_the_largest_slew(order):
+    states = [PIN_A_STATES[index] for index in order]
+    found = {
+        (state_index, edge, point_index): PIN_A_RUNS[state.name][point_index]
+        for state_index, state in enumerate(states)
+        for edge in kfactors.EDGES
+        for point_index in range(len(PIN_A_POINTS))
+    }
+    arcs = kfactors.default_arcs("made-up", "sg13g2_xnor2_1", states, found, PIN_A_POINTS)
+    assert [(arc.pin, arc.edge) for arc in arcs] == [("A", "rise"), ("A", "fall")]
+    for arc in arcs:
+        print(
+            f"order {order}, {arc.edge}: delay from {arc.state.name},"
+            f" slew from {arc.slew_state.name}, {arc.values}"
+        )
+
+        # chosen at the nominal point, and kept at the other
+        assert arc.state.name == "B0" and arc.slew_state.name == "B1"
+        assert arc.values[PIN_A_POINTS[0]] == (120 * PS, 70 * PS)
+        assert arc.values[PIN_A_POINTS[1]] == (110 * PS, 30 * PS)
+
+
+def test_default_arc_of_a_pin_without_its_edge_fails():
+    found = {(0, "rise", 0): (1e-10, 1e-11), (0, "rise", 1): (1e-10, 1e-11)}
+    with pytest.raises(kfactors.KFactorError, match="pin A has no side state with a fall output"):
+        kfactors.default_arcs("made-up", "sg13g2_inv_2", PIN_A_STATES[:1], found, PIN_A_POINTS)
 
 
 def test_factors_pool_the_arcs_of_each_edge():
@@ -352,10 +397,8 @@ def test_missing_pending_list_fails(tmp_path):
 
 def test_derating_spice_refuses_another_side_state():
     arc = made_up_arc("sg13g2_nand3b_1", "B", "rise", TYP, 1e-3, -1.0)
-    arc = kfactors.ArcRuns(
-        arc.library, arc.cell, arc.pin, SideState("B", "Y", {"A_N": 1, "C": 1}, "negative_unate"),
-        arc.edge, arc.values,
-    )
+    other = SideState("B", "Y", {"A_N": 1, "C": 1}, "negative_unate")
+    arc = kfactors.ArcRuns(arc.library, arc.cell, arc.pin, other, arc.edge, arc.values, other)
     with pytest.raises(derating.DeratingError, match="defaults to side state A_N1_C1"):
         derating_spice([arc], TYP, 125.0)
 

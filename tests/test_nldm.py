@@ -28,7 +28,7 @@ from gust.cells.nldm import (
     read_points,
     state_deck,
 )
-from gust.cells.tables import slowest
+from gust.cells.tables import largest
 from gust.spice.runner import SpiceError, run_deck
 
 TABLE_NAMES = ["cell_fall", "fall_transition", "cell_rise", "rise_transition"]
@@ -187,24 +187,23 @@ def test_xnor2_1_non_unate_against_reference_deck(
     groups = []
     for order in (list(XNOR_STATES), list(reversed(XNOR_STATES))):
         states_tables = {state: as_tables(measured[state]) for state in order}
-        groups.append(slowest(states_tables, [POINT[0]], [POINT[1]]))
+        groups.append(largest(states_tables, [POINT[0]], [POINT[1]], "sg13g2_xnor2_1", "A"))
     assert groups[0] == groups[1]
-    default, winners = groups[0]
+    default, sources = groups[0]
 
-    # Check each output edge of the default group. Either input edge can cause
-    # it, so it takes the larger delay and that state's slew.
-    for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-        winner = max(XNOR_STATES, key=lambda state: reference[state][delay])
+    # Check each table of the default group. Either input edge can cause an
+    # output edge, so each table takes the largest value of that output edge
+    # over both states, whichever input edge each state needs.
+    for table in TABLE_NAMES:
+        source = max(XNOR_STATES, key=lambda state: reference[state][table])
         print(
-            f"sg13g2_xnor2_1 A default {delay}: gust {default[delay][0][0] * 1000:.2f} ps"
-            f" from {winners[delay][0][0]}, reference deck"
-            f" {reference[winner][delay] * 1000:.2f} ps from {winner}"
+            f"sg13g2_xnor2_1 A default {table}: gust {default[table][0][0] * 1000:.2f} ps"
+            f" from {sources[table][0][0]}, reference deck"
+            f" {reference[source][table] * 1000:.2f} ps from {source}"
         )
-        assert default[delay][0][0] == max(measured[state][delay] for state in XNOR_STATES)
-        assert winners[delay][0][0] == winner
-        assert default[slew][0][0] == measured[winner][slew]
-        assert relative(default[delay][0][0], reference[winner][delay]) <= TIGHT_TOLERANCE
-        assert relative(default[slew][0][0], reference[winner][slew]) <= TIGHT_TOLERANCE
+        assert default[table][0][0] == max(measured[state][table] for state in XNOR_STATES)
+        assert sources[table][0][0] == source
+        assert relative(default[table][0][0], reference[source][table]) <= TIGHT_TOLERANCE
 
 
 # series stack from DC

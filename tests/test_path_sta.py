@@ -48,6 +48,14 @@ CORNER = "typ_1p20V_25C"
 PATH = "xnor_side"
 PIN = "xnor_side_u2/Y"
 
+# The point that drives the xnor2_1 stage's pin A, with no wire between,
+# and the cell pin that the stage drives. The test is blind to a lost
+# disable unless the stage's own slew lies at least BLIND_SHARE below the
+# group without when's at the stage's point.
+STAGE_INPUT = "xnor_side_u1/Y"
+RECEIVER = ("sg13g2_inv_2", "A")
+BLIND_SHARE = 0.8
+
 # cells whose listed pins have more than one side state in the library
 SEVERAL_STATES = ("sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1")
 
@@ -72,13 +80,18 @@ class BuildCacheWorkspace(Workspace):
 
 @dataclass(frozen=True)
 class SlewView:
-    """Every listed path at CORNER, and ngspice's slew at PIN for each input edge, in s."""
+    """Every listed path at CORNER, and ngspice's slew at PIN for each input edge, in s.
+
+    stage holds ngspice's slew at STAGE_INPUT and the edge at PIN for each
+    input edge.
+    """
 
     corner: object
     cases: list
     netlists: list
     layers: dict
     spice: dict
+    stage: dict
 
     @property
     def netlist(self):
@@ -117,12 +130,17 @@ def xnor_side(tmp_path_factory):
         kit, corner, case, netlist, states, layers, thresholds, title, folder / "run",
         workspace.cache, workspace.failed,
     )
-    position = [point.pin for point in decklib.points(netlist)].index(PIN)
+    pins = [point.pin for point in decklib.points(netlist)]
+    position = pins.index(PIN)
     spice = {edge: found.slews[edge][position] for edge in stalib.REPORTS}
     print(f"ngspice at {PIN}: " + ", ".join(
         f"input {edge} {slew / PS:.2f} ps" for edge, slew in spice.items()
     ))
-    return SlewView(corner, cases, netlists, layers, spice)
+    stage = {
+        edge: (found.slews[edge][pins.index(STAGE_INPUT)], found.edges[edge][position])
+        for edge in stalib.REPORTS
+    }
+    return SlewView(corner, cases, netlists, layers, spice, stage)
 
 
 def script_arguments(view):
@@ -192,19 +210,110 @@ def patched_script(view, patch_file, folder):
     return found["script"]
 
 
+def stage_slews(view, input_edge):
+    """The B group's and the group without when's slew at the xnor2_1 stage's point, in ns.
+
+    The point is ngspice's slew at STAGE_INPUT and the receiving pin's
+    capacitance of the output's edge, both read from the sample library.
+    """
+    slew_s, edge = view.stage[input_edge]
+    receiver = sample_cell(RECEIVER[0]).get_groups("pin", RECEIVER[1])[0]
+    load = float(receiver[f"{edge}_capacitance"])
+    groups = output_timing(sample_cell("sg13g2_xnor2_1"), "A")
+    found = {}
+    for when in ("B", None):
+        table = groups[when].get_group(f"{edge}_transition")
+        found[when] = interpolate(
+            [float(value) for value in table.get_array("index_1")[0]],
+            [float(value) for value in table.get_array("index_2")[0]],
+            [[float(value) for value in row] for row in table.get_array("values")],
+            slew_s * 1e9, load,
+        )
+    print(
+        f"{PIN} {edge} at {slew_s / PS:.2f} ps and {load * 1e3:.3f} fF: group B"
+        f" {found['B'] * 1e3:.2f} ps, group without when {found[None] * 1e3:.2f} ps"
+    )
+    return found["B"], found[None]
+
+
+def require_stage_below_default(view, input_edge):
+    """Fail the test unless the stage's own slew lies BLIND_SHARE below the default group's.
+
+    It fails through pytest.fail and not an assertion, so that no expected
+    failure of the slew against ngspice can take it for the miss it expects.
+    """
+    own, default = stage_slews(view, input_edge)
+    check_below_default(own, default, input_edge)
+
+
+def guard_holds(own, default):
+    return own <= BLIND_SHARE * default
+
+
+def check_below_default(own, default, input_edge):
+    if not guard_holds(own, default):
+        pytest.fail(
+            f"the B group's slew at {PIN} for the {input_edge} input, {own * 1e3:.2f} ps, is"
+            f" not {BLIND_SHARE:g} of the group without when's {default * 1e3:.2f} ps or below,"
+            f" so a lost disable would not move OpenSTA's slew"
+        )
+
+
+@pytest.mark.parametrize("own, default", [(0.0800, 0.1), (0.0100, 0.1)], ids=["at", "far below"])
+def test_stage_slew_at_or_below_the_share_passes(own, default):
+    check_below_default(own, default, "rise")
+
+
+@pytest.mark.parametrize("own, default", [(0.0801, 0.1), (0.1, 0.0801), (0.12, 0.1)],
+                         ids=["just over", "the other way round", "above the default"])
+def test_stage_slew_over_the_share_fails(own, default):
+    with pytest.raises(pytest.fail.Exception, match="would not move OpenSTA's slew"):
+        check_below_default(own, default, "rise")
+
+
 def assert_fault_moves_the_slew(view, patch_file, folder):
+    # judge only the input edges whose own slew lies well below the default group's
+    guarded = [edge for edge in stalib.REPORTS if guard_holds(*stage_slews(view, edge))]
+    assert guarded, f"no input edge at {PIN} can show a lost disable"
     text = patched_script(view, patch_file, folder / "copy")
     for line in text.splitlines():
         if line.startswith(("set_disable_timing", "keep_edge")) and f"{PATH}_u2/" in line:
             print(line)
     errors = slew_errors(view, opensta_slews(view, text, folder / "view"))
-    assert any(not within(error, PATH_LIMIT_PERCENT) for error in errors.values()), (
+    assert any(not within(errors[edge], PATH_LIMIT_PERCENT) for edge in guarded), (
         f"{patch_file.name} left OpenSTA's slew at {PIN} within {PATH_LIMIT_PERCENT:g} %"
-        f" of ngspice's on both input edges"
+        f" of ngspice's on the input edges {', '.join(guarded)}"
     )
 
 
 # slew at the xnor2_1 output against ngspice
+
+def assert_slew_within(view, input_edge, folder):
+    found = opensta_slews(view, stalib.script(*script_arguments(view)), folder)
+    error = slew_errors(view, found)[input_edge]
+    assert within(error, PATH_LIMIT_PERCENT), (
+        f"OpenSTA slew off ngspice at {PIN} for the {input_edge} input:"
+        f" {found[input_edge] / PS:.2f} ps against {view.spice[input_edge] / PS:.2f} ps"
+        f" ({error:+.2f} %, limit {PATH_LIMIT_PERCENT:g} %)"
+    )
+
+
+# The rising input cannot show a lost disable: the B group's own slew at
+# the stage's point lies only 11 % below the group without when's.
+@pytest.mark.spice
+@pytest.mark.parametrize("input_edge", [
+    pytest.param("rise", marks=pytest.mark.xfail(
+        strict=True, raises=pytest.fail.Exception,
+        reason="the B group's fall_transition at xnor_side_u2/Y, 54.50 ps at the path's"
+        " 28.60 ps and 6.72 fF, lies 11.3 % below the group without when's 61.41 ps, short"
+        " of the 20 % that the test needs to see a lost disable on the rising input",
+    )),
+    "fall",
+])
+def test_xnor_side_slew_against_ngspice(xnor_side, input_edge, tmp_path):
+    require_stage_below_default(xnor_side, input_edge)
+    assert_slew_within(xnor_side, input_edge, tmp_path)
+
 
 # The rising input misses the limit with the disables in place: OpenSTA's
 # slew there is the B group's own table value, so the miss is the table's.
@@ -214,18 +323,12 @@ def assert_fault_moves_the_slew(view, patch_file, folder):
         strict=True, raises=AssertionError,
         reason="OpenSTA 54.51 ps against ngspice 48.78 ps (+11.75 %) at xnor_side_u2/Y for"
         " the rising input; 54.50 ps is the B group's own fall_transition at the path's"
-        " 28.8 ps and 6.72 fF, so no other arc is merged in",
+        " 28.60 ps and 6.72 fF, so no other arc is merged in",
     )),
     "fall",
 ])
-def test_xnor_side_slew_against_ngspice(xnor_side, input_edge, tmp_path):
-    found = opensta_slews(xnor_side, stalib.script(*script_arguments(xnor_side)), tmp_path)
-    error = slew_errors(xnor_side, found)[input_edge]
-    assert within(error, PATH_LIMIT_PERCENT), (
-        f"OpenSTA slew off ngspice at {PIN} for the {input_edge} input:"
-        f" {found[input_edge] / PS:.2f} ps against {xnor_side.spice[input_edge] / PS:.2f} ps"
-        f" ({error:+.2f} %, limit {PATH_LIMIT_PERCENT:g} %)"
-    )
+def test_xnor_side_slew_value_against_ngspice(xnor_side, input_edge, tmp_path):
+    assert_slew_within(xnor_side, input_edge, tmp_path)
 
 
 @pytest.mark.spice

@@ -6,8 +6,12 @@ import pytest
 
 from gust.cells.logic import side_states
 from gust.cells.tables import (
-    SLEW_OF, TABLES, allowed_error, grid_table, interpolate, midpoint, slowest,
+    TABLES, TableError, allowed_error, grid_table, interpolate, largest, midpoint,
 )
+
+# delay table and the slew table that goes with it
+SLEW_OF = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+
 
 # interpolation
 
@@ -60,7 +64,7 @@ def test_interpolate_refuses_single_point_index():
         interpolate([0.1], LOADS, [VALUES[0]], 0.1, 0.02)
 
 
-# slowest side state
+# largest value over the side states
 
 SMALL_SLEWS = [0.1, 0.5]
 SMALL_LOADS = [0.01, 0.1]
@@ -75,9 +79,10 @@ def state_tables(rise, fall, rise_slew, fall_slew):
     }
 
 
-# Three states whose order changes from point to point and between edges.
-# Each state's slews are the smallest where its delay is the largest, so
-# taking the largest slew on its own gives a different table.
+# Three states whose order changes from point to point, between edges and
+# between a delay and its slew. Each state's slews are the smallest where
+# its delay is the largest, so that the slew of the slowest state, the old
+# rule, gives a different table.
 STATES = {
     "B0": state_tables(
         rise=[[0.30, 0.10], [0.10, 0.20]],
@@ -99,33 +104,42 @@ STATES = {
     ),
 }
 
-# winners and their values, written out point by point
-EXPECTED_WINNERS = {
+# the largest of the three in each table, point by point, written out
+EXPECTED_SOURCES = {
     "cell_rise": [["B0", "B1"], ["C1", "C1"]],
+    "rise_transition": [["C1", "C1"], ["B1", "B1"]],
     "cell_fall": [["B1", "B0"], ["C1", "B1"]],
+    "fall_transition": [["C1", "C1"], ["B1", "C1"]],
 }
 EXPECTED = {
     "cell_rise": [[0.30, 0.35], [0.25, 0.30]],
-    "rise_transition": [[0.011, 0.021], [0.031, 0.033]],
+    "rise_transition": [[0.093, 0.093], [0.092, 0.092]],
     "cell_fall": [[0.30, 0.40], [0.30, 0.35]],
-    "fall_transition": [[0.022, 0.012], [0.032, 0.023]],
+    "fall_transition": [[0.093, 0.093], [0.092, 0.093]],
 }
 
 
 @pytest.mark.parametrize(
     "order", list(itertools.permutations(STATES)), ids=lambda order: "-".join(order)
 )
-def test_slowest_state_and_its_slew_win(order):
+def test_largest_value_of_each_table(order):
     tables = {name: STATES[name] for name in order}
-    result, winners = slowest(tables, SMALL_SLEWS, SMALL_LOADS)
-    print(f"order {order}: rise winners {winners['cell_rise']}, fall winners {winners['cell_fall']}")
-    assert winners == EXPECTED_WINNERS
+    result, sources = largest(tables, SMALL_SLEWS, SMALL_LOADS, "sg13g2_made_up", "A")
+    for name in TABLES:
+        print(f"order {order}: {name} from {sources[name]}")
+    assert sources == EXPECTED_SOURCES
     for name in TABLES:
         assert result[name] == EXPECTED[name], name
 
+    # check that no slew follows its delay's state, as the old rule had it
+    for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        for i in range(len(SMALL_SLEWS)):
+            for j in range(len(SMALL_LOADS)):
+                assert sources[slew][i][j] != sources[delay][i][j], (slew, i, j)
+
 
 # two states whose delays are negative, as behind a slow ramp into a light
-# load; the one nearer zero is the slower, and its slew goes with it
+# load; the one nearer zero is the larger, and each slew is taken on its own
 NEGATIVE_STATES = {
     "A10": state_tables(
         rise=[[-0.0384, 0.02], [0.03, 0.04]],
@@ -143,23 +157,89 @@ NEGATIVE_STATES = {
 
 
 @pytest.mark.parametrize("order", [("A10", "A11"), ("A11", "A10")], ids="-".join)
-def test_slowest_of_negative_delays_is_the_one_nearer_zero(order):
+def test_largest_of_negative_delays_is_the_one_nearer_zero(order):
     tables = {name: NEGATIVE_STATES[name] for name in order}
-    result, winners = slowest(tables, SMALL_SLEWS, SMALL_LOADS)
-    print(f"order {order}: rise {winners['cell_rise'][0][0]}, fall {winners['cell_fall'][0][0]}")
-    assert winners["cell_rise"][0][0] == "A11" and winners["cell_fall"][0][0] == "A10"
+    result, sources = largest(tables, SMALL_SLEWS, SMALL_LOADS, "sg13g2_a221oi_1", "C1")
+    print(f"order {order}: rise {sources['cell_rise'][0][0]}, fall {sources['cell_fall'][0][0]}")
+    assert sources["cell_rise"][0][0] == "A11" and sources["cell_fall"][0][0] == "A10"
     assert result["cell_rise"][0][0] == -0.0076 and result["rise_transition"][0][0] == 0.201
-    assert result["cell_fall"][0][0] == -0.0076 and result["fall_transition"][0][0] == 0.111
+    assert result["cell_fall"][0][0] == -0.0076 and result["fall_transition"][0][0] == 0.211
 
 
-def test_slowest_of_one_state_is_that_state():
+def test_largest_of_one_state_is_that_state():
     only = {"none": STATES["B1"]}
-    result, winners = slowest(only, SMALL_SLEWS, SMALL_LOADS)
+    result, sources = largest(only, SMALL_SLEWS, SMALL_LOADS, "sg13g2_inv_2", "A")
     assert result == STATES["B1"]
-    assert winners == {"cell_rise": [["none"] * 2] * 2, "cell_fall": [["none"] * 2] * 2}
+    assert sources == {name: [["none"] * 2] * 2 for name in TABLES}
 
 
-# slowest side state of a221oi_1
+# xnor2_1 A at 2.5074 ns, rows of one slew and columns of 4.8 and 9.5 fF,
+# as in the typ sample library: B has the larger delay at 4.8 fF and !B at
+# 9.5 fF, while !B has the larger rising slew at both
+XNOR_LOADS = [0.0048374, 0.0094782]
+XNOR_SLEWS = [2.5074]
+XNOR_STATES = {
+    "B1": state_tables(
+        rise=[[0.3765, 0.4028]], fall=[[0.3001, 0.3102]],
+        rise_slew=[[0.0893, 0.1049]], fall_slew=[[0.0601, 0.0702]],
+    ),
+    "B0": state_tables(
+        rise=[[0.3436, 0.4332]], fall=[[0.2950, 0.3203]],
+        rise_slew=[[0.3284, 0.3912]], fall_slew=[[0.0580, 0.0711]],
+    ),
+}
+
+
+@pytest.mark.parametrize("order", [("B1", "B0"), ("B0", "B1")], ids="-".join)
+def test_xnor_rise_where_the_slowest_state_changes(order):
+    tables = {name: XNOR_STATES[name] for name in order}
+    result, sources = largest(tables, XNOR_SLEWS, XNOR_LOADS, "sg13g2_xnor2_1", "A")
+    print(f"order {order}: cell_rise {result['cell_rise']} from {sources['cell_rise']},"
+          f" rise_transition {result['rise_transition']} from {sources['rise_transition']}")
+
+    # the delay changes state between the two loads, the slew does not
+    assert sources["cell_rise"] == [["B1", "B0"]]
+    assert result["cell_rise"] == [[0.3765, 0.4332]]
+    assert sources["rise_transition"] == [["B0", "B0"]]
+    assert result["rise_transition"] == [[0.3284, 0.3912]]
+
+    # the falling output changes state in each table on its own
+    assert sources["cell_fall"] == [["B1", "B0"]] and sources["fall_transition"] == [["B1", "B0"]]
+    assert result["fall_transition"] == [[0.0601, 0.0711]]
+
+
+# a missing or garbled state table
+
+def garbled(name, rows):
+    tables = {state: dict(XNOR_STATES[state]) for state in XNOR_STATES}
+    if rows is None:
+        del tables["B0"][name]
+    else:
+        tables["B0"][name] = rows
+    return tables
+
+
+@pytest.mark.parametrize("name, rows, message", [
+    ("rise_transition", None, "no rise_transition table"),
+    ("cell_fall", [[0.3]], "cell_fall is not 1 rows of 2 values"),
+    ("cell_fall", [[0.3, 0.3], [0.3, 0.3]], "cell_fall is not 1 rows of 2 values"),
+    ("fall_transition", [[0.06, float("nan")]], "fall_transition holds nan, not a number"),
+    ("cell_rise", [[0.3, "0.4"]], "cell_rise holds '0.4', not a number"),
+    ("cell_rise", [[0.3, None]], "cell_rise holds None, not a number"),
+], ids=["missing", "short row", "extra row", "not finite", "text", "none"])
+def test_garbled_state_table_fails_with_cell_pin_and_state(name, rows, message):
+    with pytest.raises(TableError) as caught:
+        largest(garbled(name, rows), XNOR_SLEWS, XNOR_LOADS, "sg13g2_xnor2_1", "A")
+    print(caught.value)
+    assert str(caught.value) == f"sg13g2_xnor2_1 pin A side state B0: {message}"
+
+
+def test_no_state_fails():
+    with pytest.raises(TableError, match="sg13g2_xnor2_1 pin A: no side state"):
+        largest({}, XNOR_SLEWS, XNOR_LOADS, "sg13g2_xnor2_1", "A")
+
+
+# largest value over the side states of a221oi_1
 
 A221OI_INPUTS = ["A1", "A2", "B1", "B2", "C1"]
 
@@ -208,8 +288,8 @@ def a221oi_c1_tables():
     """Four tables for each C1 side state, X and Y slowest, the rest faster.
 
     A state's slew is small where its own delay wins and large elsewhere, and
-    the seven faster states have the largest slews of all, so that a slew
-    taken from any but the winning state shows.
+    the seven faster states have the largest slews of all, so that the slew
+    of the slowest state, the old rule, differs from the largest slew.
     """
     tables = {}
     for state in (X, Y):
@@ -275,24 +355,24 @@ A221_ORDERS = {
 
 
 @pytest.mark.parametrize("order", list(A221_ORDERS.values()), ids=list(A221_ORDERS))
-def test_a221oi_slowest_state_and_its_slew(order):
+def test_a221oi_largest_delay_and_slew(order):
     tables = a221oi_c1_tables()
     ordered = {state: tables[state] for state in order}
-    result, winners = slowest(ordered, A221_SLEWS, A221_LOADS)
-    print(f"rise winners {winners['cell_rise']}")
-    print(f"fall winners {winners['cell_fall']}")
-    assert winners == A221_WINNERS
+    result, sources = largest(ordered, A221_SLEWS, A221_LOADS, "sg13g2_a221oi_1", "C1")
+    print(f"rise sources {sources['cell_rise']}")
+    print(f"fall sources {sources['cell_fall']}")
+    assert {delay: sources[delay] for delay in SLEW_OF} == A221_WINNERS
 
+    # The last of the faster states has the largest slews, 0.96 ns and up.
+    faster = [state for state in C1_STATES if state not in (X, Y)][-1]
     for delay, slew_table in SLEW_OF.items():
         for i in range(len(A221_SLEWS)):
             for j in range(len(A221_LOADS)):
                 winner = A221_WINNERS[delay][i][j]
                 assert result[delay][i][j] == A221_DELAYS[winner][delay][i][j]
-                assert result[slew_table][i][j] == tables[winner][slew_table][i][j]
-
-                # the winner's slew is the smallest here, so a separate pick would differ
-                largest_slew = max(tables[state][slew_table][i][j] for state in tables)
-                assert result[slew_table][i][j] < largest_slew
+                assert sources[slew_table][i][j] == faster
+                assert result[slew_table][i][j] == pytest.approx(0.96 + 0.001 * (3 * i + j))
+                assert result[slew_table][i][j] > tables[winner][slew_table][i][j]
 
 
 # helpers

@@ -18,7 +18,7 @@ XNOR2 = {(0, 0): 1, (0, 1): 0, (1, 0): 0, (1, 1): 1}
 
 # Made-up tables of pin A's two side states. The order of the states changes
 # from point to point, and B1's slews are the larger everywhere, so that the
-# slowest table must take B0's slew wherever B0's delay wins.
+# group without when must take B1's slew also where B0's delay wins.
 PIN_A = {
     "B0": {
         "cell_rise": [[0.30, 0.10], [0.20, 0.40]],
@@ -34,12 +34,12 @@ PIN_A = {
     },
 }
 
-# the slowest of the two, point by point, written out
-PIN_A_SLOWEST = {
+# the largest of the two in each table, point by point, written out
+PIN_A_LARGEST = {
     "cell_rise": [[0.30, 0.20], [0.30, 0.40]],
-    "rise_transition": [[0.031, 0.092], [0.093, 0.041]],
+    "rise_transition": [[0.092, 0.092], [0.093, 0.093]],
     "cell_fall": [[0.15, 0.30], [0.35, 0.50]],
-    "fall_transition": [[0.016, 0.057], [0.036, 0.058]],
+    "fall_transition": [[0.097, 0.057], [0.098, 0.058]],
 }
 
 # pin B's states carry pin A's tables, doubled
@@ -151,13 +151,13 @@ def test_when_group_per_side_state(written):
                 assert same_rows(table_of(group, name), rows), (pin, state, name)
 
 
-def test_default_group_holds_slowest(written):
+def test_default_group_holds_the_largest_values(written):
     _, library = written
     plain = [group for group in timing_groups(library, "A") if group["when"] is None]
     assert len(plain) == 1
     assert plain[0]["sdf_cond"] is None
     assert plain[0]["timing_sense"] == "non_unate"
-    for name, rows in PIN_A_SLOWEST.items():
+    for name, rows in PIN_A_LARGEST.items():
         assert same_rows(table_of(plain[0], name), rows), name
 
 
@@ -231,7 +231,7 @@ def test_index_is_the_template(written):
     # every table names the cell's template and repeats its index
     for pin in ("A", "B"):
         for group in timing_groups(library, pin):
-            for name in PIN_A_SLOWEST:
+            for name in PIN_A_LARGEST:
                 table = group.get_group(name)
                 assert [str(arg) for arg in table.args] == ["delay_sg13g2_xnor2_1"]
                 assert same_rows(table.get_array("index_1"), [SLEWS])
@@ -280,21 +280,21 @@ def test_non_unate_pin_as_the_kit_writes_it(written, kit, typ):
         print(f"kit  {line}")
     assert ours == theirs
 
-    # Pin B's states carry pin A's tables doubled, so its slowest is A's doubled.
-    slowest_of = {
-        "A": PIN_A_SLOWEST,
+    # Pin B's states carry pin A's tables doubled, so its largest are A's doubled.
+    largest_of = {
+        "A": PIN_A_LARGEST,
         "B": {name: [[2 * value for value in row] for row in rows]
-              for name, rows in PIN_A_SLOWEST.items()},
+              for name, rows in PIN_A_LARGEST.items()},
     }
 
-    # one group without when per pin, non_unate, holding the slowest state
+    # one group without when per pin, non_unate, holding the largest values
     for pin, states in (("A", PIN_A), ("B", PIN_B)):
         groups = timing_groups(library, pin)
         plain = [group for group in groups if group["when"] is None]
         assert len(plain) == 1
         assert plain[0]["timing_sense"] == "non_unate"
         assert plain[0]["sdf_cond"] is None
-        for name, rows in slowest_of[pin].items():
+        for name, rows in largest_of[pin].items():
             assert same_rows(table_of(plain[0], name), rows), (pin, name)
 
         # one group per side state, each with its own sense
@@ -364,7 +364,7 @@ def test_two_cells_each_on_its_own_template(kit, typ, typ_header, tmp_path):
         groups = output.get_groups("timing")
         assert groups
         for group in groups:
-            for name in PIN_A_SLOWEST:
+            for name in PIN_A_LARGEST:
                 table = group.get_group(name)
                 assert [str(arg) for arg in table.args] == [template_name(cell)], (cell, name)
                 assert same_rows(table.get_array("index_1"), [slews]), (cell, name)

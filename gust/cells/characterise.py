@@ -7,7 +7,7 @@ from gust import kit as kitlib
 from gust.cells import logic as logiclib
 from gust.cells.nldm import Thresholds, measure_state
 from gust.cells.pincap import measure_pincap
-from gust.cells.tables import TABLES, grid_table, slowest
+from gust.cells.tables import TABLES, grid_table, largest
 from gust.jobs import run_jobs
 from gust.spice.runner import Cache, ngspice_version
 
@@ -159,7 +159,7 @@ def build_models(kit, logic, corner, templates, measured, capacitance):
                     state_tables[state.name] = {
                         name: grid_table(slews, loads, by_point, name) for name in TABLES
                     }
-                default, _ = slowest(state_tables, slews, loads)
+                default, _ = largest(state_tables, slews, loads, cell, pin)
                 arcs.append(
                     Arc(pin, output, logiclib.pin_sense(states), states, state_tables, default)
                 )

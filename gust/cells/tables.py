@@ -5,9 +5,6 @@ import math
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
-# delay table and the slew table that goes with it
-SLEW_OF = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
-
 
 def interpolate(slews, loads, values, slew, load):
     """Bilinear interpolation in a table values[slew][load], as OpenSTA reads it.
@@ -40,24 +37,58 @@ def grid_table(slews, loads, measured, name):
     return [[measured[(slew, load)][name] for load in loads] for slew in slews]
 
 
-def slowest(states_tables, slews, loads):
-    """Tables of the slowest side state at each point.
+class TableError(ValueError):
+    """A side state's table that is missing or garbled."""
 
-    states_tables maps a state name to its four tables. At each point and
-    output edge, the state with the largest delay wins, and its slew goes
-    with it. Returns the tables and, per edge, the winning state at each point.
+
+def _checked(tables, slews, loads, name, where):
+    """One table of a side state, with a finite number at every point."""
+    rows = tables.get(name) if isinstance(tables, dict) else None
+    if rows is None:
+        raise TableError(f"{where}: no {name} table")
+    shaped = (
+        isinstance(rows, (list, tuple)) and len(rows) == len(slews)
+        and all(isinstance(row, (list, tuple)) and len(row) == len(loads) for row in rows)
+    )
+    if not shaped:
+        raise TableError(f"{where}: {name} is not {len(slews)} rows of {len(loads)} values")
+    for row in rows:
+        for value in row:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TableError(f"{where}: {name} holds {value!r}, not a number")
+    return rows
+
+
+def largest(states_tables, slews, loads, cell, pin):
+    """Tables of the group without when: the largest value over the side states.
+
+    states_tables maps a state name to its four tables, each keyed by its
+    output edge, whatever input edge the state needs. Each table takes its
+    own largest value at each point, so a slew is the largest of any state
+    and not the slew of the state with the largest delay. Returns the tables
+    and, per table, the state that gives the value at each point, the first
+    of equals in the order given. A missing or garbled table fails with its
+    cell, pin and state.
     """
-    names = list(states_tables)
+    if not states_tables:
+        raise TableError(f"{cell} pin {pin}: no side state")
+    checked = {
+        state: {
+            name: _checked(tables, slews, loads, name, f"{cell} pin {pin} side state {state}")
+            for name in TABLES
+        }
+        for state, tables in states_tables.items()
+    }
+    names = list(checked)
     result = {name: [[None] * len(loads) for _ in slews] for name in TABLES}
-    winners = {delay: [[None] * len(loads) for _ in slews] for delay in SLEW_OF}
-    for i in range(len(slews)):
-        for j in range(len(loads)):
-            for delay, slew_table in SLEW_OF.items():
-                best = max(names, key=lambda state: states_tables[state][delay][i][j])
-                result[delay][i][j] = states_tables[best][delay][i][j]
-                result[slew_table][i][j] = states_tables[best][slew_table][i][j]
-                winners[delay][i][j] = best
-    return result, winners
+    sources = {name: [[None] * len(loads) for _ in slews] for name in TABLES}
+    for name in TABLES:
+        for i in range(len(slews)):
+            for j in range(len(loads)):
+                best = max(names, key=lambda state: checked[state][name][i][j])
+                result[name][i][j] = checked[best][name][i][j]
+                sources[name][i][j] = best
+    return result, sources
 
 
 def allowed_error(reference, percent, floor_ns):

@@ -69,7 +69,10 @@ class KFactor:
 class ArcRuns:
     """Delay and slew of one library's default arc of one pin and output edge, in s.
 
-    values maps (vdd, temperature) to (delay, slew).
+    values maps (vdd, temperature) to (delay, slew). The delay is that of
+    state and the slew that of slew_state, the side states whose delay and
+    whose slew are the largest at the nominal point, as the group without
+    when takes each table's largest value.
     """
 
     library: str
@@ -78,6 +81,7 @@ class ArcRuns:
     state: object
     edge: str
     values: dict
+    slew_state: object
 
 
 def library_points(corner):
@@ -201,29 +205,37 @@ def read_runs(values, states, points, deck_name):
 
 
 def default_arcs(library, cell, states, found, points):
-    """ArcRuns of each pin and output edge, from its slowest side state at the nominal point.
+    """ArcRuns of each pin and output edge, as the group without when takes its tables.
 
-    The first of equals is taken, in the order of the states.
+    The delay follows the side state whose delay is the largest at the
+    nominal point, and the slew the state whose slew is the largest there,
+    so both may come from different states. The first of equals is taken,
+    in the order of the states.
     """
     arcs = []
     pins = list(dict.fromkeys(state.pin for state in states))
     for pin in pins:
         for edge in EDGES:
-            best = None
-            for state_index, state in enumerate(states):
-                if state.pin != pin or (state_index, edge, 0) not in found:
-                    continue
-                delay = found[(state_index, edge, 0)][0]
-                if best is None or delay > best[1]:
-                    best = (state_index, delay)
-            if best is None:
+            candidates = [
+                state_index for state_index, state in enumerate(states)
+                if state.pin == pin and (state_index, edge, 0) in found
+            ]
+            if not candidates:
                 raise KFactorError(f"{cell} pin {pin} has no side state with a {edge} output")
-            state_index = best[0]
+
+            # pick the largest delay and the largest slew at the nominal point
+            by_delay = max(candidates, key=lambda index: found[(index, edge, 0)][0])
+            by_slew = max(candidates, key=lambda index: found[(index, edge, 0)][1])
             values = {
-                point: found[(state_index, edge, point_index)]
+                point: (
+                    found[(by_delay, edge, point_index)][0],
+                    found[(by_slew, edge, point_index)][1],
+                )
                 for point_index, point in enumerate(points)
             }
-            arcs.append(ArcRuns(library, cell, pin, states[state_index], edge, values))
+            arcs.append(
+                ArcRuns(library, cell, pin, states[by_delay], edge, values, states[by_slew])
+            )
     return arcs
 
 
@@ -388,7 +400,8 @@ def note_lines(points_text, command):
     return [
         f"written by {command} as the",
         "least-squares slopes through the nominal point of the relative change",
-        "of each default arc's delay and 20-80 % slew, pooled over a cell's arcs",
+        "of each pin's largest delay and largest 20-80 % slew over its side states,",
+        "pooled over a cell's arcs",
         f"(a library's own over all its cells), from ngspice at {SLEW_NS * 1000:g} ps and"
         f" {LOAD_PF * 1000:g} fF,",
         points_text,

@@ -179,6 +179,9 @@ def sweep_points():
 def slowest_states(states, delays):
     """The side state of each output edge whose delay at the plan's point is the largest.
 
+    The group without when holds the largest delay of the states, and the
+    sweep measures delay alone, so no state is picked by its slew.
+
     delays holds the plan run's delays as read_delays gives them. The first
     of equals is taken.
     """
