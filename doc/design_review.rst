@@ -465,12 +465,16 @@ and ran OpenSTA on toy cells.
        xnor2_1 A with B = 1, in the path ``xnor_side``, to ngspice within
        the path bound. Its rising-input case misses with both disables in
        place, where OpenSTA's slew is the B group's own table value, and is
-       a listed miss, ``own:paths:probe:xnor-side-slew``. The [[fault]]
+       a listed miss, ``own:paths:probe:xnor-side-slew``, in
+       ``test_xnor_side_slew_value_against_ngspice``. The [[fault]]
        entries ``sta_side_pins_enabled`` and
        ``sta_other_edges_enabled`` in ``signoff/gust.toml`` apply
        ``tests/faults/sta_side_pins_enabled.patch`` and
        ``tests/faults/sta_other_edges_enabled.patch`` to a copy, and each
-       must make ``test_xnor_side_slew_against_ngspice`` fail.
+       must make ``test_xnor_side_slew_against_ngspice`` fail. Since Y3 that
+       test first holds the stage's own slew 20 % below the group without
+       ``when``, which the falling input meets and the rising input does
+       not (``own:paths:probe:xnor-side-blind``).
    * - U2
      - moderate
      - An arc whose temperature coefficient keeps one sign from 0.90 to
@@ -801,3 +805,59 @@ the failing cases are the review's.
        ``test_inversion_corner_needs_only_the_gated_paths``. In the committed
        list ``edge_buf_metal1`` is the gated buf_8 path at the family's
        edge.
+
+
+Eighth review
+=============
+
+Rows Y1 to Y3 come from the section "Eighth review (the group without
+``when``; fifth turn)". Its reviewer read the rule that the group without
+``when`` holds the largest value over the side states in each table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan, or the reason for none
+     - covered by
+   * - Y1
+     - claimed serious, refuted by measurement
+     - The review score cannot show the rule holding 3,000 of 3,000 where
+       the old rule missed, and if signoff compares a default slew with the
+       slowest-delay state's slew, the rule fails on the grid points
+       themselves and drops three cells.
+     - The plan states how signoff judges a default group's slew, against
+       the range of the states' ngspice slews at a point, and gives the
+       run in which the rewritten CI libraries passed 1233 of 1233 arcs
+       items.
+     - ``signoff run signoff/gust.toml`` on the libraries of commit
+       ``3cf503d``: 1233 of 1233 arcs items (``doc/results.rst``, The
+       group without ``when``).
+   * - Y2
+     - minor
+     - The committed sample holds the old slews, so the rebuilt check fails
+       unless the sample is rewritten with the rule.
+     - Every library and the sample are written again in one change.
+     - Commit ``3cf503d`` carries the new sample, and signoff's rebuilt
+       check holds it to the built library.
+       ``test_default_group_is_the_largest_of_the_states`` in
+       ``tests/test_default_group.py`` holds every table of its groups
+       without ``when`` to the largest of the states at every point.
+   * - Y3
+     - minor
+     - Under the rule, at a point where the path stage's own state has the
+       largest slew, a script that loses a disable gives the same slew, so
+       the path slew test would be blind there.
+     - The test checks from the written Liberty that its stage's own slew
+       is at least 20 % below the group's at that point before it times
+       the path, and fails otherwise.
+     - ``require_stage_below_default`` in ``tests/test_path_sta.py``, called
+       first by ``test_xnor_side_slew_against_ngspice`` and by both fault
+       tests, which judge only the input edges that meet it;
+       ``test_stage_slew_over_the_share_fails`` and
+       ``test_stage_slew_at_or_below_the_share_passes`` test its limit. The
+       rising input misses it and stands listed as
+       ``own:paths:probe:xnor-side-blind``.

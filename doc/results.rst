@@ -87,23 +87,96 @@ Kit median error
 ================
 
 signoff's reference check compares every delay and slew table with the
-kit's own table of the same cell and corner. These figures come from
-``signoff run signoff/gust.toml`` in the 8-worker CI run of commit
-``dd26712`` below, over all six cells, on the index that begins at 4 ps. The
-2-worker CI run of ``3892f56``, on the kit's first slew of 18.6 ps, gave
-3.13, 2.58 and 3.44 %. The limit is 25 % for the plain netlist.
+kit's own table of the same cell and corner. The figures come from
+``signoff run signoff/gust.toml`` over all six cells, on the index that
+begins at 4 ps, in the 8-worker CI run of commit ``dd26712`` below and on
+the libraries of ``make run`` at commit ``3cf503d``, whose groups without
+``when`` hold the largest slew of their states. The 2-worker CI run of
+``3892f56``, on the kit's first slew of 18.6 ps, gave 3.13, 2.58 and
+3.44 %. The limit is 25 % for the plain netlist.
 
-================  ================
-corner            median error (%)
-================  ================
-typ_1p20V_25C     3.13
-slow_1p08V_125C   2.58
-fast_1p32V_m40C   3.43
-================  ================
+================  ========================  ========================
+corner            median error (%),         median error (%),
+                  ``dd26712``               ``3cf503d``
+================  ========================  ========================
+typ_1p20V_25C     3.13                      3.04
+slow_1p08V_125C   2.58                      2.53
+fast_1p32V_m40C   3.43                      3.34
+================  ========================  ========================
 
 The kit ships no tables at the four corners of the ``inversion`` set, so
 signoff compares none there. The same run passed all 1305 arcs items of the
 ``ci`` set and all 240 of the ``inversion`` set.
+
+
+The group without ``when``
+==========================
+
+Each arc's timing group without ``when`` holds, in each of its four tables
+on its own, the largest value over the side states at each table point.
+Its delays are those of the slowest state, as before, and its slews are the
+largest slew of any state. The first libraries copied the slowest state's
+slew instead. Where the slowest state changes between two points, that slew
+jumps, and a tool that reads no ``when`` interpolates a slew of no state.
+
+In the committed sample of commit ``f5fb8e9``, ``sg13g2_xnor2_1`` A rising
+at ``typ_1p20V_25C`` and 2.5074 ns has state ``B`` slowest at 4.84 fF and
+``!B`` slowest at 9.48 fF. ``test_xnor_midpoint_slew_against_ngspice`` in
+``tests/test_default_group.py`` simulates both states at the midpoint,
+7.16 fF, and compares the interpolated slew of each rule's table with the
+larger of the two, at 5 % or 2 ps. The figures are from the sample of
+commit ``3cf503d``, whose ``when`` groups equal those of ``f5fb8e9``.
+
+==============================================  ============  ============  ============
+rise_transition at 2.5074 ns                    4.84 fF (ps)  9.48 fF (ps)  7.16 fF (ps)
+==============================================  ============  ============  ============
+state ``B``, its own group                      89.3          104.9
+state ``!B``, its own group                     328.4         391.2
+the slowest state's slew, the first rule        89.3          391.2         240.26
+the largest slew, the rule now                  328.4         391.2         359.80
+ngspice, state ``B``                                                        97.51
+ngspice, state ``!B``                                                       361.30
+==============================================  ============  ============  ============
+
+At the midpoint the first rule's table misses ngspice's larger slew by
+-33.5 %, and the rule now by -0.4 %.
+
+The issue that asked for the rule gave a score made at review on the clone
+of commit ``f5fb8e9`` with seed 20261224, which was not run again here.
+Libraries were characterised on five slews and five loads per cell, drawn
+log-uniform inside each cell's range and none on the committed grid, and
+the review build's tables were interpolated bilinearly at those points
+against the direct runs, at 5 % or 2 ps.
+
+=========================================  ======================  ==============  ==============================
+groups                                     points at the ci set    beyond bound    worst
+=========================================  ======================  ==============  ==============================
+``when`` groups                            10,200                  0               0.34 of the bound
+groups without ``when``, the first rule    4,500                   77, all slews   +160.7 %, ``sg13g2_xnor2_1``
+                                                                                   A rise_transition at
+                                                                                   ``fast_1p32V_m40C``
+the largest value, from the same runs      3,000                   0               0.76 of the bound
+=========================================  ======================  ==============  ==============================
+
+After the change, ``signoff run signoff/gust.toml`` passed 1233 of 1233
+arcs items and ``signoff run signoff/inversion.toml`` all of its own, on the
+libraries of ``make run`` at commit ``3cf503d``. The kit median error moved
+to 3.04, 2.53 and 3.34 % at the three ``ci`` corners.
+
+``test_default_group_is_the_largest_of_the_states`` holds every table of the
+group without ``when`` in the committed sample to the largest of its ``when``
+groups at every point, for ``sg13g2_a221oi_1``, ``sg13g2_mux2_1`` and
+``sg13g2_xnor2_1``, whose pins have several side states.
+
+The rule narrows the path stage's slew test. At the stage of
+``xnor_side`` (``sg13g2_xnor2_1`` A with B at 1), the B group's own slew for
+the rising input is 54.50 ps at the path's 28.60 ps and 6.72 fF, and the
+group without ``when`` holds 61.41 ps there, 11.3 % above. A lost disable
+would move OpenSTA's slew by no more than that, so the test needs the
+stage's own slew 20 % below and fails the rising input as a listed miss,
+``own:paths:probe:xnor-side-blind``. The falling input holds 42.73 against
+88.23 ps, and both planted faults of the disables were caught there
+(``signoff run signoff/gust.toml``, faults 6 of 6).
 
 
 The kit's other three corners
@@ -932,17 +1005,22 @@ k factors and derating
 
 ``python -m gust temperature --corners ci,inversion --jobs 8`` fitted the k
 factors of the seven libraries with the code of commit ``11adfda``, from the
-libraries of an earlier ``make run`` in the work tree. The tables below give
-each library's own factors, pooled over all its cells. Each cell's own
-factors are in ``build/reports/k_factors.csv``. The temperature factors are
-in ppm/K, and the voltage factors in 1/V.
+libraries of an earlier ``make run`` in the work tree. ``make run`` at
+commit ``3cf503d`` fitted them again with each pin's slew taken from its
+side state of the largest slew, as the group without ``when`` now takes it.
+The tables below give each library's own factors from that run, pooled
+over all its cells. Only the slew factors of the three ``ci`` libraries
+moved, because inv_2 and nand3b_1, the cells of the ``inversion`` set, have
+one side state per pin. Each cell's own factors are in
+``build/reports/k_factors.csv``. The temperature factors are in ppm/K, and
+the voltage factors in 1/V.
 
 ==================  ============  ============  ================  ================
 library             cell_rise     cell_fall     rise_transition   fall_transition
 ==================  ============  ============  ================  ================
-typ_1p20V_25C       +60.9         +183.6        +668.7            +1021.0
-slow_1p08V_125C     -114.6        -33.0         +307.0            +504.5
-fast_1p32V_m40C     +187.2        +349.7        +877.7            +1356.6
+typ_1p20V_25C       +60.9         +183.6        +671.5            +1022.2
+slow_1p08V_125C     -114.6        -33.0         +309.4            +507.7
+fast_1p32V_m40C     +187.2        +349.7        +879.7            +1357.4
 typ_0p90V_m40C      -586.9        -872.5        -263.4            -617.4
 typ_0p90V_125C      -721.0        -862.0        -358.7            -467.9
 typ_1p65V_m40C      +427.8        +720.4        +1054.1           +1570.1
@@ -952,9 +1030,9 @@ typ_1p65V_125C      +360.8        +700.4        +867.1            +1314.3
 ==================  ============  ============  ================  ================
 library             cell_rise     cell_fall     rise_transition   fall_transition
 ==================  ============  ============  ================  ================
-typ_1p20V_25C       -1.381        -1.477        -1.301            -1.527
-slow_1p08V_125C     -1.738        -1.859        -1.777            -2.041
-fast_1p32V_m40C     -1.133        -1.193        -0.950            -1.074
+typ_1p20V_25C       -1.381        -1.477        -1.300            -1.526
+slow_1p08V_125C     -1.738        -1.859        -1.777            -2.040
+fast_1p32V_m40C     -1.133        -1.193        -0.945            -1.065
 typ_0p90V_m40C      -2.608        -3.610        -3.300            -4.318
 typ_0p90V_125C      -1.898        -2.572        -2.207            -2.856
 typ_1p65V_m40C      -0.714        -0.901        -0.439            -0.655
