@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: setup run test refine steps configurations kit-corners sample constraints clean
+.PHONY: setup run test refine steps endings configurations kit-corners sample constraints clean
 
 # venv with the dependencies of pyproject.toml; gust itself runs from this folder
 setup: build/venv/.installed
@@ -42,6 +42,10 @@ refine: setup
 # edge step rule against the fixed step, at each cell's slowest corner
 steps: setup
 	$(PYTHON) -m gust steps --corners ci,inversion --jobs $(JOBS)
+
+# settled stop against the whole window of the table decks, at the typical corner
+endings: setup
+	$(PYTHON) -m gust endings --corners typ_1p20V_25C --jobs $(JOBS)
 
 # wire study configurations of the ci set, from the drive table and layers of the last make run
 configurations: setup

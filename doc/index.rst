@@ -144,10 +144,19 @@ a twentieth of the output edge's estimated slew, never below 0.1 ps. Where
 that step is coarser than a twentieth of the input ramp, the ramp is written
 as twenty straight segments whose corners are breakpoints. The simulator then
 crosses the input as finely as a fixed step would, while a slow output edge
-walks with its own larger step. At the end of each window the output must lie
-within 1 % of VDD of its rail. A probe or side state that fails is run again
-at most two times, and each retry widens every window fourfold. Retries are
-bounded by this count, never by time.
+walks with its own larger step.
+
+Each transient stops once the input ramp has ended and the output lies
+within 1 % of VDD of its final rail, with ``stop when`` on both, because the
+window must be long enough for the table's slowest point and most points
+settle far earlier. Every level that a measure needs lies before that stop,
+and the output has then crossed its threshold for good, so the refusal of a
+second crossing keeps its meaning. The band lies on both sides of the rail,
+because a fast input drives the output past its rail before it settles. A
+transient that reaches its window's end without stopping fails the point
+with the deck and the reason, and no value is read from it. A probe or side
+state that fails is run again at most two times, and each retry widens every
+window fourfold. Retries are bounded by this count, never by time.
 
 Every deck sets ``set num_threads=1``. ngspice otherwise starts an OpenMP
 thread of its own, and ``OMP_NUM_THREADS`` does not stop it.
@@ -1169,6 +1178,7 @@ target                    what it runs
 ``make test``             ``python -m pytest`` over ``tests/``
 ``make refine``           ``python -m gust refine --corners ci,inversion``
 ``make steps``            ``python -m gust steps --corners ci,inversion``
+``make endings``          ``python -m gust endings --corners typ_1p20V_25C``
 ``make configurations``   ``python -m gust configurations --corners ci``
 ``make kit-corners``      ``python -m gust characterise`` and ``signoff run`` of
                           ``signoff/kit_CORNER.toml`` at each of ``typ_1p50V_25C``,
@@ -1179,7 +1189,7 @@ target                    what it runs
 ``make clean``            removes ``build/``, the cache included
 ========================  ==============================================================
 
-``make run``, ``make refine`` and ``make steps`` pass ``--jobs $(JOBS)``, which is the number
+``make run``, ``make refine``, ``make steps`` and ``make endings`` pass ``--jobs $(JOBS)``, which is the number
 of cores unless you set it, as in ``make run JOBS=2``.
 
 Characterising
@@ -1368,7 +1378,9 @@ the corner and set in ``default_operating_conditions``.
 Each cell holds its area from the kit's LEF and, for every input pin,
 ``rise_capacitance``, ``fall_capacitance`` and their mean as
 ``capacitance``. The output pin holds its function and a ``max_capacitance``
-equal to the last load index of the cell's template. Each cell's tables use
+equal to the last load index of the cell's template, which is the kit's own
+``max_capacitance`` for the cell (0.6 pF for ``sg13g2_inv_2``, 2.4 pF for
+``sg13g2_buf_8`` and 0.3 pF for the four cells of drive 1). Each cell's tables use
 its own ``lu_table_template``, named ``delay_`` and the cell's name. Each arc
 from an input pin to the output has one timing group per side state, with
 ``when``, ``sdf_cond`` and that state's own timing sense, and a default group
@@ -1528,8 +1540,13 @@ Each cell has its own slew and load index in ``liberty/template.toml``, and
 every library uses these indices. CI characterises on them without refining.
 ``make refine`` rebuilds them, each cell on its own tables at the corners of
 the ``ci`` and ``inversion`` sets where it is built, which ``--corners`` takes
-as ``ci,inversion``. Refinement starts every cell from the kit's 7 by 7 delay
-template with one more slew of 4 ps before its first, 18.6 ps. The cells'
+as ``ci,inversion``. Refinement starts every cell from the kit's own 7 by 7
+index for that cell, read from the index lines of the cell's delay tables in
+the shipped library, with one more slew of 4 ps before its first, 18.6 ps.
+The kit scales each cell's load index with its drive, to 0.6 pF for
+``sg13g2_inv_2``, 2.4 pF for ``sg13g2_buf_8`` and 0.3 pF for the cells of
+drive 1, so that a cell covers the loads that the kit's own library gives
+it. No table value of the shipped library is read. The cells'
 own output edges are faster than 18.6 ps at the fast and 1.65 V corners, and
 OpenSTA extrapolates a table linearly below its first slew, which put the
 second stage of the ``short`` path 0.76 ps slow at ``typ_1p65V_m40C``
@@ -1564,6 +1581,16 @@ end of the index is largest, without the cache, and writes the largest change
 of each table to ``build/reports/steps.md``. The command fails if a delay or
 slew moves by more than 0.5 % or 0.5 ps, whichever is larger. Run it after
 any change to the deck, the window or the step.
+
+Checking the settled stop
+-------------------------
+
+``make endings`` runs one side state of each cell, its first, at every point
+of the cell's template at ``typ_1p20V_25C``, once with each transient running
+to its window's end and once with the settled stop, without the cache. It
+writes the points whose written tables differ and the core-seconds per point
+of each ending to ``build/reports/endings.md``, and fails if any written
+table differs. ``--corners`` takes any corner or set.
 
 Mapping check
 -------------

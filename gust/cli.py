@@ -188,6 +188,7 @@ def main(argv=None):
     _common(commands.add_parser("refine", help="refine the index template"))
     _common(commands.add_parser("run", help="every built stage for a corner set"))
     _common(commands.add_parser("steps", help="compare the edge step rule with the fixed step"))
+    _common(commands.add_parser("endings", help="compare the settled stop with the whole window"))
     _common(commands.add_parser("drive", help="drive resistance Rs per cell, edge and corner"))
     wires = commands.add_parser("wires", help="wire model against the ladder and LTRA")
     wires.add_argument("--corners", default="ci", help="corner set of the configurations")
@@ -285,6 +286,13 @@ def main(argv=None):
             arguments.build, arguments.template, command,
         )
         return status or (0 if passed else 1)
+
+    if arguments.command == "endings":
+        status, same = _guarded(
+            "", stages.compare_endings, arguments.corners, arguments.cells, arguments.jobs,
+            arguments.build, arguments.template, command,
+        )
+        return status or (0 if same else 1)
 
     if arguments.command == "run":
         return _run(arguments, command)

@@ -241,6 +241,13 @@ def read_header(kit, process):
     return header
 
 
+def _number(value, what):
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise KitError(f"{what} is not a number: {value!r}") from None
+
+
 def _numbers(value):
     if value is None:
         return []
@@ -248,9 +255,53 @@ def _numbers(value):
     return [float(number) for number in re.split(r"[,\s\"]+", text) if number]
 
 
-def delay_template(header):
-    """Return the shipped 2-D delay template: variables and indices."""
-    for name, template in sorted(header["templates"].items()):
-        if template["variable_1"] == "input_net_transition" and template["index_2"]:
-            return template
-    raise KitError("shipped header has no input_net_transition delay template")
+# delay tables whose index a cell's template must share
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def cell_index(kit, cell, process):
+    """Slew and load index of one cell's delay tables in the shipped library.
+
+    Only the cell's own group is parsed, and of it only each delay table's
+    index and the output's max_capacitance, never a table value. The kit
+    scales each cell's load index with its drive. Every delay table of the
+    cell must share one index. Returns {"index_1", "index_2", "max_capacitance"}.
+    """
+    from liberty.parser import parse_liberty
+
+    path = kit.liberty(process)
+    kit.require(path)
+    text = path.read_text()
+    start = text.find(f"\n  cell ({cell}) {{")
+    if start < 0:
+        raise KitError(f"unknown cell {cell!r}: no cell group in {path}")
+    end = text.find("\n  cell (", start + 1)
+    body = text[start:end if end >= 0 else text.rfind("}")]
+    try:
+        group = parse_liberty("library (cell_index) {" + body + "\n}\n").get_groups("cell")[0]
+    except Exception as error:
+        # liberty-parser raises the exceptions of its own parser, a package gust does not import
+        raise KitError(f"cell group of {cell} in {path} is not readable: {error}") from None
+
+    # gather the index of every delay table and the output's max_capacitance
+    indices = set()
+    limits = []
+    for pin in group.get_groups("pin"):
+        if str(pin["direction"]).strip('"') != "output":
+            continue
+        if pin["max_capacitance"] is not None:
+            limits.append(_number(pin["max_capacitance"], f"max_capacitance of {cell} in {path}"))
+        for timing in pin.get_groups("timing"):
+            for name in DELAY_TABLES:
+                for table in timing.get_groups(name):
+                    indices.add((
+                        tuple(_numbers(table["index_1"])), tuple(_numbers(table["index_2"]))
+                    ))
+    if len(indices) != 1:
+        raise KitError(f"{cell} in {path} has {len(indices)} delay table indices, not one")
+    slews, loads = next(iter(indices))
+    if not slews or not loads:
+        raise KitError(f"{cell} in {path} has an empty delay table index")
+    if len(limits) != 1:
+        raise KitError(f"{cell} in {path} has {len(limits)} output max_capacitance values, not one")
+    return {"index_1": list(slews), "index_2": list(loads), "max_capacitance": limits[0]}

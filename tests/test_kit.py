@@ -139,7 +139,8 @@ def test_header_carries_no_wire_load(typ_header):
 
 
 def test_header_delay_template(typ_header):
-    template = kitlib.delay_template(typ_header)
+    template = typ_header["templates"]["TIMING_DELAY_7x7ds1"]
+    assert template["variable_1"] == "input_net_transition"
     assert template["variable_2"] == "total_output_net_capacitance"
     assert len(template["index_1"]) == 7 and len(template["index_2"]) == 7
     assert template["index_1"][0] == pytest.approx(0.0186)
@@ -175,3 +176,87 @@ def test_header_without_cells(tmp_path):
     path.write_text("library (nokit) {\n  time_unit : \"1ns\";\n}\n")
     with pytest.raises(KitError, match="no cell group"):
         read_header(copy, "typ")
+
+
+# each cell's own index in the shipped library
+
+CELL_LOADS = {
+    "sg13g2_inv_2": 0.6,
+    "sg13g2_buf_8": 2.4,
+    "sg13g2_nand3b_1": 0.3,
+    "sg13g2_a221oi_1": 0.3,
+    "sg13g2_mux2_1": 0.3,
+    "sg13g2_xnor2_1": 0.3,
+}
+
+
+def shipped_cell_text(kit, cell, process="typ"):
+    """One cell's group of the shipped library, as text."""
+    text = kit.liberty(process).read_text()
+    start = text.index(f"\n  cell ({cell}) {{")
+    end = text.find("\n  cell (", start + 1)
+    return text[start:end]
+
+
+def numbers_of(line):
+    return [float(value) for value in re.findall(r"[0-9.]+(?:e-?[0-9]+)?", line.split("(", 1)[1])]
+
+
+@pytest.mark.parametrize("cell", CELL_LOADS)
+@pytest.mark.parametrize("process", ["typ", "slow", "fast"])
+def test_cell_index_against_the_shipped_text(kit, cell, process):
+    # read the first cell_rise's index lines and max_capacitance as text
+    text = shipped_cell_text(kit, cell, process)
+    table = text[text.index("cell_rise ("):]
+    slews = numbers_of(re.search(r"index_1 \(([^)]*)\)", table).group(0))
+    loads = numbers_of(re.search(r"index_2 \(([^)]*)\)", table).group(0))
+    limit = float(re.search(r"max_capacitance : ([0-9.]+);", text).group(1))
+
+    found = kitlib.cell_index(kit, cell, process)
+    print(f"{cell} {process}: loads {found['index_2']}, max_capacitance {found['max_capacitance']}")
+    assert found["index_1"] == pytest.approx(slews)
+    assert found["index_2"] == pytest.approx(loads)
+    assert found["max_capacitance"] == pytest.approx(limit)
+    assert found["index_2"][-1] == pytest.approx(CELL_LOADS[cell])
+    assert found["max_capacitance"] == pytest.approx(CELL_LOADS[cell])
+
+
+def test_cell_index_of_a_cell_the_kit_lacks_fails(kit):
+    with pytest.raises(KitError, match="unknown cell 'sg13g2_inv_99': no cell group in"):
+        kitlib.cell_index(kit, "sg13g2_inv_99", "typ")
+
+
+def fake_cell_kit(kit, tmp_path, cell, old, new):
+    """A kit copy whose shipped typ library has one cell's text changed once."""
+    copy = Kit(tmp_path / "ihp-sg13g2")
+    text = kit.liberty("typ").read_text()
+    start = text.index(f"\n  cell ({cell}) {{")
+    position = text.index(old, start)
+    path = copy.liberty("typ")
+    path.parent.mkdir(parents=True)
+    path.write_text(text[:position] + new + text[position + len(old):])
+    return copy
+
+
+def test_cell_index_of_two_indices_fails(kit, tmp_path):
+    copy = fake_cell_kit(kit, tmp_path, "sg13g2_inv_2", "0.0468, 0.078", "0.0468, 0.079")
+    with pytest.raises(KitError, match="sg13g2_inv_2 in .* has 2 delay table indices, not one"):
+        kitlib.cell_index(copy, "sg13g2_inv_2", "typ")
+
+
+def test_cell_index_without_max_capacitance_fails(kit, tmp_path):
+    copy = fake_cell_kit(kit, tmp_path, "sg13g2_buf_8", "max_capacitance : 2.4;", "")
+    with pytest.raises(KitError, match="sg13g2_buf_8 in .* has 0 output max_capacitance values"):
+        kitlib.cell_index(copy, "sg13g2_buf_8", "typ")
+
+
+def test_cell_index_of_a_garbled_max_capacitance_fails(kit, tmp_path):
+    copy = fake_cell_kit(kit, tmp_path, "sg13g2_buf_8", "max_capacitance : 2.4;", "max_capacitance : 2.4x;")
+    with pytest.raises(KitError, match="max_capacitance of sg13g2_buf_8 in .* is not a number"):
+        kitlib.cell_index(copy, "sg13g2_buf_8", "typ")
+
+
+def test_cell_index_of_an_unreadable_group_fails(kit, tmp_path):
+    copy = fake_cell_kit(kit, tmp_path, "sg13g2_buf_8", "max_capacitance : 2.4;", "max_capacitance : 2.4; }")
+    with pytest.raises(KitError, match="cell group of sg13g2_buf_8 in .* is not readable"):
+        kitlib.cell_index(copy, "sg13g2_buf_8", "typ")

@@ -11,6 +11,7 @@ from gust import kit as kitlib
 from gust.cells import refine
 from gust.cells.logic import SideState
 from gust.cells.nldm import (
+    ENDINGS,
     RAMP_SEGMENTS,
     SMALLEST_STEP,
     START,
@@ -396,10 +397,18 @@ def crossing(corners, level):
     raise AssertionError(f"ramp never crosses {level} V")
 
 
-def test_point_block_thresholds(typ_thresholds):
+# each input edge's stop: the input at its final rail, then the output
+STOPS = (
+    "stop when v(a) > 1.188 when v(y) > -0.012 when v(y) < 0.012",
+    "stop when v(a) < 0.012 when v(y) > 1.188 when v(y) < 1.212",
+)
+
+
+@pytest.mark.parametrize("ending", ENDINGS)
+def test_point_block_thresholds(typ_thresholds, ending):
     # give the two transients unequal windows, so that an exchange shows
     windows = (Window(1e-9, 1e-12), Window(3e-9, 2.5e-12))
-    block = point_block("p0", 0.1, 0.02, windows, INV_STATE, 1.2, typ_thresholds)
+    block = point_block("p0", 0.1, 0.02, windows, INV_STATE, 1.2, typ_thresholds, ending)
     print(block)
     assert "meas tran p0_d1 trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1" in block
     assert "meas tran p0_s1 trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1" in block
@@ -413,24 +422,35 @@ def test_point_block_thresholds(typ_thresholds):
     assert re.search(r"^alter(param)? cl ?= ?2\.000000e-14$", block, re.M)
     assert "uic" not in block
 
-    # split the block after the rising input's last measure
+    # split the block before the falling input's ramp
     lines = block.splitlines()
-    split = next(i for i, line in enumerate(lines) if line.startswith("meas tran p0_e1 ")) + 1
+    split = [i for i, line in enumerate(lines) if line.startswith("alter @vin")][1]
     transients = (lines[:split], lines[split:])
 
-    # check each transient's window, measures and ramp
-    for tag, part, window, (level_from, level_to) in zip(
-        ("1", "2"), transients, windows, ((0.0, 1.2), (1.2, 0.0))
+    # check each transient's window, measures, ending and ramp
+    for tag, part, window, (level_from, level_to), stop_line in zip(
+        ("1", "2"), transients, windows, ((0.0, 1.2), (1.2, 0.0)), STOPS
     ):
-        tran_lines = [line.split() for line in part if line.startswith("tran ")]
+        tran_lines = [line for line in part if line.startswith("tran ")]
         assert len(tran_lines) == 1, part
-        step, stop = float(tran_lines[0][1]), float(tran_lines[0][2])
+        step, stop = float(tran_lines[0].split()[1]), float(tran_lines[0].split()[2])
         assert step == pytest.approx(window.step, rel=1e-4)
         assert stop >= START + window.length
         measures = sorted(re.findall(r"^meas tran (p0_\w+)", "\n".join(part), re.M))
-        assert measures == [f"p0_{kind}{tag}" for kind in "deflst"]
-        settle = re.search(rf"^meas tran p0_e{tag} find v\(y\) at=(\S+)$", "\n".join(part), re.M)
-        assert float(settle.group(1)) == pytest.approx(START + window.length, rel=1e-6)
+        if ending == "window":
+            assert measures == [f"p0_{kind}{tag}" for kind in "deflst"]
+            settle = re.search(
+                rf"^meas tran p0_e{tag} find v\(y\) at=(\S+)$", "\n".join(part), re.M
+            )
+            assert float(settle.group(1)) == pytest.approx(START + window.length, rel=1e-6)
+            assert not any(line.startswith(("stop ", "let ", "delete ")) for line in part)
+        else:
+            assert measures == [f"p0_{kind}{tag}" for kind in "dflst"]
+            assert [line for line in part if line.startswith("stop ")] == [stop_line]
+            assert part.index(stop_line) < part.index(tran_lines[0])
+            assert f"let p0_e{tag} = v(y)[length(v(y)) - 1]" in part
+            assert f"let p0_h{tag} = time[length(time) - 1]" in part
+            assert part[-2:] == [f"print p0_e{tag} p0_h{tag}", "delete all"]
 
         # check the ramp leaves its level at START and takes 100 ps from 20 to 80 %
         corners = pwl_corners(part)
@@ -454,10 +474,14 @@ CROSSING_1 = 140e-12
 CROSSING_2 = 145e-12
 
 
+# window ends of both edges, and where the settled ending stopped each
+ENDS = [(400e-12, 500e-12)]
+
+
 def point_values(**changes):
     values = {
         "p0_d1": 70e-12, "p0_s1": 40e-12, "p0_d2": 75e-12, "p0_s2": 50e-12,
-        "p0_e1": 0.0, "p0_e2": 1.2,
+        "p0_e1": 0.0, "p0_e2": 1.2, "p0_h1": 300e-12, "p0_h2": 330e-12,
         "p0_t1": CROSSING_1, "p0_f1": CROSSING_1, "p0_l1": CROSSING_1,
         "p0_t2": CROSSING_2, "p0_f2": CROSSING_2, "p0_l2": CROSSING_2,
     }
@@ -517,9 +541,12 @@ def test_read_points_value_that_is_no_number_fails(name, reason):
     ids=["before the ramp", "at the ramp's start", "first crossing the other way",
          "second crossing", "second crossing 2 fs later"],
 )
-def test_read_points_crossing_that_is_not_the_edge_fails(changes, reason):
+@pytest.mark.parametrize("ends", [None, ENDS], ids=["window", "settled"])
+def test_read_points_crossing_that_is_not_the_edge_fails(changes, reason, ends):
     with pytest.raises(SpiceError) as caught:
-        read_points(point_values(**changes), [POINT], INV_STATE, 1.2, "deck.sp (log deck.log)")
+        read_points(
+            point_values(**changes), [POINT], INV_STATE, 1.2, "deck.sp (log deck.log)", ends
+        )
     message = str(caught.value)
     print(message)
     assert reason in message
@@ -528,6 +555,59 @@ def test_read_points_crossing_that_is_not_the_edge_fails(changes, reason):
 
 def test_read_points_same_crossing_within_a_femtosecond():
     read_points(point_values(p0_l1=CROSSING_1 + 0.5e-15), [POINT], INV_STATE, 1.2, "probe")
+
+
+@pytest.mark.parametrize("name, value", [("p0_d1", -38e-12), ("p0_d2", -1e-15)])
+def test_read_points_keeps_a_negative_delay_where_the_transient_stopped(name, value):
+    result = read_points(point_values(**{name: value}), [POINT], INV_STATE, 1.2, "probe", ENDS)
+    table = "cell_fall" if name == "p0_d1" else "cell_rise"
+    assert result[0][table] == pytest.approx(value * 1e9, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, halted", [("p0_h1", 399.9e-12), ("p0_h2", 499.9e-12)])
+def test_read_points_stop_just_inside_the_window_passes(name, halted):
+    read_points(point_values(**{name: halted}), [POINT], INV_STATE, 1.2, "probe", ENDS)
+
+
+@pytest.mark.parametrize(
+    "name, halted, edge",
+    [("p0_h1", 400e-12, "fall"), ("p0_h1", 402e-12, "fall"), ("p0_h2", 502e-12, "rise")],
+    ids=["first edge at its end", "first edge past it", "second edge past it"],
+)
+def test_read_points_stop_that_never_fires_fails(name, halted, edge):
+    with pytest.raises(SpiceError) as caught:
+        read_points(
+            point_values(**{name: halted}), [POINT], INV_STATE, 1.2, "deck.sp (log deck.log)",
+            ENDS,
+        )
+    message = str(caught.value)
+    print(message)
+    assert f"output {edge} did not reach its settled rail before the window's end" in message
+    assert "at point (0.1, 0.02) in deck.sp (log deck.log)" in message
+
+
+def test_read_points_settled_ending_needs_its_halt_time():
+    values = point_values()
+    del values["p0_h2"]
+    with pytest.raises(KeyError, match="p0_h2"):
+        read_points(values, [POINT], INV_STATE, 1.2, "probe", ENDS)
+
+
+@pytest.mark.parametrize("vdd, rise_level, fall_level", [
+    (1.2, 1.188, 0.012), (1.2, 1.212, -0.012), (1.08, 1.0692, 0.0108), (1.08, 1.0908, -0.0108),
+], ids=["1.2 V inside", "1.2 V past the rail", "1.08 V inside", "1.08 V past the rail"])
+def test_read_points_level_on_the_band_edge_is_settled(vdd, rise_level, fall_level):
+    # the settled stop lands on the band's edge, as printed in the deck
+    read_points(point_values(p0_e1=fall_level, p0_e2=rise_level), [POINT], INV_STATE, vdd,
+                "probe", ENDS)
+
+
+@pytest.mark.parametrize("name, level", [
+    ("p0_e2", 1.18799), ("p0_e2", 1.21201), ("p0_e1", 0.01201), ("p0_e1", -0.01201),
+], ids=["rise short", "rise past", "fall short", "fall past"])
+def test_read_points_level_just_off_the_band_fails(name, level):
+    with pytest.raises(SpiceError, match="not settled"):
+        read_points(point_values(**{name: level}), [POINT], INV_STATE, 1.2, "probe", ENDS)
 
 
 def test_read_points_settled_within_one_percent():

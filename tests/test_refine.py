@@ -2,6 +2,7 @@
 
 import collections
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -674,19 +675,21 @@ def test_write_over_garbled_template_fails(tmp_path):
     assert path.read_text() == garbled
 
 
-def test_committed_template_holds_every_ci_cell(typ_header):
+def test_committed_template_holds_every_ci_cell(kit):
     # a missing committed template fails here, never skips
     path = ROOT / "liberty" / "template.toml"
     templates = read_template(path)
-    start = kitlib.delay_template(typ_header)
     assert len(corners.CELLS_CI) == 6
     for cell in corners.CELLS_CI:
         slews, loads = cell_template(templates, cell, path)
-        print(f"{cell}: {len(slews)} x {len(loads)}")
+        start = kitlib.cell_index(kit, cell, "typ")
+        print(f"{cell}: {len(slews)} x {len(loads)} to {loads[-1]:g} pF")
 
-        # refinement only adds points to the kit's template
+        # refinement only adds points inside the kit's own index of the cell
         assert set(start["index_1"]) <= set(slews), cell
         assert set(start["index_2"]) <= set(loads), cell
+        assert loads[-1] == start["index_2"][-1] == start["max_capacitance"], cell
+        assert slews[0] == refine.FASTEST_SLEW_NS, cell
 
 
 # starting index
@@ -708,3 +711,16 @@ def test_starting_index_keeps_a_faster_first_slew():
 def test_starting_index_refuses_an_empty_template():
     with pytest.raises(ValueError, match="empty index"):
         refine.starting_index({"index_1": [], "index_2": [0.001]})
+
+
+def test_sample_library_max_capacitance_is_the_kits(kit):
+    # read each cell's output max_capacitance from the committed sample library
+    sample = ROOT / "liberty" / "gust_typ_1p20V_25C.lib"
+    text = sample.read_text()
+    for cell in corners.CELLS_CI:
+        start = text.index(f"\n  cell ({cell}) {{")
+        end = text.find("\n  cell (", start + 1)
+        written = re.findall(r"max_capacitance : ([0-9.e-]+);", text[start:end])
+        shipped = kitlib.cell_index(kit, cell, "typ")["max_capacitance"]
+        print(f"{cell}: written {written}, kit {shipped:g} pF")
+        assert [float(value) for value in written] == [shipped], cell

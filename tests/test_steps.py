@@ -87,3 +87,23 @@ def test_slowest_corner_refuses_a_tie_or_nothing():
         steps.slowest_name({"typ_0p90V_m40C": 1.5, "slow_1p08V_125C": 1.5})
     with pytest.raises(ValueError, match="no corner"):
         steps.slowest_name({})
+
+
+# endings
+
+def ending_values(rise):
+    return {"cell_rise": rise, "rise_transition": 0.05, "cell_fall": 0.1, "fall_transition": 0.04}
+
+
+def test_changed_points_by_written_digits():
+    points = [(0.1, 0.01), (0.5, 0.1), (2.5, 0.3)]
+    before = [ending_values(0.1234561), ending_values(0.2), ending_values(0.3)]
+    after = [ending_values(0.1234564), ending_values(0.200001), ending_values(0.3)]
+    # the first differs past the sixth digit only, the second in it
+    assert steps.changed_points(points, before, after) == [(0.5, 0.1)]
+    assert steps.changed_points(points, after, before) == [(0.5, 0.1)]
+
+
+def test_changed_points_of_unequal_runs_fails():
+    with pytest.raises(ValueError, match="one value set per point"):
+        steps.changed_points([(0.1, 0.01)], [ending_values(0.1)], [])

@@ -40,6 +40,10 @@ WINDOW_MARGIN = 20e-12
 # holds the step of the faster of ramp and output edge over the whole window
 STEP_RULES = ("edge", "fixed")
 
+# endings: "settled" stops a transient once input and output are within
+# SETTLE_SHARE of VDD of their final rails, "window" runs the whole window
+ENDINGS = ("settled", "window")
+
 
 @dataclass(frozen=True)
 class Thresholds:
@@ -116,8 +120,8 @@ def output_edges(state):
     return "fall", "rise"
 
 
-def edge_measures(key, tag, state, edge, stop, vdd, thresholds):
-    """Measures of one output edge: delay, own crossing, first and last crossing, slew, level.
+def edge_measures(key, tag, state, edge, vdd, thresholds):
+    """Measures of one output edge: delay, own crossing, first and last crossing, slew.
 
     Tag 1 is the rising input and tag 2 the falling one.
     """
@@ -151,17 +155,64 @@ def edge_measures(key, tag, state, edge, stop, vdd, thresholds):
             f"meas tran {key}_s{tag} trig v({out}) val={vdd * high:.6g} fall=1"
             f" targ v({out}) val={vdd * low:.6g} fall=1"
         )
-    lines.append(f"meas tran {key}_e{tag} find v({out}) at={stop:.6e}")
     return lines
 
 
-def point_block(key, slew_ns, load_pf, windows, state, vdd, thresholds):
+def window_level(key, tag, state, stop):
+    """Measure of the output's level at the end of a whole window."""
+    return [f"meas tran {key}_e{tag} find v({net(state.output)}) at={stop:.6e}"]
+
+
+def settled_stop(tag, state, edge, vdd):
+    """Breakpoint that ends a transient once input and output sit at their final rails.
+
+    The output must lie within SETTLE_SHARE of VDD of its rail on either
+    side, because a fast input overshoots it past the rail. The stop waits
+    for the input ramp's end as well, so that a negative delay, whose output
+    settles before the input crosses its threshold, keeps its measure. Every
+    level that a measure needs lies before both.
+    """
+    pin, out = net(state.pin), net(state.output)
+    input_low, input_high = settle_band(vdd, "rise" if tag == "1" else "fall")
+    input_done = f"v({pin}) > {input_low:.6g}" if tag == "1" else f"v({pin}) < {input_high:.6g}"
+    low, high = settle_band(vdd, edge)
+    return f"stop when {input_done} when v({out}) > {low:.6g} when v({out}) < {high:.6g}"
+
+
+def settle_band(vdd, edge):
+    """Lowest and highest settled level of an edge's final rail, in V, as a deck prints them.
+
+    The check of a level uses the printed numbers, because the stop lands on
+    the band's edge and a band computed afresh can miss it by rounding.
+    """
+    rail = vdd if edge == "rise" else 0.0
+    band = SETTLE_SHARE * vdd
+    return float(f"{rail - band:.6g}"), float(f"{rail + band:.6g}")
+
+
+def settled_level(key, tag, state):
+    """The output's level and the time where a transient ended, then its breakpoint cleared."""
+    out = net(state.output)
+    return [
+        f"let {key}_e{tag} = v({out})[length(v({out})) - 1]",
+        f"let {key}_h{tag} = time[length(time) - 1]",
+        f"print {key}_e{tag} {key}_h{tag}",
+        "delete all",
+    ]
+
+
+def point_block(key, slew_ns, load_pf, windows, state, vdd, thresholds, ending="settled"):
     """Control lines that simulate one table point and measure both edges.
 
     Each input edge runs in its own transient from the DC operating point of
     its starting level, so that no inner node of a stack keeps charge from
     an earlier edge. windows holds the rising and the falling input's window.
+    Under the settled ending each transient stops where input and output
+    have reached their final rails, and under the window ending it runs to
+    the window's end.
     """
+    if ending not in ENDINGS:
+        raise ValueError(f"unknown ending {ending!r}; known: {', '.join(ENDINGS)}")
     first, second = output_edges(state)
     lines = [
         f"* point {key}: slew {slew_ns:g} ns, load {load_pf:g} pF",
@@ -171,28 +222,35 @@ def point_block(key, slew_ns, load_pf, windows, state, vdd, thresholds):
     for (tag, edge, level_from, level_to), window in zip(edges, windows):
         stop = START + window.length
         segments = ramp_segments(slew_ns, window.step)
-        lines += [
-            f"alter @vin[pwl] = [ {ramp_source(slew_ns, level_from, level_to, segments)} ]",
-            f"tran {window.step:.4e} {stop + 2 * window.step:.6e} 0 {window.step:.4e}",
-        ]
-        lines += edge_measures(key, tag, state, edge, stop, vdd, thresholds)
+        lines.append(
+            f"alter @vin[pwl] = [ {ramp_source(slew_ns, level_from, level_to, segments)} ]"
+        )
+        if ending == "settled":
+            lines.append(settled_stop(tag, state, edge, vdd))
+        lines.append(f"tran {window.step:.4e} {stop + 2 * window.step:.6e} 0 {window.step:.4e}")
+        lines += edge_measures(key, tag, state, edge, vdd, thresholds)
+        if ending == "settled":
+            lines += settled_level(key, tag, state)
+        else:
+            lines += window_level(key, tag, state, stop)
     return "\n".join(lines)
 
 
-def point_names(key):
-    return [
-        f"{key}_{kind}{tag}" for tag in ("1", "2") for kind in ("d", "s", "e", "t", "f", "l")
-    ]
+def point_names(key, ending="settled"):
+    kinds = ("d", "s", "e", "t", "f", "l") + (("h",) if ending == "settled" else ())
+    return [f"{key}_{kind}{tag}" for tag in ("1", "2") for kind in kinds]
 
 
-def state_deck(kit, corner, cell, state, points, windows, thresholds, title):
+def state_deck(kit, corner, cell, state, points, windows, thresholds, title, ending="settled"):
     """Deck text and expected names for a list of (slew, load) points."""
     blocks = []
     expected = []
     for index, ((slew_ns, load_pf), window) in enumerate(zip(points, windows)):
         key = f"p{index}"
-        blocks.append(point_block(key, slew_ns, load_pf, window, state, corner.vdd, thresholds))
-        expected.extend(point_names(key))
+        blocks.append(
+            point_block(key, slew_ns, load_pf, window, state, corner.vdd, thresholds, ending)
+        )
+        expected.extend(point_names(key, ending))
     deck = render(
         "nldm.sp",
         title=title,
@@ -243,17 +301,26 @@ def check_crossing(values, key, tag, edge, where):
         )
 
 
-def read_edge(values, key, tag, edge, vdd, where):
+def read_edge(values, key, tag, edge, vdd, where, end=None):
     """Delay and slew of one output edge, in s, after the checks of its crossing.
 
-    The output must have settled within SETTLE_SHARE of VDD of its rail, its
-    delay threshold must be crossed by its own edge alone, and its slew must
-    be above zero. where names the point and deck in any message.
+    Where end is given, the transient stopped at its settled rails and must
+    have done so before the window's end, in s. The output must have settled
+    within SETTLE_SHARE of VDD of its rail, its delay threshold must be
+    crossed by its own edge alone, and its slew must be above zero. where
+    names the point and deck in any message.
     """
+    if end is not None:
+        halted = values[f"{key}_h{tag}"]
+        if not halted < end:
+            raise SpiceError(
+                f"output {edge} did not reach its settled rail before the window's end at"
+                f" {end:.4g} s (the transient ran to {halted:.4g} s) {where}"
+            )
     level = values[f"{key}_e{tag}"]
-    rail = vdd if edge == "rise" else 0.0
-    if abs(level - rail) > SETTLE_SHARE * vdd:
-        raise SpiceError(f"output not settled ({level:.4g} V) at e{tag} {where}")
+    low, high = settle_band(vdd, edge)
+    if not low <= level <= high:
+        raise SpiceError(f"output not settled ({level:.6g} V) at e{tag} {where}")
     check_crossing(values, key, tag, edge, where)
     delay, slew = values[f"{key}_d{tag}"], values[f"{key}_s{tag}"]
     if not math.isfinite(delay):
@@ -263,36 +330,51 @@ def read_edge(values, key, tag, edge, vdd, where):
     return delay, slew
 
 
-def read_points(values, points, state, vdd, deck_name):
+def read_points(values, points, state, vdd, deck_name, ends=None):
     """Delay and slew of both output edges at each point, in ns.
 
-    An output that has not settled at the end of either transient fails,
-    because its edge may not be whole. A delay may be negative, and a slew
-    must be above zero.
+    ends, for the settled ending, holds each point's window ends of the
+    rising and the falling input, and a transient that did not stop before
+    its end fails. An output that has not settled at the end of either
+    transient fails, because its edge may not be whole. A delay may be
+    negative, and a slew must be above zero.
     """
     first, second = output_edges(state)
     results = []
     for index, point in enumerate(points):
         key = f"p{index}"
         measured = {}
-        for tag, edge in (("1", first), ("2", second)):
-            delay, slew = read_edge(values, key, tag, edge, vdd, f"at point {point} in {deck_name}")
+        point_ends = ends[index] if ends is not None else (None, None)
+        for (tag, edge), end in zip((("1", first), ("2", second)), point_ends):
+            delay, slew = read_edge(
+                values, key, tag, edge, vdd, f"at point {point} in {deck_name}", end
+            )
             measured[f"cell_{edge}"] = delay * 1e9
             measured[f"{edge}_transition"] = slew * 1e9
         results.append(measured)
     return results
 
 
-def _checker(points, state, vdd):
+def _checker(points, state, vdd, ends):
     """Check of a run's values, run before they may enter the cache."""
 
     def check(values, deck, log):
-        read_points(values, points, state, vdd, f"{deck} (log {log})")
+        read_points(values, points, state, vdd, f"{deck} (log {log})", ends)
 
     return check
 
 
-def probe_windows(kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed):
+def window_ends(windows, ending):
+    """Each point's window ends for read_points under the settled ending, else None."""
+    if ending == "window":
+        return None
+    return [tuple(START + window.length for window in pair) for pair in windows]
+
+
+def probe_windows(
+    kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed,
+    ending="settled",
+):
     """Measure the four corners of the index to size every point's window."""
     probe_points = sorted(
         {(slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))}
@@ -304,13 +386,16 @@ def probe_windows(kit, corner, cell, state, slews, loads, thresholds, title, run
         for slew, _ in probe_points:
             window = Window(ramp(slew) + settle, (ramp(slew) + settle / 50) / STEPS_PER_EDGE)
             windows.append((window, window))
-        deck, expected = state_deck(kit, corner, cell, state, probe_points, windows, thresholds, title)
+        deck, expected = state_deck(
+            kit, corner, cell, state, probe_points, windows, thresholds, title, ending
+        )
+        ends = window_ends(windows, ending)
         try:
             values = run_deck(
                 kit, deck, expected, run_folder, cache, failed,
-                check=_checker(probe_points, state, corner.vdd),
+                check=_checker(probe_points, state, corner.vdd, ends),
             )
-            probe = read_points(values, probe_points, state, corner.vdd, "probe")
+            probe = read_points(values, probe_points, state, corner.vdd, "probe", ends)
             break
         except SpiceError:
             if attempt == RETRIES:
@@ -366,7 +451,7 @@ def estimate_window(slew_ns, load_pf, probe_points, probe, state, factor=1.0, ru
 
 def measure_state(
     kit, corner, cell, state, points, thresholds, title, run_folder, cache=None, failed=None,
-    span=None, rule="edge",
+    span=None, rule="edge", ending="settled",
 ):
     """Measure delay and slew of one side state at every (slew, load) point.
 
@@ -376,7 +461,8 @@ def measure_state(
     slews = sorted({slew for slew, _ in span or points})
     loads = sorted({load for _, load in span or points})
     probe_points, probe = probe_windows(
-        kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed
+        kit, corner, cell, state, slews, loads, thresholds, title, run_folder, cache, failed,
+        ending,
     )
     factor = 1.0
     for attempt in range(RETRIES + 1):
@@ -384,13 +470,16 @@ def measure_state(
             estimate_window(slew, load, probe_points, probe, state, factor, rule)
             for slew, load in points
         ]
-        deck, expected = state_deck(kit, corner, cell, state, points, windows, thresholds, title)
+        deck, expected = state_deck(
+            kit, corner, cell, state, points, windows, thresholds, title, ending
+        )
+        ends = window_ends(windows, ending)
         try:
             values = run_deck(
                 kit, deck, expected, run_folder, cache, failed,
-                check=_checker(points, state, corner.vdd),
+                check=_checker(points, state, corner.vdd, ends),
             )
-            return read_points(values, points, state, corner.vdd, "tables")
+            return read_points(values, points, state, corner.vdd, "tables", ends)
         except SpiceError:
             if attempt == RETRIES:
                 raise

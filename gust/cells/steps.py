@@ -1,4 +1,4 @@
-"""Time-step rule comparison"""
+"""Time-step rule and ending comparison"""
 
 from dataclasses import dataclass
 
@@ -83,3 +83,32 @@ def compare_state(kit, corner, cell, state, points, thresholds, title, run_folde
         )
         seconds[rule] = child_seconds() - started
     return worst_differences(points, values["fixed"], values["edge"]), seconds
+
+
+def changed_points(points, before, after):
+    """Points at which any table's written digits differ between two runs, and their count."""
+    if not (len(points) == len(before) == len(after)):
+        raise ValueError("both runs must hold one value set per point")
+    changed = [
+        point for point, first, second in zip(points, before, after)
+        if any(f"{first[table]:.6g}" != f"{second[table]:.6g}" for table in TABLES)
+    ]
+    return changed
+
+
+def compare_endings(kit, corner, cell, state, points, thresholds, title, run_folder, failed):
+    """Both endings at every point of one side state, uncached.
+
+    Returns the points whose written tables differ and the core-seconds of
+    each ending.
+    """
+    values = {}
+    seconds = {}
+    for ending in ("window", "settled"):
+        started = child_seconds()
+        values[ending] = measure_state(
+            kit, corner, cell, state, points, thresholds, f"{title} {ending}", run_folder,
+            None, failed, ending=ending,
+        )
+        seconds[ending] = child_seconds() - started
+    return changed_points(points, values["window"], values["settled"]), seconds

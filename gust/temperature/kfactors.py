@@ -16,6 +16,7 @@ from gust.cells.nldm import (
     ramp_segments,
     ramp_source,
     read_edge,
+    window_level,
 )
 from gust.spice.runner import SpiceError, render, run_deck
 from gust.temperature.sweep import LOAD_PF, SLEW_NS, STEP
@@ -144,7 +145,8 @@ def point_block(key, state, inputs, vdd, temperature, factor, thresholds):
             f" [ {ramp_source(SLEW_NS, level_from, level_to, segments)} ]",
             f"tran {STEP:.4e} {stop + 2 * STEP:.6e} 0 {STEP:.4e}",
         ]
-        lines += edge_measures(key, tag, state, edge, stop, vdd, thresholds)
+        lines += edge_measures(key, tag, state, edge, vdd, thresholds)
+        lines += window_level(key, tag, state, stop)
     return "\n".join(lines)
 
 
