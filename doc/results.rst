@@ -12,24 +12,31 @@ Index templates
 ===============
 
 ``liberty/template.toml`` holds one index per cell. It was written at commit
-``dd26712`` by ``python -m gust refine --corners ci,inversion --jobs 8``, each
+``f48d2ec`` by ``python -m gust refine --corners ci,inversion --jobs 6``, each
 cell refined on its own tables at the corners where it is built, from the
-kit's 7 by 7 template with a first slew of 4 ps put before its 18.6 ps. The
-file records every round. The run took 20.5 minutes on 8 workers. Every cell
-ended with the splits of the earlier template, written at commit ``3892f56``
-from the kit's template alone, and the new first slew interval gained no
-point.
+kit's own 7 by 7 index for that cell with a first slew of 4 ps put before its
+18.6 ps. The kit scales each cell's load index with its drive, so
+``sg13g2_inv_2`` now reaches 0.6 pF and ``sg13g2_buf_8`` 2.4 pF, where the
+template of commit ``dd26712`` stopped every cell at 0.3 pF. The file records
+every round. The run took 21.0 minutes on 6 workers, while a CI run on 8
+workers shared the machine. The four cells of drive 1 kept their loads and
+ended with the same rounds and indices as at ``dd26712``.
 
-===================  =======  ======  ==========================  ========  ======
-cell                 corners  rounds  misses in the first round   index     points
-===================  =======  ======  ==========================  ========  ======
-``sg13g2_inv_2``     7        5       225                         15 x 11   165
-``sg13g2_buf_8``     3        2       3                           9 x 7     63
-``sg13g2_nand3b_1``  7        4       344                         15 x 11   165
-``sg13g2_a221oi_1``  3        4       1172                        15 x 11   165
-``sg13g2_mux2_1``    3        4       342                         11 x 10   110
-``sg13g2_xnor2_1``   3        4       197                         13 x 11   143
-===================  =======  ======  ==========================  ========  ======
+===================  =======  ======  ==========================  ========  ======  ==========
+cell                 corners  rounds  misses in the first round   index     points  last load
+===================  =======  ======  ==========================  ========  ======  ==========
+``sg13g2_inv_2``     7        5       206                         15 x 12   180     0.6 pF
+``sg13g2_buf_8``     3        4       56                          9 x 10    90      2.4 pF
+``sg13g2_nand3b_1``  7        4       344                         15 x 11   165     0.3 pF
+``sg13g2_a221oi_1``  3        4       1172                        15 x 11   165     0.3 pF
+``sg13g2_mux2_1``    3        4       342                         11 x 10   110     0.3 pF
+``sg13g2_xnor2_1``   3        4       197                         13 x 11   143     0.3 pF
+===================  =======  ======  ==========================  ========  ======  ==========
+
+At ``dd26712``, on the 0.3 pF axis, ``sg13g2_inv_2`` ended at 15 x 11 after
+225 first misses and ``sg13g2_buf_8`` at 9 x 7 after 3. The long first load
+interval of ``sg13g2_buf_8``, 1 to 187.2 fF, gained the geometric midpoints
+13.68, 57.06 and 100.44 fF.
 
 A round counts the grid-cell centres of all tables of the cell that missed
 2.5 % or 1 ps. ``sg13g2_a221oi_1`` needs the densest index. Its worst first
@@ -89,20 +96,22 @@ Kit median error
 signoff's reference check compares every delay and slew table with the
 kit's own table of the same cell and corner. The figures come from
 ``signoff run signoff/gust.toml`` over all six cells, on the index that
-begins at 4 ps, in the 8-worker CI run of commit ``dd26712`` below and on
-the libraries of ``make run`` at commit ``3cf503d``, whose groups without
-``when`` hold the largest slew of their states. The 2-worker CI run of
-``3892f56``, on the kit's first slew of 18.6 ps, gave 3.13, 2.58 and
-3.44 %. The limit is 25 % for the plain netlist.
+begins at 4 ps, in the 8-worker CI run of commit ``dd26712`` below, on the
+libraries of ``make run`` at commit ``3cf503d``, whose groups without
+``when`` hold the largest slew of their states, and on those of ``make run``
+at commit ``f48d2ec``, whose load axes are the kit's own for each cell. The
+2-worker CI run of ``3892f56``, on the kit's first slew of 18.6 ps, gave
+3.13, 2.58 and 3.44 %. The limit is 25 % for the plain netlist.
 
-================  ========================  ========================
-corner            median error (%),         median error (%),
-                  ``dd26712``               ``3cf503d``
-================  ========================  ========================
-typ_1p20V_25C     3.13                      3.04
-slow_1p08V_125C   2.58                      2.53
-fast_1p32V_m40C   3.43                      3.34
-================  ========================  ========================
+================  ==============  ==============  ==============
+corner            median error    median error    median error
+                  (%),            (%),            (%),
+                  ``dd26712``     ``3cf503d``     ``f48d2ec``
+================  ==============  ==============  ==============
+typ_1p20V_25C     3.13            3.04            3.04
+slow_1p08V_125C   2.58            2.53            2.52
+fast_1p32V_m40C   3.43            3.34            3.35
+================  ==============  ==============  ==============
 
 The kit ships no tables at the four corners of the ``inversion`` set, so
 signoff compares none there. The same run passed all 1305 arcs items of the
@@ -172,8 +181,9 @@ The rule narrows the path stage's slew test. At the stage of
 ``xnor_side`` (``sg13g2_xnor2_1`` A with B at 1), the B group's own slew for
 the rising input is 54.50 ps at the path's 28.60 ps and 6.72 fF, and the
 group without ``when`` holds 61.41 ps there, 11.3 % above. A lost disable
-would move OpenSTA's slew by no more than that, so the test needs the
-stage's own slew 20 % below and fails the rising input as a listed miss,
+of the pin's other timing edges would move OpenSTA's slew by that much at
+most, inside the path bound, so the test needs the stage's own slew 20 %
+below and fails the rising input as a listed miss,
 ``own:paths:probe:xnor-side-blind``. The falling input holds 42.73 against
 88.23 ps, and both planted faults of the disables were caught there
 (``signoff run signoff/gust.toml``, faults 6 of 6).
@@ -260,6 +270,45 @@ of one side state of each at ``typ_1p20V_25C``, a transient of
 ``sg13g2_mux2_1`` took 354 time points against 218 for ``sg13g2_nand3b_1``,
 and its netlist is the larger of the two. Device evaluation took 90 to 91 % of
 the analysis time in both. Of the 966 core-s, ``sg13g2_a221oi_1`` takes 57 %.
+
+
+The settled stop
+================
+
+Each table transient stops once the input ramp has ended and the output lies
+within 1 % of VDD of its final rail. ``python -m gust endings --corners
+typ_1p20V_25C --jobs 8`` ran at commit ``f48d2ec`` with the machine to
+itself. It measured the first side state of each cell at every point of its
+template, uncached, once with each transient running to its window's end and
+once with the stop, each cell's two decks one after the other in one worker.
+The core-seconds count the ngspice runs of each deck, probe included.
+
+===================  ====================  ======  ===============  ==============  ==============  =========
+cell                 side state            points  points that      window          settled         settled /
+                                                   differ           (core-s/point)  (core-s/point)  window
+===================  ====================  ======  ===============  ==============  ==============  =========
+``sg13g2_inv_2``     A                     180     0                0.0589          0.0449          0.76
+``sg13g2_buf_8``     A                     90      0                0.1029          0.0883          0.86
+``sg13g2_nand3b_1``  A_N, B = C = 1        165     0                0.1799          0.1347          0.75
+``sg13g2_a221oi_1``  A1, A2 = 1, others 0  165     0                0.1913          0.1393          0.73
+``sg13g2_mux2_1``    A0, A1 = 0, S = 0     110     0                0.3129          0.1874          0.60
+``sg13g2_xnor2_1``   A, B = 0              143     0                0.1800          0.1426          0.79
+all six                                    853     0                0.1656          0.1199          0.72
+===================  ====================  ======  ===============  ==============  ==============  =========
+
+Every written table came out the same to the digit. The stop saves 28 % over
+these points. A probe of a stop at the far slew threshold saved 43 % on
+inv_2 and 36 % on mux2_1 ("gust architecture", section Cell
+characterisation), and the settled stop saves less, because it waits for
+the settled rail. ``test_tables_equal_with_and_without_the_stop`` in
+``tests/test_endings.py`` holds nine points of each cell's index, its
+corners and centre, to the same written digits in every CI run.
+
+In ``make run`` at commit ``f48d2ec``, on 8 workers, the characterisation of
+the ``ci`` set took 1548 core-s for 108 side states and 16386 table points,
+0.094 core-s per point, on the wider load axes of ``sg13g2_inv_2`` and
+``sg13g2_buf_8``. The same stage took 1783 core-s for 16260 points on the
+review host at commit ``f5fb8e9``, a figure of another host.
 
 
 CI time
