@@ -304,11 +304,13 @@ the settled rail. ``test_tables_equal_with_and_without_the_stop`` in
 ``tests/test_endings.py`` holds nine points of each cell's index, its
 corners and centre, to the same written digits in every CI run.
 
-In ``make run`` at commit ``f48d2ec``, on 8 workers, the characterisation of
-the ``ci`` set took 1548 core-s for 108 side states and 16386 table points,
-0.094 core-s per point, on the wider load axes of ``sg13g2_inv_2`` and
+In the 8-worker CI run of commit ``f48d2ec`` below, the characterisation of
+the ``ci`` set took 2214 core-s for 108 side states and 16386 table points,
+0.135 core-s per point, on the wider load axes of ``sg13g2_inv_2`` and
 ``sg13g2_buf_8``. The same stage took 1783 core-s for 16260 points on the
-review host at commit ``f5fb8e9``, a figure of another host.
+review host at commit ``f5fb8e9``, a figure of another host. A ``make run``
+of the same commit in the work tree, whose cache held the refinement's
+probe runs of every side state, took 1548 core-s.
 
 
 CI time
@@ -497,6 +499,43 @@ The temperature stage now takes 9.8 core-minutes of the plan's 12 for the
 sweep and the k factors, of which the k factor runs take about 6. The 2-core
 CI stayed within the specification's 60 minutes with 6.3 to spare on this
 loaded host.
+
+With each cell's load axis as the kit's and the settled stop in the table
+decks, ``bash .ci/run`` ran on a fresh clone of ``f48d2ec`` with 8 workers
+in 1137 s, with the machine to itself but for a few short test runs, and
+on a fresh clone of ``3224561``, which adds only this page's
+figures, held to two cores with ``taskset -c 0,1`` in 2761 s (46.0 min).
+During the 2-core run, first a refinement at the ``ends`` corners, stopped
+after 15 minutes, and then the characterisation of the ``grid`` set held
+cores 2 to 7, so its times are an upper figure of this host. Both ended in gust SIGNOFF PASS, with all
+six faults caught, and inversion SIGNOFF PASS, with both of its faults
+caught. pytest gave 1189 passed and 12 expected failures, the listed misses.
+
+===============================================  ==================  ==================
+step                                             8 workers, wall     2 workers, wall
+                                                 (core-min)          (core-min)
+===============================================  ==================  ==================
+pytest                                           280 s               295 s
+characterise ``ci`` (108 side states, 16386      290 s (36.9)        1185 s (39.1)
+points)
+drive ``ci``                                     17 s (1.8)          68 s (2.2)
+wire study, ladder and LTRA                      4 s and 102 s       12 s and 169 s
+paths at the ``ci`` corners, in ``gust run``     38 s (4.1)          135 s (4.3)
+characterise ``inversion`` (16 side states,      41 s (4.4)          162 s (5.1)
+2700 points)
+drive ``inversion``                              7 s (0.5)           16 s (0.5)
+temperature sweep, sign test, k factors and      99 s (8.9)          294 s (9.2)
+derating
+paths at both sets, after ``inversion``          27 s (2.0)          68 s (2.0)
+signoff fault checks, both sets                  92 s                161 s
+whole CI                                         1137 s              2761 s
+===============================================  ==================  ==================
+
+The 2-core CI passes the budget of 45 minutes by one minute on this loaded
+host, and stays within the specification's 60. The row
+``own:ci:two-core-time`` on ``signoff/pending`` holds the miss until a
+cheaper stage or a quieter timed run meets it.
+
 
 Drive resistance
 ================
