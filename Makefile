@@ -2,8 +2,10 @@
 
 PYTHON := build/venv/bin/python
 JOBS ?= $(shell nproc)
+BUILD ?= build
+TEMPLATE ?= liberty/template.toml
 
-.PHONY: setup run test refine steps endings configurations kit-corners sample constraints clean
+.PHONY: setup run test refine refine-ends grid steps endings configurations kit-corners sample constraints clean
 
 # venv with the dependencies of pyproject.toml; gust itself runs from this folder
 setup: build/venv/.installed
@@ -38,6 +40,18 @@ test: setup
 
 refine: setup
 	$(PYTHON) -m gust refine --corners ci,inversion --jobs $(JOBS)
+
+# the committed template refined again at the grid's ten ends, outside CI
+refine-ends: setup
+	$(PYTHON) -m gust refine --corners ends --start template --jobs $(JOBS) --build $(BUILD) \
+		--template $(TEMPLATE)
+
+# the release grid, outside CI: the 28 libraries, then their sign-off; the
+# first stage that fails stops it
+grid: setup
+	$(PYTHON) -m gust characterise --corners grid --jobs $(JOBS) --build $(BUILD) \
+		--template $(TEMPLATE)
+	signoff run signoff/grid.toml -D build=$(BUILD)
 
 # edge step rule against the fixed step, at each cell's slowest corner
 steps: setup

@@ -1179,6 +1179,10 @@ target                    what it runs
 ``make refine``           ``python -m gust refine --corners ci,inversion``
 ``make steps``            ``python -m gust steps --corners ci,inversion``
 ``make endings``          ``python -m gust endings --corners typ_1p20V_25C``
+``make refine-ends``      ``python -m gust refine --corners ends --start template``,
+                          outside CI
+``make grid``             ``python -m gust characterise --corners grid``, then
+                          ``signoff run signoff/grid.toml``, outside CI
 ``make configurations``   ``python -m gust configurations --corners ci``
 ``make kit-corners``      ``python -m gust characterise`` and ``signoff run`` of
                           ``signoff/kit_CORNER.toml`` at each of ``typ_1p50V_25C``,
@@ -1189,8 +1193,11 @@ target                    what it runs
 ``make clean``            removes ``build/``, the cache included
 ========================  ==============================================================
 
-``make run``, ``make refine``, ``make steps`` and ``make endings`` pass ``--jobs $(JOBS)``, which is the number
-of cores unless you set it, as in ``make run JOBS=2``.
+``make run``, ``make refine``, ``make steps``, ``make endings``,
+``make refine-ends`` and ``make grid`` pass ``--jobs $(JOBS)``, which is the
+number of cores unless you set it, as in ``make run JOBS=2``.
+``make refine-ends`` and ``make grid`` also take ``BUILD`` and ``TEMPLATE``
+for their build folder and template.
 
 Characterising
 --------------
@@ -1199,14 +1206,14 @@ You characterise a corner set with the command below, in which every option
 may be left out. gust reports each step on standard error, with a progress bar
 for each batch of jobs. ::
 
-   build/venv/bin/python -m gust characterise --corners ci|inversion|grid \
+   build/venv/bin/python -m gust characterise --corners ci|inversion|grid|ends \
        --jobs N --cells CELL ... --build FOLDER --template FILE
 
 ==============  ===============================================  =========================
 option          meaning                                          default
 ==============  ===============================================  =========================
-``--corners``   corner set, ``ci``, ``inversion`` or ``grid``,   ``ci``
-                or one corner by name
+``--corners``   corner set, ``ci``, ``inversion``, ``grid`` or   ``ci``
+                ``ends``, or one corner by name
 ``--cells``     kit cells to build, by full name                 the set's cells
 ``--jobs``      worker processes, one ngspice run each           one per core
 ``--build``     build folder                                     ``build``
@@ -1444,9 +1451,17 @@ typ_1p65V_125C  tt       1.65     125
 
 The ``grid`` set is the release set. It holds the kit's six corners and a
 typical grid of VDD 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.50 and 1.65 V at
--40, 25 and 125 C, 28 corners in all. ``--corners grid`` characterises the
-built cells at all of them, but the release run around it is not built
+-40, 25 and 125 C, 28 corners in all, the corners that
+``signoff/grid.limits.toml`` names. ``--corners grid`` characterises the six
+cells at all of them, and first checks that the set still names exactly the
+corners of that file. ``make grid`` builds the 28 libraries and signs them
+off with ``signoff run signoff/grid.toml``, outside CI (see `Building the
+release grid`_). The grid's other stages are not built yet
 (``own:grid:release-set``).
+
+The ``ends`` set holds the ten corners at the ends of the grid, where the
+tables bend most: the kit's six corners and the typical grid's extremes,
+0.90 and 1.65 V at -40 and 125 C. Refinement for the release runs there.
 
 How a run fails
 ---------------
@@ -1567,8 +1582,14 @@ Refinement writes the cells it refined into the file named by
 cell's table carries the command, its corners and a summary of each round in
 comments. Characterise again afterwards, because the libraries in
 ``build/liberty/`` still use the old indices, and commit the new template and
-a new sample library (``make run`` and ``make sample``). In the release run
-the same rule is to run at the nine corners at the ends of the ``grid`` set.
+a new sample library (``make run`` and ``make sample``).
+
+Before a release, ``make refine-ends`` runs the same rule at the ten corners
+of the ``ends`` set, starting from the committed template instead of the
+kit's index (``--start template``). Refinement only adds points, so the run
+first checks that each committed index holds every point of the kit's index
+of its cell and ends where it does. Each cell keeps the history of the
+earlier run above that of the new one.
 
 Checking the step rule
 ----------------------
@@ -1591,6 +1612,28 @@ to its window's end and once with the settled stop, without the cache. It
 writes the points whose written tables differ and the core-seconds per point
 of each ending to ``build/reports/endings.md``, and fails if any written
 table differs. ``--corners`` takes any corner or set.
+
+Building the release grid
+-------------------------
+
+A release needs the libraries of all 28 corners of the ``grid`` set signed
+off. You build them outside CI, on the committed template, with::
+
+   make refine-ends
+   make grid
+
+``make refine-ends`` refines the committed template at the ten corners of
+the ``ends`` set (see `Changing the index template`_). Commit the template
+it writes before you build the grid, and run ``make run`` and ``make
+sample`` again, because CI's libraries use it too. ``make grid`` then
+characterises the six cells at every grid corner and runs ``signoff run
+signoff/grid.toml``, which includes the locked ``signoff/grid.limits.toml``
+and names each corner's library. The first step that fails stops the
+target with its ``FAIL:`` line or signoff's verdict, and a failed
+characterisation leaves the libraries of an earlier run as they were. Only
+SIGNOFF PASS signs the grid off. A corner or cell that misses is left out of
+its library and stands on ``signoff/pending`` by name with its measured
+error.
 
 Mapping check
 -------------

@@ -185,7 +185,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gust", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     _common(commands.add_parser("characterise", help="NLDM Liberty per corner"))
-    _common(commands.add_parser("refine", help="refine the index template"))
+    refining = commands.add_parser("refine", help="refine the index template")
+    _common(refining)
+    refining.add_argument(
+        "--start", default="kit", choices=stages.REFINE_STARTS,
+        help="start from the kit's index of each cell or from the committed template",
+    )
     _common(commands.add_parser("run", help="every built stage for a corner set"))
     _common(commands.add_parser("steps", help="compare the edge step rule with the fixed step"))
     _common(commands.add_parser("endings", help="compare the settled stop with the whole window"))
@@ -277,7 +282,7 @@ def main(argv=None):
     if arguments.command == "refine":
         return _guarded(
             "", stages.refine, arguments.corners, arguments.cells, arguments.jobs,
-            arguments.build, arguments.template, command,
+            arguments.build, arguments.template, command, arguments.start,
         )[0]
 
     if arguments.command == "steps":

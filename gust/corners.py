@@ -1,6 +1,8 @@
 """Corner table"""
 
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 # MOS corner sections of cornerMOSlv.lib
 PROCESS_SECTION = {
@@ -100,6 +102,15 @@ def _grid():
 
 GRID = _grid()
 
+# the grid's ends, where the tables bend most: the kit's six corners and the
+# typical grid's extremes of supply and temperature
+ENDS = KIT + [
+    Corner("typ", min(GRID_VOLTAGES), min(GRID_TEMPERATURES)),
+    Corner("typ", min(GRID_VOLTAGES), max(GRID_TEMPERATURES)),
+    Corner("typ", max(GRID_VOLTAGES), min(GRID_TEMPERATURES)),
+    Corner("typ", max(GRID_VOLTAGES), max(GRID_TEMPERATURES)),
+]
+
 # supply and temperature span of every set, the grid's own
 SUPPLY_SPAN = (min(GRID_VOLTAGES), max(GRID_VOLTAGES))
 TEMPERATURE_SPAN = (min(GRID_TEMPERATURES), max(GRID_TEMPERATURES))
@@ -123,7 +134,53 @@ SETS = {
     "ci": (CI, CELLS_CI),
     "inversion": (INVERSION, CELLS_INVERSION),
     "grid": (GRID, CELLS_CI),
+    "ends": (ENDS, CELLS_CI),
 }
+
+
+# signoff's process names, the other way round
+PROCESS_LONG = {short: process for process, short in PROCESS_SHORT.items()}
+
+
+def limits_corners(path):
+    """Corners of a signoff limits file, each checked against its own name.
+
+    A missing or garbled file, a corner without a name, process, vdd or
+    temp, or one whose name does not spell its figures fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CornerError(f"limits file missing: {path}")
+    try:
+        rows = tomllib.loads(path.read_text()).get("corner")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CornerError(f"limits file {path} is not readable: {error}") from None
+    if not isinstance(rows, list) or not rows:
+        raise CornerError(f"limits file {path} names no corner")
+    corners = []
+    for row in rows:
+        try:
+            corner = Corner(PROCESS_LONG[row["process"]], float(row["vdd"]), float(row["temp"]))
+            name = str(row["name"])
+        except (KeyError, TypeError, ValueError):
+            raise CornerError(f"limits file {path}: corner {row!r} is not readable") from None
+        if corner.name != name:
+            raise CornerError(f"limits file {path}: corner {name} holds the figures of {corner.name}")
+        corners.append(corner)
+    return corners
+
+
+def check_set_against_limits(name, path):
+    """Fail unless a corner set holds exactly the corners of a signoff limits file."""
+    ours = {corner.name for corner in SETS[name][0]}
+    theirs = {corner.name for corner in limits_corners(path)}
+    if ours != theirs:
+        missing = sorted(theirs - ours)
+        extra = sorted(ours - theirs)
+        raise CornerError(
+            f"corner set {name!r} differs from {path}: lacks {', '.join(missing) or 'none'},"
+            f" holds besides {', '.join(extra) or 'none'}"
+        )
 
 
 def corner_set(name):

@@ -230,3 +230,27 @@ def test_garbled_or_missing_constraints_fail(tmp_path):
         read_pins(garbled)
     with pytest.raises(ValueError, match="constraints file missing"):
         read_pins(tmp_path / "none.txt")
+
+
+# make grid
+
+def test_make_grid_stops_at_its_first_failed_stage(tmp_path):
+    # keep an earlier run's library, and give the grid a template that is not there
+    folder = tmp_path / "liberty"
+    folder.mkdir()
+    earlier = folder / "gust_typ_1p20V_25C.lib"
+    earlier.write_text("library (gust_typ_1p20V_25C) { }\n")
+    template = tmp_path / "template.toml"
+    done = subprocess.run(
+        ["make", "--no-print-directory", "-C", str(ROOT), "grid", f"BUILD={tmp_path}",
+         f"TEMPLATE={template}", "JOBS=1"],
+        capture_output=True, text=True, timeout=300,
+    )
+    print(done.stdout)
+    print(done.stderr)
+    assert done.returncode != 0
+    lines = done.stdout.strip().splitlines()
+    assert lines[-1] == f"FAIL: template missing: {template}"
+    assert "signoff run" not in done.stdout
+    assert sorted(folder.iterdir()) == [earlier]
+    assert earlier.read_text() == "library (gust_typ_1p20V_25C) { }\n"

@@ -1,9 +1,13 @@
 """Corner table tests"""
 
+from pathlib import Path
+
 import pytest
 
 from gust import corners
 from gust.corners import Corner, parse_corner
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.mark.parametrize("corner", corners.GRID, ids=lambda corner: corner.name)
@@ -145,3 +149,72 @@ def test_corner_sets():
         "typ_0p90V_m40C", "typ_0p90V_125C", "typ_1p65V_m40C", "typ_1p65V_125C",
     ]
     assert cells == ["sg13g2_inv_2", "sg13g2_nand3b_1"]
+
+
+# the release grid against its locked limits
+
+GRID_LIMITS = ROOT / "signoff" / "grid.limits.toml"
+
+
+def kit_ships(kit, corner):
+    """Whether the kit ships a library of the corner's name."""
+    return (kit.stdcell / "lib" / f"sg13g2_stdcell_{corner.name}.lib").is_file()
+
+
+def test_grid_set_is_the_locked_grid():
+    locked = corners.limits_corners(GRID_LIMITS)
+    names = sorted(corner.name for corner in locked)
+    print(f"{len(names)} locked corners: {', '.join(names)}")
+    assert len(names) == 28 == len(set(names))
+    assert sorted(corner.name for corner in corners.GRID) == names
+    corners.check_set_against_limits("grid", GRID_LIMITS)
+
+
+def test_ends_are_the_kit_corners_and_the_grid_extremes(kit):
+    # take the kit's corners, those it ships a library of, and the typical extremes
+    locked = corners.limits_corners(GRID_LIMITS)
+    typical = [corner for corner in locked if corner.process == "typ"]
+    supplies = [min(c.vdd for c in typical), max(c.vdd for c in typical)]
+    temperatures = [min(c.temp for c in typical), max(c.temp for c in typical)]
+    ends = {corner.name for corner in locked if kit_ships(kit, corner)}
+    ends |= {
+        corner.name for corner in typical
+        if corner.vdd in supplies and corner.temp in temperatures
+    }
+    print(f"ends: {', '.join(sorted(ends))}")
+    assert len(ends) == 10
+    assert sorted(corner.name for corner in corners.ENDS) == sorted(ends)
+    assert corners.corner_set("ends") == (corners.ENDS, corners.CELLS_CI)
+
+
+def write_limits(folder, text):
+    path = folder / "grid.limits.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[corner]\nname = 1", "is not readable"),
+    ('kind = "models"\n', "names no corner"),
+    ('[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\n', "is not readable"),
+    ('[[corner]]\nname = "typ_1p20V_25C"\nprocess = "xx"\nvdd = 1.2\ntemp = 25\n',
+     "is not readable"),
+    ('[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.3\ntemp = 25\n',
+     "corner typ_1p20V_25C holds the figures of typ_1p30V_25C"),
+], ids=["garbled", "no corner", "no temp", "unknown process", "name against figures"])
+def test_garbled_limits_fail(tmp_path, text, message):
+    with pytest.raises(corners.CornerError, match=message):
+        corners.limits_corners(write_limits(tmp_path, text))
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(corners.CornerError, match="limits file missing"):
+        corners.limits_corners(tmp_path / "grid.limits.toml")
+
+
+def test_grid_set_against_other_limits_fails(tmp_path):
+    path = write_limits(
+        tmp_path, '[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+    )
+    with pytest.raises(corners.CornerError, match="differs from .*lacks none, holds besides"):
+        corners.check_set_against_limits("grid", path)

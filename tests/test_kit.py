@@ -250,13 +250,11 @@ def test_cell_index_without_max_capacitance_fails(kit, tmp_path):
         kitlib.cell_index(copy, "sg13g2_buf_8", "typ")
 
 
-def test_cell_index_of_a_garbled_max_capacitance_fails(kit, tmp_path):
-    copy = fake_cell_kit(kit, tmp_path, "sg13g2_buf_8", "max_capacitance : 2.4;", "max_capacitance : 2.4x;")
-    with pytest.raises(KitError, match="max_capacitance of sg13g2_buf_8 in .* is not a number"):
-        kitlib.cell_index(copy, "sg13g2_buf_8", "typ")
-
-
-def test_cell_index_of_an_unreadable_group_fails(kit, tmp_path):
-    copy = fake_cell_kit(kit, tmp_path, "sg13g2_buf_8", "max_capacitance : 2.4;", "max_capacitance : 2.4; }")
-    with pytest.raises(KitError, match="cell group of sg13g2_buf_8 in .* is not readable"):
+@pytest.mark.parametrize("new, message", [
+    ("max_capacitance : 2.4x;", "max_capacitance of sg13g2_buf_8 in .* is not a number"),
+    ("max_capacitance : 2.4; }", "cell group of sg13g2_buf_8 in .* is not readable"),
+], ids=["not a number", "unbalanced group"])
+def test_cell_index_of_a_garbled_group_fails(kit, tmp_path, new, message):
+    copy = fake_cell_kit(kit, tmp_path, "sg13g2_buf_8", "max_capacitance : 2.4;", new)
+    with pytest.raises(KitError, match=message):
         kitlib.cell_index(copy, "sg13g2_buf_8", "typ")

@@ -11,7 +11,7 @@ from gust import corners
 from gust import kit as kitlib
 from gust.cells import refine
 from gust.cells.refine import (
-    Decision, cell_template, check_points, decide, read_template, refine_cells, split,
+    Decision, TemplateError, cell_template, check_points, decide, read_template, refine_cells, split,
     write_template,
 )
 from gust.cells.tables import TABLES, allowed_error, interpolate
@@ -724,3 +724,35 @@ def test_sample_library_max_capacitance_is_the_kits(kit):
         shipped = kitlib.cell_index(kit, cell, "typ")["max_capacitance"]
         print(f"{cell}: written {written}, kit {shipped:g} pF")
         assert [float(value) for value in written] == [shipped], cell
+
+
+# refinement from the committed template
+
+KIT_START = {"sg13g2_inv_2": ([0.004, 0.0186, 2.5074], [0.001, 0.0468, 0.6])}
+
+
+@pytest.mark.parametrize("index", [
+    ([0.004, 0.0186, 2.5074], [0.001, 0.0468, 0.6]),
+    ([0.004, 0.0186, 1.0, 2.5074], [0.001, 0.002, 0.0468, 0.3, 0.6]),
+], ids=["the kit's own", "refined"])
+def test_committed_index_within_the_kit_passes(index):
+    refine.check_within({"sg13g2_inv_2": index}, KIT_START, "template.toml")
+
+
+@pytest.mark.parametrize("index, message", [
+    (([0.004, 2.5074], [0.001, 0.0468, 0.6]), "lacks points of the kit's index"),
+    (([0.004, 0.0186, 2.5074], [0.001, 0.0468, 0.3]), "lacks points of the kit's index"),
+    (([0.004, 0.0186, 2.5074], [0.001, 0.0468, 0.6, 1.2]), "does not end where"),
+    (([0.002, 0.004, 0.0186, 2.5074], [0.001, 0.0468, 0.6]), "does not end where"),
+], ids=["a slew missing", "the last load missing", "a load past the end", "a slew before"])
+def test_committed_index_off_the_kit_fails(index, message):
+    with pytest.raises(TemplateError, match=f"template.toml: sg13g2_inv_2 {message}"):
+        refine.check_within({"sg13g2_inv_2": index}, KIT_START, "template.toml")
+
+
+def test_refine_from_an_unknown_start_fails(tmp_path):
+    from gust import stages
+
+    with pytest.raises(TemplateError, match="unknown start 'nokit' of refinement"):
+        stages.refine("ends", None, 1, tmp_path, ROOT / "liberty" / "template.toml", "test",
+                      "nokit")

@@ -254,6 +254,22 @@ def read_template(path):
     }
 
 
+def check_within(starts, kit_starts, path):
+    """Fail unless each committed index holds the kit's index of its cell, first slew included.
+
+    Refinement only adds points, so a committed index that lacks one of the
+    kit's points, or reaches past its ends, was not refined from it.
+    """
+    for cell, (slews, loads) in starts.items():
+        kit_slews, kit_loads = kit_starts[cell]
+        if not (set(kit_slews) <= set(slews) and set(kit_loads) <= set(loads)):
+            raise TemplateError(f"template {path}: {cell} lacks points of the kit's index")
+        if (slews[0], slews[-1], loads[0], loads[-1]) != (
+            kit_slews[0], kit_slews[-1], kit_loads[0], kit_loads[-1]
+        ):
+            raise TemplateError(f"template {path}: {cell} does not end where the kit's index does")
+
+
 def cell_template(templates, cell, path):
     """Indices of one cell, failing plainly where the template lacks it."""
     if cell not in templates:
@@ -261,7 +277,7 @@ def cell_template(templates, cell, path):
     return templates[cell]
 
 
-def _histories(path):
+def histories(path):
     """Round history of each cell in an existing template, from its comments."""
     histories = {}
     current = None
@@ -283,9 +299,9 @@ def write_template(path, refined, command):
     path = Path(path)
     cells = {}
     if path.is_file():
-        histories = _histories(path)
+        kept = histories(path)
         for cell, (slews, loads) in read_template(path).items():
-            cells[cell] = (slews, loads, histories.get(cell, []))
+            cells[cell] = (slews, loads, kept.get(cell, []))
     cells.update(refined)
     lines = [
         "# gust index templates, one lu_table_template per cell, used by every library",

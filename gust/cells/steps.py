@@ -68,32 +68,44 @@ def slowest_corner(kit, cell, state, corners, headers, slews, loads, title, run_
     return next(corner for corner in corners if corner.name == name), delays
 
 
+def measure_each(kit, corner, cell, state, points, thresholds, title, run_folder, failed,
+                 option, choices):
+    """One side state at every point under each choice of one option of measure_state, uncached.
+
+    Returns the values and the core-seconds of each choice.
+    """
+    values = {}
+    seconds = {}
+    for choice in choices:
+        started = child_seconds()
+        values[choice] = measure_state(
+            kit, corner, cell, state, points, thresholds, f"{title} {choice}", run_folder,
+            None, failed, **{option: choice},
+        )
+        seconds[choice] = child_seconds() - started
+    return values, seconds
+
+
 def compare_state(kit, corner, cell, state, points, thresholds, title, run_folder, failed):
     """Both rules at every point of one side state, uncached.
 
     Returns the worst change per table and the core-seconds of each rule.
     """
-    values = {}
-    seconds = {}
-    for rule in ("fixed", "edge"):
-        started = child_seconds()
-        values[rule] = measure_state(
-            kit, corner, cell, state, points, thresholds, f"{title} {rule}", run_folder,
-            None, failed, rule=rule,
-        )
-        seconds[rule] = child_seconds() - started
+    values, seconds = measure_each(
+        kit, corner, cell, state, points, thresholds, title, run_folder, failed,
+        "rule", ("fixed", "edge"),
+    )
     return worst_differences(points, values["fixed"], values["edge"]), seconds
 
 
 def changed_points(points, before, after):
-    """Points at which any table's written digits differ between two runs, and their count."""
+    """Points at which any table's written digits differ between two runs."""
     if not (len(points) == len(before) == len(after)):
         raise ValueError("both runs must hold one value set per point")
-    changed = [
+    return [
         point for point, first, second in zip(points, before, after)
         if any(f"{first[table]:.6g}" != f"{second[table]:.6g}" for table in TABLES)
     ]
-    return changed
 
 
 def compare_endings(kit, corner, cell, state, points, thresholds, title, run_folder, failed):
@@ -102,13 +114,8 @@ def compare_endings(kit, corner, cell, state, points, thresholds, title, run_fol
     Returns the points whose written tables differ and the core-seconds of
     each ending.
     """
-    values = {}
-    seconds = {}
-    for ending in ("window", "settled"):
-        started = child_seconds()
-        values[ending] = measure_state(
-            kit, corner, cell, state, points, thresholds, f"{title} {ending}", run_folder,
-            None, failed, ending=ending,
-        )
-        seconds[ending] = child_seconds() - started
+    values, seconds = measure_each(
+        kit, corner, cell, state, points, thresholds, title, run_folder, failed,
+        "ending", ("window", "settled"),
+    )
     return changed_points(points, values["window"], values["settled"]), seconds
