@@ -537,6 +537,69 @@ host, and stays within the specification's 60. The row
 cheaper stage or a quieter timed run meets it.
 
 
+The release grid
+================
+
+``make grid`` ran with the code of commit ``9e65085``, on the committed
+template of ``f48d2ec``, which was refined over the ``ci`` and
+``inversion`` corners. The refinement at the ten ``ends`` corners did not
+run (``own:grid:ends-refinement``). The characterisation of the 28 corners
+ran on 6 workers held to cores 2 to 7 with ``taskset -c 2-7``, for its first
+half beside the 2-core CI run of ``3224561`` on cores 0 and 1::
+
+   taskset -c 2-7 make grid JOBS=6
+
+It measured 1008 side states at 152936 table points in 3892 s, 22956
+core-s, 0.150 core-s per point. The run did not record the core-seconds of
+each corner. ``signoff run signoff/grid.toml`` then ended in SIGNOFF PASS,
+with 11516 of 11516 arcs items, 616 of 616 liberty items, 168 of 168 logic
+items and the kit median at the kit's six corners within its 25 %.
+
+The table gives each corner's arcs items and, of its delay and slew items,
+the one that lies furthest outside ngspice's range, as a share of 5 % of
+the range's nearer end or 2 ps, whichever is larger. An item inside its
+range counts as 0, and ``between`` marks an item between grid points.
+signoff's own rule decided each item. The kit ships tables only at its own
+six corners.
+
+=================  ============  ==========  ========  ====================================================  ============
+corner             arcs items    worst, of   worst     where                                                 kit median
+                   passed        the bound   (ps)                                                            (%)
+=================  ============  ==========  ========  ====================================================  ============
+typ_1p20V_25C      419 of 419    0.527       7.59      xnor2_1 A-Y delay rise between                        3.04
+slow_1p08V_125C    407 of 407    0.995       26.04     a221oi_1 C1-Y delay rise between                      2.52
+fast_1p32V_m40C    407 of 407    0.705       4.08      a221oi_1 C1-Y slew fall between                       3.35
+typ_1p50V_25C      407 of 407    0.582       5.36      a221oi_1 C1-Y slew fall between                       3.14
+slow_1p35V_125C    419 of 419    0.420       6.49      a221oi_1 C1-Y slew fall between                       2.53
+fast_1p65V_m40C    407 of 407    0.848       8.05      a221oi_1 C1-Y delay rise                              3.08
+typ_0p90V_m40C     419 of 419    0.956       59.30     a221oi_1 C1-Y delay rise                              none
+typ_0p90V_25C      407 of 407    0.980       29.62     a221oi_1 C1-Y delay rise                              none
+typ_0p90V_125C     407 of 407    0.377       1.93      inv_2 A-Y slew rise between                           none
+typ_1p00V_m40C     407 of 407    0.372       1.66      inv_2 A-Y slew rise between                           none
+typ_1p00V_25C      407 of 407    0.401       11.11     a221oi_1 C1-Y slew fall                               none
+typ_1p00V_125C     419 of 419    0.826       23.45     a221oi_1 C1-Y delay rise                              none
+typ_1p10V_m40C     419 of 419    0.686       6.81      a221oi_1 C1-Y slew fall between                       none
+typ_1p10V_25C      419 of 419    0.892       6.92      a221oi_1 C1-Y slew fall                               none
+typ_1p10V_125C     419 of 419    0.323       1.31      mux2_1 A0-X when !A1&!S slew fall between             none
+typ_1p20V_m40C     419 of 419    0.672       13.68     xnor2_1 B-Y delay rise between                        none
+typ_1p20V_125C     419 of 419    0.283       1.01      mux2_1 A1-X when A0&S slew fall between               none
+typ_1p30V_m40C     413 of 413    0.402       4.10      mux2_1 A1-X when A0&S delay rise between              none
+typ_1p30V_25C      413 of 413    0.533       14.80     a221oi_1 C1-Y delay rise                              none
+typ_1p30V_125C     407 of 407    0.488       4.26      xnor2_1 A-Y delay rise between                        none
+typ_1p40V_m40C     407 of 407    0.335       0.73      mux2_1 A0-X when !A1&!S slew fall between             none
+typ_1p40V_25C      407 of 407    0.690       5.55      a221oi_1 C1-Y slew fall between                       none
+typ_1p40V_125C     407 of 407    0.859       7.47      a221oi_1 C1-Y slew fall                               none
+typ_1p50V_m40C     407 of 407    0.371       1.65      a221oi_1 C1-Y when A1&!A2&B1&!B2 delay fall between   none
+typ_1p50V_125C     407 of 407    0.990       4.66      a221oi_1 C1-Y slew fall                               none
+typ_1p65V_m40C     407 of 407    0.319       3.37      inv_2 A-Y slew rise between                           none
+typ_1p65V_25C      407 of 407    0.570       1.90      a221oi_1 C1-Y when A1&!A2&!B1&!B2 delay fall between  none
+typ_1p65V_125C     407 of 407    0.411       14.46     a221oi_1 C1-Y delay rise between                      none
+=================  ============  ==========  ========  ====================================================  ============
+
+The items nearest the bound are delays of ``sg13g2_a221oi_1`` C1 in its
+group without ``when`` at 0.90 V and at ``slow_1p08V_125C``, which signoff
+holds to the range of C1's nine side states.
+
 Drive resistance
 ================
 
