@@ -531,10 +531,35 @@ signoff fault checks, both sets                  92 s                161 s
 whole CI                                         1137 s              2761 s
 ===============================================  ==================  ==================
 
-The 2-core CI passes the budget of 45 minutes by one minute on this loaded
-host, and stays within the specification's 60. The row
-``own:ci:two-core-time`` on ``signoff/pending`` holds the miss until a
-cheaper stage or a quieter timed run meets it.
+On that loaded host the 2-core CI passed the budget of 45 minutes by one
+minute. With the grid's corner sets and ``make grid`` added, ``bash
+.ci/run`` ran again on fresh clones of ``07d8891``, each with the machine to
+itself, with 8 workers in 905 s and held to two cores in 2393 s
+(39.9 min), within the budget. The CI's stages and tables are those of
+``f48d2ec``, and the tests grew by 17. Both ended in gust SIGNOFF PASS, with
+all six faults caught, and inversion SIGNOFF PASS, and pytest gave 1206
+passed and 12 expected failures.
+
+===============================================  ==================  ==================
+step                                             8 workers, wall     2 workers, wall
+                                                 (core-min)          (core-min)
+===============================================  ==================  ==================
+pytest                                           215 s               176 s
+characterise ``ci``                              250 s (31.7)        1079 s (35.8)
+drive ``ci``                                     19 s (1.8)          66 s (2.1)
+wire study, ladder and LTRA                      3 s and 83 s        15 s and 173 s
+paths at the ``ci`` corners, in ``gust run``     32 s (3.1)          129 s (4.2)
+characterise ``inversion``                       41 s (4.0)          139 s (4.6)
+drive ``inversion``                              6 s (0.4)           16 s (0.5)
+temperature sweep, sign test, k factors and      75 s (6.9)          259 s (8.2)
+derating
+paths at both sets, after ``inversion``          18 s (1.4)          58 s (1.8)
+signoff fault checks, both sets                  59 s                129 s
+whole CI                                         905 s               2393 s
+===============================================  ==================  ==================
+
+The two runs of each kind differ by the load that the host carried, and
+the quiet ones are the figures of record.
 
 
 The release grid
