@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from gust import corners as cornerlib
+from gust import kit as kitlib
 from gust.cells.characterise import Workspace, find_logic
 from gust.cells.nldm import (
     START,
@@ -40,8 +41,6 @@ def spread(index):
 @pytest.fixture(scope="module")
 def first_states(tmp_path_factory):
     """The first side state of each cell at typ_1p20V_25C, found in ngspice."""
-    from gust import kit as kitlib
-
     kit = kitlib.open_kit()
     corner = cornerlib.parse_corner("typ_1p20V_25C")
     workspace = Workspace(tmp_path_factory.mktemp("logic"))
