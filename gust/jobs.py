@@ -1,6 +1,7 @@
 """Job executor"""
 
 import os
+import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
@@ -23,24 +24,37 @@ def worker_folder():
     return _WORKER_FOLDER
 
 
+def _used_seconds():
+    """CPU seconds of this worker and of the children it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def _call(function, item):
-    return function(item, worker_folder())
+    # time the job in its worker, which runs one job at a time
+    started = _used_seconds()
+    result = function(item, worker_folder())
+    return result, _used_seconds() - started
 
 
 def default_jobs():
     return os.cpu_count() or 1
 
 
-def run_jobs(function, items, jobs, runs_root, description):
+def run_jobs(function, items, jobs, runs_root, description, seconds=None):
     """Run function(item, run_folder) over items and return results in order.
 
     Each worker process owns one run folder under runs_root. The first
-    failure is raised after the pool has stopped.
+    failure is raised after the pool has stopped. Where seconds is a list,
+    it receives each job's core-seconds in the order of items, its worker's
+    and its ngspice runs' together.
     """
     items = list(items)
     if not items:
         return []
     results = [None] * len(items)
+    used = [0.0] * len(items)
     jobs = max(1, min(int(jobs), len(items)))
     # show progress in CI logs too, at a slower refresh where no terminal reads it
     interval = 0.1 if sys.stderr.isatty() else 10
@@ -51,7 +65,7 @@ def run_jobs(function, items, jobs, runs_root, description):
         futures = {pool.submit(_call, function, item): index for index, item in enumerate(items)}
         try:
             for future in as_completed(futures):
-                results[futures[future]] = future.result()
+                results[futures[future]], used[futures[future]] = future.result()
                 progress.update(1)
         except BaseException:
             for future in futures:
@@ -59,4 +73,6 @@ def run_jobs(function, items, jobs, runs_root, description):
             raise
         finally:
             progress.close()
+    if seconds is not None:
+        seconds.extend(used)
     return results

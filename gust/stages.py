@@ -40,7 +40,8 @@ def characterise(corner_set, cells, jobs, build, template, command):
 
     # logic and arcs
     say(f"finding the logic of {len(cells)} cells at {len(corners)} corners")
-    logic = charlib.find_logic(kit, pairs, jobs, workspace)
+    spent = {}
+    logic = charlib.find_logic(kit, pairs, jobs, workspace, spent)
 
     # tables and capacitance
     points = {
@@ -53,9 +54,9 @@ def characterise(corner_set, cells, jobs, build, template, command):
     )
     say(f"measuring {states} side states at {table_points} table points")
     measured = charlib.measure_points(
-        kit, logic, corners, points, headers, jobs, workspace, "tables"
+        kit, logic, corners, points, headers, jobs, workspace, "tables", spent=spent
     )
-    capacitance = charlib.measure_capacitance(kit, logic, corners, jobs, workspace)
+    capacitance = charlib.measure_capacitance(kit, logic, corners, jobs, workspace, spent)
 
     # build every model before any library is written, so that a failed run
     # leaves each corner's earlier library as it was
@@ -80,6 +81,17 @@ def characterise(corner_set, cells, jobs, build, template, command):
         f" with {jobs} jobs, {core:.0f} core-s, {core / table_points:.3f} core-s per point,"
         f" {core / states:.1f} core-s per side state"
     )
+
+    # core-seconds of each corner, from its own jobs
+    for corner in corners:
+        corner_points = sum(
+            len(found.states) * len(points[cell])
+            for (cell, name), found in logic.items() if name == corner.name
+        )
+        say(
+            f"{corner.name}: {corner_points} table points, {spent.get(corner.name, 0.0):.0f}"
+            f" core-s, {spent.get(corner.name, 0.0) / corner_points:.3f} core-s per point"
+        )
     return written
 
 

@@ -1,9 +1,13 @@
 """Job executor tests"""
 
 import os
+import subprocess
+import sys
+import types
 
 import pytest
 
+from gust.cells.characterise import add_seconds
 from gust.jobs import run_jobs, worker_folder
 
 
@@ -45,3 +49,44 @@ def test_no_items(tmp_path):
 def test_worker_folder_outside_a_job():
     with pytest.raises(RuntimeError, match="outside a gust job"):
         worker_folder()
+
+
+def spend_in_child(item, run_folder):
+    """Job: spend item seconds of CPU in a child process, as an ngspice run does."""
+    if item:
+        code = f"import time\nend = time.process_time() + {item}\nwhile time.process_time() < end: pass"
+        subprocess.run([sys.executable, "-c", code], check=True)
+    return item
+
+
+@pytest.mark.parametrize("items", [[0.6, 0.0], [0.0, 0.6]])
+def test_core_seconds_follow_their_jobs(tmp_path, items):
+    seconds = []
+    run_jobs(spend_in_child, items, 2, tmp_path, "test", seconds=seconds)
+    print(f"core-seconds {seconds} for jobs {items}")
+    assert len(seconds) == 2
+    busy = items.index(0.6)
+    assert 0.6 <= seconds[busy] < 1.5
+    assert seconds[1 - busy] < 0.2
+
+
+@pytest.mark.parametrize("seconds, expected", [
+    ([1.0, 2.0, 4.0], {"typ_1p20V_25C": 5.0, "slow_1p08V_125C": 2.0}),
+    ([4.0, 2.0, 1.0], {"typ_1p20V_25C": 5.0, "slow_1p08V_125C": 2.0}),
+    ([2.0, 4.0, 1.0], {"typ_1p20V_25C": 3.0, "slow_1p08V_125C": 4.0}),
+])
+def test_core_seconds_of_each_corner(seconds, expected):
+    corner = types.SimpleNamespace
+    work = [
+        ("kit", "sg13g2_inv_2", corner(name="typ_1p20V_25C")),
+        ("kit", "sg13g2_inv_2", corner(name="slow_1p08V_125C")),
+        ("kit", "sg13g2_buf_8", corner(name="typ_1p20V_25C")),
+    ]
+    spent = {"typ_1p20V_25C": 0.0}
+    add_seconds(spent, work, seconds)
+    assert spent == expected
+
+    # fail on a job without its seconds, and add nothing where no sum is kept
+    with pytest.raises(ValueError):
+        add_seconds({}, work, seconds[:2])
+    add_seconds(None, work, seconds)

@@ -36,6 +36,14 @@ def deck_title(kit, purpose):
     return f"* gust {purpose} | {kitlib.kit_version(kit)} | {ngspice_version()}"
 
 
+def add_seconds(spent, work, seconds):
+    """Add each job's core-seconds to its corner's sum, where spent is given."""
+    if spent is None:
+        return
+    for job, used in zip(work, seconds, strict=True):
+        spent[job[2].name] = spent.get(job[2].name, 0.0) + used
+
+
 # jobs: top-level functions so that the process pool can send them
 
 def _logic_job(job, run_folder):
@@ -63,15 +71,21 @@ def _pincap_job(job, run_folder):
     )
 
 
-def find_logic(kit, pairs, jobs, workspace):
-    """Logic of every (cell, corner) pair, found in ngspice."""
+def find_logic(kit, pairs, jobs, workspace, spent=None):
+    """Logic of every (cell, corner) pair, found in ngspice.
+
+    spent, where given, maps each corner's name to its core-seconds, to
+    which this stage's jobs are added.
+    """
     work = [(kit, cell, corner, workspace) for cell, corner in pairs]
-    found = run_jobs(_logic_job, work, jobs, workspace.runs, "logic")
+    seconds = []
+    found = run_jobs(_logic_job, work, jobs, workspace.runs, "logic", seconds)
+    add_seconds(spent, work, seconds)
     return {(job[1], job[2].name): logic for job, logic in zip(work, found)}
 
 
 def measure_points(kit, logic, corners, points, headers, jobs, workspace, description, span=None,
-                   rule="edge"):
+                   rule="edge", spent=None):
     """Measure every side state of every cell at each cell's list of points.
 
     points maps a cell to its (slew, load) points. span, where given, maps a
@@ -93,13 +107,15 @@ def measure_points(kit, logic, corners, points, headers, jobs, workspace, descri
 
     # start the longest decks first, so that no worker is left with one at the end
     work.sort(key=lambda job: (-len(job[4]), job[2].vdd))
-    found = run_jobs(_state_job, work, jobs, workspace.runs, description)
+    seconds = []
+    found = run_jobs(_state_job, work, jobs, workspace.runs, description, seconds)
+    add_seconds(spent, work, seconds)
     return {
         (job[1], job[2].name, job[3].pin, job[3].name): values for job, values in zip(work, found)
     }
 
 
-def measure_capacitance(kit, logic, corners, jobs, workspace):
+def measure_capacitance(kit, logic, corners, jobs, workspace, spent=None):
     """Rise and fall capacitance of every input pin, from its first side state."""
     work = []
     for corner in corners:
@@ -111,7 +127,9 @@ def measure_capacitance(kit, logic, corners, jobs, workspace):
                 if state.pin not in seen:
                     seen.add(state.pin)
                     work.append((kit, cell, corner, state, workspace))
-    found = run_jobs(_pincap_job, work, jobs, workspace.runs, "capacitance")
+    seconds = []
+    found = run_jobs(_pincap_job, work, jobs, workspace.runs, "capacitance", seconds)
+    add_seconds(spent, work, seconds)
     return {(job[1], job[2].name, job[3].pin): values for job, values in zip(work, found)}
 
 
