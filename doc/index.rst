@@ -110,6 +110,15 @@ to 50 % of the output. Slew is measured from 20 % to 80 % on a rising output
 and from 80 % to 20 % on a falling one. All of these thresholds are read from
 the shipped library header.
 
+Each slew level is timed at the output's last crossing in its own direction,
+and the two must hold the output's 50 % crossing, or the point fails. A fast
+input can couple a small bump onto the output before its edge. On
+``sg13g2_xnor2_1`` B with A at 1, at 4 ps into 1.05 fF at ``typ_0p90V_m40C``,
+the bump reaches 0.182 V, just past the 20 % level of 0.18 V, about 125 ps
+before the edge. Timed from its first crossing, the slew was 167.9 ps. The
+edge's own slew is 42.7 ps, and a run of the same deck at a fixed 0.05 ps
+step gives 42.65 ps.
+
 A delay may be negative. Behind a slow ramp into a light load, a cell whose
 switching point lies far from half the supply crosses its output threshold
 before its input does. ``sg13g2_a221oi_1`` C1, which pulls down through one

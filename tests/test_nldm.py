@@ -130,6 +130,33 @@ def test_single_point_measures(kit, typ, typ_thresholds, tmp_path, cache):
     assert values[0]["cell_fall"] > 0
 
 
+# slew behind a coupled bump
+
+# xnor2_1 B rising with A at 1, 4 ps into 1.05 fF at typ_0p90V_m40C: the fast
+# input couples a bump of 0.1817 V onto Y, past its 20 % level of 0.18 V,
+# about 125 ps before Y's edge. A run of the same deck at a fixed 0.05 ps
+# step, with the waveform written out, crossed 20 % at 151.38 ps and 80 % at
+# 194.03 ps on the edge itself.
+BUMP_POINT = (0.004, 0.00105)
+BUMP_EDGE_SLEW_NS = 0.19403 - 0.15138
+BUMP_SPAN = [(0.004, 0.001), (2.5074, 0.3)]
+
+
+@pytest.mark.spice
+def test_slew_behind_a_coupled_bump_is_the_edge(kit, tmp_path, cache):
+    corner = cornerlib.parse_corner("typ_0p90V_m40C")
+    thresholds = Thresholds.from_header(kitlib.read_header(kit, corner.process))
+    state = SideState("B", "Y", {"A": 1}, "positive_unate")
+    values = measure_state(
+        kit, corner, "sg13g2_xnor2_1", state, [BUMP_POINT], thresholds,
+        "* gust test slew behind a coupled bump", tmp_path / "run", cache,
+        span=BUMP_SPAN, rule="edge",
+    )
+    slew = values[0]["rise_transition"]
+    print(f"rise_transition {slew * 1000:.2f} ps against {BUMP_EDGE_SLEW_NS * 1000:.2f} ps")
+    assert relative(slew, BUMP_EDGE_SLEW_NS) < TIGHT_TOLERANCE
+
+
 # non-unate arc
 
 def as_tables(measured):
@@ -411,9 +438,11 @@ def test_point_block_thresholds(typ_thresholds, ending):
     block = point_block("p0", 0.1, 0.02, windows, INV_STATE, 1.2, typ_thresholds, ending)
     print(block)
     assert "meas tran p0_d1 trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1" in block
-    assert "meas tran p0_s1 trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1" in block
+    assert "meas tran p0_a1 when v(y)=0.96 fall=LAST" in block
+    assert "meas tran p0_b1 when v(y)=0.24 fall=LAST" in block
     assert "meas tran p0_d2 trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1" in block
-    assert "meas tran p0_s2 trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1" in block
+    assert "meas tran p0_a2 when v(y)=0.24 rise=LAST" in block
+    assert "meas tran p0_b2 when v(y)=0.96 rise=LAST" in block
     assert "meas tran p0_t1 when v(y)=0.6 fall=1" in block
     assert "meas tran p0_t2 when v(y)=0.6 rise=1" in block
     for tag in ("1", "2"):
@@ -438,14 +467,14 @@ def test_point_block_thresholds(typ_thresholds, ending):
         assert stop >= START + window.length
         measures = sorted(re.findall(r"^meas tran (p0_\w+)", "\n".join(part), re.M))
         if ending == "window":
-            assert measures == [f"p0_{kind}{tag}" for kind in "deflst"]
+            assert measures == [f"p0_{kind}{tag}" for kind in "abdeflt"]
             settle = re.search(
                 rf"^meas tran p0_e{tag} find v\(y\) at=(\S+)$", "\n".join(part), re.M
             )
             assert float(settle.group(1)) == pytest.approx(START + window.length, rel=1e-6)
             assert not any(line.startswith(("stop ", "let ", "delete ")) for line in part)
         else:
-            assert measures == [f"p0_{kind}{tag}" for kind in "dflst"]
+            assert measures == [f"p0_{kind}{tag}" for kind in "abdflt"]
             assert [line for line in part if line.startswith("stop ")] == [stop_line]
             assert part.index(stop_line) < part.index(tran_lines[0])
             assert f"let p0_e{tag} = v(y)[length(v(y)) - 1]" in part
@@ -480,7 +509,8 @@ ENDS = [(400e-12, 500e-12)]
 
 def point_values(**changes):
     values = {
-        "p0_d1": 70e-12, "p0_s1": 40e-12, "p0_d2": 75e-12, "p0_s2": 50e-12,
+        "p0_d1": 70e-12, "p0_a1": 120e-12, "p0_b1": 160e-12,
+        "p0_d2": 75e-12, "p0_a2": 120e-12, "p0_b2": 170e-12,
         "p0_e1": 0.0, "p0_e2": 1.2, "p0_h1": 300e-12, "p0_h2": 330e-12,
         "p0_t1": CROSSING_1, "p0_f1": CROSSING_1, "p0_l1": CROSSING_1,
         "p0_t2": CROSSING_2, "p0_f2": CROSSING_2, "p0_l2": CROSSING_2,
@@ -506,11 +536,35 @@ def test_read_points_unsettled_output_fails(changes):
         read_points(point_values(**changes), [POINT], INV_STATE, 1.2, "probe")
 
 
-@pytest.mark.parametrize("name", ["p0_s1", "p0_s2"])
-@pytest.mark.parametrize("value", [0.0, -5e-12])
-def test_read_points_slew_not_above_zero_fails(name, value):
+@pytest.mark.parametrize("tag", ["1", "2"])
+@pytest.mark.parametrize("slew", [0.0, -5e-12])
+def test_read_points_slew_not_above_zero_fails(tag, slew):
+    start = 130e-12
+    changes = {f"p0_a{tag}": start, f"p0_b{tag}": start + slew}
     with pytest.raises(SpiceError, match=r"slew of the output (rise|fall) .* not above zero at point \(0\.1, 0\.02\) in probe"):
-        read_points(point_values(**{name: value}), [POINT], INV_STATE, 1.2, "probe")
+        read_points(point_values(**changes), [POINT], INV_STATE, 1.2, "probe")
+
+
+@pytest.mark.parametrize(
+    "changes, holds",
+    [
+        ({"p0_a1": CROSSING_1}, True),
+        ({"p0_a1": CROSSING_1 + 1e-15}, False),
+        ({"p0_b1": CROSSING_1}, True),
+        ({"p0_b1": CROSSING_1 - 1e-15}, False),
+        ({"p0_a2": CROSSING_2 + 1e-15, "p0_b2": CROSSING_2 + 40e-12}, False),
+        ({"p0_a2": CROSSING_2 - 80e-12, "p0_b2": CROSSING_2 - 40e-12}, False),
+    ],
+    ids=["start at the crossing", "start 1 fs after it", "end at the crossing",
+         "end 1 fs before it", "slew after the edge", "slew before the edge"],
+)
+def test_read_points_slew_must_hold_the_delay_crossing(changes, holds):
+    values = point_values(**changes)
+    if holds:
+        read_points(values, [POINT], INV_STATE, 1.2, "probe")
+        return
+    with pytest.raises(SpiceError, match="which does not hold its delay crossing at .* in probe"):
+        read_points(values, [POINT], INV_STATE, 1.2, "probe")
 
 
 @pytest.mark.parametrize("name", ["p0_d1", "p0_d2"])
@@ -522,7 +576,7 @@ def test_read_points_keeps_a_delay_of_either_sign(name, value):
 
 
 @pytest.mark.parametrize(
-    "name, reason", [("p0_d1", "nan is not a number"), ("p0_s2", "nan s is not above zero")]
+    "name, reason", [("p0_d1", "nan is not a number"), ("p0_b2", "nan s is not above zero")]
 )
 def test_read_points_value_that_is_no_number_fails(name, reason):
     with pytest.raises(SpiceError, match=f"{reason} at point"):

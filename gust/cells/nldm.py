@@ -123,7 +123,12 @@ def output_edges(state):
 def edge_measures(key, tag, state, edge, vdd, thresholds):
     """Measures of one output edge: delay, own crossing, first and last crossing, slew.
 
-    Tag 1 is the rising input and tag 2 the falling one.
+    Tag 1 is the rising input and tag 2 the falling one. The slew's two
+    levels are timed at their last crossing in the output's direction. A fast
+    input can couple a bump onto the output before its edge, and where the
+    bump passes the slew's first level, its first crossing would start the
+    slew there (xnor2_1 B with A at 1, 4 ps into 1.05 fF at typ_0p90V_m40C:
+    167.9 ps against the edge's own 42.7 ps).
     """
     pin = net(state.pin)
     out = net(state.output)
@@ -143,18 +148,16 @@ def edge_measures(key, tag, state, edge, vdd, thresholds):
         f"meas tran {key}_f{tag} when {level} cross=1",
         f"meas tran {key}_l{tag} when {level} cross=LAST",
     ]
+
+    # time the slew on the output's last crossing of each level, its own edge
     if edge == "rise":
-        low, high = thresholds.lower_rise, thresholds.upper_rise
-        lines.append(
-            f"meas tran {key}_s{tag} trig v({out}) val={vdd * low:.6g} rise=1"
-            f" targ v({out}) val={vdd * high:.6g} rise=1"
-        )
+        start, end = thresholds.lower_rise, thresholds.upper_rise
     else:
-        low, high = thresholds.lower_fall, thresholds.upper_fall
-        lines.append(
-            f"meas tran {key}_s{tag} trig v({out}) val={vdd * high:.6g} fall=1"
-            f" targ v({out}) val={vdd * low:.6g} fall=1"
-        )
+        start, end = thresholds.upper_fall, thresholds.lower_fall
+    lines += [
+        f"meas tran {key}_a{tag} when v({out})={vdd * start:.6g} {edge}=LAST",
+        f"meas tran {key}_b{tag} when v({out})={vdd * end:.6g} {edge}=LAST",
+    ]
     return lines
 
 
@@ -237,7 +240,7 @@ def point_block(key, slew_ns, load_pf, windows, state, vdd, thresholds, ending="
 
 
 def point_names(key, ending="settled"):
-    kinds = ("d", "s", "e", "t", "f", "l") + (("h",) if ending == "settled" else ())
+    kinds = ("d", "a", "b", "e", "t", "f", "l") + (("h",) if ending == "settled" else ())
     return [f"{key}_{kind}{tag}" for tag in ("1", "2") for kind in kinds]
 
 
@@ -307,7 +310,8 @@ def read_edge(values, key, tag, edge, vdd, where, end=None):
     Where end is given, the transient stopped at its settled rails and must
     have done so before the window's end, in s. The output must have settled
     within SETTLE_SHARE of VDD of its rail, its delay threshold must be
-    crossed by its own edge alone, and its slew must be above zero. where
+    crossed by its own edge alone, and its slew must be above zero and hold
+    that crossing. where
     names the point and deck in any message.
     """
     if end is not None:
@@ -322,11 +326,21 @@ def read_edge(values, key, tag, edge, vdd, where, end=None):
     if not low <= level <= high:
         raise SpiceError(f"output not settled ({level:.6g} V) at e{tag} {where}")
     check_crossing(values, key, tag, edge, where)
-    delay, slew = values[f"{key}_d{tag}"], values[f"{key}_s{tag}"]
+    delay = values[f"{key}_d{tag}"]
+    start, end = values[f"{key}_a{tag}"], values[f"{key}_b{tag}"]
+    slew = end - start
     if not math.isfinite(delay):
         raise SpiceError(f"delay of the output {edge} {delay!r} is not a number {where}")
     if not (math.isfinite(slew) and slew > 0):
         raise SpiceError(f"slew of the output {edge} {slew:g} s is not above zero {where}")
+
+    # refuse a slew whose levels lie on another edge than the delay's crossing
+    own = values[f"{key}_t{tag}"]
+    if not start <= own <= end:
+        raise SpiceError(
+            f"slew of the output {edge} runs from {start:.4g} to {end:.4g} s, which does not"
+            f" hold its delay crossing at {own:.4g} s, {where}"
+        )
     return delay, slew
 
 

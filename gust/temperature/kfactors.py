@@ -161,7 +161,7 @@ def kfactor_deck(kit, corner, cell, logic, points, factor, thresholds, title):
             blocks.append(
                 point_block(key, state, logic.inputs, vdd, temperature, factor, thresholds)
             )
-            expected += [f"{key}_{kind}{tag}" for tag in "12" for kind in "dtflse"]
+            expected += [f"{key}_{kind}{tag}" for tag in "12" for kind in "dtflabe"]
     first_vdd, first_temperature = points[0]
     deck = render(
         "kfactor.sp",
