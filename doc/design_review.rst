@@ -302,8 +302,9 @@ S1 wire to a listed miss, and T2 overrides part of S4.
      - ``make grid`` runs ``signoff run signoff/grid.toml`` outside CI. Its
        run with the code of commit ``9e65085`` ended in SIGNOFF PASS with
        11516 of 11516 arcs items (``doc/results.rst``, The release grid).
-       The template that it used was not refined at the grid's ends
-       (``own:grid:ends-refinement``).
+       The template was refined at the grid's ends after that run, at
+       ``62f75bb`` and ``57a5593``, and the grid has not been built again on
+       it (``own:grid:ends-refinement``).
    * - S4
      - serious
      - At D = 0.2189 b^2 the exact two-pole 50 % time is 0.799 b, and both

@@ -1229,6 +1229,11 @@ option          meaning                                          default
 ``--template``  index templates, one per cell                    ``liberty/template.toml``
 ==============  ===============================================  =========================
 
+The stage ends with its wall time and core-seconds, and then one line per
+corner with that corner's table points and the core-seconds of its own
+jobs. Each job is timed in its worker, ngspice included, and a job whose
+result came from the cache counts almost nothing.
+
 Timing the paths
 ----------------
 

@@ -11,9 +11,10 @@ and 23 GiB of memory, with ngspice 45 and the ihp-sg13g2 kit under
 Index templates
 ===============
 
-``liberty/template.toml`` holds one index per cell. It was written at commit
-``f48d2ec`` by ``python -m gust refine --corners ci,inversion --jobs 6``, each
-cell refined on its own tables at the corners where it is built, from the
+``liberty/template.toml`` holds one index per cell. It was refined at the
+grid's ends at commits ``62f75bb`` and ``57a5593`` (below), from the
+template that commit ``f48d2ec`` wrote with ``python -m gust refine
+--corners ci,inversion --jobs 6``, each cell refined on its own tables at the corners where it is built, from the
 kit's own 7 by 7 index for that cell with a first slew of 4 ps put before its
 18.6 ps. The kit scales each cell's load index with its drive, so
 ``sg13g2_inv_2`` now reaches 0.6 pF and ``sg13g2_buf_8`` 2.4 pF, where the
@@ -53,6 +54,55 @@ OpenSTA extrapolates a table linearly. In the path ``short`` at
 inv_2 stage at a 10.0 ps input slew and 6.96 fF taken as 14.35 ps from the
 18.6 and 38.1 ps rows, where ngspice gives 13.59 ps for a lone inv_2 driven
 by a 10 ps ramp into 6.96 fF.
+
+Refinement at the grid's ends
+-----------------------------
+
+``make refine-ends JOBS=8`` refined the template of ``f48d2ec`` at the ten
+corners of the ``ends`` set with the code of ``f8132e2``, and wrote the
+template of ``62f75bb``. It ran for 145.0 minutes on 8 workers, 68,400
+core-s, beside about two minutes of unit tests. Round 1 checked 201,000 points of 36 side
+states at ten corners in 103.2 minutes. Round 2 took 38.4 minutes on the
+four cells with misses, and rounds 3 to 5 took 3.2 minutes on
+``sg13g2_xnor2_1`` alone.
+
+That run still timed each slew from the first crossing of its levels.
+``sg13g2_xnor2_1`` kept one miss through five rounds, its B rise_transition
+with A at 1 at ``typ_0p90V_m40C`` in the first grid cell, 37.32 ps in round
+1 and 32.01 ps in round 5 where 1.07 ps is allowed, and it gained the loads
+1.10, 1.22 and 1.48 fF in chasing it. The miss was a step, not a bend. At
+4 ps a bump that the input couples onto Y passed the 20 % level below
+1.095 fF, and the slew read 167.9 ps there against 43.5 ps just above. Commit
+``8916237`` times each slew level at its last crossing (see Cell
+characterisation in the user guide). ``sg13g2_xnor2_1`` alone was then
+refined again from its index of ``f48d2ec`` with::
+
+   python -m gust refine --corners ends --cells sg13g2_xnor2_1 --start template --jobs 8
+
+in 14.8 minutes, 6,360 core-s, and ended at 13 x 13 after two rounds. The
+other five cells were not refined again. Their worst first-round miss was
+2.05 ps where 1 ps is allowed, and no miss of theirs persisted past round 2,
+so no step of this kind was seen in them, but that was not checked by a run
+(``own:grid:ends-refinement``).
+
+===================  ======  ==========================  ========  ========  =================
+cell                 rounds  misses in the first round   index     index     points per side
+                                                         before    after     state
+===================  ======  ==========================  ========  ========  =================
+``sg13g2_inv_2``     1       0                           15 x 12   15 x 12   180
+``sg13g2_buf_8``     2       3                           9 x 10    11 x 10   90 to 110
+``sg13g2_nand3b_1``  1       0                           15 x 11   15 x 11   165
+``sg13g2_a221oi_1``  2       112                         15 x 11   18 x 15   165 to 270
+``sg13g2_mux2_1``    2       4                           11 x 10   12 x 11   110 to 132
+``sg13g2_xnor2_1``   2       4                           13 x 11   13 x 13   143 to 169
+===================  ======  ==========================  ========  ========  =================
+
+The worst first misses were ``sg13g2_a221oi_1`` C1 cell_fall at
+``typ_1p65V_125C``, 2.05 ps where 1.00 ps is allowed, and ``sg13g2_xnor2_1``
+B cell_fall with A at 0 at ``typ_1p65V_125C``, 1.36 ps where 1.12 ps is
+allowed. A library of all six cells now holds 7923 table points against
+5462 before, 45 % more, and 2205 of the 2461 new ones are
+``sg13g2_a221oi_1``'s.
 
 
 Step rule
@@ -179,13 +229,14 @@ groups at every point, for ``sg13g2_a221oi_1``, ``sg13g2_mux2_1`` and
 
 The rule narrows the path stage's slew test. At the stage of
 ``xnor_side`` (``sg13g2_xnor2_1`` A with B at 1), the B group's own slew for
-the rising input is 54.50 ps at the path's 28.60 ps and 6.72 fF, and the
-group without ``when`` holds 61.41 ps there, 11.3 % above. A lost disable
+the rising input is 54.47 ps at the path's 28.60 ps and 6.72 fF on the
+template of ``57a5593``, and the group without ``when`` holds 61.43 ps
+there, 11.3 % above. A lost disable
 of the pin's other timing edges would move OpenSTA's slew by that much at
 most, inside the path bound, so the test needs the stage's own slew 20 %
 below and fails the rising input as a listed miss,
-``own:paths:probe:xnor-side-blind``. The falling input holds 42.73 against
-88.23 ps, and both planted faults of the disables were caught there
+``own:paths:probe:xnor-side-blind``. The falling input holds 42.68 against
+88.25 ps, and both planted faults of the disables were caught there
 (``signoff run signoff/gust.toml``, faults 6 of 6).
 
 
@@ -567,10 +618,13 @@ The release grid
 
 ``make grid`` ran with the code of commit ``9e65085``, on the committed
 template of ``f48d2ec``, which was refined over the ``ci`` and
-``inversion`` corners. The refinement at the ten ``ends`` corners did not
-run (``own:grid:ends-refinement``). The characterisation of the 28 corners
-ran on 6 workers held to cores 2 to 7 with ``taskset -c 2-7``, for its first
-half beside the 2-core CI run of ``3224561`` on cores 0 and 1::
+``inversion`` corners, and with each slew timed from the first crossing of
+its levels. The refinement at the ten ``ends`` corners and the last-crossing
+slew came after it (see Refinement at the grid's ends), and the grid has not
+been built and signed off again on them (``own:grid:ends-refinement``). The
+characterisation of the 28 corners ran on 6 workers held to cores 2 to 7
+with ``taskset -c 2-7``, for its first half beside the 2-core CI run of
+``3224561`` on cores 0 and 1::
 
    taskset -c 2-7 make grid JOBS=6
 

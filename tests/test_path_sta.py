@@ -304,8 +304,8 @@ def assert_slew_within(view, input_edge, folder):
 @pytest.mark.parametrize("input_edge", [
     pytest.param("rise", marks=pytest.mark.xfail(
         strict=True, raises=pytest.fail.Exception,
-        reason="the B group's fall_transition at xnor_side_u2/Y, 54.50 ps at the path's"
-        " 28.60 ps and 6.72 fF, lies 11.3 % below the group without when's 61.41 ps, short"
+        reason="the B group's fall_transition at xnor_side_u2/Y, 54.47 ps at the path's"
+        " 28.60 ps and 6.72 fF, lies 11.3 % below the group without when's 61.43 ps, short"
         " of the 20 % that the test needs to see a lost disable on the rising input",
     )),
     "fall",
@@ -321,8 +321,8 @@ def test_xnor_side_slew_against_ngspice(xnor_side, input_edge, tmp_path):
 @pytest.mark.parametrize("input_edge", [
     pytest.param("rise", marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="OpenSTA 54.51 ps against ngspice 48.78 ps (+11.75 %) at xnor_side_u2/Y for"
-        " the rising input; 54.50 ps is the B group's own fall_transition at the path's"
+        reason="OpenSTA 54.47 ps against ngspice 48.78 ps (+11.66 %) at xnor_side_u2/Y for"
+        " the rising input; 54.47 ps is the B group's own fall_transition at the path's"
         " 28.60 ps and 6.72 fF, so no other arc is merged in",
     )),
     "fall",
