@@ -29,11 +29,12 @@ def test_results_in_item_order(tmp_path):
     results = run_jobs(square_in_folder, items, 2, tmp_path, "test")
     assert [value for value, _, _ in results] == [item * item for item in items]
 
-    # each worker process owns one run folder under the root
+    # each worker process owns one run folder under the root; a worker that
+    # started after the other had taken every job holds an empty one
     for _, folder, pid in results:
         assert folder == f"worker-{pid}"
     folders = {path.name for path in tmp_path.iterdir()}
-    assert folders == {folder for _, folder, _ in results}
+    assert {folder for _, folder, _ in results} <= folders
     assert 1 <= len(folders) <= 2
 
 
