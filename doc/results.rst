@@ -612,6 +612,22 @@ whole CI                                         905 s               2393 s
 The two runs of each kind differ by the load that the host carried, and
 the quiet ones are the figures of record.
 
+With the template refined at the grid's ends and the last-crossing slew,
+``bash .ci/run`` ran on fresh clones of ``3dc62be``, each with the machine
+to itself. Both runs were green, with gust SIGNOFF PASS and all six faults
+caught, inversion SIGNOFF PASS, and pytest at 1218 passed and 12 expected
+failures. The 2-core time passes CI's budget of 45 minutes
+(``own:ci:two-core-time``). Characterising ``ci`` costs most of the rise,
+because a library of the six cells now holds 7923 table points against 5462.
+
+===============================================  ==================  ==================
+step                                             8 workers, wall     2 workers, wall
+===============================================  ==================  ==================
+pytest                                           284 s               260 s
+characterise ``ci``, 23769 points                448 s               1748 s
+whole CI                                         1296 s              3039 s (50.7 min)
+===============================================  ==================  ==================
+
 
 The release grid
 ================
