@@ -61,10 +61,10 @@ Refinement at the grid's ends
 ``make refine-ends JOBS=8`` refined the template of ``f48d2ec`` at the ten
 corners of the ``ends`` set with the code of ``f8132e2``, and wrote the
 template of ``62f75bb``. It ran for 145.0 minutes on 8 workers, 68,400
-core-s, beside about two minutes of unit tests. Round 1 checked 201,000 points of 36 side
-states at ten corners in 103.2 minutes. Round 2 took 38.4 minutes on the
-four cells with misses, and rounds 3 to 5 took 3.2 minutes on
-``sg13g2_xnor2_1`` alone.
+core-s, beside about two minutes of unit tests. Round 1 checked 201,000
+points of 36 side states at ten corners in 103.2 minutes. Round 2 took 38.4
+minutes on the four cells with misses, and rounds 3 to 5 took 3.2 minutes
+on ``sg13g2_xnor2_1`` alone.
 
 That run still timed each slew from the first crossing of its levels.
 ``sg13g2_xnor2_1`` kept one miss through five rounds, its B rise_transition
@@ -73,8 +73,8 @@ with A at 1 at ``typ_0p90V_m40C`` in the first grid cell, 37.32 ps in round
 1.10, 1.22 and 1.48 fF in chasing it. The miss was a step, not a bend. At
 4 ps a bump that the input couples onto Y passed the 20 % level below
 1.095 fF, and the slew read 167.9 ps there against 43.5 ps just above. Commit
-``8916237`` times each slew level at its last crossing (see Cell
-characterisation in the user guide). ``sg13g2_xnor2_1`` alone was then
+``8916237`` times each slew level at its last crossing (see How a cell
+is measured in the user guide). ``sg13g2_xnor2_1`` alone was then
 refined again from its index of ``f48d2ec`` with::
 
    python -m gust refine --corners ends --cells sg13g2_xnor2_1 --start template --jobs 8
