@@ -311,8 +311,7 @@ def read_edge(values, key, tag, edge, vdd, where, end=None):
     have done so before the window's end, in s. The output must have settled
     within SETTLE_SHARE of VDD of its rail, its delay threshold must be
     crossed by its own edge alone, and its slew must be above zero and hold
-    that crossing. where
-    names the point and deck in any message.
+    that crossing. where names the point and deck in any message.
     """
     if end is not None:
         halted = values[f"{key}_h{tag}"]
@@ -327,8 +326,8 @@ def read_edge(values, key, tag, edge, vdd, where, end=None):
         raise SpiceError(f"output not settled ({level:.6g} V) at e{tag} {where}")
     check_crossing(values, key, tag, edge, where)
     delay = values[f"{key}_d{tag}"]
-    start, end = values[f"{key}_a{tag}"], values[f"{key}_b{tag}"]
-    slew = end - start
+    slew_start, slew_end = values[f"{key}_a{tag}"], values[f"{key}_b{tag}"]
+    slew = slew_end - slew_start
     if not math.isfinite(delay):
         raise SpiceError(f"delay of the output {edge} {delay!r} is not a number {where}")
     if not (math.isfinite(slew) and slew > 0):
@@ -336,10 +335,10 @@ def read_edge(values, key, tag, edge, vdd, where, end=None):
 
     # refuse a slew whose levels lie on another edge than the delay's crossing
     own = values[f"{key}_t{tag}"]
-    if not start <= own <= end:
+    if not slew_start <= own <= slew_end:
         raise SpiceError(
-            f"slew of the output {edge} runs from {start:.4g} to {end:.4g} s, which does not"
-            f" hold its delay crossing at {own:.4g} s, {where}"
+            f"slew of the output {edge} runs from {slew_start:.4g} to {slew_end:.4g} s, which"
+            f" does not hold its delay crossing at {own:.4g} s, {where}"
         )
     return delay, slew
 
