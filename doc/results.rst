@@ -632,23 +632,23 @@ whole CI                                         1296 s              3039 s (50.
 The release grid
 ================
 
-``make grid`` ran with the code of commit ``9e65085``, on the committed
-template of ``f48d2ec``, which was refined over the ``ci`` and
-``inversion`` corners, and with each slew timed from the first crossing of
-its levels. The refinement at the ten ``ends`` corners and the last-crossing
-slew came after it (see Refinement at the grid's ends), and the grid has not
-been built and signed off again on them (``own:grid:ends-refinement``). The
-characterisation of the 28 corners ran on 6 workers held to cores 2 to 7
-with ``taskset -c 2-7``, for its first half beside the 2-core CI run of
-``3224561`` on cores 0 and 1::
+``make grid`` ran with the code of commit ``dc568f7``, on the committed
+template of ``57a5593`` and with each slew level timed at its last
+crossing. The ends refinement of that template timed the slews of five
+cells from their first crossing (see Refinement at the grid's ends), and
+its check with the last-crossing slew had not ended when the grid was built
+(``own:grid:ends-refinement``). The run used 8 workers, and for the first
+33 minutes of the characterisation it shared the machine with that check::
 
-   taskset -c 2-7 make grid JOBS=6
+   make grid JOBS=8
 
-It measured 1008 side states at 152936 table points in 3892 s, 22956
-core-s, 0.150 core-s per point. The run did not record the core-seconds of
-each corner. ``signoff run signoff/grid.toml`` then ended in SIGNOFF PASS,
-with 11516 of 11516 arcs items, 616 of 616 liberty items, 168 of 168 logic
-items and the kit median at the kit's six corners within its 25 %.
+It measured 1008 side states at 221844 table points in 4768 s, 30053
+core-s for the 25 corners that ran, 0.135 core-s per point. The three
+``ci`` corners came from the cache of ``make run``, and the table gives
+the core-s of that run for them. ``signoff run signoff/grid.toml`` then
+ended in SIGNOFF PASS, with 11504 of 11504 arcs items, 616 of 616 liberty
+items, 168 of 168 logic items, 6 of 6 reference items and the kit median
+at the kit's six corners within its 25 %.
 
 The table gives each corner's arcs items and, of its delay and slew items,
 the one that lies furthest outside ngspice's range, as a share of 5 % of
@@ -657,43 +657,43 @@ range counts as 0, and ``between`` marks an item between grid points.
 signoff's own rule decided each item. The kit ships tables only at its own
 six corners.
 
-=================  ============  ==========  ========  ====================================================  ============
-corner             arcs items    worst, of   worst     where                                                 kit median
-                   passed        the bound   (ps)                                                            (%)
-=================  ============  ==========  ========  ====================================================  ============
-typ_1p20V_25C      419 of 419    0.527       7.59      xnor2_1 A-Y delay rise between                        3.04
-slow_1p08V_125C    407 of 407    0.995       26.04     a221oi_1 C1-Y delay rise between                      2.52
-fast_1p32V_m40C    407 of 407    0.705       4.08      a221oi_1 C1-Y slew fall between                       3.35
-typ_1p50V_25C      407 of 407    0.582       5.36      a221oi_1 C1-Y slew fall between                       3.14
-slow_1p35V_125C    419 of 419    0.420       6.49      a221oi_1 C1-Y slew fall between                       2.53
-fast_1p65V_m40C    407 of 407    0.848       8.05      a221oi_1 C1-Y delay rise                              3.08
-typ_0p90V_m40C     419 of 419    0.956       59.30     a221oi_1 C1-Y delay rise                              none
-typ_0p90V_25C      407 of 407    0.980       29.62     a221oi_1 C1-Y delay rise                              none
-typ_0p90V_125C     407 of 407    0.377       1.93      inv_2 A-Y slew rise between                           none
-typ_1p00V_m40C     407 of 407    0.372       1.66      inv_2 A-Y slew rise between                           none
-typ_1p00V_25C      407 of 407    0.401       11.11     a221oi_1 C1-Y slew fall                               none
-typ_1p00V_125C     419 of 419    0.826       23.45     a221oi_1 C1-Y delay rise                              none
-typ_1p10V_m40C     419 of 419    0.686       6.81      a221oi_1 C1-Y slew fall between                       none
-typ_1p10V_25C      419 of 419    0.892       6.92      a221oi_1 C1-Y slew fall                               none
-typ_1p10V_125C     419 of 419    0.323       1.31      mux2_1 A0-X when !A1&!S slew fall between             none
-typ_1p20V_m40C     419 of 419    0.672       13.68     xnor2_1 B-Y delay rise between                        none
-typ_1p20V_125C     419 of 419    0.283       1.01      mux2_1 A1-X when A0&S slew fall between               none
-typ_1p30V_m40C     413 of 413    0.402       4.10      mux2_1 A1-X when A0&S delay rise between              none
-typ_1p30V_25C      413 of 413    0.533       14.80     a221oi_1 C1-Y delay rise                              none
-typ_1p30V_125C     407 of 407    0.488       4.26      xnor2_1 A-Y delay rise between                        none
-typ_1p40V_m40C     407 of 407    0.335       0.73      mux2_1 A0-X when !A1&!S slew fall between             none
-typ_1p40V_25C      407 of 407    0.690       5.55      a221oi_1 C1-Y slew fall between                       none
-typ_1p40V_125C     407 of 407    0.859       7.47      a221oi_1 C1-Y slew fall                               none
-typ_1p50V_m40C     407 of 407    0.371       1.65      a221oi_1 C1-Y when A1&!A2&B1&!B2 delay fall between   none
-typ_1p50V_125C     407 of 407    0.990       4.66      a221oi_1 C1-Y slew fall                               none
-typ_1p65V_m40C     407 of 407    0.319       3.37      inv_2 A-Y slew rise between                           none
-typ_1p65V_25C      407 of 407    0.570       1.90      a221oi_1 C1-Y when A1&!A2&!B1&!B2 delay fall between  none
-typ_1p65V_125C     407 of 407    0.411       14.46     a221oi_1 C1-Y delay rise between                      none
-=================  ============  ==========  ========  ====================================================  ============
+=================  ============  ==========  ========  ======================================================  ==========  ===============
+corner             arcs items    worst, of   worst     where                                                   kit         core-s
+                   passed        the bound   (ps)                                                              median (%)
+=================  ============  ==========  ========  ======================================================  ==========  ===============
+typ_1p20V_25C      419 of 419    0.298       3.01      inv_2 A-Y delay rise between                            3.46        1067 (make run)
+slow_1p08V_125C    407 of 407    0.373       1.53      mux2_1 A0-X when A1&!S slew rise between                3.00        1152 (make run)
+fast_1p32V_m40C    407 of 407    0.259       2.64      nand3b_1 B-Y when !A_N&C slew rise between              3.85        1174 (make run)
+typ_1p50V_25C      407 of 407    0.313       8.98      a221oi_1 C1-Y slew fall between                         3.67        1273
+slow_1p35V_125C    419 of 419    0.313       2.31      buf_8 A-X delay rise between                            2.97        1137
+fast_1p65V_m40C    407 of 407    0.262       7.22      a221oi_1 C1-Y when !A1&A2&!B1&B2 delay fall between     3.57        1288
+typ_0p90V_m40C     407 of 407    0.800       28.87     a221oi_1 C1-Y delay rise between                        none        1154
+typ_0p90V_25C      407 of 407    0.266       7.95      mux2_1 A1-X when A0&S delay fall between                none        1317
+typ_0p90V_125C     407 of 407    0.860       11.12     a221oi_1 C1-Y slew fall                                 none        1252
+typ_1p00V_m40C     407 of 407    0.395       13.39     a221oi_1 C1-Y slew fall between                         none        1271
+typ_1p00V_25C      407 of 407    0.601       24.00     a221oi_1 C1-Y delay rise between                        none        1329
+typ_1p00V_125C     419 of 419    0.397       1.23      mux2_1 A1-X when !A0&S slew rise between                none        1272
+typ_1p10V_m40C     419 of 419    0.224       0.45      xnor2_1 B-Y when !A slew fall between                   none        1361
+typ_1p10V_25C      419 of 419    0.332       1.66      buf_8 A-X slew fall between                             none        1285
+typ_1p10V_125C     419 of 419    0.783       19.82     a221oi_1 C1-Y delay rise                                none        1035
+typ_1p20V_m40C     419 of 419    0.412       1.27      mux2_1 A1-X when A0&S slew rise between                 none        1116
+typ_1p20V_125C     419 of 419    0.224       4.15      nand3b_1 B-Y when !A_N&C slew rise between              none        1115
+typ_1p30V_m40C     413 of 413    0.264       1.52      inv_2 A-Y slew rise between                             none        1164
+typ_1p30V_25C      413 of 413    0.668       4.93      a221oi_1 C1-Y slew fall between                         none        1141
+typ_1p30V_125C     407 of 407    0.389       0.90      inv_2 A-Y slew fall between                             none        971
+typ_1p40V_m40C     407 of 407    0.316       2.67      buf_8 A-X delay fall between                            none        1275
+typ_1p40V_25C      407 of 407    0.240       1.12      nand3b_1 B-Y slew rise between                          none        1152
+typ_1p40V_125C     407 of 407    0.316       15.62     a221oi_1 C1-Y slew rise between                         none        1092
+typ_1p50V_m40C     407 of 407    0.505       11.08     a221oi_1 C1-Y delay rise                                none        1130
+typ_1p50V_125C     407 of 407    0.414       4.14      xnor2_1 B-Y delay fall between                          none        1011
+typ_1p65V_m40C     407 of 407    0.695       19.09     a221oi_1 C1-Y delay rise                                none        1319
+typ_1p65V_25C      407 of 407    0.363       2.19      mux2_1 A1-X when A0&S delay rise between                none        1358
+typ_1p65V_125C     407 of 407    0.859       13.98     a221oi_1 C1-Y delay rise between                        none        1228
+=================  ============  ==========  ========  ======================================================  ==========  ===============
 
-The items nearest the bound are delays of ``sg13g2_a221oi_1`` C1 in its
-group without ``when`` at 0.90 V and at ``slow_1p08V_125C``, which signoff
-holds to the range of C1's nine side states.
+The items nearest the bound are delays and slews of ``sg13g2_a221oi_1`` C1
+in its group without ``when``, which signoff holds to the range of C1's
+nine side states, at 0.90 V and at the hot end of the grid.
 
 Drive resistance
 ================
