@@ -46,12 +46,16 @@ refine-ends: setup
 	$(PYTHON) -m gust refine --corners ends --start template --jobs $(JOBS) --build $(BUILD) \
 		--template $(TEMPLATE)
 
-# the release grid, outside CI: the 28 libraries, then their sign-off; the
-# first stage that fails stops it
+# the release grid, outside CI, in a build that make run has filled: the 28
+# libraries, their sign-off, the drive table, the paths and the report index;
+# the first stage that fails stops it
 grid: setup
 	$(PYTHON) -m gust characterise --corners grid --jobs $(JOBS) --build $(BUILD) \
 		--template $(TEMPLATE)
 	signoff run signoff/grid.toml -D build=$(BUILD)
+	$(PYTHON) -m gust drive --corners grid --jobs $(JOBS) --build $(BUILD)
+	$(PYTHON) -m gust paths --corners grid --jobs $(JOBS) --build $(BUILD)
+	$(PYTHON) -m gust report --corners grid --build $(BUILD)
 
 # edge step rule against the fixed step, at each cell's slowest corner
 steps: setup

@@ -419,8 +419,10 @@ key                        in          meaning
 ``sides``                  cell stage  table of the other inputs, each at 0 or 1, left out
                                        for a cell with one input
 ``wire``                   wire stage  layer of the layer table, ``metal1`` to ``metal7``
-``length_um``              wire stage  length in um, or a table of corners, each with its
-                                       own length in um
+``length_um``              wire stage  length in um, the same at every corner
+``rw_over_rs``             wire stage  the wire's R as a ratio to the smaller of its driving
+                                       arc's two Rs, from which the stage sizes the wire at
+                                       each corner (see `Sizing the wires`_)
 ``inductance_ph_per_um``   wire stage  L per um in pH, one of the wire study's values
 ``conductance_s_per_um``   wire stage  G per um in S, one of the wire study's values
 =========================  ==========  =====================================================
@@ -443,21 +445,20 @@ run and refuses it, naming the file, the path and the stage, when
   ``slew_ns``, ``load_pf`` or ``stages``,
 - a name is not a lower-case identifier or appears twice, or a note is not
   a string,
-- a slew, load or length, or a length at one corner, is not a number above
-  zero, or a table of lengths is empty,
+- a slew, load, length or ratio is not a number above zero,
 - a stage names both a cell and a wire or neither, the first stage is a
   wire, or two wires follow each other,
 - a cell is not one of the six, its pin is not one of its inputs, a side
   input is not one of its other inputs, one of them is left unset, or a
   level is not 0 or 1,
-- a layer is not in the layer table, or a wire lacks its length, L or G, or
-  gives an L or G outside the sweep,
+- a layer is not in the layer table, a wire gives both ``length_um`` and
+  ``rw_over_rs`` or neither, or it lacks L or G, or gives an L or G outside
+  the sweep,
 - a path with wires lacks ``sdf``, or a path without wires has it,
 - a declaration is neither ``gated`` nor ``mapped``, ``sdf`` is neither a
   word nor a table of corners, or a corner's table does not hold exactly
   ``rise`` and ``fall``,
-- a table of lengths or of declarations holds a key that is not a corner
-  name.
+- a table of declarations holds a key that is not a corner name.
 
 Before any deck runs, the side levels of each cell stage must select one of
 the cell's side states, found in ngspice at each corner. A stage under whose
@@ -485,34 +486,30 @@ declaration, the same at every corner and input edge.
      - a short path of small stages, in which each stage's own error is a
        large share of the path
    * - ``heavy_inv_metal1``
-     - inv_2 A, 1.3 to 4.3 mm of metal1 by corner, nand3b_1 B (A_N = 0,
-       C = 1), inv_2 A
+     - inv_2 A, metal1 at 0.85 of its Rs, nand3b_1 B (A_N = 0, C = 1),
+       inv_2 A
      - gated
      - a heavy wire behind the weak driver, with the chain's cells
    * - ``heavy_buf_metal1``
-     - buf_8 A, 1.4, 2 and 3 mm of metal1 at the fast, typical and slow
-       corner, inv_2 A
+     - buf_8 A, metal1 at 2.3 times its Rs, inv_2 A
      - mapped
      - a heavy wire behind the strong driver, beyond the SDF family
    * - ``edge_buf_metal1``
-     - buf_8 A, 0.5, 0.75 and 1.2 mm of metal1 at the fast, typical and
-       slow corner, inv_2 A
+     - buf_8 A, metal1 at 0.88 of its Rs, inv_2 A
      - gated
      - the strong driver at the edge of the SDF family
    * - ``heavy_buf_metal2``
-     - buf_8 A, 1.9, 3 and 4.7 mm of metal2 with L = 0.6 pH/um at the fast,
-       typical and slow corner, inv_2 A
+     - buf_8 A, metal2 with L = 0.6 pH/um at 2.2 times its Rs, inv_2 A
      - mapped
      - a heavy wire behind the strong driver on metal2, beyond the SDF
        family
    * - ``wire_inv_metal1``
-     - inv_2 A, metal1 of the lengths of ``heavy_inv_metal1``, inv_2 A into
-       2 fF
+     - inv_2 A, metal1 at 0.85 of its Rs, inv_2 A into 2 fF
      - gated
      - a heavy wire behind the weak driver into a light load
    * - ``wire_inv_metal2``
-     - inv_2 A, 2.05 to 6.7 mm of metal2 with L = 0.6 pH/um by corner,
-       inv_2 A into 2 fF
+     - inv_2 A, metal2 with L = 0.6 pH/um at 0.85 of its Rs, inv_2 A into
+       2 fF
      - gated
      - a heavy wire behind the weak driver on metal2
    * - ``xnor_side``
@@ -538,11 +535,12 @@ declaration, the same at every corner and input edge.
      - the positive-unate pin of nand3b_1, and a wire with G
 
 The metal1 wires have L = 0.3 pH/um, except the one of ``nand_aoi``, which
-has L = 0. The heavy wires are sized for each corner by the Rs of their
-driving arcs. Behind inv_2 the wire's Rw is about 0.85 of the smaller of
-the driver's two Rs. Behind buf_8 it is 0.87 to 0.90 of Rs in
-``edge_buf_metal1``, and 2.1 to 2.5 times Rs in the two mapped paths, where
-the near end still crosses its threshold upward (see `The SDF`_).
+has L = 0. The heavy wires are given by ``rw_over_rs``, so that the one
+list holds its family at every corner. Behind inv_2 the wire's Rw is 0.85
+of the smaller of the driver's two Rs. Behind buf_8 it is 0.88 of Rs in
+``edge_buf_metal1``, and 2.3 and 2.2 times Rs in the two mapped paths,
+where the near end still crosses its threshold upward (see `The SDF`_).
+The wires of ``aoi_mux`` and ``nand_aoi`` have fixed lengths.
 
 Where a path runs
 ~~~~~~~~~~~~~~~~~
@@ -550,15 +548,14 @@ Where a path runs
 ``--corners`` names corner sets, or single corners, separated by commas. A
 path runs at every corner of a named set whose cells include all of the
 path's cells, and a corner named alone counts as holding the six cells. The
-whole list therefore runs at the ``ci`` corners, and at the ``inversion``
+whole list therefore runs at the ``ci`` and ``grid`` corners, and at the ``inversion``
 corners only the paths of inv_2 and nand3b_1, which in the committed list
 are ``chain``, ``short``, ``heavy_inv_metal1``, ``wire_inv_metal1`` and
 ``wire_inv_metal2``. Each of these corners needs its library in
 ``build/liberty``. The stage stops before any run where a library or the
 layer table is missing, or where no path of the list runs at the corners
 named. It also stops before any run where a wired path runs at a corner
-that its table of lengths lacks, or at a corner and input edge that its
-``sdf`` does not declare.
+and input edge that its ``sdf`` does not declare.
 
 Names in the netlist
 ~~~~~~~~~~~~~~~~~~~~
@@ -608,6 +605,33 @@ in a pole class and in the families take this Rs. The drive table holds
 only the default arc, which can be far from the path's own (probe P1 in
 ``doc/design_review.rst``), so the path stage does not read
 ``build/drive``.
+
+Sizing the wires
+~~~~~~~~~~~~~~~~
+
+A wire given by ``rw_over_rs`` is sized at each corner once the Rs of its
+driving arc is measured, and before any path deck runs. Its length is the
+ratio times the smaller of the arc's rise and fall Rs, over the layer's R
+per um, rounded to the nearest 10 um, half a step up. A wire that would be
+shorter than 5 um fails. A wire given by ``length_um`` keeps its length.
+The declaration check and the rules of the SDF family then run on the
+computed lengths, and the corner's report gives each of them.
+
+The stage then refuses the whole list, naming each path, wire or net and
+its corner, when
+
+- a wire's near end starts at z2/c of 0.45 or more for either edge. The
+  figure comes from the wire's two moments behind the smaller Rs, with
+  Ls = 0, into the receiver's pin capacitance or the path's load. The near
+  end's model starts at z2/c of its final value, and from about one half
+  it never crosses the driver's threshold upward, so the SDF would have no
+  near end. On an RC line into no load, z2/c is R/(R + 4 Rs), which
+  reaches 0.45 at Rw of 3.27 Rs.
+- a cell's output net holds more than the driver's ``max_capacitance`` in
+  the corner's library. The net's total is its wire's C and the larger of
+  its receiver's two pin capacitances, or the path's load. Past
+  ``max_capacitance`` OpenSTA would time the cell on an extrapolation of
+  its tables.
 
 The SDF
 ~~~~~~~
@@ -846,19 +870,19 @@ misses the bound is fixed at its cause, never by a change of its
 declaration.
 
 The gate and the map each need heavy wires. The run fails at a corner and
-input edge that breaks one of these rules, where the ``ci`` corners are
-those of the set that the run covers.
+input edge that breaks one of these rules. A full corner is one where every
+path of the list runs, such as the ``ci`` and ``grid`` corners.
 
 ========================  ======================================================================
 corners                   rule at each corner and input edge
 ========================  ======================================================================
 every corner of the run   at least 2 gated paths carry 20 % or more of their ngspice delay in
                           wires
-each ``ci`` corner        at least 1 gated path has a buf_8 driver whose wire has Rw at least
+each full corner          at least 1 gated path has a buf_8 driver whose wire has Rw at least
                           0.8 of its Rs
-each ``ci`` corner        at least 2 mapped paths carry 30 % or more of their ngspice delay in
+each full corner          at least 2 mapped paths carry 30 % or more of their ngspice delay in
                           wires
-each ``ci`` corner        at least 2 paths, gated or mapped, carry 30 % or more of their ngspice
+each full corner          at least 2 paths, gated or mapped, carry 30 % or more of their ngspice
                           delay in wires
 ========================  ======================================================================
 
@@ -896,7 +920,8 @@ When the stage fails
 ~~~~~~~~~~~~~~~~~~~~
 
 The stage stops at once with one line that begins with ``FAIL:`` when an
-input is missing or refused, an ngspice run fails, the SDF writer refuses a
+input is missing or refused, the sizing refuses a wire or a net (see
+`Sizing the wires`_), an ngspice run fails, the SDF writer refuses a
 wire, the written SDF does not read back to its models, OpenSTA warns or
 fails, or OpenSTA's annotation list does not match the wires. Such a stop
 comes before the correlation of the corner, and the summary report is not
@@ -988,6 +1013,10 @@ section                            content
                                    then the count within the bound of each view and of mapped paths
 SDF budget                         the terms of the budget of each wired path and its SDF view error
 Rs of the arcs                     Rs of each arc that drives a wire, for both output edges
+wire lengths                       each wire with its ratio or given length, the smaller Rs, its length,
+                                   Rw, Rw/Rs and its near end's z2/c for each edge
+net loads                          each cell's output net with its total capacitance against its
+                                   driver's ``max_capacitance``
 SDF wires                          each wire stage and edge with its Rw/Rs, pole class and gated
                                    family, the model and the linear ladder, the model's error and
                                    its far end's, the Elmore difference, ngspice, the premise's and
@@ -1009,8 +1038,10 @@ The summary opens with a table of each corner and view, with its number of
 judged path delays, how many lie within the bound, the median and worst
 error, the worst path, the number of mapped path delays and the worst of
 them, and a count over all corners. The median and worst path error of each
-delay calculator at each corner follow, then the verdict of each class of the
-SDF wire gate, then the model, premise and Elmore table, the SDF family and
+delay calculator at each corner follow, with a note on the rows of
+``prima`` and ``ccs_ceff`` that OpenSTA runs them as ``dmp_ceff_elmore``.
+The index of ``python -m gust report`` carries the same note on their rows.
+Then come the verdict of each class of the SDF wire gate, then the model, premise and Elmore table, the SDF family and
 the cell and wire class tables, each over all corners.
 
 Each report begins with the command that wrote it, and each corner's report
@@ -1191,7 +1222,10 @@ target                    what it runs
 ``make refine-ends``      ``python -m gust refine --corners ends --start template``,
                           outside CI
 ``make grid``             ``python -m gust characterise --corners grid``, then
-                          ``signoff run signoff/grid.toml``, outside CI
+                          ``signoff run signoff/grid.toml``,
+                          ``python -m gust drive --corners grid``,
+                          ``python -m gust paths --corners grid`` and
+                          ``python -m gust report --corners grid``, outside CI
 ``make configurations``   ``python -m gust configurations --corners ci``
 ``make kit-corners``      ``python -m gust characterise`` and ``signoff run`` of
                           ``signoff/kit_CORNER.toml`` at each of ``typ_1p50V_25C``,
@@ -1469,9 +1503,9 @@ typical grid of VDD 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.50 and 1.65 V at
 ``signoff/grid.limits.toml`` names. ``--corners grid`` characterises the six
 cells at all of them, and first checks that the set still names exactly the
 corners of that file. ``make grid`` builds the 28 libraries and signs them
-off with ``signoff run signoff/grid.toml``, outside CI (see `Building the
-release grid`_). The grid's other stages are not built yet
-(``own:grid:release-set``).
+off with ``signoff run signoff/grid.toml``, then times the path list at
+every grid corner, outside CI (see `Building the release grid`_). The
+grid's other stages are not built yet (``own:grid:release-set``).
 
 The ``ends`` set holds the ten corners at the ends of the grid, where the
 tables bend most: the kit's six corners and the typical grid's extremes,
@@ -1642,12 +1676,16 @@ it writes before you build the grid, and run ``make run`` and ``make
 sample`` again, because CI's libraries use it too. ``make grid`` then
 characterises the six cells at every grid corner and runs ``signoff run
 signoff/grid.toml``, which includes the locked ``signoff/grid.limits.toml``
-and names each corner's library. The first step that fails stops the
-target with its ``FAIL:`` line or signoff's verdict, and a failed
-characterisation leaves the libraries of an earlier run as they were. Only
-SIGNOFF PASS signs the grid off. A corner or cell that misses is left out of
-its library and stands on ``signoff/pending`` by name with its measured
-error.
+and names each corner's library. It goes on to the drive table of every
+grid corner and to the whole path list at every grid corner, gated as at
+the CI corners (see `How a path is timed`_), and ends with the report index
+over the grid. It runs in the build that ``make run`` filled, whose layer
+table and wire study report the path and report stages read. The first
+step that fails stops the target with its ``FAIL:`` line or signoff's
+verdict, and a failed characterisation leaves the libraries of an earlier
+run as they were. Only SIGNOFF PASS signs the grid off. A corner or cell
+that misses is left out of its library and stands on ``signoff/pending`` by
+name with its measured error.
 
 Mapping check
 -------------

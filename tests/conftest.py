@@ -47,6 +47,30 @@ class BuildCache(Cache):
         return self.build.seconds(deck_text) if found is None else found
 
 
+# Rs of each cell's driving arc in the path list at typ_1p20V_25C, in ohm,
+# as read from a make run's path report. Tests size the list's ratio wires
+# with them without running the arcs, which the path stage measures itself.
+TYP_PATH_RS = {
+    "sg13g2_a221oi_1": {"rise": 12665.6, "fall": 6082.5},
+    "sg13g2_buf_8": {"rise": 593.5, "fall": 572.9},
+    "sg13g2_inv_2": {"rise": 2015.4, "fall": 1613.2},
+    "sg13g2_nand3b_1": {"rise": 4001.0, "fall": 8619.2},
+}
+
+
+def sized_at_typ(case, layers):
+    """A path of the list with every wire sized at typ_1p20V_25C from TYP_PATH_RS."""
+    from gust.paths import netlist as netlistlib
+    from gust.paths import sizing as sizinglib
+
+    netlist = netlistlib.build(case)
+    drive = {
+        instance.name: TYP_PATH_RS[instance.stage.cell] for instance in netlist.instances
+        if instance.stage.cell in TYP_PATH_RS
+    }
+    return sizinglib.size_path(case, netlist, "typ_1p20V_25C", drive, layers)
+
+
 def apply_patch(patch_file, folder):
     """Apply a fault patch to the copy of the project's files under folder, exactly."""
     done = subprocess.run(

@@ -21,7 +21,7 @@ from gust.spice.runner import Cache, SpiceError, render
 from gust.wires import reference
 from gust.wires.extract import read_layers
 
-from conftest import CASES, ROOT, BuildCache
+from conftest import CASES, ROOT, BuildCache, sized_at_typ
 
 BUILD = ROOT / "build"
 PATH_LIST = CASES / "paths.toml"
@@ -52,7 +52,10 @@ def layers():
 @pytest.fixture
 def cases(kit, layers, typ):
     # every path sized for typ, where the tests run it
-    return {case.name: case.at(typ.name) for case in read_paths(PATH_LIST, kit, layers)}
+    assert typ.name == "typ_1p20V_25C"
+    return {
+        case.name: sized_at_typ(case, layers) for case in read_paths(PATH_LIST, kit, layers)
+    }
 
 
 @pytest.fixture

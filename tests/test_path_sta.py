@@ -31,7 +31,7 @@ from gust.paths.verilog import write_verilog
 from gust.progress import GENERATOR
 from gust.wires.extract import read_layers
 
-from conftest import CASES, ROOT, BuildCache, apply_patch
+from conftest import CASES, ROOT, BuildCache, apply_patch, sized_at_typ
 
 BUILD = ROOT / "build"
 PATH_LIST = CASES / "paths.toml"
@@ -111,7 +111,8 @@ def xnor_side(tmp_path_factory):
     kit = kitlib.open_kit()
     corner = cornerlib.parse_corner(CORNER)
     layers = read_layers(LAYERS)
-    cases = [case.at(CORNER) for case in read_paths(PATH_LIST, kit, layers)]
+    assert CORNER == "typ_1p20V_25C"
+    cases = [sized_at_typ(case, layers) for case in read_paths(PATH_LIST, kit, layers)]
     netlists = [netlistlib.build(case) for case in cases]
     case = next(case for case in cases if case.name == PATH)
     netlist = netlists[cases.index(case)]

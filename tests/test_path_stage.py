@@ -60,16 +60,46 @@ def test_wire_without_a_length_fails_before_any_run(tmp_path, capsys):
     short.write_text(
         '[[path]]\nname = "sized"\nslew_ns = 0.1\nload_pf = 0.01\nsdf = "gated"\nstages = [\n'
         '    { cell = "sg13g2_inv_2", pin = "A" },\n'
-        '    { wire = "metal1", length_um = { typ_1p20V_25C = 1000 },'
-        ' inductance_ph_per_um = 0.3, conductance_s_per_um = 0 },\n'
+        '    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0 },\n'
         '    { cell = "sg13g2_inv_2", pin = "A" },\n]\n'
     )
     status = run_paths(build, "--corners", "ci", "--paths", str(short))
     said = capsys.readouterr().out
     print(said)
     assert status == 1
-    assert "FAIL: path sized: wire on metal1 has no length at slow_1p08V_125C" in said
+    assert "wire on metal1 needs one of length_um and rw_over_rs, not neither" in said
     assert not (build / "runs").exists(), "a deck ran before the inputs were read"
+
+
+@pytest.mark.spice
+def test_sizing_refuses_before_any_path_deck(tmp_path, capsys):
+    # buf_8 behind metal1 at 4 times its Rs starts its near end near
+    # 4/(4 + 4), and 9 mm of metal2 holds about 660 fF past inv_2's 600 fF
+    build = build_with_layers(tmp_path)
+    (build / "liberty").mkdir()
+    shutil.copyfile(SAMPLE_LIBRARY, build / "liberty" / "gust_typ_1p20V_25C.lib")
+    refused = tmp_path / "paths.toml"
+    refused.write_text(
+        '[[path]]\nname = "near"\nslew_ns = 0.1\nload_pf = 0.005\nsdf = "mapped"\nstages = [\n'
+        '    { cell = "sg13g2_buf_8", pin = "A" },\n'
+        '    { wire = "metal1", rw_over_rs = 4.0, inductance_ph_per_um = 0.3,'
+        ' conductance_s_per_um = 0 },\n'
+        '    { cell = "sg13g2_inv_2", pin = "A" },\n]\n\n'
+        '[[path]]\nname = "heavy"\nslew_ns = 0.1\nload_pf = 0.005\nsdf = "mapped"\nstages = [\n'
+        '    { cell = "sg13g2_inv_2", pin = "A" },\n'
+        '    { wire = "metal2", length_um = 9000, inductance_ph_per_um = 0,'
+        ' conductance_s_per_um = 0 },\n'
+        '    { cell = "sg13g2_inv_2", pin = "A" },\n]\n'
+    )
+    status = run_paths(build, "--corners", "typ_1p20V_25C", "--paths", str(refused))
+    said = capsys.readouterr().out
+    print(said)
+    assert status == 1
+    assert "FAIL: the path list is refused:" in said
+    assert "path near at typ_1p20V_25C: wire near_n1 (rise) starts its near end at z2/c" in said
+    assert "path heavy at typ_1p20V_25C: net heavy_n1 holds" in said
+    assert "past the max_capacitance of sg13g2_inv_2, 600.0 fF" in said
+    assert not (build / "paths").exists(), "a path deck was written before the sizing"
 
 
 def test_failed_stage_leaves_no_report(tmp_path, capsys):

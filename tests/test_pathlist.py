@@ -4,7 +4,7 @@ import itertools
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, sized_at_typ
 from gust import corners as cornerlib
 from gust.cells.logic import CellLogic, side_states
 from gust.paths.pathlist import (
@@ -64,13 +64,13 @@ def test_committed_list_reads_and_uses_every_cell(cases):
     assert used == SIX
 
 
-def test_committed_list_has_heavy_wires(cases):
+def test_committed_list_has_heavy_wires(cases, layers):
     # Count wire stages of 1 to 3 mm of metal1 or metal2 right behind buf_8 or inv_2 at typ.
     heavy = []
     for case in cases:
         if "typ_1p20V_25C" not in [corner.name for corner in corners_of(case, "ci")]:
             continue
-        sized = case.at("typ_1p20V_25C")
+        sized = sized_at_typ(case, layers)
         for before, stage in zip(sized.stages, sized.stages[1:]):
             if isinstance(stage, WireStage) and stage.layer in ("metal1", "metal2") \
                     and 1000 <= stage.length_um <= 3000 \
@@ -132,7 +132,15 @@ GARBLED = [
     ("side level 1.0", entry(stages=GOOD_STAGES.replace("B = 1", "B = 1.0")),
      r"\(bad\), stage 3: side input B is 1.0, not 0 or 1"),
     ("no length", entry(stages=GOOD_STAGES.replace("length_um = 1000, ", "")),
-     r"\(bad\), stage 2: wire on metal1 has no length_um"),
+     r"\(bad\), stage 2: wire on metal1 needs one of length_um and rw_over_rs, not neither"),
+    ("length and ratio", entry(stages=GOOD_STAGES.replace(
+        "length_um = 1000", "length_um = 1000, rw_over_rs = 0.85")),
+     r"\(bad\), stage 2: wire on metal1 needs one of length_um and rw_over_rs, not length_um"
+     r" and rw_over_rs"),
+    ("ratio of zero", entry(stages=GOOD_STAGES.replace("length_um = 1000", "rw_over_rs = 0")),
+     r"\(bad\), stage 2: rw_over_rs 0 is not above zero"),
+    ("ratio as text", entry(stages=GOOD_STAGES.replace("length_um = 1000", 'rw_over_rs = "1"')),
+     r"\(bad\), stage 2: rw_over_rs '1' is not a number"),
     ("zero length", entry(stages=GOOD_STAGES.replace("1000", "0")),
      r"\(bad\), stage 2: length_um 0 is not above zero"),
     ("negative length", entry(stages=GOOD_STAGES.replace("1000", "-1000")),
@@ -164,15 +172,9 @@ GARBLED = [
      r"\(bad\): sdf at typ_1p20V_25C is not a declaration or a table of rise and fall"),
     ("sdf of a number", entry(sdf="1"),
      r"\(bad\): sdf is not a declaration or a table of corners"),
-    ("length at a wrong corner", entry(stages=GOOD_STAGES.replace(
-        "length_um = 1000", "length_um = { nokit_1p20V_25C = 1000 }")),
-     r"\(bad\), stage 2: not a corner name: 'nokit_1p20V_25C'"),
-    ("length of zero at a corner", entry(stages=GOOD_STAGES.replace(
-        "length_um = 1000", "length_um = { typ_1p20V_25C = 0 }")),
-     r"\(bad\), stage 2: length_um at typ_1p20V_25C 0 is not above zero"),
-    ("empty table of lengths", entry(stages=GOOD_STAGES.replace(
-        "length_um = 1000", "length_um = {}")),
-     r"\(bad\), stage 2: wire on metal1 has an empty table of lengths"),
+    ("table of lengths", entry(stages=GOOD_STAGES.replace(
+        "length_um = 1000", "length_um = { typ_1p20V_25C = 1000 }")),
+     r"\(bad\), stage 2: length_um \{'typ_1p20V_25C': 1000\} is not a number"),
 ]
 
 
@@ -194,35 +196,36 @@ def test_good_list_reads(kit, layers, tmp_path):
     (case,) = read_paths(path, kit, layers)
     assert [type(stage).__name__ for stage in case.stages] == ["CellStage", "WireStage", "CellStage"]
     assert case.wires[0].length_um == 1000.0
-    assert case.at("slow_1p08V_125C") == case
+    assert case.wires[0].rw_over_rs is None
+    assert case.sized
     assert case.declaration("slow_1p08V_125C", "fall") == GATED
 
 
-# lengths and declarations per corner
+# lengths by ratio and declarations per corner
 
-PER_CORNER = GOOD_STAGES.replace(
-    "length_um = 1000", "length_um = { fast_1p32V_m40C = 1400, typ_1p20V_25C = 2000 }"
-)
+BY_RATIO = GOOD_STAGES.replace("length_um = 1000", "rw_over_rs = 0.85")
 
 
-def test_lengths_per_corner(kit, layers, tmp_path):
+def test_ratio_wire_reads_unsized(kit, layers, tmp_path):
     path = tmp_path / "paths.toml"
-    path.write_text(entry(stages=PER_CORNER))
+    path.write_text(entry(stages=BY_RATIO))
     (case,) = read_paths(path, kit, layers)
+    print(case.wires[0])
     assert case.wires[0].length_um is None
-    fast, typ = case.at("fast_1p32V_m40C"), case.at("typ_1p20V_25C")
-    print(f"fast {fast.wires[0].length_um} um, typ {typ.wires[0].length_um} um")
-    assert (fast.wires[0].length_um, typ.wires[0].length_um) == (1400.0, 2000.0)
-    assert fast.wires[0].lengths == ()
-    assert [type(stage).__name__ for stage in fast.stages] == ["CellStage", "WireStage", "CellStage"]
+    assert case.wires[0].rw_over_rs == 0.85
+    assert not case.sized
+    sized = case.with_lengths([1990.0])
+    assert sized.sized and sized.wires[0].length_um == 1990.0
+    assert sized.wires[0].rw_over_rs == 0.85
+    assert [type(stage).__name__ for stage in sized.stages] == ["CellStage", "WireStage", "CellStage"]
 
 
-def test_corner_without_a_length_fails(kit, layers, tmp_path):
+def test_wrong_count_of_lengths_fails(kit, layers, tmp_path):
     path = tmp_path / "paths.toml"
-    path.write_text(entry(stages=PER_CORNER))
+    path.write_text(entry(stages=BY_RATIO))
     (case,) = read_paths(path, kit, layers)
-    with pytest.raises(PathError, match="path bad: wire on metal1 has no length at slow_1p08V_125C"):
-        case.at("slow_1p08V_125C")
+    with pytest.raises(PathError, match="path bad: 2 lengths for 1 wires"):
+        case.with_lengths([1000.0, 2000.0])
 
 
 def test_declarations_per_corner_and_edge(kit, layers, tmp_path):
@@ -253,12 +256,11 @@ def test_path_without_wires_is_gated(kit, layers, tmp_path):
     assert case.declaration("typ_1p20V_25C", "rise") == GATED
 
 
-def test_committed_list_sizes_every_wire_where_it_runs(cases):
-    # every wired path has a length and a declaration at each corner it runs at
+def test_committed_list_declares_every_wired_path_where_it_runs(cases, layers):
+    # every wired path has a declaration at each corner it runs at, and sizes at typ
     for case in cases:
-        for corner in corners_of(case, "ci,inversion"):
-            sized = case.at(corner.name)
-            assert all(wire.length_um > 0 for wire in sized.wires)
+        assert all(wire.length_um > 0 for wire in sized_at_typ(case, layers).wires)
+        for corner in corners_of(case, "ci,inversion,grid"):
             for edge in ("rise", "fall"):
                 assert case.declaration(corner.name, edge) in (GATED, MAPPED)
 

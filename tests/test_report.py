@@ -150,6 +150,34 @@ def test_index_lists_calculators_and_histograms(tmp_path):
     assert text.count("#### ") == len(figures)
 
 
+def test_fallback_calculators_carry_their_note(tmp_path):
+    results = [path("p0", 1.0), path("p0", 1.0, calculator="prima"),
+               path("p0", 1.0, calculator="ccs_ceff"), path("p0", 2.0, calculator="arnoldi")]
+    runs = [CalculatorRun(name, None, ()) for name in ("prima", "ccs_ceff", "arnoldi")]
+    build = write_build(tmp_path, [TYP], lambda corner: results, runs)
+    text = reportstage.run("typ_1p20V_25C", build, "pytest").read_text()
+    rows = index_rows(text, TYP.name)
+    print(rows)
+    assert rows["SPEF view, prima"][-1] == pathreport.FALLBACK_NOTE
+    assert rows["SPEF view, ccs_ceff"][-1] == pathreport.FALLBACK_NOTE
+    assert rows["SPEF view, arnoldi"][-1] == ""
+    assert rows[f"SPEF view, {DEFAULT_CALCULATOR}"][-1] == ""
+    assert "runs it as dmp_ceff_elmore" in pathreport.FALLBACK_NOTE
+
+    # the summary of the path stage
+    summary = pathreport.write_summary(
+        tmp_path / "paths.md", {TYP.name: results}, "pytest"
+    ).read_text()
+    notes = {
+        line.split("|")[2].strip(): line.split("|")[-2].strip()
+        for line in summary.splitlines() if line.startswith(f"| {TYP.name} | ")
+        and line.count("|") == 8
+    }
+    print(notes)
+    assert notes["prima"] == notes["ccs_ceff"] == pathreport.FALLBACK_NOTE
+    assert notes["arnoldi"] == notes[DEFAULT_CALCULATOR] == ""
+
+
 # failures
 
 def test_missing_corner_report_fails(tmp_path, capsys):

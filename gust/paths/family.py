@@ -9,13 +9,14 @@ from gust.paths.pathlist import GATED, INPUT_EDGES, MAPPED
 GATED_HEAVY_SHARE = 0.20
 GATED_HEAVY_PATHS = 2
 
-# At every ci corner and input edge, a gated path has this driver with Rw
-# at least this share of its Rs, where the premise costs most.
+# At every corner that runs the whole list, and each input edge, a gated
+# path has this driver with Rw at least this share of its Rs, where the
+# premise costs most.
 EDGE_DRIVER = "sg13g2_buf_8"
 EDGE_SHARE = 0.8
 
-# At every ci corner and input edge, at least this many mapped paths carry
-# this share of their ngspice delay in wires.
+# At every corner that runs the whole list, and each input edge, at least
+# this many mapped paths carry this share of their ngspice delay in wires.
 MAPPED_HEAVY_SHARE = 0.30
 MAPPED_HEAVY_PATHS = 2
 
@@ -94,13 +95,14 @@ def mismatches(memberships):
     return found
 
 
-def shortfalls(memberships, corner_names, ci_corner_names):
+def shortfalls(memberships, corner_names, full_corner_names):
     """A message for each corner and input edge that lacks a path the family needs.
 
     Every named corner needs GATED_HEAVY_PATHS gated paths of at least
-    GATED_HEAVY_SHARE; each of ci_corner_names also needs a gated path
-    behind EDGE_DRIVER at Rw of at least EDGE_SHARE of Rs, and
-    MAPPED_HEAVY_PATHS mapped paths of at least MAPPED_HEAVY_SHARE.
+    GATED_HEAVY_SHARE. Each of full_corner_names, which run the whole
+    list, also needs a gated path behind EDGE_DRIVER at Rw of at least
+    EDGE_SHARE of Rs, and MAPPED_HEAVY_PATHS mapped paths of at least
+    MAPPED_HEAVY_SHARE.
     """
     found = []
     for corner in corner_names:
@@ -123,7 +125,7 @@ def shortfalls(memberships, corner_names, ci_corner_names):
                     f" more of their delay in wires, fewer than {GATED_HEAVY_PATHS}"
                     f" ({', '.join(heavy) or 'none'})"
                 )
-            if corner not in ci_corner_names:
+            if corner not in full_corner_names:
                 continue
 
             # the strongest driver at the family's edge

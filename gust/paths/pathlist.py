@@ -3,7 +3,7 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from gust import corners as cornerlib
@@ -16,7 +16,7 @@ PATHS = Path("tests") / "cases" / "paths.toml"
 # keys of each entry
 PATH_KEYS = {"name", "note", "slew_ns", "load_pf", "stages", "sdf"}
 CELL_KEYS = {"cell", "pin", "sides"}
-WIRE_KEYS = {"wire", "length_um", "inductance_ph_per_um", "conductance_s_per_um"}
+WIRE_KEYS = {"wire", "length_um", "rw_over_rs", "inductance_ph_per_um", "conductance_s_per_um"}
 
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -49,26 +49,20 @@ class CellStage:
 class WireStage:
     """One wire between two stages, in the list's units.
 
-    lengths holds (corner, length) pairs where the list sizes the wire per
-    corner, and length_um is then None until the path is taken at a corner.
+    A wire is given either by its length or by rw_over_rs, its resistance as
+    a ratio to its driving arc's Rs, and length_um is then None until the
+    path is sized at a corner.
     """
 
     layer: str
     length_um: float | None
     inductance_ph_per_um: float
     conductance_s_per_um: float
-    lengths: tuple = ()
+    rw_over_rs: float | None = None
 
-    def at(self, corner_name, where=""):
+    def sized(self, length_um):
         """The wire with its length at one corner."""
-        if not self.lengths:
-            return self
-        sized = dict(self.lengths)
-        if corner_name not in sized:
-            raise PathError(f"{where}wire on {self.layer} has no length at {corner_name}")
-        return WireStage(
-            self.layer, sized[corner_name], self.inductance_ph_per_um, self.conductance_s_per_um
-        )
+        return replace(self, length_um=length_um)
 
 
 @dataclass(frozen=True)
@@ -90,14 +84,24 @@ class PathCase:
     def wires(self):
         return [stage for stage in self.stages if isinstance(stage, WireStage)]
 
-    def at(self, corner_name):
-        """The path with every wire sized for one corner."""
-        where = f"path {self.name}: "
-        stages = tuple(
-            stage.at(corner_name, where) if isinstance(stage, WireStage) else stage
-            for stage in self.stages
-        )
-        return PathCase(self.name, self.note, self.slew_ns, self.load_pf, stages, self.sdf)
+    @property
+    def sized(self):
+        """Whether every wire of the path has a length."""
+        return all(wire.length_um is not None for wire in self.wires)
+
+    def with_lengths(self, lengths):
+        """The path with its wires, in path order, given these lengths in um."""
+        lengths = list(lengths)
+        if len(lengths) != len(self.wires):
+            raise PathError(
+                f"path {self.name}: {len(lengths)} lengths for {len(self.wires)} wires"
+            )
+        stages = []
+        for stage in self.stages:
+            if isinstance(stage, WireStage):
+                stage = stage.sized(lengths.pop(0))
+            stages.append(stage)
+        return replace(self, stages=tuple(stages))
 
     def declaration(self, corner_name, input_edge):
         """Whether the path's SDF view is gated or mapped at a corner and input edge.
@@ -290,22 +294,19 @@ def _read_wire(stage, where, layers):
     layer = stage["wire"]
     if layer not in layers:
         raise PathError(f"{where}: unknown layer {layer!r}; known: {', '.join(layers)}")
-    if "length_um" not in stage:
-        raise PathError(f"{where}: wire on {layer} has no length_um")
 
-    # one length, or one per corner
-    length = stage["length_um"]
-    lengths = ()
-    if isinstance(length, dict):
-        if not length:
-            raise PathError(f"{where}: wire on {layer} has an empty table of lengths")
-        lengths = tuple(
-            (_corner_name(corner_name, where), _positive(value, f"length_um at {corner_name}", where))
-            for corner_name, value in length.items()
+    # a length, or a ratio to the driving arc's Rs
+    given = [key for key in ("length_um", "rw_over_rs") if key in stage]
+    if len(given) != 1:
+        raise PathError(
+            f"{where}: wire on {layer} needs one of length_um and rw_over_rs, not"
+            f" {' and '.join(given) or 'neither'}"
         )
-        length = None
+    length = ratio = None
+    if "length_um" in stage:
+        length = _positive(stage["length_um"], "length_um", where)
     else:
-        length = _positive(length, "length_um", where)
+        ratio = _positive(stage["rw_over_rs"], "rw_over_rs", where)
     values = {}
     for key, sweep in (
         ("inductance_ph_per_um", INDUCTANCE_PH_PER_UM),
@@ -321,7 +322,7 @@ def _read_wire(stage, where, layers):
             )
         values[key] = float(value)
     return WireStage(
-        layer, length, values["inductance_ph_per_um"], values["conductance_s_per_um"], lengths
+        layer, length, values["inductance_ph_per_um"], values["conductance_s_per_um"], ratio
     )
 
 

@@ -53,3 +53,46 @@ def pin_capacitances(path):
         if set(found.get(key, {})) != {"rise", "fall"}:
             raise PinError(f"{path}: pin {key[1]} of {key[0]} lacks a rise or fall capacitance")
     return found
+
+
+_MAX = re.compile(r"^      max_capacitance : (\S+);$")
+
+
+def max_capacitances(path):
+    """max_capacitance of every output pin, in pF, as gust's writer lays them out.
+
+    Returns {(cell, pin): value}. A missing file, a value that is not a
+    positive number or an output pin without one fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PinError(f"library missing: {path}")
+    found = {}
+    outputs = set()
+    cell = pin = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        match = _CELL.match(line)
+        if match:
+            cell, pin = match.group(1), None
+            continue
+        match = _PIN.match(line)
+        if match:
+            pin = match.group(1)
+            continue
+        match = _DIRECTION.match(line)
+        if match and cell and pin and match.group(1) == "output":
+            outputs.add((cell, pin))
+            continue
+        match = _MAX.match(line)
+        if match and cell and pin:
+            try:
+                value = float(match.group(1))
+            except ValueError:
+                raise PinError(f"{path} line {number}: {match.group(1)!r} is not a number") from None
+            if not (math.isfinite(value) and value > 0):
+                raise PinError(f"{path} line {number}: max_capacitance {value} is not positive")
+            found[(cell, pin)] = value
+    for key in sorted(outputs):
+        if key not in found:
+            raise PinError(f"{path}: output pin {key[1]} of {key[0]} has no max_capacitance")
+    return found

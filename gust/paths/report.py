@@ -4,6 +4,7 @@ import csv
 from pathlib import Path
 
 from gust.paths.correlate import DEFAULT_CALCULATOR, PATH_LIMIT_PERCENT, median, worst
+from gust.paths.sizing import LENGTH_STEP_UM, NEAR_START_LIMIT
 
 CSV_COLUMNS = [
     "view", "corner", "path", "input_edge", "row", "index", "kind", "name", "class", "edge",
@@ -17,6 +18,14 @@ CALCULATOR_COLUMNS = ["calculator", "refused", "warnings"]
 # Without CCS driver tables and a voltage_map, OpenSTA 3.1.0 runs these as
 # dmp_ceff_elmore and says so only in its debug output.
 FALLBACKS = ("prima", "ccs_ceff")
+FALLBACK_NOTE = (
+    f"without CCS driver tables OpenSTA 3.1.0 runs it as {DEFAULT_CALCULATOR}"
+)
+
+
+def calculator_note(name):
+    """The note of a calculator's row: the fallback, or none."""
+    return FALLBACK_NOTE if name in FALLBACKS else ""
 
 VIEW_NAMES = {"spef": "SPEF view", "sdf": "SDF view"}
 
@@ -307,9 +316,7 @@ def calculator_notes(results, runs):
         if same_as_default(results, run.calculator):
             notes.append(f"the same delays as {DEFAULT_CALCULATOR} at every path and stage")
         if run.calculator in FALLBACKS:
-            notes.append(
-                f"without CCS driver tables OpenSTA 3.1.0 runs it as {DEFAULT_CALCULATOR}"
-            )
+            notes.append(FALLBACK_NOTE)
         worst_found = worst(found)
         lines.append(
             f"| {run.calculator} | {said} | {len(found)} | {_percent(median([r.error for r in found]))}"
@@ -366,16 +373,51 @@ def calculator_wire_table(results, runs):
     return lines
 
 
+def sizing_table(records):
+    """Each wire's length at the corner, from its ratio or as given, and its near end's start."""
+    lines = [
+        "| path | wire | layer | rw_over_rs | smaller Rs (ohm) | length (um) | Rw (ohm)"
+        " | Rw/Rs | near end z2/c rise | near end z2/c fall |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for record in records:
+        ratio = f"{record.rw_over_rs:g}" if record.rw_over_rs is not None else "length given"
+        starts = dict(record.near_start)
+        lines.append(
+            f"| {record.path} | {record.net} | {record.layer} | {ratio}"
+            f" | {record.drive_ohm:.1f} | {record.length_um:g} | {record.wire_ohm:.1f}"
+            f" | {record.wire_ohm / record.drive_ohm:.3f} | {starts['rise']:.3f}"
+            f" | {starts['fall']:.3f} |"
+        )
+    return lines
+
+
+def load_table(loads):
+    """Each cell's output net: its total capacitance against its driver's max_capacitance."""
+    lines = [
+        "| path | net | driver | total (fF) | max_capacitance (fF) | share |",
+        "|---|---|---|---|---|---|",
+    ]
+    for load in loads:
+        lines.append(
+            f"| {load.path} | {load.net} | {load.driver_cell} | {1e3 * load.total_pf:.2f}"
+            f" | {1e3 * load.max_pf:.1f} | {100 * load.total_pf / load.max_pf:.1f} % |"
+        )
+    return lines
+
+
 def _judged_count(results):
     judged = [result for result in results if result.judged]
     return judged, [result for result in judged if result.passed]
 
 
-def write_corner(path, corner, results, command, sources, arcs=(), memberships=(), runs=()):
+def write_corner(path, corner, results, command, sources, arcs=(), memberships=(), runs=(),
+                 records=(), loads=()):
     """build/reports/CORNER/paths.md: every path in both views, its wires and stages.
 
     runs holds OpenSTA's run of each other delay calculator, whose results
-    are reported in a section of their own and never gated.
+    are reported in a section of their own and never gated. records and
+    loads are the SizedWires and NetLoads of the corner.
     """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -404,6 +446,29 @@ def write_corner(path, corner, results, command, sources, arcs=(), memberships=(
     lines += ["", "## SDF budget of each wired path", "", *budget_table(results), ""]
     if arcs:
         lines += ["## Rs of the arcs that drive wires", "", *arc_table(arcs), ""]
+    if records:
+        lines += [
+            "## Wire lengths",
+            "",
+            "A wire given by rw_over_rs is sized from the smaller of its driving arc's two Rs"
+            f" and its layer's R per um, rounded to {LENGTH_STEP_UM} um. The near end's z2/c is"
+            " where its step response starts, behind that Rs into the receiver's pin"
+            f" capacitance. The run refuses {NEAR_START_LIMIT:g} or more.",
+            "",
+            *sizing_table(records),
+            "",
+        ]
+    if loads:
+        lines += [
+            "## Net loads",
+            "",
+            "Each cell's output net, its wire's C and its receiver's larger pin capacitance or the"
+            " path's load, against the driver's max_capacitance in this corner's library. The run"
+            " refuses a net past it.",
+            "",
+            *load_table(loads),
+            "",
+        ]
     lines += [
         "## SDF wires",
         "",
@@ -505,8 +570,9 @@ def write_summary(path, results_by_corner, command, verdicts=(), memberships=())
         "",
         "Reported beside the default and not gated.",
         "",
-        "| corner | calculator | path delays | median error (%) | worst error (%) | worst path |",
-        "|---|---|---|---|---|---|",
+        "| corner | calculator | path delays | median error (%) | worst error (%) | worst path"
+        " | note |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner in results_by_corner:
         by_calculator = {}
@@ -517,7 +583,8 @@ def write_summary(path, results_by_corner, command, verdicts=(), memberships=())
             worst_found = worst(found)
             lines.append(
                 f"| {corner} | {name} | {len(found)} | {_percent(median([r.error for r in found]))}"
-                f" | {_percent(worst_found.error)} | {worst_found.path} {worst_found.input_edge} |"
+                f" | {_percent(worst_found.error)} | {worst_found.path} {worst_found.input_edge}"
+                f" | {calculator_note(name)} |"
             )
     lines.append("")
     if verdicts:

@@ -4,10 +4,13 @@ from pathlib import Path
 
 from gust import corners as cornerlib
 from gust.paths.correlate import DEFAULT_CALCULATOR
+from gust.paths.report import FALLBACK_NOTE, FALLBACKS
 from gust.paths.sta import CALCULATORS
 from gust.progress import say
 from gust.report import histogram as histogramlib
-from gust.report.tables import ReportError, corner_summary, read_calculators, read_corner
+from gust.report.tables import (
+    ReportError, corner_summary, figure_name, read_calculators, read_corner,
+)
 from gust.temperature.stage import FACTORS, INVERSION, SIGNS
 from gust.wires.gate import CLASSES, MODEL_SHARE
 
@@ -25,6 +28,12 @@ MODEL_BIN_PERCENT = 0.5
 
 def _percent(value):
     return f"{value:+.2f}"
+
+
+def _note(name):
+    """The fallback note of a calculator's row, by its name in the index."""
+    fallbacks = {figure_name("spef", calculator) for calculator in FALLBACKS}
+    return FALLBACK_NOTE if name in fallbacks else ""
 
 
 def _cells(rows, view):
@@ -151,17 +160,18 @@ def run(corner_set, build, command):
         lines += [
             f"### {corner.name}",
             "",
-            "| view or calculator | path delays | median error (%) | worst error (%) | worst path |",
-            "|---|---|---|---|---|",
+            "| view or calculator | path delays | median error (%) | worst error (%) | worst path"
+            " | note |",
+            "|---|---|---|---|---|---|",
         ]
         for name, count, middle, worst_row in corner_summary(rows_by_corner[corner.name]):
             lines.append(
                 f"| {name} | {count} | {_percent(middle)}"
                 f" | {_percent(worst_row.numbers['error_pct'])}"
-                f" | {worst_row.path} {worst_row.input_edge} |"
+                f" | {worst_row.path} {worst_row.input_edge} | {_note(name)} |"
             )
         for name, said in refused.items():
-            lines.append(f"| SPEF view, {name} | refused by OpenSTA: {said} | - | - | - |")
+            lines.append(f"| SPEF view, {name} | refused by OpenSTA: {said} | - | - | - | |")
         lines.append("")
         for name, said in warned.items():
             lines += [f"OpenSTA warned under {name}: {said}", ""]

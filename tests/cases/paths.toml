@@ -7,11 +7,13 @@
 #
 # A wired path declares its SDF view gated or mapped, for every corner or
 # per corner and input edge, and the run fails where the declaration does
-# not match the wires' Rw against the Rs of their driving arcs. Lengths are
-# given per corner where the family needs it. The gated heavy wires sit near
-# Rw = 0.85 of the smaller of the driver's two Rs, the buf_8 wire at the
-# family's edge near Rw = 0.87 to 0.90 Rs, and the mapped buf_8 wires near
-# Rw = 2.1 to 2.5 Rs, where the near end still crosses its threshold upward.
+# not match the wires' Rw against the Rs of their driving arcs. A wire is
+# given by length_um, the same at every corner, or by rw_over_rs, from
+# which the run sizes it at each corner from the smaller of its driving
+# arc's two Rs, rounded to 10 um. The gated heavy wires sit at Rw = 0.85 of
+# that Rs, the buf_8 wire at the family's edge at 0.88, and the mapped
+# buf_8 wires at 2.2 and 2.3, where the near end still crosses its
+# threshold upward.
 
 [[path]]
 name = "chain"
@@ -43,44 +45,44 @@ load_pf = 0.01
 sdf = "gated"
 stages = [
     { cell = "sg13g2_inv_2", pin = "A" },
-    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 1400, typ_1p20V_25C = 2000, slow_1p08V_125C = 3300, typ_0p90V_m40C = 4300, typ_0p90V_125C = 3850, typ_1p65V_m40C = 1300, typ_1p65V_125C = 1550 } },
+    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, rw_over_rs = 0.85 },
     { cell = "sg13g2_nand3b_1", pin = "B", sides = { A_N = 0, C = 1 } },
     { cell = "sg13g2_inv_2", pin = "A" },
 ]
 
 [[path]]
 name = "heavy_buf_metal1"
-note = "buf_8 behind metal1 at 2.2 to 2.5 times its Rs into inv_2, a wire-heavy path of the SDF map"
+note = "buf_8 behind metal1 at 2.3 times its Rs into inv_2, a wire-heavy path of the SDF map"
 slew_ns = 0.1
 load_pf = 0.005
 sdf = "mapped"
 stages = [
     { cell = "sg13g2_buf_8", pin = "A" },
-    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 1400, typ_1p20V_25C = 2000, slow_1p08V_125C = 3000 } },
+    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, rw_over_rs = 2.3 },
     { cell = "sg13g2_inv_2", pin = "A" },
 ]
 
 [[path]]
 name = "edge_buf_metal1"
-note = "buf_8 behind metal1 at 0.87 to 0.90 of its Rs into inv_2, the strongest driver at the SDF family's edge"
+note = "buf_8 behind metal1 at 0.88 of its Rs into inv_2, the strongest driver at the SDF family's edge"
 slew_ns = 0.1
 load_pf = 0.005
 sdf = "gated"
 stages = [
     { cell = "sg13g2_buf_8", pin = "A" },
-    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 500, typ_1p20V_25C = 750, slow_1p08V_125C = 1200 } },
+    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, rw_over_rs = 0.88 },
     { cell = "sg13g2_inv_2", pin = "A" },
 ]
 
 [[path]]
 name = "heavy_buf_metal2"
-note = "buf_8 behind metal2 at 2.1 to 2.3 times its Rs into inv_2, a wire-heavy path of the SDF map"
+note = "buf_8 behind metal2 at 2.2 times its Rs into inv_2, a wire-heavy path of the SDF map"
 slew_ns = 0.1
 load_pf = 0.005
 sdf = "mapped"
 stages = [
     { cell = "sg13g2_buf_8", pin = "A" },
-    { wire = "metal2", inductance_ph_per_um = 0.6, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 1900, typ_1p20V_25C = 3000, slow_1p08V_125C = 4700 } },
+    { wire = "metal2", inductance_ph_per_um = 0.6, conductance_s_per_um = 0, rw_over_rs = 2.2 },
     { cell = "sg13g2_inv_2", pin = "A" },
 ]
 
@@ -92,7 +94,7 @@ load_pf = 0.002
 sdf = "gated"
 stages = [
     { cell = "sg13g2_inv_2", pin = "A" },
-    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 1400, typ_1p20V_25C = 2000, slow_1p08V_125C = 3300, typ_0p90V_m40C = 4300, typ_0p90V_125C = 3850, typ_1p65V_m40C = 1300, typ_1p65V_125C = 1550 } },
+    { wire = "metal1", inductance_ph_per_um = 0.3, conductance_s_per_um = 0, rw_over_rs = 0.85 },
     { cell = "sg13g2_inv_2", pin = "A" },
 ]
 
@@ -104,7 +106,7 @@ load_pf = 0.002
 sdf = "gated"
 stages = [
     { cell = "sg13g2_inv_2", pin = "A" },
-    { wire = "metal2", inductance_ph_per_um = 0.6, conductance_s_per_um = 0, length_um = { fast_1p32V_m40C = 2200, typ_1p20V_25C = 3100, slow_1p08V_125C = 5200, typ_0p90V_m40C = 6700, typ_0p90V_125C = 6000, typ_1p65V_m40C = 2050, typ_1p65V_125C = 2450 } },
+    { wire = "metal2", inductance_ph_per_um = 0.6, conductance_s_per_um = 0, rw_over_rs = 0.85 },
     { cell = "sg13g2_inv_2", pin = "A" },
 ]
 
