@@ -764,9 +764,13 @@ section resonances are damped.
 At every point of the path (the input, each cell's output and each wire's
 far end) the deck measures the 50 % time after the input's 50 % and the
 20 to 80 % slew, at the thresholds of the tables. The edge at each point
-follows the timing sense of each cell's side state. At the end of its window
-every point must lie within 1 % of VDD of its rail. A slew that is not above
-zero, or a crossing before the input ramp starts, fails the run.
+follows the timing sense of each cell's side state. As in the table decks,
+each slew level is timed at its last crossing in the point's direction, so
+that a bump coupled onto the point before its edge cannot start its slew
+(see `How a cell is measured`_). At the end of its window every point must
+lie within 1 % of VDD of its rail. The run fails where a point crosses its
+50 % level more than once, or before the input ramp starts, or where its
+slew is not above zero or does not hold that crossing.
 
 A probe run sizes each edge's window. It runs both edges over the ramp and
 a settling time of 10 ns, which below 1.2 V grows by (1.2 V / VDD)^2, with

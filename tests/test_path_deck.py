@@ -317,6 +317,7 @@ def test_failed_run_names_deck_and_log(kit, typ, typ_thresholds, layers, cases, 
 
 VDD = 1.2
 PS = 1e-12
+NS = 1e-9
 
 # input slew of the made-up path, and the time from the ramp's start to its 50 %
 SLEW_NS = 0.1
@@ -330,12 +331,26 @@ def inverter_path():
     return netlistlib.build(case), states
 
 
+def point_values(tag, index, crossing, slew):
+    """Made-up measures of one point whose slew holds its crossing at its middle."""
+    return {
+        f"{tag}_c{index}": crossing, f"{tag}_f{index}": crossing, f"{tag}_l{index}": crossing,
+        f"{tag}_a{index}": crossing - slew / 2, f"{tag}_b{index}": crossing + slew / 2,
+    }
+
+
 def settled_values():
     """Made-up measures of the inverter path: both edges settle and cross after the input."""
-    return {
-        "r_s0": 100 * PS, "r_e0": VDD, "r_t1": 30 * PS, "r_s1": 40 * PS, "r_e1": 0.0,
-        "f_s0": 100 * PS, "f_e0": 0.0, "f_t1": 25 * PS, "f_s1": 50 * PS, "f_e1": VDD,
+    start = 1 * NS
+    values = {
+        "r_e0": VDD, "r_t1": 30 * PS, "r_e1": 0.0,
+        "f_e0": 0.0, "f_t1": 25 * PS, "f_e1": VDD,
     }
+    values.update(point_values("r", 0, start, 100 * PS))
+    values.update(point_values("r", 1, start + 30 * PS, 40 * PS))
+    values.update(point_values("f", 0, start, 100 * PS))
+    values.update(point_values("f", 1, start + 25 * PS, 50 * PS))
+    return values
 
 
 def test_read_times_in_order():
@@ -343,20 +358,29 @@ def test_read_times_in_order():
     times, slews, edges = decklib.read_times(settled_values(), netlist, states, VDD, SLEW_NS, "deck.sp")
     print(times, slews, edges)
     assert times == {"rise": [0.0, 30 * PS], "fall": [0.0, 25 * PS]}
-    assert slews == {"rise": [100 * PS, 40 * PS], "fall": [100 * PS, 50 * PS]}
+    assert slews["rise"] == pytest.approx([100 * PS, 40 * PS], rel=1e-9)
+    assert slews["fall"] == pytest.approx([100 * PS, 50 * PS], rel=1e-9)
     assert edges == {"rise": ["rise", "fall"], "fall": ["fall", "rise"]}
+
+
+CROSSING_1 = 1 * NS + 30 * PS
 
 
 @pytest.mark.parametrize("name, value, said", [
     ("r_e1", SETTLE_SHARE * VDD * 1.01, "not settled"),
     ("f_e1", VDD * (1 - SETTLE_SHARE * 1.01), "not settled"),
     ("r_e0", VDD * (1 - SETTLE_SHARE * 1.01), "not settled"),
-    ("r_s1", 0.0, "slew 0 s"),
-    ("f_s0", -1 * PS, "slew -1e-12 s"),
-    ("r_s1", math.nan, "slew nan s"),
+    ("r_b1", CROSSING_1 - 20 * PS, "slew 0 s"),
+    ("f_b0", 1 * NS - 51 * PS, "slew -1e-12 s"),
+    ("r_a1", math.nan, "slew nan s"),
     ("r_t1", -HALF_RAMP, "before the ramp starts"),
     ("f_t1", -HALF_RAMP - 1 * PS, "before the ramp starts"),
     ("r_t1", math.nan, "before the ramp starts"),
+    ("r_a1", CROSSING_1 + 1e-15, "does not hold the crossing"),
+    ("r_b1", CROSSING_1 - 1e-15, "does not hold the crossing"),
+    ("r_f1", CROSSING_1 - 2e-15, "first crosses its delay level"),
+    ("r_l1", CROSSING_1 + 2e-15, "last crosses its delay level"),
+    ("r_l1", math.nan, "last crosses its delay level"),
 ])
 def test_read_times_refuses(name, value, said):
     netlist, states = inverter_path()
@@ -379,9 +403,19 @@ def test_read_times_just_inside_each_limit():
     netlist, states = inverter_path()
     values = settled_values()
     values.update(r_e1=SETTLE_SHARE * VDD * 0.99, f_e1=VDD * (1 - SETTLE_SHARE * 0.99),
-                  r_t1=-HALF_RAMP * 0.99, f_s1=1e-18)
+                  r_t1=-HALF_RAMP * 0.99)
+
+    # a slew that starts at its crossing, and first and last crossings 1 fs off it
+    values.update(r_a1=CROSSING_1, r_f1=CROSSING_1 - 1e-15, r_l1=CROSSING_1 + 1e-15)
     times, slews, _ = decklib.read_times(values, netlist, states, VDD, SLEW_NS, "deck.sp")
-    assert times["rise"][1] == -HALF_RAMP * 0.99 and slews["fall"][1] == 1e-18
+    assert times["rise"][1] == -HALF_RAMP * 0.99
+    assert slews["rise"][1] == pytest.approx(20 * PS, rel=1e-9)
+
+    # a slew that ends at its crossing
+    values = settled_values()
+    values.update(f_b1=1 * NS + 25 * PS)
+    times, slews, _ = decklib.read_times(values, netlist, states, VDD, SLEW_NS, "deck.sp")
+    assert slews["fall"][1] == pytest.approx(25 * PS, rel=1e-9)
 
 
 def test_read_times_missing_value():

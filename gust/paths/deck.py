@@ -6,6 +6,7 @@ from gust.cells.logic import net
 from gust.cells.nldm import (
     RETRIES,
     RETRY_FACTOR,
+    SAME_CROSSING,
     SETTLE_SHARE,
     SMALLEST_STEP,
     START,
@@ -152,11 +153,21 @@ def transient_block(tag, slew_ns, netlist, edges, outputs, window, vdd, threshol
                 f"meas tran {tag}_t{index} trig v({net(netlist.input_port)}) val={vdd * input_share:.6g}"
                 f" {edges[0]}=1 targ v({node}) val={vdd * level:.6g} {edge}=1"
             )
-        lines.append(
-            f"meas tran {tag}_s{index} trig v({node}) val={vdd * first:.6g} {edge}=1"
-            f" targ v({node}) val={vdd * second:.6g} {edge}=1"
-        )
-        lines.append(f"meas tran {tag}_e{index} find v({node}) at={stop:.6e}")
+
+        # time the point's own edge, and its first and last crossing either way
+        crossing = f"v({node})={vdd * level:.6g}"
+        lines += [
+            f"meas tran {tag}_c{index} when {crossing} {edge}=1",
+            f"meas tran {tag}_f{index} when {crossing} cross=1",
+            f"meas tran {tag}_l{index} when {crossing} cross=LAST",
+        ]
+
+        # time the slew on the last crossing of each level, as the table decks do
+        lines += [
+            f"meas tran {tag}_a{index} when v({node})={vdd * first:.6g} {edge}=LAST",
+            f"meas tran {tag}_b{index} when v({node})={vdd * second:.6g} {edge}=LAST",
+            f"meas tran {tag}_e{index} find v({node}) at={stop:.6e}",
+        ]
     return "\n".join(lines)
 
 
@@ -171,7 +182,7 @@ def expected_names(netlist):
         for index in range(len(points(netlist))):
             if index > 0:
                 names.append(f"{tag}_t{index}")
-            names += [f"{tag}_s{index}", f"{tag}_e{index}"]
+            names += [f"{tag}_{kind}{index}" for kind in "cflabe"]
     return names
 
 
@@ -233,8 +244,9 @@ def read_times(values, netlist, states, vdd, slew_ns, deck_name):
     """Times and slews of every point for both input edges, in s.
 
     A point that has not settled within SETTLE_SHARE of VDD of its rail at
-    the end of a transient fails, and so does a slew that is not above zero
-    or a point that crosses before the input ramp starts.
+    the end of a transient fails, and so does a point that crosses its delay
+    level more than once or before the input ramp starts, and a slew that is
+    not above zero or does not hold the point's crossing.
     """
     rails = {"rise": vdd, "fall": 0.0}
     times, slews, edges = {}, {}, {}
@@ -247,10 +259,7 @@ def read_times(values, netlist, states, vdd, slew_ns, deck_name):
             level = values[f"{tag}_e{index}"]
             if not abs(level - rails[edge]) <= SETTLE_SHARE * vdd:
                 raise SpiceError(f"not settled ({level:.4g} V) at {where}")
-            slew = values[f"{tag}_s{index}"]
-            if not slew > 0:
-                raise SpiceError(f"slew {slew:g} s at {where}")
-            found_slews.append(slew)
+            found_slews.append(_slew(values, tag, index, edge, where))
             if index > 0:
                 time = values[f"{tag}_t{index}"]
                 if not time > -ramp(slew_ns) / 2:
@@ -258,6 +267,33 @@ def read_times(values, netlist, states, vdd, slew_ns, deck_name):
                 found_times.append(time)
         times[input_edge], slews[input_edge], edges[input_edge] = found_times, found_slews, along
     return times, slews, edges
+
+
+def _slew(values, tag, index, edge, where):
+    """Slew of one point after the checks of its crossing, in s.
+
+    The point must cross its delay level once, by its own edge. A bump
+    coupled onto the point before its edge would otherwise start the slew
+    there, as it did in a table deck of xnor2_1.
+    """
+    own = values[f"{tag}_c{index}"]
+    for kind, said in (("f", "first crosses"), ("l", "last crosses")):
+        other = values[f"{tag}_{kind}{index}"]
+        if not abs(other - own) <= SAME_CROSSING:
+            raise SpiceError(
+                f"{said} its delay level at {other:.4g} s against its {edge} at {own:.4g} s"
+                f" at {where}"
+            )
+    start, end = values[f"{tag}_a{index}"], values[f"{tag}_b{index}"]
+    slew = end - start
+    if not slew > 0:
+        raise SpiceError(f"slew {slew:g} s at {where}")
+    if not start <= own <= end:
+        raise SpiceError(
+            f"slew from {start:.4g} to {end:.4g} s does not hold the crossing at {own:.4g} s"
+            f" at {where}"
+        )
+    return slew
 
 
 def probe_window(corner, factor=1.0):
