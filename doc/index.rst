@@ -540,7 +540,11 @@ list holds its family at every corner. Behind inv_2 the wire's Rw is 0.85
 of the smaller of the driver's two Rs. Behind buf_8 it is 0.88 of Rs in
 ``edge_buf_metal1``, and 2.3 and 2.2 times Rs in the two mapped paths,
 where the near end still crosses its threshold upward (see `The SDF`_).
-The wires of ``aoi_mux`` and ``nand_aoi`` have fixed lengths.
+The mapped paths take a 50 ps input, as the two ``wire_inv`` paths do.
+Behind a 100 ps input, buf_8's own delay left the wire of
+``heavy_buf_metal1`` under 30 % of the path at ``fast_1p65V_m40C`` and
+``typ_1p65V_m40C``. The wires of ``aoi_mux`` and ``nand_aoi`` have fixed
+lengths.
 
 Where a path runs
 ~~~~~~~~~~~~~~~~~

@@ -52,8 +52,8 @@ stages = [
 
 [[path]]
 name = "heavy_buf_metal1"
-note = "buf_8 behind metal1 at 2.3 times its Rs into inv_2, a wire-heavy path of the SDF map"
-slew_ns = 0.1
+note = "buf_8 behind metal1 at 2.3 times its Rs into inv_2 behind a fast input, a wire-heavy path of the SDF map"
+slew_ns = 0.05
 load_pf = 0.005
 sdf = "mapped"
 stages = [
@@ -76,8 +76,8 @@ stages = [
 
 [[path]]
 name = "heavy_buf_metal2"
-note = "buf_8 behind metal2 at 2.2 times its Rs into inv_2, a wire-heavy path of the SDF map"
-slew_ns = 0.1
+note = "buf_8 behind metal2 at 2.2 times its Rs into inv_2 behind a fast input, a wire-heavy path of the SDF map"
+slew_ns = 0.05
 load_pf = 0.005
 sdf = "mapped"
 stages = [
