@@ -695,6 +695,79 @@ The items nearest the bound are delays and slews of ``sg13g2_a221oi_1`` C1
 in its group without ``when``, which signoff holds to the range of C1's
 nine side states, at 0.90 V and at the hot end of the grid.
 
+Paths at the release grid
+=========================
+
+The grid's drive table, paths and report index ran on the libraries of
+The release grid, in the same build, with the code of commit ``ad535e9``::
+
+   python -m gust drive --corners grid --jobs 8
+   python -m gust paths --corners grid --jobs 8
+   python -m gust report --corners grid
+
+These are the steps that ``make grid`` runs after its sign-off. The drive
+table measured 168 cells and corners in 245 s, 963 core-s. The path stage
+timed the twelve paths of ``tests/cases/paths.toml`` at all 28 corners,
+each from both input edges. OpenSTA's SPEF view met the 10 % bound on all
+672 path delays, and the SDF view on all 560 that the list declares gated.
+The 112 mapped ones are reported. The SDF wire gate judged 202 wires and edges of
+the wire study's gated family and passed, worst +1.766 % (+1.658 ps) on
+``heavy_buf_metal1`` falling at ``typ_1p30V_m40C``, and every rule of the
+SDF family held at every corner and input edge.
+
+=================  ===========  ==========  ========================  ===========  ==========  ==========================  ==========
+corner             SPEF view    worst       worst path, input         SDF view     worst       worst gated path, input     worst
+                   within       (%)                                   gated        (%)                                     mapped (%)
+=================  ===========  ==========  ========================  ===========  ==========  ==========================  ==========
+typ_1p20V_25C      24 of 24     +5.01       chain, fall               20 of 20     +5.59       heavy_inv_metal1, rise      +17.86
+slow_1p08V_125C    24 of 24     +4.66       chain, fall               20 of 20     +6.23       heavy_inv_metal1, rise      +20.28
+fast_1p32V_m40C    24 of 24     +5.87       chain, fall               20 of 20     +5.87       chain, fall                 +15.04
+typ_1p50V_25C      24 of 24     +6.77       short, rise               20 of 20     +6.77       short, rise                 +16.88
+slow_1p35V_125C    24 of 24     +5.77       short, rise               20 of 20     +5.92       heavy_inv_metal1, rise      +19.14
+fast_1p65V_m40C    24 of 24     +6.84       short, rise               20 of 20     +6.84       short, rise                 +14.21
+typ_0p90V_m40C     24 of 24     +4.59       chain, fall               20 of 20     +6.27       heavy_inv_metal1, rise      +20.55
+typ_0p90V_25C      24 of 24     +4.58       chain, fall               20 of 20     +6.20       heavy_inv_metal1, rise      +20.31
+typ_0p90V_125C     24 of 24     +5.21       chain, fall               20 of 20     +5.77       heavy_inv_metal1, rise      +19.58
+typ_1p00V_m40C     24 of 24     +4.80       chain, fall               20 of 20     +5.92       heavy_inv_metal1, rise      +19.47
+typ_1p00V_25C      24 of 24     +4.73       chain, fall               20 of 20     +5.78       heavy_inv_metal1, rise      +19.32
+typ_1p00V_125C     24 of 24     +5.34       chain, fall               20 of 20     +5.41       heavy_inv_metal1, rise      +18.97
+typ_1p10V_m40C     24 of 24     +5.00       chain, fall               20 of 20     +6.00       heavy_inv_metal1, rise      +18.47
+typ_1p10V_25C      24 of 24     +4.94       chain, fall               20 of 20     +5.91       heavy_inv_metal1, rise      +18.48
+typ_1p10V_125C     24 of 24     +5.32       chain, fall               20 of 20     +5.34       heavy_inv_metal1, rise      +18.41
+typ_1p20V_m40C     24 of 24     +5.10       chain, fall               20 of 20     +5.73       heavy_inv_metal1, rise      +17.57
+typ_1p20V_125C     24 of 24     +5.46       chain, fall               20 of 20     +5.46       chain, fall                 +18.02
+typ_1p30V_m40C     24 of 24     +5.23       chain, fall               20 of 20     +5.53       heavy_inv_metal1, rise      +17.16
+typ_1p30V_25C      24 of 24     +5.45       short, rise               20 of 20     +5.54       heavy_inv_metal1, rise      +17.37
+typ_1p30V_125C     24 of 24     +5.67       short, rise               20 of 20     +5.67       short, rise                 +17.61
+typ_1p40V_m40C     24 of 24     +5.74       short, rise               20 of 20     +5.74       short, rise                 +16.76
+typ_1p40V_25C      24 of 24     +6.16       short, rise               20 of 20     +6.16       short, rise                 +17.17
+typ_1p40V_125C     24 of 24     +6.35       short, rise               20 of 20     +6.35       short, rise                 +17.27
+typ_1p50V_m40C     24 of 24     +6.42       short, rise               20 of 20     +6.42       short, rise                 +16.24
+typ_1p50V_125C     24 of 24     +6.85       short, rise               20 of 20     +6.85       short, rise                 +17.11
+typ_1p65V_m40C     24 of 24     +7.37       short, rise               20 of 20     +7.37       short, rise                 +16.11
+typ_1p65V_25C      24 of 24     +7.61       short, rise               20 of 20     +7.61       short, rise                 +16.44
+typ_1p65V_125C     24 of 24     +7.56       short, rise               20 of 20     +7.56       short, rise                 +16.62
+=================  ===========  ==========  ========================  ===========  ==========  ==========================  ==========
+
+The sizing refused no wire and no net. The highest near end start was a
+z2/c of 0.413, on the 1460 um of metal2 of ``heavy_buf_metal2`` at
+``fast_1p65V_m40C``, against the limit of 0.45. The fullest net was the
+metal2 wire of ``wire_inv_metal2`` at ``typ_0p90V_m40C``, 501.0 fF against
+inv_2's ``max_capacitance`` of 600 fF.
+
+A first run of the path stage, at commit ``9b38a05``, gave the two mapped
+buf_8 paths a 100 ps input. It met the bound on every path delay, in 2185
+core-s beside the ends refinement's check, and failed one rule of the SDF
+family. At ``fast_1p65V_m40C`` for both input edges and at
+``typ_1p65V_m40C`` for the falling one, only ``heavy_buf_metal2`` of the
+mapped paths carried 30 % of its delay in wires. ``heavy_buf_metal1``
+carried 29.5 and 27.5 % at ``fast_1p65V_m40C`` and 29.6 % at
+``typ_1p65V_m40C``. At ``fast_1p65V_m40C``, buf_8 behind that input took
+53.1 and 56.1 ps of the path's 101.0 and 102.6 ps in ngspice. With a 50 ps
+input, as the two ``wire_inv`` paths have, the wire carries 31.2 to 36.8 %
+at those two corners. The run of record re-ran only those two
+paths' decks, and took 257 core-s.
+
 Drive resistance
 ================
 
