@@ -218,3 +218,21 @@ def test_garbled_max_capacitance_fails(tmp_path, change, message):
 def test_missing_library_fails(tmp_path):
     with pytest.raises(PinError, match="library missing"):
         max_capacitances(tmp_path / "none.lib")
+
+
+# the corner report's tables
+
+def test_report_gives_each_computed_length_and_net():
+    from gust.paths.report import load_table, sizing_table
+
+    records = [
+        record_of(0.2),
+        sizinglib.SizedWire("q", CORNER, "q_n1", "metal3", None, 4000.0, 300.0, 132.0,
+                            (("rise", 0.01), ("fall", 0.02))),
+    ]
+    lines = sizing_table(records)
+    print("\n".join(lines))
+    assert lines[2] == "| p | p_n1 | metal1 | 3 | 1000.0 | 3000 | 3000.0 | 3.000 | 0.200 | 0.100 |"
+    assert lines[3] == "| q | q_n1 | metal3 | length given | 4000.0 | 300 | 132.0 | 0.033 | 0.010 | 0.020 |"
+    loads = [sizinglib.NetLoad("p", CORNER, "p_n1", "sg13g2_inv_2", 0.107, 0.6)]
+    assert load_table(loads)[2] == "| p | p_n1 | sg13g2_inv_2 | 107.00 | 600.0 | 17.8 % |"
