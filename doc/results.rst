@@ -768,6 +768,12 @@ input, as the two ``wire_inv`` paths have, the wire carries 31.2 to 36.8 %
 at those two corners. The run of record re-ran only those two
 paths' decks, and took 257 core-s.
 
+``make grid JOBS=8`` then ran as one command at commit ``62e438a``, which
+holds the code of ``ad535e9``, with every ngspice result of the runs above
+in the cache. It took 321 s. signoff again passed 11504 of 11504 arcs
+items and ended in SIGNOFF PASS, and the path stage again met the bound on
+all 1232 judged path delays, with the SDF wire gate and family passed.
+
 Drive resistance
 ================
 
