@@ -47,11 +47,12 @@ refine-ends: setup
 		--template $(TEMPLATE)
 
 # the release grid, outside CI, in a build that make run has filled: the 28
-# libraries, their sign-off, the drive table, the paths and the report index;
-# the first stage that fails stops it
+# libraries with their k factors and derating tests, their sign-off, the drive
+# table, the paths and the report index; the first stage that fails stops it
 grid: setup
 	$(PYTHON) -m gust characterise --corners grid --jobs $(JOBS) --build $(BUILD) \
 		--template $(TEMPLATE)
+	$(PYTHON) -m gust temperature --corners grid --jobs $(JOBS) --build $(BUILD)
 	signoff run signoff/grid.toml -D build=$(BUILD)
 	$(PYTHON) -m gust drive --corners grid --jobs $(JOBS) --build $(BUILD)
 	$(PYTHON) -m gust paths --corners grid --jobs $(JOBS) --build $(BUILD)

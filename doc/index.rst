@@ -1138,7 +1138,10 @@ own point, and a 0.90 V library and a 1.65 V one derate hot with opposite
 signs. The stage writes the factors into each library after
 ``nom_temperature``, names each cell's group in the cell, says how they were
 fitted in the header comment, and reads them back. A later run replaces
-them.
+them. The report gives beside each ``k_temp_`` factor its 25 C bow, how far
+the value at 25 C lies from the line through -40 and 125 C at the library's
+voltage, relative, for the arc where it is largest. A large bow means that
+one slope over the whole range misses the middle.
 
 The derating tests time each arc of inv_2 and nand3b_1 of the sign test as a
 single-cell design in OpenSTA, once at the library's own point and once with
@@ -1161,6 +1164,42 @@ linear factor over 165 K is a first-order model. A sign that differs fails
 the stage unless it stands on ``signoff/pending`` as
 ``own:temperature:derating/LIBRARY/CELL/PIN/EDGE`` with its figures, and a
 row whose arc agrees, or that names no arc of the tests, fails it too.
+
+Derating to the grid's neighbours
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the named sets include ``grid``, the stage also derates each typical
+library of the grid to its neighbours, where users apply a derating: a small
+step from the library's own point. A library's neighbours are the grid
+temperatures next to its own at its voltage, with ``set_pvt
+-temperature``, and the grid voltages next to its own at its temperature,
+with ``set_pvt -voltage``. A library at 0.90 V has no lower neighbour and
+one at 125 C no hotter one. The kit's ``fast`` and ``slow`` corners have
+none. What the derated library should give is the neighbour library's own
+direct ngspice run at its own point, from its k factor runs, so every
+neighbour must be built in the same run, and one that is not stops the
+stage with both names.
+
+Near an inversion voltage the change between neighbours is a fraction of a
+ps, less than the library's own error. Each arc and output edge is therefore
+judged one of two ways. Its guard is the larger of the library's own error
+at its point, OpenSTA's underated delay against ngspice, and the residual
+of the cell's k factor for that delay times the delay.
+
+=========================================  ================================================
+ngspice's change between the two points    the test holds
+=========================================  ================================================
+larger than the guard                      the sign of OpenSTA's derated minus underated
+                                           delay, as the sign test does
+within the guard                           the derated delay within 5 % or 2 ps of ngspice
+                                           at the neighbour, whichever is larger
+=========================================  ================================================
+
+A miss fails the stage unless it stands on ``signoff/pending`` as
+``own:temperature:derating/LIBRARY/to_TARGET/CELL/PIN/EDGE`` with its
+figures, where TARGET is the neighbour's voltage or temperature as in its
+corner name. A row of a library of the run whose arc holds, or that names
+no arc of these tests, fails it too.
 
 Before any run the stage refuses a missing library of the sign test or of
 the k factors, naming it. A failed ngspice run stops it with the deck and the log, as every stage
@@ -1186,12 +1225,16 @@ file                                          content
                                               OpenSTA's and ngspice's hot minus cold and whether
                                               the signs agree
 ``build/reports/k_factors.md``                each library's factors per cell and for the library,
-                                              with the fit's RMS residual and point count, and
-                                              each derating test's arc, edge, OpenSTA's and
-                                              ngspice's delays, error and whether the signs agree
+                                              with the fit's RMS residual, point count and, for
+                                              each ``k_temp_`` factor, its 25 C bow, then each
+                                              derating test's arc, edge, OpenSTA's and
+                                              ngspice's delays, error and whether the signs
+                                              agree, and each derating to a grid neighbour
+                                              with its guard and how it was judged
 ``build/reports/k_factors.csv``               the factors, one row per library, cell and factor
 ``build/temperature/sign/``                   the sign test's Verilog, script, log and reports
 ``build/temperature/derating/LIBRARY/``       the derating test's Verilog, script, log and reports
+``build/temperature/neighbours/CORNER/T/``    the same for one grid library and its neighbour T
 ============================================  ==================================================
 
 Normal operation
@@ -1230,6 +1273,7 @@ target                    what it runs
 ``make refine-ends``      ``python -m gust refine --corners ends --start template``,
                           outside CI
 ``make grid``             ``python -m gust characterise --corners grid``, then
+                          ``python -m gust temperature --corners grid``,
                           ``signoff run signoff/grid.toml``,
                           ``python -m gust drive --corners grid``,
                           ``python -m gust paths --corners grid`` and
@@ -1380,9 +1424,10 @@ with the command below, in which every option may be left out. ::
 libraries get k factors, ``ci,inversion`` unless you set it. The sign test
 always reads the ``inversion`` libraries under ``--build``, and the
 derating tests need ``typ_0p90V_m40C``, ``typ_1p65V_m40C`` and
-``slow_1p08V_125C`` among the named sets. ``--pending`` names the open items
-list that holds the derating tests' listed misses, ``signoff/pending``
-unless you set it. `How the temperature study works`_ gives what it runs and
+``slow_1p08V_125C`` among the named sets. With ``grid`` among them, each
+typical grid library is also derated to its neighbours, and every grid
+library must be built. ``--pending`` names the open items list that holds
+the derating tests' listed misses, ``signoff/pending`` unless you set it. `How the temperature study works`_ gives what it runs and
 writes.
 
 Outputs
@@ -1682,7 +1727,9 @@ off. You build them outside CI, on the committed template, with::
 the ``ends`` set (see `Changing the index template`_). Commit the template
 it writes before you build the grid, and run ``make run`` and ``make
 sample`` again, because CI's libraries use it too. ``make grid`` then
-characterises the six cells at every grid corner and runs ``signoff run
+characterises the six cells at every grid corner, fits the k factors of
+every grid library and derates each typical one to its neighbours (see
+`Derating to the grid's neighbours`_), and runs ``signoff run
 signoff/grid.toml``, which includes the locked ``signoff/grid.limits.toml``
 and names each corner's library. It goes on to the drive table of every
 grid corner and to the whole path list at every grid corner, gated as at

@@ -120,8 +120,9 @@ def _paths(corner_set, jobs, build, command, paths_file=PATHS, prefix=""):
 def _temperature(corner_set, jobs, build, command, pending_path="signoff/pending", prefix=""):
     """Run the temperature stage and return the exit status.
 
-    The status is 1 where a sign differs and is not a listed miss, or where
-    the pending list and the derating tests disagree.
+    The status is 1 where a sign differs or a neighbour derating misses and
+    is not a listed miss, or where the pending list and the derating tests
+    disagree.
     """
     status, found = _guarded(
         prefix, temperaturestage.run, corner_set, jobs, build, command, pending_path
@@ -140,6 +141,12 @@ def _temperature(corner_set, jobs, build, command, pending_path="signoff/pending
             f" {len(found.deratings) - len(found.listed)} of the derating tests with"
             f" {len(found.listed)} listed misses; k factors in {libraries} libraries"
         )
+        if found.neighbours:
+            held = sum(result.held for result in found.neighbours)
+            print(
+                f"temperature: {held} of {len(found.neighbours)} arcs and edges of the grid's"
+                f" neighbour deratings held, with {len(found.neighbours_listed)} listed misses"
+            )
     return 1 if failures else 0
 
 

@@ -57,10 +57,17 @@ class DeratingResult:
         return (self.sta_derated - self.spice_derated) / self.spice_derated
 
 
-def derating_script(library, temperature, arcs=signlib.ARCS):
-    """Tcl text that times every arc at the library's own point and again under set_pvt."""
+def derating_script(library, temperature=None, arcs=signlib.ARCS, voltage=None):
+    """Tcl text that times every arc at the library's own point and again under set_pvt.
+
+    The library is derated to temperature, in C, or to voltage, in V.
+    """
+    if (temperature is None) == (voltage is None):
+        raise DeratingError("a derating needs one of a temperature and a voltage")
+    target = f"{temperature:g} C" if voltage is None else f"{voltage:.2f} V"
+    option = f"-temperature {temperature:g}" if voltage is None else f"-voltage {voltage:g}"
     lines = [
-        f"# gust derating test, {Path(library).name} to {temperature:g} C",
+        f"# gust derating test, {Path(library).name} to {target}",
         "",
         KEEP_EDGE.read_text().strip(),
         "",
@@ -78,19 +85,18 @@ def derating_script(library, temperature, arcs=signlib.ARCS):
     lines += [
         "",
         "# every arc derated on its instance",
-        f"set_pvt [get_cells *] -temperature {temperature:g}",
+        f"set_pvt [get_cells *] {option}",
     ]
     lines += signlib.report_lines(LABELS[1], arcs)
     return "\n".join(lines) + "\n"
 
 
-def run_derating(library, temperature, folder, spice, arcs=signlib.ARCS):
-    """Derate one library in OpenSTA and compare the sign of each change with ngspice.
+def sta_delays(library, folder, spice, arcs=signlib.ARCS, temperature=None, voltage=None):
+    """OpenSTA's underated and derated delay of every arc and edge, by (cell, pin, edge, label).
 
-    spice maps (cell, pin, output edge) to ngspice's delay at the library's
-    own point and at the derated temperature, in s. A library without k
-    factors, a missing ngspice figure, an OpenSTA warning or a missing
-    report fails.
+    spice must hold ngspice's figures of every arc and edge, keyed by (cell,
+    pin, output edge). A library without k factors, a missing ngspice
+    figure, an OpenSTA warning or a missing report fails.
     """
     library = Path(library)
     try:
@@ -112,19 +118,28 @@ def run_derating(library, temperature, folder, spice, arcs=signlib.ARCS):
         old.unlink()
     signlib.write_design(folder, arcs)
     script = folder / SCRIPT
-    script.write_text(derating_script(library, temperature, arcs))
+    script.write_text(derating_script(library, temperature, arcs, voltage))
     try:
         run_sta(script, folder)
-        delays = signlib.read_delays(folder, arcs, LABELS)
+        return signlib.read_delays(folder, arcs, LABELS)
     except (StaError, signlib.SignError) as error:
         raise DeratingError(f"derating test of {library.name}: {error}") from None
 
+
+def run_derating(library, temperature, folder, spice, arcs=signlib.ARCS):
+    """Derate one library in OpenSTA and compare the sign of each change with ngspice.
+
+    spice maps (cell, pin, output edge) to ngspice's delay at the library's
+    own point and at the derated temperature, in s.
+    """
+    delays = sta_delays(library, folder, spice, arcs, temperature=temperature)
     results = []
     for cell, pin, _, _ in arcs:
         for edge in signlib.EDGES:
             spice_nominal, spice_derated = spice[(cell, pin, edge)]
             results.append(DeratingResult(
-                library=library.stem, cell=cell, pin=pin, edge=edge, temperature=temperature,
+                library=Path(library).stem, cell=cell, pin=pin, edge=edge,
+                temperature=temperature,
                 sta_nominal=delays[(cell, pin, edge, LABELS[0])],
                 sta_derated=delays[(cell, pin, edge, LABELS[1])],
                 spice_nominal=float(spice_nominal), spice_derated=float(spice_derated),
@@ -146,10 +161,12 @@ def check_pending(results, path):
 
     A sign that differs stands on the list as a listed miss with its
     figures, or it is a problem. A row whose arc's sign agrees, or that
-    names no arc of these tests, is stale.
+    names no arc of these tests, is stale. Rows of the grid's neighbour
+    deratings, whose keys name a target with to_, are not these tests'.
     """
     rows = {
-        row.key: row for row in pendinglib.read_rows(path) if row.key.startswith(PENDING_PREFIX)
+        row.key: row for row in pendinglib.read_rows(path)
+        if row.key.startswith(PENDING_PREFIX) and "/to_" not in row.key
     }
     by_key = {pending_key(result): result for result in results}
     listed, problems = [], []

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from gust import corners as cornerlib
 from gust import kit as kitlib
+from gust import pending as pendinglib
 from gust.cells.characterise import Workspace, deck_title, find_logic
 from gust.cells.nldm import Thresholds
 from gust.jobs import run_jobs
@@ -13,6 +14,7 @@ from gust.progress import GENERATOR, child_seconds, say
 from gust.temperature import derating as deratinglib
 from gust.temperature import inversion as inversionlib
 from gust.temperature import kfactors as kfactorlib
+from gust.temperature import neighbours as neighbourlib
 from gust.temperature import signtest as signlib
 from gust.temperature import sweep as sweeplib
 
@@ -33,6 +35,8 @@ class TemperatureRun:
     deratings: tuple = ()
     listed: tuple = ()
     problems: tuple = ()
+    neighbours: tuple = ()
+    neighbours_listed: tuple = ()
 
     def failures(self):
         """One message for each sign that OpenSTA and ngspice do not share."""
@@ -49,6 +53,11 @@ class TemperatureRun:
             f" {(result.sta_derated - result.sta_nominal) * 1e12:+.3f} ps, ngspice"
             f" {(result.spice_derated - result.spice_nominal) * 1e12:+.3f} ps"
             for result in self.deratings if not result.agrees and result not in self.listed
+        ]
+        found += [
+            f"grid derating: {result.describe()}"
+            for result in self.neighbours
+            if not result.held and result not in self.neighbours_listed
         ]
         found += [f"pending list: {problem}" for problem in self.problems]
         return found
@@ -111,7 +120,58 @@ def derating_spice(arcs, corner, temperature):
     return found
 
 
-def factors_table(rows, deratings, listed, command):
+def derate_to_neighbours(build, libraries, arcs, factor_rows):
+    """NeighbourResults of every typical grid library derated to each grid neighbour.
+
+    libraries maps each corner to its library and arcs each corner to its
+    ArcRuns. The neighbour's own direct runs give ngspice's delay there.
+    """
+    results = []
+    for corner, target in neighbourlib.grid_targets(list(libraries)):
+        spice = neighbourlib.neighbour_spice(
+            arcs[corner], arcs[target.corner], corner, target.corner
+        )
+        if target.kind == neighbourlib.TEMPERATURE:
+            option = {"temperature": float(target.corner.temp)}
+        else:
+            option = {"voltage": target.corner.vdd}
+        folder = build / "temperature" / "neighbours" / corner.name / target.token
+        delays = deratinglib.sta_delays(libraries[corner], folder, spice, **option)
+        library = f"gust_{corner.name}"
+        for cell, pin, _, _ in signlib.ARCS:
+            for edge in signlib.EDGES:
+                nominal, there = spice[(cell, pin, edge)]
+                results.append(neighbourlib.NeighbourResult(
+                    library, target.label, target.kind, target.token, cell, pin, edge,
+                    delays[(cell, pin, edge, deratinglib.LABELS[0])],
+                    delays[(cell, pin, edge, deratinglib.LABELS[1])],
+                    float(nominal), float(there),
+                    neighbourlib.residual_of(factor_rows, library, cell, target.kind, edge),
+                ))
+        say(f"derated {library} to {target.label}")
+    return results
+
+
+def bows(factor_rows, arcs):
+    """The 25 C bow of largest size beside each k_temp row, by (library, cell, factor)."""
+    by_library = {f"gust_{corner.name}": found for corner, found in arcs.items()}
+    tables = {table: (edge, 0 if measure == "delay" else 1)
+              for table, edge, measure in kfactorlib.TABLES}
+    found = {}
+    for row in factor_rows:
+        if not row.factor.startswith("k_temp_"):
+            continue
+        edge, index = tables[row.factor[len("k_temp_"):]]
+        values = [
+            neighbourlib.bow(arc, index) for arc in by_library[row.library]
+            if arc.edge == edge and (not row.cell or arc.cell == row.cell)
+        ]
+        found[(row.library, row.cell, row.factor)] = max(values, key=abs)
+    return found
+
+
+def factors_table(rows, deratings, listed, command, row_bows=None, neighbours=(),
+                  neighbours_listed=()):
     """Markdown of every library's k factors and of the derating tests."""
     lines = [
         "# k factors and derating",
@@ -121,16 +181,21 @@ def factors_table(rows, deratings, listed, command):
         " change of each pin's largest delay or largest 20-80 % slew over its side states, as"
         " the group without `when` takes them, pooled over a cell's arcs, or over all its cells"
         " for the library's own. The residual is the RMS of the fit's misses of the relative"
-        " change.",
+        " change. The 25 C bow of a k_temp factor is how far the value at 25 C lies from the"
+        " line through -40 and 125 C at the library's voltage, relative, for the arc where it"
+        " is largest.",
         "",
-        "| library | cell | factor | value (1/K or 1/V) | residual (%) | points |",
-        "|---|---|---|---|---|---|",
+        "| library | cell | factor | value (1/K or 1/V) | residual (%) | points | 25 C bow (%) |",
+        "|---|---|---|---|---|---|---|",
     ]
-    lines += [
-        f"| {row.library} | {row.cell or 'all cells'} | {row.factor} | {row.value:+.4e}"
-        f" | {row.residual * 100:.3f} | {row.points} |"
-        for row in rows
-    ]
+    row_bows = row_bows or {}
+    for row in rows:
+        found = row_bows.get((row.library, row.cell, row.factor))
+        shown = f"{found * 100:+.3f}" if found is not None else "-"
+        lines.append(
+            f"| {row.library} | {row.cell or 'all cells'} | {row.factor} | {row.value:+.4e}"
+            f" | {row.residual * 100:.3f} | {row.points} | {shown} |"
+        )
     lines += [
         "",
         "## Derating",
@@ -160,7 +225,48 @@ def factors_table(rows, deratings, listed, command):
         " on signoff/pending as listed misses.",
         "",
     ]
+    if neighbours:
+        lines += neighbour_table(neighbours, neighbours_listed)
     return "\n".join(lines)
+
+
+def neighbour_table(results, listed):
+    """Markdown of the grid libraries derated to their neighbours."""
+    lines = [
+        "## Derating to the grid's neighbours",
+        "",
+        "Each typical grid library derated with `set_pvt` to the grid temperatures next to its"
+        " own at its voltage, and to the grid voltages next to its own at its temperature,"
+        " against the neighbour library's own direct ngspice runs. Where ngspice's change"
+        " exceeds the guard, the larger of the library's own error at its point and the k"
+        " fit's residual, the sign of OpenSTA's change must agree. Elsewhere the derated"
+        f" delay must lie within {neighbourlib.MAGNITUDE_SHARE * 100:g} % or"
+        f" {neighbourlib.MAGNITUDE_FLOOR * 1e12:g} ps of ngspice.",
+        "",
+        "| library | to | cell | pin | edge | OpenSTA underated (ps) | OpenSTA derated (ps)"
+        " | ngspice underated (ps) | ngspice there (ps) | guard (ps) | judged by | error (%)"
+        " | held |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        held = "yes" if result.held else "NO, listed" if result in listed else "NO"
+        lines.append(
+            f"| {result.library} | {result.target} | {result.cell} | {result.pin}"
+            f" | {result.edge} | {result.sta_nominal * 1e12:.2f}"
+            f" | {result.sta_derated * 1e12:.2f} | {result.spice_nominal * 1e12:.2f}"
+            f" | {result.spice_derated * 1e12:.2f} | {result.guard * 1e12:.3f}"
+            f" | {result.judged} | {result.error * 100:+.2f} | {held} |"
+        )
+    signs = [result for result in results if result.judged == neighbourlib.SIGN]
+    sizes = [result for result in results if result.judged == neighbourlib.MAGNITUDE]
+    lines += [
+        "",
+        f"Result: {sum(r.held for r in signs)} of {len(signs)} signs and"
+        f" {sum(r.held for r in sizes)} of {len(sizes)} sizes held, {len(listed)} of the"
+        " others stand on signoff/pending as listed misses.",
+        "",
+    ]
+    return lines
 
 
 def cells_of(corner_set):
@@ -321,8 +427,22 @@ def run(corner_set, jobs, build, command, pending="signoff/pending"):
             derating_spice(arcs[corner], corner, temperature),
         )
     listed, problems = deratinglib.check_pending(deratings, pending)
+
+    # derate each typical grid library to its grid neighbours
+    neighbour_results = []
+    if "grid" in [name.strip() for name in corner_set.split(",")]:
+        neighbour_results = derate_to_neighbours(build, libraries, arcs, factor_rows)
+    neighbours_listed, neighbour_problems = neighbourlib.check_pending(
+        neighbour_results, pendinglib.read_rows(pending),
+        {f"gust_{corner.name}" for corner in libraries},
+    )
+    problems += [f"{pending}: {problem}" for problem in neighbour_problems]
+
     kfactorlib.write_csv(reports / f"{FACTORS}.csv", factor_rows, GENERATOR, command)
-    (reports / f"{FACTORS}.md").write_text(factors_table(factor_rows, deratings, listed, command))
+    (reports / f"{FACTORS}.md").write_text(factors_table(
+        factor_rows, deratings, listed, command, bows(factor_rows, arcs),
+        neighbour_results, neighbours_listed,
+    ))
     say(f"wrote {reports / FACTORS}.md")
 
     elapsed = time.monotonic() - started
@@ -331,5 +451,5 @@ def run(corner_set, jobs, build, command, pending="signoff/pending"):
         f" {jobs} jobs, {core:.0f} core-s")
     return TemperatureRun(
         tuple(rows), tuple(signs), tuple(factor_rows), tuple(deratings), tuple(listed),
-        tuple(problems),
+        tuple(problems), tuple(neighbour_results), tuple(neighbours_listed),
     )
