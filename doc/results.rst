@@ -774,6 +774,80 @@ in the cache. It took 321 s. signoff again passed 11504 of 11504 arcs
 items and ended in SIGNOFF PASS, and the path stage again met the bound on
 all 1232 judged path delays, with the SDF wire gate and family passed.
 
+k factors and derating at the release grid
+==========================================
+
+``python -m gust temperature --corners grid --jobs 8``, with the code that
+commit ``927c155`` holds, ran first on a copy of the grid's build in 792 s,
+2004 core-s, sharing the machine with the ends refinement's check and a CI
+run. It fitted the k factors of all 28 libraries and ran the three
+derating tests of CI, whose 20 signs agree and whose four listed misses
+stand as before. ``make grid JOBS=8`` at ``927c155`` then ran in 361 s
+with every ngspice result in the cache. Its temperature stage gave the
+same figures, with the six misses now listed, and signoff passed 11504 of 11504 arcs items on the libraries
+with their factors and ended in SIGNOFF PASS. The path stage again met the
+bound on all 1232 judged path delays.
+
+Each of the 24 typical libraries was derated to its grid neighbours, 74
+deratings of the eight arcs and edges of inv_2 and nand3b_1 that the sign
+test times, 592 in all. ngspice's change exceeded the guard on 534 and the
+sign was judged. 528 of them held. The other 58 were judged by size and all
+held. The six misses stand on ``signoff/pending`` with their figures, and
+the kit's ``fast`` and ``slow`` libraries have no neighbours. The worst
+residual is the largest over each library's cell factors.
+
+======================  =============  ============  ============  ========
+library                 worst          signs         sizes         misses
+                        residual (%)   held          held
+======================  =============  ============  ============  ========
+typ_1p20V_25C           3.294          24 of 24      8 of 8        0
+slow_1p08V_125C         1.776          no neighbour
+fast_1p32V_m40C         2.275          no neighbour
+typ_1p50V_25C           2.719          30 of 30      2 of 2        0
+slow_1p35V_125C         1.754          no neighbour
+fast_1p65V_m40C         2.992          no neighbour
+typ_0p90V_m40C          4.038          16 of 16      0 of 0        0
+typ_0p90V_25C           4.383          24 of 24      0 of 0        0
+typ_0p90V_125C          2.692          16 of 16      0 of 0        0
+typ_1p00V_m40C          2.483          22 of 22      2 of 2        0
+typ_1p00V_25C           3.785          27 of 27      5 of 5        0
+typ_1p00V_125C          2.244          21 of 21      3 of 3        0
+typ_1p10V_m40C          2.355          20 of 22      2 of 2        2
+typ_1p10V_25C           3.505          24 of 26      6 of 6        2
+typ_1p10V_125C          1.989          24 of 24      0 of 0        0
+typ_1p20V_m40C          2.272          19 of 19      5 of 5        0
+typ_1p20V_125C          1.812          21 of 22      2 of 2        1
+typ_1p30V_m40C          2.189          21 of 21      3 of 3        0
+typ_1p30V_25C           3.109          25 of 25      7 of 7        0
+typ_1p30V_125C          1.878          21 of 21      3 of 3        0
+typ_1p40V_m40C          2.131          24 of 24      0 of 0        0
+typ_1p40V_25C           2.931          27 of 27      5 of 5        0
+typ_1p40V_125C          1.958          23 of 23      1 of 1        0
+typ_1p50V_m40C          2.326          23 of 24      0 of 0        1
+typ_1p50V_125C          1.910          23 of 23      1 of 1        0
+typ_1p65V_m40C          2.663          15 of 15      1 of 1        0
+typ_1p65V_25C           2.459          22 of 22      2 of 2        0
+typ_1p65V_125C          2.057          16 of 16      0 of 0        0
+======================  =============  ============  ============  ========
+
+The misses are nand3b_1 B and C at 1.10 V between -40 and 25 C, nand3b_1 B
+at 1.20 V from 125 to 25 C, and inv_2 A at 1.50 V from -40 to 25 C. Each is
+a sign that differs, and each derated delay lies within 3.1 % of ngspice.
+At these voltages the delay is not linear in temperature, and a factor
+fitted over -40, 25 and 125 C takes the sign of the far end of the range.
+On nand3b_1 B falling at ``typ_1p10V_25C``, the k_temp_cell_fall of
++5.40e-5/K makes OpenSTA 0.8 ps faster at -40 C, where ngspice is 6.2 ps
+slower. The cell's 25 C bow there is -2.6 %.
+
+The largest 25 C bow is -4.48 %, on inv_2's fall_transition at 0.90 V.
+
+A second simulation, ``test_neighbour_delay_against_a_hand_deck`` in
+``tests/test_neighbours.py``, holds the delay that the derating of
+``typ_1p20V_25C`` to 1.10 V takes from the neighbour's own runs, inv_2 A
+falling at ``typ_1p10V_25C``, to a hand deck at that point within 1 %.
+It gave 81.919 ps against the hand deck's 81.923 ps, where the rising edge
+there is 87.047 ps.
+
 Drive resistance
 ================
 
