@@ -39,7 +39,8 @@ class TemperatureRun:
     neighbours_listed: tuple = ()
 
     def failures(self):
-        """One message for each sign that OpenSTA and ngspice do not share."""
+        """One message for each sign that OpenSTA and ngspice do not share, each neighbour
+        derating that misses, and each problem of the pending list, listed misses apart."""
         found = [
             f"sign test: {result.cell} {result.pin} {result.edge} at {result.vdd:.2f} V, corners"
             f" in the order {result.order}: OpenSTA hot minus cold"
