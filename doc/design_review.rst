@@ -300,11 +300,12 @@ S1 wire to a listed miss, and T2 overrides part of S4.
        pass before a release. A cell or corner that misses is left out and
        listed.
      - ``make grid`` runs ``signoff run signoff/grid.toml`` outside CI. Its
-       run with the code of commit ``9e65085`` ended in SIGNOFF PASS with
-       11516 of 11516 arcs items (``doc/results.rst``, The release grid).
-       The template was refined at the grid's ends after that run, at
-       ``62f75bb`` and ``57a5593``, and the grid has not been built again on
-       it (``own:grid:ends-refinement``).
+       run with the code of commit ``dc568f7``, on the template refined at
+       the grid's ends (``57a5593``), ended in SIGNOFF PASS with 11504 of
+       11504 arcs items, and so did its run at ``927c155``
+       (``doc/results.rst``, The release grid). The check of that
+       refinement for five cells with the last-crossing slew has not ended
+       (``own:grid:ends-refinement``).
    * - S4
      - serious
      - At D = 0.2189 b^2 the exact two-pole 50 % time is 0.799 b, and both
