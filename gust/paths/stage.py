@@ -335,9 +335,11 @@ def measure_drive(kit, path_plan, states, thresholds, jobs, workspace):
     The second mapping takes (path, corner) to {instance: {edge: ohm}}.
     """
     arc_work = {}
+    arcs_of = {}
     for case, corner in path_plan.pairs:
         netlist = path_plan.netlists[(case.name, corner.name)]
         arcs = driving_arcs(netlist, states[(case.name, corner.name)], corner.name)
+        arcs_of[(case.name, corner.name)] = arcs
         for key, state in arcs.values():
             arc_work.setdefault(
                 key, (kit, corner, key[0], state, thresholds[corner.process], workspace)
@@ -346,14 +348,14 @@ def measure_drive(kit, path_plan, states, thresholds, jobs, workspace):
     measured = run_jobs(_arc_job, arc_work.values(), jobs, workspace.runs, "arcs")
     arc_drive = dict(zip(arc_work, measured))
 
-    drive = {}
-    for case, corner in path_plan.pairs:
-        netlist = path_plan.netlists[(case.name, corner.name)]
-        arcs = driving_arcs(netlist, states[(case.name, corner.name)], corner.name)
-        drive[(case.name, corner.name)] = {
+    # Rs of each path's driver instances
+    drive = {
+        pair: {
             name: {edge: arc_drive[key].resistance(edge) for edge in ("rise", "fall")}
             for name, (key, _) in arcs.items()
         }
+        for pair, arcs in arcs_of.items()
+    }
     return arc_drive, drive
 
 
@@ -494,6 +496,16 @@ def time_views(corner, written, command):
         )
 
 
+def read_arrivals(folder, netlist, view, calculator=correlatelib.DEFAULT_CALCULATOR):
+    """OpenSTA's arrivals of one path for each input edge, from one view and calculator."""
+    return {
+        edge: stalib.read_report(
+            folder / stalib.report_name(netlist, edge, view, calculator), netlist
+        )
+        for edge in stalib.REPORTS
+    }
+
+
 def correlate_corner(corner, cases_here, written, models, ladders, spice, logic):
     """Both views against ngspice at one corner: PathResults, Memberships and wire figures."""
     figures = {}
@@ -512,12 +524,7 @@ def correlate_corner(corner, cases_here, written, models, ladders, spice, logic)
             for input_edge in stalib.REPORTS
         }
         for view in written.views:
-            arrivals = {
-                edge: stalib.read_report(
-                    written.folder / stalib.report_name(netlist, edge, view), netlist
-                )
-                for edge in stalib.REPORTS
-            }
+            arrivals = read_arrivals(written.folder, netlist, view)
             results += correlatelib.correlate(
                 view, corner, netlist, arrivals, found.times, found.slews, found.edges,
                 senses, figures, declared,
@@ -557,12 +564,7 @@ def time_calculators(corner, cases_here, written, spice, logic, figures, command
             continue
         for case, netlist in cases_here:
             simulated = spice[(case.name, corner.name)]
-            arrivals = {
-                edge: stalib.read_report(
-                    written.folder / stalib.report_name(netlist, edge, "spef", calculator), netlist
-                )
-                for edge in stalib.REPORTS
-            }
+            arrivals = read_arrivals(written.folder, netlist, "spef", calculator)
             results += correlatelib.correlate(
                 "spef", corner, netlist, arrivals, simulated.times, simulated.slews,
                 simulated.edges, arc_senses(netlist, lambda cell: logic[(cell, corner.name)]),
