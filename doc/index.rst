@@ -34,9 +34,9 @@ arc of the six cells over the supply at -40 and 125 C, finds the voltage
 where the sign of its temperature coefficient changes, and holds OpenSTA's
 hot minus cold to ngspice's sign. The same stage fits the k factors of
 every library from direct runs at its own process, voltage and temperature,
-writes them into the library, and holds the sign of OpenSTA's derated delay
-to ngspice's. The report stage gathers the reports into one index with
-error histograms.
+writes them into the library, and at the sweep's input slew and load holds
+the sign of OpenSTA's derated delay to ngspice's. The report stage gathers
+the reports into one index with error histograms.
 
 Stages
 ------
@@ -392,6 +392,13 @@ under each of OpenSTA's other delay calculators, reported and not gated (see
 ``own:paths:receiver-load``    each receiver's effective load at every V/T point
 =============================  ==============================================================
 
+Until that part is built, OpenSTA loads a driver with each receiver's pin
+capacitance, the charge over a full swing (see `How a cell is measured`_).
+The 10 % bound is shown on paths that end at a load of 2 fF or more, the
+lightest of the committed list. A path with a lighter end load, or a net
+that ends on receiver pins, as in a netlist of your own, can read more than
+10 % slow.
+
 The path list
 ~~~~~~~~~~~~~
 
@@ -410,7 +417,9 @@ key                        in          meaning
                                        every name of the path
 ``note``                   path        what the path is for (optional)
 ``slew_ns``                path        20 to 80 % slew of the input ramp, in ns
-``load_pf``                path        load on the output, in pF
+``load_pf``                path        load on the output, in pF, above zero. The path bound
+                                       is shown down to the committed list's lightest load
+                                       only (see `How a path is timed`_)
 ``sdf``                    path        the SDF view's declaration of a path with wires,
                                        ``gated`` or ``mapped`` (see `The SDF family`_)
 ``stages``                 path        the cell and wire stages, in path order
@@ -1141,7 +1150,10 @@ fitted in the header comment, and reads them back. A later run replaces
 them. The report gives beside each ``k_temp_`` factor its 25 C bow, how far
 the value at 25 C lies from the line through -40 and 125 C at the library's
 voltage, relative, for the arc where it is largest. A large bow means that
-one slope over the whole range misses the middle.
+one slope over the whole range misses the middle. A factor holds near the
+slew and load it was fitted at, because a cell's temperature coefficient
+changes with its input slew. At a slow input slew a cell's delay can fall
+with temperature where the factor raises it.
 
 The derating tests time each arc of inv_2 and nand3b_1 of the sign test as a
 single-cell design in OpenSTA, once at the library's own point and once with
@@ -1169,8 +1181,8 @@ Derating to the grid's neighbours
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 When the named sets include ``grid``, the stage also derates each typical
-library of the grid to its neighbours, where users apply a derating: a small
-step from the library's own point. A library's neighbours are the grid
+library of the grid to its neighbours, a small step from the library's own
+point, at the sweep's slew and load. A library's neighbours are the grid
 temperatures next to its own at its voltage, with ``set_pvt
 -temperature``, and the grid voltages next to its own at its temperature,
 with ``set_pvt -voltage``. A library at 0.90 V has no lower neighbour and

@@ -25,7 +25,8 @@ arc over the supply at -40 and 125 C, writes the voltage where its
 temperature coefficient changes sign (`build/reports/inversion.md`), and
 holds the sign of OpenSTA's hot minus cold delay to ngspice's. It also fits
 the k factors of every library from direct runs at its own process, voltage
-and temperature, and holds OpenSTA's derated delays to ngspice's sign.
+and temperature, at one input slew and load, and at that slew and load holds
+OpenSTA's derated delays to ngspice's sign.
 `signoff/pending` lists every part that is still open.
 
 ## What you need
