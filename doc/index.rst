@@ -394,10 +394,10 @@ under each of OpenSTA's other delay calculators, reported and not gated (see
 
 Until that part is built, OpenSTA loads a driver with each receiver's pin
 capacitance, the charge over a full swing (see `How a cell is measured`_).
-The 10 % bound is shown on paths that end at a load of 2 fF or more, the
-lightest of the committed list. A path with a lighter end load, or a net
-that ends on receiver pins, as in a netlist of your own, can read more than
-10 % slow.
+The path bound (see `The correlation`_) is shown on paths that end at a
+load of 2 fF or more, the lightest of the committed list. A path with a
+lighter end load, or a net that ends on receiver pins, as in a netlist of
+your own, can read slow beyond it.
 
 The path list
 ~~~~~~~~~~~~~
@@ -417,9 +417,9 @@ key                        in          meaning
                                        every name of the path
 ``note``                   path        what the path is for (optional)
 ``slew_ns``                path        20 to 80 % slew of the input ramp, in ns
-``load_pf``                path        load on the output, in pF, above zero. The path bound
-                                       is shown down to the committed list's lightest load
-                                       only (see `How a path is timed`_)
+``load_pf``                path        load on the output, in pF. The path bound is shown
+                                       down to the committed list's lightest load only (see
+                                       `How a path is timed`_)
 ``sdf``                    path        the SDF view's declaration of a path with wires,
                                        ``gated`` or ``mapped`` (see `The SDF family`_)
 ``stages``                 path        the cell and wire stages, in path order
